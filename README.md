@@ -1,0 +1,45 @@
+# Goplas
+
+Goplas turns a low-pass specification into a sized, laid-out and trimmable switched-capacitor ladder filter on IHP SG13G2. It uses only sg13_hv_nmos, sg13_hv_pmos and cap_cmim at 3.3 V (and rppd in the bias generator), and draws every cell with its own device primitives. The first block is `lpf5`, the fifth-order Butterworth low-pass of the filter reference text, Example 8.4-3 (−3 dB at 1 kHz, 100 kHz clock).
+
+The design moves through one record, `build/lpf5/design.json`, that each step of the tool extends: approximation, ladder prototype and integrator mapping, z-domain analysis, sizing, trim, netlists and benches, layout and views. Today the OTA and a common-centroid capacitor array are drawn and signed off as cells. The steps and the filter top follow, and `signoff/pending` lists every item that is not built or not met yet.
+
+## Setting up
+
+```
+make          # builds every netlist (xschem) and layout (klayout.db) of the default design into build/
+make test     # runs pytest, then signoff run signoff/lpf5.toml, and prints signoff/pending
+```
+
+`.ci/run` does the same from a clean clone. It makes a virtual environment in `.venv`, installs the Python packages and any missing Debian package, and prints the time of each stage.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| signoff | sign-off: DRC with the kit's KLayout deck, LVS by Magic extraction and netgen, extraction, and the benches on extracted netlists |
+| xschem | schematics and symbols, netlisted into build/spice |
+| ngspice | benches (one thread a run) |
+| klayout (Python module) | layout generators under goplas/layout |
+| Magic, netgen | called by signoff |
+| pdftotext (poppler-utils) | reads the kit's layout rules document |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the normal state while the filter is being built.
+
+The specification names the kit's KLayout decks for DRC and LVS. DRC is that deck. LVS is signoff's method (Magic extraction matched by netgen), with the kit's KLayout LVS deck only where Magic can't extract a device.
+
+## Python packages
+
+numpy, scipy, sympy, jinja2 and pytest, with matplotlib for datasheet plots, and the klayout module for layout. All are served from PyPI, so no substitute is used.
+
+## Layout
+
+| path | contents |
+|---|---|
+| goplas/ | the tool, layout generators (goplas/layout) and bench post-processing (goplas/benches) |
+| cells/ | xschem schematics and symbols of the cells |
+| benches/ | ngspice bench decks and templates |
+| designs/ | filter specifications |
+| signoff/ | sign-off configuration, locked limits, pending list |
+| doc/ | design notes, review table, timing, and the reference text copied from the project's shared folder |
+| tests/ | pytest cases and planted faults |
