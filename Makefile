@@ -28,7 +28,13 @@ build/gds/%.gds: build/spice/%.spice $(LAYOUT_SOURCES)
 	@mkdir -p build/gds
 	$(PYTHON) -m goplas.layout.$* build/spice/$*.spice $@
 
-test: all pytest signoff pending
+# each stage prints its elapsed time for the CI log
+test:
+	@for stage in all pytest signoff pending; do \
+	  start=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$stage || exit 1; \
+	  echo "== make $$stage: $$(( $$(date +%s) - start )) s"; \
+	done
 
 # pytest exits 5 when it collects nothing; that is a failure here too
 pytest:

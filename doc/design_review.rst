@@ -1,0 +1,93 @@
+Design review findings
+======================
+
+The plan of lpf5 went through three reviews (ordinary operation, limits and mode changes, budgets) and a second reading of the plan and the specification. This table keeps every finding with the case that fails, what we do about it, and the test or run in this repository that shows the fix holds. Where that test or run does not exist yet, the table says so, and the open item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 25 18
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - R1
+     - CI does not finish in its time budget
+     - At 0.37 s of ngspice a clock period for 250 hv devices, the 12 000 periods of the main run and the 8 000 of the faults take about 45 minutes on 8 cores and more than 75 on 2. The longest fault alone runs 2 700 periods on one core.
+     - serious
+     - Budget 0.25 s a period. Share switches between branches of one phase, step on clock-edge breakpoints, start transients near the steady state, and measure the cost a period on the first extracted slice.
+     - First calibration in ``doc/timing.rst`` (ngspice time per device and period on the extracted OTA bench, CI stage times printed by ``.ci/run``). The 2-core run under taskset and the slice measurement do not exist yet.
+   * - R2
+     - THD bench reads the start-up ringing
+     - With 200 periods of settling, the 515 µs pole pair has decayed only 3.9 time constants, and an ideal linear filter reads −47 to −64 dB of THD.
+     - serious
+     - Settle at least 400 periods and fade the tone in. The ideal VCVS netlist must read below −90 dB.
+     - thd bench on the ideal-switch VCVS netlist. Does not exist yet (goplas:benches).
+   * - R3
+     - The half-tail fault fails no row
+     - A 200 Hz tone moves an integrator output only 3 to 6 mV a period, so a halved tail current leaves THD, DC gain and edge inside their rows.
+     - serious
+     - The settling row on the ota cell (0.05% at the end of the shortest phase). The OTA is sized to that target and not far past it.
+     - half_tail fault against spec:settling. Does not exist yet (goplas:faults:half-tail, lpf5:spec:settling).
+   * - R4
+     - The dropped-unit fault may stay inside edge_untrimmed
+     - Dropping one of four units moves the edge −1.5% in integrator 2's array, inside the window, but −7% in integrator 3's.
+     - serious
+     - Aim the patch at integrator 3's input array, and show the clearance in the z-domain first.
+     - z-domain fault test, then the dropped_unit fault entries. Do not exist yet (goplas:zdomain, goplas:faults:dropped-unit).
+   * - R5
+     - The hz_for_rad design is too large to build in time
+     - Denormalising in Hz makes the ratios sum to 647, about 2 700 units and 20 to 30 minutes of extraction. The edge estimator and calibration can crash on a 159 Hz edge.
+     - serious
+     - The sizing holds the unit count as a constraint and records any excess as a figure. The edge estimate stays finite, the code is clamped and the logarithms are guarded.
+     - Estimator and calibration tests at 159 Hz and 1.6 kHz, then the hz_for_rad fault. Do not exist yet (goplas:zdomain, goplas:trim, goplas:faults:hz-for-rad).
+   * - R6
+     - The noise reading scatters
+     - An 8 ms record holds 8 bins in the band, about ±18% rms spread, so a true 85 µV reads above 100 µV in one run out of five.
+     - serious
+     - 12 ms record with a fixed seed, and a 60 µV design target from the z-domain noise model.
+     - Noise bench run twice with one seed gives one figure, and a 100 ms record against the z-domain model at tt. Do not exist yet (goplas:benches).
+   * - R7
+     - The ladder is not exact
+     - The damping terms are not LDI pairs. The edge lands at 1006 Hz with damping in one phase, or at 994 Hz with 29.5 dB at 2 kHz when it is delayed.
+     - moderate
+     - Split each damping capacitor between a delayed and a delay-free branch, then correct the coefficients in the z-domain until the edge is within 0.05% of 1 kHz.
+     - z-domain test of the design record's edge. Does not exist yet (goplas:ladder, goplas:zdomain).
+   * - R8
+     - The DC gain reference contradicts the prototype
+     - Doubling the input branch reads +6.02 dB against the doubly terminated ladder, and a magnitude-only measurement can't see an inverted filter.
+     - moderate
+     - Keep α11 = α21, hold the row at −6.02 dB, and measure the gain with its sign.
+     - thd bench on an inverted netlist must fail dc_gain. Does not exist yet (goplas:benches, goplas:faults:swapped-signs).
+   * - R9
+     - The unit capacitor rule takes the wrong bound
+     - Taking the smaller of the noise bound (0.34 pF) and the matching bound (0.1 pF) gives 0.1 pF and 163 µV of kT/C noise.
+     - moderate
+     - The unit is the larger of the two lower bounds.
+     - Sizing test with both bounds in both orders. Does not exist yet (goplas:sizing).
+   * - R10
+     - Trim range and LSB do not close
+     - Code 8 nominal reaches 7 LSB up, so a 0.4% LSB gives only +2.8%. A 0.5% LSB is a quarter of a main unit.
+     - moderate
+     - LSB of 0.43 to 0.5%, with the trim capacitors drawn as their own small units.
+     - Trim test of the range at codes 0 and 15. Does not exist yet (goplas:trim).
+   * - R11
+     - Settling sized at the wrong corner and window
+     - The OTA's gm follows 1/R of the beta-multiplier, so τ is 1.23 times typical at high R and C, not at slow_hot. The shortest phase at 40% duty less a 200 ns gap is 3.8 µs, not 4 µs.
+     - moderate
+     - Size at R wcs and C wcs for 3.5 µs. The fast_cold corner uses res wcs and cap wcs.
+     - Settling row at every corner. Does not exist yet (lpf5:spec:settling). The locked corners already carry res wcs and cap wcs at fast_cold.
+   * - S1
+     - Stage 2 gets only the order
+     - A Butterworth specification with 1 dB at 1 kHz and 24 dB at 2 kHz gives n = 5. If stage 2 takes the 3 dB-normalised g values with Ωn = ω_PB, the z-domain trim pulls the −3 dB edge to 1 kHz, which is 3 dB of loss where 1 dB is allowed. The −3 dB edge should be at 1 kHz/0.509^(1/5), about 1145 Hz. A Chebyshev specification would get Butterworth g values too. lpf5 passes either way, because its A_PB is 3 dB.
+     - serious
+     - Step 1 records the response type, A_PB, ε and Ωn = ω_PB/ε^(1/n). Stage 2 must take the type and A_PB from the record, compute its g values from them, reject types the ladder can't realise, and the trim must aim at A_PB of loss at ω_PB.
+     - Step 1 test of the 1 dB case (Ωn gives 1145 Hz). The stage 2 test of the 1 dB case does not exist yet (goplas:ladder).
+   * - S2
+     - The start-up row can pass with a dead bias
+     - If "settled" is judged against each signal's own final value, a beta-multiplier stuck at zero current is flat at once, and the neighbours' sampling capacitors, reset to vcm, pull the output common mode to vcm each period. startup_us then reads short and idd_ua near zero, and both rows pass while the chip never starts.
+     - serious
+     - Settled means every OTA bias current within a stated band of its nonzero design value and the output common mode within a band of vcm, both holding until the end of the run. Otherwise the figure fails. The power bench is tested with a dead bias.
+     - Power bench with a dead-bias case. Does not exist yet (goplas:benches).
