@@ -1,0 +1,166 @@
+"""The cap_cmim unit capacitor: Metal5 bottom plate, MIM, Vmim and a TopMetal1 top plate.
+
+Lengths are integer nanometres on the 5 nm grid, the database unit being 1 nm.
+Rule names are those of the kit's layout rules document (SG13G2 Layout Rules,
+sections 5.17 to 5.22 and 6.11).
+"""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+# GDS layer and datatype
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+MIM = (36, 0)
+VMIM = (129, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+
+GRID = 5                          # section 3.1
+
+# Via4, section 5.20
+VIA4_SIZE = 190                   # Vn.a
+VIA4_SPACE_ARRAY = 290            # Vn.b1
+METAL_ENDCAP_VIA4 = 50            # Vn.c1, Mn.c1
+
+# TopVia1 and TopMetal1, sections 5.21 and 5.22
+TOPVIA1_SIZE = 420                # TV1.a
+TOPVIA1_SPACE = 420               # TV1.b
+M5_ENCLOSE_TOPVIA1 = 100          # TV1.c
+TM1_ENCLOSE_TOPVIA1 = 420         # TV1.d
+TM1_WIDTH = 1640                  # TM1.a
+TM1_SPACE = 1640                  # TM1.b
+
+# MIM, section 6.11
+MIM_WIDTH = 1140                  # MIM.a
+MIM_SPACE = 600                   # MIM.b
+M5_ENCLOSE_MIM = 600              # MIM.c
+MIM_ENCLOSE_TOPVIA1 = 360         # MIM.d
+TM1_SPACE_MIM = 600               # MIM.e
+MIM_AREA_MIN = 1_300_000          # MIM.f, nm2
+MIM_AREA_MAX = 5_625_000_000      # MIM.g, nm2
+
+# Magic's IHP reading grows each Vmim by 420 nm and shrinks by 60 nm, so a gap
+# of up to 840 nm merges the cuts into one contact. We keep to that gap.
+VMIM_SPACE = 840
+
+# The top plate stays inside the MIM so that no TopMetal1 edge lies near a
+# MIM edge from outside (MIM.e); only the plate's leads cross it.
+TM1_INSET_MIM = 200
+
+
+@dataclass(frozen=True)
+class Plate:
+    """One terminal's plate: its GDS layer and its box in nanometres."""
+
+    layer: tuple
+    box: db.Box
+
+
+def _index(cell, layer):
+    return cell.layout().layer(*layer)
+
+
+def _on_grid(*values):
+    for value in values:
+        if value != int(value) or int(value) % GRID:
+            raise ValueError(f"{value} nm is not on the {GRID} nm grid")
+
+
+def _cuts(span, size, space, margin):
+    """Cut count and first offset for a row of cuts centred in span with margin at both ends."""
+    count = (span - 2 * margin + space) // (size + space)
+    if count < 1:
+        raise ValueError(f"no {size} nm cut fits in {span} nm with {margin} nm margins")
+    used = count * size + (count - 1) * space
+    offset = GRID * (((span - used) // 2) // GRID)
+    return count, offset
+
+
+def mim_box(w, l, x=0, y=0):
+    """The MIM layer's box of a unit whose MIM has its lower left corner at (x, y)."""
+    return db.Box(x, y, x + w, y + l)
+
+
+def outline(w, l, x=0, y=0):
+    """The unit's extent, which is its Metal5 bottom plate."""
+    return mim_box(w, l, x, y).enlarged(M5_ENCLOSE_MIM, M5_ENCLOSE_MIM)
+
+
+def draw_cmim(cell, w, l, x=0, y=0):
+    """Draw one cap_cmim of MIM width w and length l (nm) into cell.
+
+    The MIM's lower left corner is at (x, y). Its value is that of the kit's
+    model with the same w and l, and Magic extracts it as cap_cmim with w, l
+    equal to the MIM's sides. Returns {"top": Plate, "bottom": Plate}, the top
+    plate being cap_cmim's first terminal (PLUS, TopMetal1) and the bottom plate
+    its second (MINUS, Metal5). The top plate's lead must leave the MIM on
+    TopMetal1 only, and nothing else on TopMetal1 may come within
+    TM1_SPACE_MIM of the MIM.
+    """
+    _on_grid(w, l, x, y)
+    if min(w, l) < MIM_WIDTH:
+        raise ValueError(f"MIM side {min(w, l)} nm is below MIM.a ({MIM_WIDTH} nm)")
+    if not MIM_AREA_MIN <= w * l <= MIM_AREA_MAX:
+        raise ValueError(f"MIM area {w * l} nm2 is outside MIM.f and MIM.g")
+
+    mim = mim_box(w, l, x, y)
+    bottom = outline(w, l, x, y)
+    top = mim.enlarged(-TM1_INSET_MIM, -TM1_INSET_MIM)
+    if min(top.width(), top.height()) < TM1_WIDTH:
+        raise ValueError(f"top plate {top.width()} x {top.height()} nm is below TM1.a")
+
+    # Vmim array
+    margin = max(MIM_ENCLOSE_TOPVIA1, TM1_INSET_MIM + TM1_ENCLOSE_TOPVIA1)
+    columns, x_offset = _cuts(w, TOPVIA1_SIZE, VMIM_SPACE, margin)
+    rows, y_offset = _cuts(l, TOPVIA1_SIZE, VMIM_SPACE, margin)
+    pitch = TOPVIA1_SIZE + VMIM_SPACE
+    vmim = _index(cell, VMIM)
+    for row in range(rows):
+        for column in range(columns):
+            left = x + x_offset + column * pitch
+            bottom_edge = y + y_offset + row * pitch
+            cell.shapes(vmim).insert(db.Box(left, bottom_edge, left + TOPVIA1_SIZE, bottom_edge + TOPVIA1_SIZE))
+
+    cell.shapes(_index(cell, MIM)).insert(mim)
+    cell.shapes(_index(cell, METAL5)).insert(bottom)
+    cell.shapes(_index(cell, TOPMETAL1)).insert(top)
+    return {"top": Plate(TOPMETAL1, top), "bottom": Plate(METAL5, bottom)}
+
+
+def _via_array(cell, box, size, space, below, above, cut, enclose_below, enclose_above):
+    columns, x_offset = _cuts(box.width(), size, space, 0)
+    rows, y_offset = _cuts(box.height(), size, space, 0)
+    pitch = size + space
+    cuts = _index(cell, cut)
+    for row in range(rows):
+        for column in range(columns):
+            left = box.left + x_offset + column * pitch
+            low = box.bottom + y_offset + row * pitch
+            cell.shapes(cuts).insert(db.Box(left, low, left + size, low + size))
+    cell.shapes(_index(cell, below)).insert(box.enlarged(enclose_below, enclose_below))
+    cell.shapes(_index(cell, above)).insert(box.enlarged(enclose_above, enclose_above))
+    return rows * columns
+
+
+def draw_topvia1(cell, box):
+    """Fill box with TopVia1 cuts and draw Metal5 and TopMetal1 around them; returns the cut count.
+
+    Use it outside a MIM only. The metals are box grown by TV1.c and TV1.d.
+    """
+    _on_grid(box.left, box.bottom, box.right, box.top)
+    return _via_array(cell, box, TOPVIA1_SIZE, TOPVIA1_SPACE, METAL5, TOPMETAL1, TOPVIA1,
+                      M5_ENCLOSE_TOPVIA1, TM1_ENCLOSE_TOPVIA1)
+
+
+def draw_via4(cell, box):
+    """Fill box with Via4 cuts and draw Metal4 and Metal5 around them; returns the cut count.
+
+    Both metals are box grown by the endcap enclosure (Vn.c1) on every side,
+    and the array spacing of Vn.b1 is used in both directions.
+    """
+    _on_grid(box.left, box.bottom, box.right, box.top)
+    return _via_array(cell, box, VIA4_SIZE, VIA4_SPACE_ARRAY, METAL4, METAL5, VIA4,
+                      METAL_ENDCAP_VIA4, METAL_ENDCAP_VIA4)
