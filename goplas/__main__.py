@@ -1,0 +1,3 @@
+from goplas.cli import main
+
+raise SystemExit(main())

@@ -1,0 +1,135 @@
+"""The goplas command."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import goplas
+from goplas import approximation
+from goplas.record import new_record, run_stages, write_record
+from goplas.spec import RESPONSES, SpecError, check_limits, load_spec
+
+# Stages of goplas design, in order. Each adds one object to the record.
+STAGES = [
+    ("approximation", approximation.stage),
+]
+
+
+def hertz(omega):
+    return omega / (2 * math.pi)
+
+
+# goplas design
+def design(arguments):
+    spec, sha256 = load_spec(arguments.spec)
+    record = run_stages(new_record(spec, arguments.spec, sha256), spec, STAGES)
+    path = write_record(record, Path(arguments.build) / spec.name / "design.json")
+
+    result = record["approximation"]
+    print(f"{spec.name}: {result['response']}, order {result['order']} ({result['order_exact']:.3f}), "
+          f"{result['stopband_attenuation_db']:.2f} dB at omega_sb (need {result['a_stop_db']:g} dB)")
+    print(f"omega_n = {result['omega_n']:.6g} rad/s ({hertz(result['omega_n']):.2f} Hz), "
+          f"epsilon = {result['epsilon']:.6f}")
+    print(f"wrote {path}")
+    return 0
+
+
+# goplas orders
+def order_arguments(arguments):
+    given = [arguments.apb, arguments.astop, arguments.omega]
+    if arguments.example:
+        if any(value is not None for value in given):
+            raise SpecError("--example: give either --example or --apb, --astop and --omega")
+        example = approximation.EXAMPLES[arguments.example]
+        return example["a_pb_db"], example["a_stop_db"], example["omega_ratio"], example
+    for option, value in zip(("--apb", "--astop", "--omega"), given):
+        if value is None:
+            raise SpecError(f"{option}: missing (or use --example)")
+    return *given, None
+
+
+def comparison_sentence(response, order, reading, figure, a_pb_db, a_stop_db, omega_ratio, exact):
+    if reading == order:
+        return f"{response}: the closed form and {figure} agree on order {order}."
+    reached = approximation.stopband_attenuation(response, reading, a_pb_db, omega_ratio)
+    margin = reached - a_stop_db
+    sense = f"{margin:.2f} dB above" if margin >= 0 else f"{-margin:.2f} dB short of"
+    gap = abs(exact - reading)
+    if gap < 0.1:
+        judgement = (f"We expect this difference. The closed form is {gap:.3f} of an order from the reading, "
+                     f"which a nomograph can't resolve.")
+    else:
+        judgement = f"The closed form is {gap:.3f} of an order from the reading, more than a nomograph misreads."
+    return (f"{response}: the closed form gives {exact:.3f}, so order {order}, and {figure} reads {reading}. "
+            f"Order {reading} gives {reached:.2f} dB at Omega = {omega_ratio:g}, {sense} {a_stop_db:g} dB. "
+            + judgement)
+
+
+def orders(arguments):
+    a_pb_db, a_stop_db, omega_ratio, example = order_arguments(arguments)
+    check_limits(a_pb_db, a_stop_db, omega_ratio, keys=("--apb", "--astop", "--omega"))
+    result = approximation.orders(a_pb_db, a_stop_db, omega_ratio)
+
+    title = f"A_PB {a_pb_db:g} dB, A_Omega {a_stop_db:g} dB, Omega {omega_ratio:g}"
+    if example:
+        title += f", the filter reference text, Example {arguments.example}"
+    print(title)
+    print()
+
+    header = f"{'response':<12}  {'closed form':>11}  {'order':>5}  {'A at Omega':>10}"
+    if example:
+        header += f"  {'nomograph':>9}  {'A at Omega':>10}"
+    print(header)
+    sentences = []
+    for response in RESPONSES:
+        exact, order = result[response]["exact"], result[response]["order"]
+        reached = approximation.stopband_attenuation(response, order, a_pb_db, omega_ratio)
+        line = f"{response:<12}  {exact:>11.3f}  {order:>5d}  {reached:>7.2f} dB"
+        if example and response in example["readings"]:
+            reading = example["readings"][response]
+            at_reading = approximation.stopband_attenuation(response, reading, a_pb_db, omega_ratio)
+            line += f"  {reading:>9d}  {at_reading:>7.2f} dB"
+            sentences.append(comparison_sentence(response, order, reading, example["figures"][response],
+                                                 a_pb_db, a_stop_db, omega_ratio, exact))
+        elif example:
+            line += f"  {'-':>9}"
+        print(line)
+    if sentences:
+        print()
+        for sentence in sentences:
+            print(sentence)
+    return 0
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="goplas", description="Switched-capacitor ladder low-pass filters")
+    top.add_argument("--version", action="version", version=f"goplas {goplas.__version__}")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    design_command = commands.add_parser("design", help="run the design stages and write the record")
+    design_command.add_argument("spec", help="specification TOML, e.g. designs/lpf5.toml")
+    design_command.add_argument("--build", default="build", help="build folder (default build)")
+    design_command.set_defaults(function=design)
+
+    orders_command = commands.add_parser("orders", help="orders of the three approximations")
+    orders_command.add_argument("--apb", type=float, help="attenuation at the passband edge, dB")
+    orders_command.add_argument("--astop", type=float, help="least attenuation at the stopband edge, dB")
+    orders_command.add_argument("--omega", type=float, help="stopband edge over passband edge")
+    orders_command.add_argument("--example", choices=sorted(approximation.EXAMPLES),
+                                help="use the arguments of a reference text example and show its readings")
+    orders_command.set_defaults(function=orders)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        return arguments.function(arguments)
+    except SpecError as error:
+        print(f"goplas: error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
