@@ -1,0 +1,178 @@
+"""SG13G2 layers and the layout rules that the goplas primitives are drawn to.
+
+Lengths are integer nanometres, which is also the database unit of every layout
+we write. Rule names are those of the kit's layout rules document (SG13G2
+Layout Rules, chapters 3 to 7).
+"""
+
+import math
+
+import klayout.db as db
+
+DBU_UM = 0.001
+
+# GDS layer and datatype
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "NWell": (31, 0),
+    "MIM": (36, 0),
+    "ThickGateOx": (44, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "Vmim": (129, 0),
+    "prBoundary": (189, 0),
+}
+
+# Port shapes use the pin datatype and port names the text datatype of the
+# same metal, which is what Magic reads as a port and a label.
+PIN_DATATYPE = 2
+TEXT_DATATYPE = 25
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = ["Via1", "Via2", "Via3", "Via4"]
+
+# Grid, section 3.1
+GRID = 5
+
+# NWell, section 5.1
+NWELL_WIDTH = 620                 # NW.a
+NWELL_SPACE = 620                 # NW.b
+NWELL_SPACE_OTHER_NET = 1800      # NW.b1
+NWELL_ENCLOSE_PACTIV_HV = 620     # NW.c1
+NWELL_SPACE_NACTIV_HV = 620       # NW.d1
+NWELL_ENCLOSE_NTIE = 240          # NW.e
+NWELL_ENCLOSE_NTIE_HV = 620       # NW.e1
+NWELL_SPACE_PTIE = 240            # NW.f
+NWELL_SPACE_PTIE_HV = 620         # NW.f1
+
+# Activ, section 5.5
+ACTIV_WIDTH = 150                 # Act.a
+ACTIV_SPACE = 210                 # Act.b
+ACTIV_AREA = 122_000              # Act.d, nm2
+
+# ThickGateOx, section 5.7
+TGO_ENCLOSE_ACTIV = 270           # TGO.a
+TGO_SPACE_ACTIV = 270             # TGO.b
+TGO_ENCLOSE_GATE = 340            # TGO.c
+TGO_SPACE_GATE = 340              # TGO.d
+TGO_SPACE = 860                   # TGO.e
+TGO_WIDTH = 860                   # TGO.f
+
+# GatPoly, section 5.8
+POLY_WIDTH = 130                  # Gat.a
+HV_NMOS_MIN_L = 450               # Gat.a3
+HV_PMOS_MIN_L = 400               # Gat.a4
+POLY_SPACE = 180                  # Gat.b
+HV_GATE_SPACE = 250               # Gat.b1
+POLY_ENDCAP = 180                 # Gat.c
+POLY_SPACE_ACTIV = 70             # Gat.d
+POLY_AREA = 90_000                # Gat.e, nm2
+
+# pSD, section 5.10
+PSD_WIDTH = 310                   # pSD.a
+PSD_SPACE = 310                   # pSD.b
+PSD_ENCLOSE_PACTIV_NWELL = 180    # pSD.c
+PSD_ENCLOSE_PACTIV_PWELL = 30     # pSD.c1
+PSD_SPACE_NACTIV_PWELL = 180      # pSD.d
+PSD_SPACE_NACTIV_NWELL = 30       # pSD.d1
+PSD_ENCLOSE_PGATE_HV = 400        # pSD.i1
+PSD_SPACE_NGATE_HV = 400          # pSD.j1
+PSD_AREA = 250_000                # pSD.k, nm2
+
+# Cont, section 5.14
+CONT_SIZE = 160                   # Cnt.a
+CONT_SPACE = 180                  # Cnt.b
+CONT_SPACE_ARRAY = 200            # Cnt.b1
+ACTIV_ENCLOSE_CONT = 70           # Cnt.c
+POLY_ENCLOSE_CONT = 70            # Cnt.d
+POLY_CONT_SPACE_ACTIV = 140       # Cnt.e
+CONT_SPACE_GATE = 110             # Cnt.f
+PSD_SPACE_NCONT = 90              # Cnt.g1
+PSD_ENCLOSE_PCONT = 90            # Cnt.g2
+
+# Metal1, section 5.16
+M1_WIDTH = 160                    # M1.a
+M1_SPACE = 180                    # M1.b
+M1_ENCLOSE_CONT = 0               # M1.c
+M1_ENDCAP_CONT = 50               # M1.c1
+M1_AREA = 90_000                  # M1.d, nm2
+M1_SPACE_WIDE = 220               # M1.e
+
+# Metal2 to Metal5, section 5.17
+MN_WIDTH = 200                    # Mn.a
+MN_SPACE = 210                    # Mn.b
+MN_ENCLOSE_VIA = 5                # Mn.c
+MN_ENDCAP_VIA = 50                # Mn.c1
+MN_AREA = 144_000                 # Mn.d, nm2
+MN_SPACE_WIDE = 240               # Mn.e
+
+# Via1 to Via4, sections 5.19 and 5.20
+VIA_SIZE = 190                    # V1.a, Vn.a
+VIA_SPACE = 220                   # V1.b, Vn.b
+VIA_SPACE_ARRAY = 290             # V1.b1, Vn.b1
+M1_ENCLOSE_VIA1 = 10              # V1.c
+M1_ENDCAP_VIA1 = 50               # V1.c1
+MN_ENCLOSE_VIAN = 5               # Vn.c
+MN_ENDCAP_VIAN = 50               # Vn.c1
+
+# TopVia1 and TopMetal1, sections 5.21 and 5.22
+TOPVIA1_SIZE = 420                # TV1.a
+TOPVIA1_SPACE = 420               # TV1.b
+M5_ENCLOSE_TOPVIA1 = 100          # TV1.c
+TM1_ENCLOSE_TOPVIA1 = 420         # TV1.d
+TM1_WIDTH = 1640                  # TM1.a
+TM1_SPACE = 1640                  # TM1.b
+
+# MIM, section 6.11
+MIM_WIDTH = 1140                  # MIM.a
+MIM_SPACE = 600                   # MIM.b
+M5_ENCLOSE_MIM = 600              # MIM.c
+MIM_ENCLOSE_TOPVIA1 = 360         # MIM.d
+TM1_SPACE_MIM = 600               # MIM.e
+
+# Latch-up, section 7.2
+TIE_REACH = 20_000                # LU.a, LU.b
+TIE_ACTIV_BEYOND_CONT = 6_000     # LU.d, LU.d1
+
+# Devices drawn in thick oxide at 3.3 V
+HV_MIN_L = {"sg13_hv_nmos": HV_NMOS_MIN_L, "sg13_hv_pmos": HV_PMOS_MIN_L}
+
+
+def layer(layout, name, datatype=None):
+    """The layout's index of a named layer, on its drawing or another datatype."""
+    number, drawing = LAYERS[name]
+    return layout.layer(number, drawing if datatype is None else datatype)
+
+
+def snap(value):
+    """A length in nanometres on the 5 nm drawing grid, rounded to the nearest point."""
+    return GRID * round(value / GRID)
+
+
+def snap_up(value):
+    """A length in nanometres on the drawing grid, never smaller than asked."""
+    return GRID * math.ceil(value / GRID)
+
+
+def nanometres(text_um):
+    """Micrometres as a float or string into integer nanometres, on the grid."""
+    return snap(float(text_um) * 1000)
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = DBU_UM
+    return layout
