@@ -6,13 +6,15 @@ import sys
 from pathlib import Path
 
 import goplas
-from goplas import approximation
+from goplas import approximation, integrators, ladder, tables
 from goplas.record import new_record, run_stages, write_record
 from goplas.spec import RESPONSES, SpecError, check_limits, load_spec
 
 # Stages of goplas design, in order. Each adds one object to the record.
 STAGES = [
     ("approximation", approximation.stage),
+    ("ladder", ladder.ladder_stage),
+    ("integrators", integrators.integrators_stage),
 ]
 
 
@@ -31,7 +33,14 @@ def design(arguments):
           f"{result['stopband_attenuation_db']:.2f} dB at omega_sb (need {result['a_stop_db']:g} dB)")
     print(f"omega_n = {result['omega_n']:.6g} rad/s ({hertz(result['omega_n']):.2f} Hz), "
           f"epsilon = {result['epsilon']:.6f}")
+    print(f"ladder g = {', '.join(f'{g:.4f}' for g in record['ladder']['g'])}")
     print(f"wrote {path}")
+    return 0
+
+
+# goplas table
+def table(arguments):
+    print(tables.integrator_error_table())
     return 0
 
 
@@ -119,6 +128,10 @@ def parser():
     orders_command.add_argument("--example", choices=sorted(approximation.EXAMPLES),
                                 help="use the arguments of a reference text example and show its readings")
     orders_command.set_defaults(function=orders)
+
+    table_command = commands.add_parser("table", help="recomputed tables of the reference text")
+    table_command.add_argument("name", choices=["integrator-errors"], help="integrator-errors: Table 8.5-1")
+    table_command.set_defaults(function=table)
     return top
 
 
@@ -126,7 +139,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         return arguments.function(arguments)
-    except SpecError as error:
+    except (SpecError, ladder.LadderError) as error:
         print(f"goplas: error: {error}", file=sys.stderr)
         return 1
 
