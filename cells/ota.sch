@@ -96,7 +96,7 @@ N 420 200 460 200 {}
 C {lab_pin.sym} 460 200 0 1 {name=l54 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MPBP2
 l=4u
-w=2u
+w=1.5u
 ng=1
 m=1
 model=sg13_hv_pmos
