@@ -164,3 +164,30 @@ def draw_via4(cell, box):
     _on_grid(box.left, box.bottom, box.right, box.top)
     return _via_array(cell, box, VIA4_SIZE, VIA4_SPACE_ARRAY, METAL4, METAL5, VIA4,
                       METAL_ENDCAP_VIA4, METAL_ENDCAP_VIA4)
+
+
+def unit_violations(cell):
+    """Names of the unit rules that cell's shapes break: MIM.c, MIM.d, TV1.d and the top plate inside the MIM.
+
+    The cell holds one unit as draw_cmim draws it. A cell without one of the
+    four layers raises.
+    """
+    layout = cell.layout()
+
+    def region(layer):
+        found = db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+        if found.is_empty():
+            raise ValueError(f"{cell.name} has no shapes on {layer}")
+        return found.merged()
+
+    metal5, capacitor, cuts, plate = region(METAL5), region(MIM), region(VMIM), region(TOPMETAL1)
+    broken = []
+    if not (capacitor - metal5).is_empty() or not metal5.enclosing_check(capacitor, M5_ENCLOSE_MIM).is_empty():
+        broken.append("MIM.c")
+    if not (cuts - capacitor).is_empty() or not capacitor.enclosing_check(cuts, MIM_ENCLOSE_TOPVIA1).is_empty():
+        broken.append("MIM.d")
+    if not (cuts - plate).is_empty() or not plate.enclosing_check(cuts, TM1_ENCLOSE_TOPVIA1).is_empty():
+        broken.append("TV1.d")
+    if not (plate - capacitor).is_empty():
+        broken.append("top plate inside MIM")
+    return broken

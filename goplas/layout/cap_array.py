@@ -1,0 +1,508 @@
+"""Common-centroid array of cap_cmim units with a ring of dummies, drawn from the cell's netlist.
+
+    python -m goplas.layout.cap_array build/spice/cap_array.spice build/gds/cap_array.gds
+"""
+
+import itertools
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from goplas.layout import mim
+
+CELL = "cap_array"
+DEVICE = "cap_cmim"
+
+# Port shapes and their texts go on the pin datatype, which Magic reads as a port.
+PIN_DATATYPE = 2
+METAL4_PIN = (50, PIN_DATATYPE)
+METAL5_PIN = (67, PIN_DATATYPE)
+TOPMETAL1_PIN = (126, PIN_DATATYPE)
+BOUNDARY = (189, 0)
+
+# Routing widths
+LEAD = 2000
+TRACK = 2000
+TRUNK = 3000
+
+# Metal5 lines wider than 10 um with a long parallel run need 600 nm (Mn.f).
+M5_SPACE_WIDE = 600
+
+# A TopMetal1 track must keep TM1.b from the top plates beside it, which sit
+# TM1_INSET_MIM inside their MIM. That is further than MIM.e asks.
+TM1_CLEAR_MIM = max(mim.TM1_SPACE - mim.TM1_INSET_MIM, mim.TM1_SPACE_MIM)
+
+# Dummy tab, measured outward from the bottom plate's edge
+TAB_WIDTH = 2000
+TAB_TOPVIA1 = (600, 2600)
+TAB_VIA4 = (3000, 5000)
+RING_M4 = (2800, 5200)
+TAB_LENGTH = 5200
+TRUNK_GAP = 1700
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+# Netlist reading
+
+@dataclass(frozen=True)
+class Capacitor:
+    top: str
+    bottom: str
+    units: int
+
+
+@dataclass(frozen=True)
+class ArraySpec:
+    ports: tuple
+    w: int
+    l: int
+    capacitors: tuple       # fewest units first
+    dummy_net: str
+    dummies: int
+
+
+def spice_number(text):
+    """A SPICE number such as 15u, 15.0e-6 or 1meg as a float; anything else raises."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def _lines(text):
+    joined = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise ValueError(f"continuation with nothing before it: {raw!r}")
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def read_netlist(path, cell=CELL):
+    """The array's units from the cell's subcircuit: unit size, capacitors and dummies."""
+    text = Path(path).read_text()
+    ports, body, inside = None, [], False
+    for line in _lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports, inside = tuple(words[2:]), True
+        elif inside and keyword == ".ends":
+            inside = False
+        elif inside:
+            body.append(line)
+    if ports is None:
+        raise ValueError(f"{path}: no subcircuit {cell}")
+    if inside:
+        raise ValueError(f"{path}: subcircuit {cell} has no .ends")
+
+    sizes, counts = set(), {}
+    for line in body:
+        words = line.split()
+        if words[0][0] not in "CcXx" or DEVICE not in words:
+            raise ValueError(f"{path}: not a {DEVICE} unit: {line!r}")
+        if words.index(DEVICE) != 3:
+            raise ValueError(f"{path}: {DEVICE} needs two terminals: {line!r}")
+        params = {}
+        for word in words[4:]:
+            key, equals, value = word.partition("=")
+            if not equals or not value:
+                raise ValueError(f"{path}: unreadable parameter {word!r} in {line!r}")
+            params[key.lower()] = spice_number(value)
+        if not {"w", "l"} <= params.keys():
+            raise ValueError(f"{path}: {DEVICE} without w and l: {line!r}")
+        multiplier = params.get("m", 1.0)
+        if multiplier != int(multiplier) or multiplier < 1:
+            raise ValueError(f"{path}: m must be a whole number: {line!r}")
+        sizes.add((round(params["w"] * 1e9), round(params["l"] * 1e9)))
+        key = (words[1], words[2])
+        counts[key] = counts.get(key, 0) + int(multiplier)
+
+    if not counts:
+        raise ValueError(f"{path}: {cell} holds no {DEVICE}")
+    if len(sizes) != 1:
+        raise ValueError(f"{path}: units differ in size: {sorted(sizes)}")
+    (w, l), = sizes
+    mim._on_grid(w, l)
+
+    shorted = {top: units for (top, bottom), units in counts.items() if top == bottom}
+    active = [Capacitor(top, bottom, units) for (top, bottom), units in counts.items() if top != bottom]
+    if len(shorted) != 1:
+        raise ValueError(f"{path}: dummies must sit on one net, found {sorted(shorted)}")
+    if len(active) != 2:
+        raise ValueError(f"{path}: two capacitors expected, found {len(active)}")
+    (dummy_net, dummies), = shorted.items()
+    nets = [net for capacitor in active for net in (capacitor.top, capacitor.bottom)]
+    if len(set(nets)) != 4 or dummy_net in nets:
+        raise ValueError(f"{path}: each plate of each capacitor needs its own net")
+    missing = set(nets + [dummy_net]) - set(ports)
+    if missing:
+        raise ValueError(f"{path}: nets {sorted(missing)} are not ports of {cell}")
+    active.sort(key=lambda capacitor: (capacitor.units, ports.index(capacitor.top)))
+    return ArraySpec(ports, w, l, tuple(active), dummy_net, dummies)
+
+
+# Placement
+
+def core_shape(units):
+    """Columns and rows of the most nearly square rectangle that holds exactly this many units."""
+    for columns in range(math.isqrt(units), 0, -1):
+        if units % columns == 0:
+            rows = units // columns
+            if rows <= 2 * columns:
+                return max(columns, rows), min(columns, rows)
+            break
+    raise ValueError(f"{units} units fill no rectangle with sides within a factor of 2")
+
+
+def ring_size(columns, rows):
+    """Dummy units in a one-unit ring around a core of columns x rows."""
+    return 2 * (columns + rows) + 4
+
+
+def place(spec):
+    """{(column, row): capacitor index or None for a dummy} over the array with its ring.
+
+    The smaller capacitor takes the point-symmetric pairs of sites nearest the
+    centre, so both capacitors have their centroid on the array's centre.
+    """
+    columns, rows = core_shape(sum(capacitor.units for capacitor in spec.capacitors))
+    if spec.dummies != ring_size(columns, rows):
+        raise ValueError(f"{spec.dummies} dummies in the netlist but the ring around "
+                         f"{columns} x {rows} holds {ring_size(columns, rows)}")
+
+    def mirror(site):
+        return (columns - 1 - site[0], rows - 1 - site[1])
+
+    def distance(site):
+        return (2 * site[0] - columns + 1) ** 2 + (2 * site[1] - rows + 1) ** 2
+
+    orbits = []
+    for site in sorted(itertools.product(range(columns), range(rows)), key=lambda site: (distance(site), site)):
+        orbit = tuple(sorted({site, mirror(site)}))
+        if orbit not in orbits:
+            orbits.append(orbit)
+
+    inner = spec.capacitors[0].units
+    taken = []
+    for orbit in orbits:
+        if len(taken) == inner:
+            break
+        if len(taken) + len(orbit) > inner:
+            raise ValueError(f"{inner} units of the smaller capacitor fill no point-symmetric set")
+        taken.extend(orbit)
+
+    sites = {}
+    for column in range(columns + 2):
+        for row in range(rows + 2):
+            core = 0 < column <= columns and 0 < row <= rows
+            sites[column, row] = (0 if (column - 1, row - 1) in taken else 1) if core else None
+    return sites
+
+
+def centroid(sites, which):
+    points = [site for site, capacitor in sites.items() if capacitor == which]
+    return (sum(point[0] for point in points) / len(points), sum(point[1] for point in points) / len(points))
+
+
+# Channel assignment
+
+def assign_sides(lines):
+    """Pick, for each core line, which side each capacitor's units connect to.
+
+    lines[i] is the set of capacitor indices present in core line i. Channel k
+    lies below line k, so channel 0 and channel n are the outer ones. A line
+    with two capacitors sends one to each side. Returns (sides, channels):
+    sides[i] maps capacitor to -1 (low) or +1 (high), and channels[k] lists the
+    capacitors whose tracks run in channel k, from low to high.
+    """
+    count = len(lines)
+    options = []
+    for present in lines:
+        present = sorted(present)
+        if len(present) == 2:
+            options.append([{present[0]: -1, present[1]: 1}, {present[0]: 1, present[1]: -1}])
+        elif len(present) == 1:
+            options.append([{present[0]: -1}, {present[0]: 1}])
+        elif not present:
+            options.append([{}])
+        else:
+            raise ValueError("a core line holds more than two capacitors")
+
+    def channels_of(sides):
+        channels = [[] for _ in range(count + 1)]
+        for index, chosen in enumerate(sides):
+            for capacitor, side in chosen.items():
+                channels[index + (side > 0)].append((side, capacitor))
+        ordered = []
+        for tracks in channels:
+            nets = [capacitor for _, capacitor in sorted(tracks, key=lambda track: -track[0])]
+            ordered.append(list(dict.fromkeys(nets)))
+        return ordered
+
+    def cost(sides):
+        channels = channels_of(sides)
+        widest = max(len(tracks) for tracks in channels)
+        outer = len(channels[0]) + len(channels[-1])
+        total = sum(len(tracks) for tracks in channels)
+        asymmetry = sum(sorted(channels[k]) != sorted(channels[count - k]) for k in range(count + 1))
+        return widest, outer, total, asymmetry
+
+    best = min(itertools.product(*options), key=cost)
+    return list(best), channels_of(best)
+
+
+# Drawing
+
+@dataclass
+class Geometry:
+    w: int
+    l: int
+    columns: int            # with the ring
+    rows: int
+    pitch_x: int
+    pitch_y: int
+    column_tracks: int      # TopMetal1 tracks per column channel
+    row_tracks: int         # Metal5 tracks per row channel
+
+    def mim(self, column, row):
+        return mim.mim_box(self.w, self.l, column * self.pitch_x, row * self.pitch_y)
+
+    def plate(self, column, row):
+        return mim.outline(self.w, self.l, column * self.pitch_x, row * self.pitch_y)
+
+
+def _snap_up(value):
+    return -mim.GRID * (-value // mim.GRID)
+
+
+def column_gap(tracks):
+    """MIM to MIM distance across a column channel of TopMetal1 tracks."""
+    return _snap_up(2 * TM1_CLEAR_MIM + max(tracks, 1) * TRACK + max(tracks - 1, 0) * mim.TM1_SPACE)
+
+
+def row_gap(tracks):
+    """MIM to MIM distance across a row channel of Metal5 tracks."""
+    plates = 2 * M5_SPACE_WIDE + max(tracks, 1) * TRACK + max(tracks - 1, 0) * M5_SPACE_WIDE
+    return _snap_up(plates + 2 * mim.M5_ENCLOSE_MIM)
+
+
+def track_centres(low_edge, high_edge, tracks, space):
+    """Centres of tracks spread across a channel between two edges, low to high."""
+    if tracks == 1:
+        return [mim.GRID * ((low_edge + high_edge) // (2 * mim.GRID))]
+    first = low_edge + (high_edge - low_edge - tracks * TRACK - (tracks - 1) * space) // 2 + TRACK // 2
+    return [mim.GRID * ((first + index * (TRACK + space)) // mim.GRID) for index in range(tracks)]
+
+
+def _outward(box, direction, near, far, half_width):
+    centre = box.center()
+    if direction == "up":
+        return db.Box(centre.x - half_width, box.top + near, centre.x + half_width, box.top + far)
+    if direction == "down":
+        return db.Box(centre.x - half_width, box.bottom - far, centre.x + half_width, box.bottom - near)
+    if direction == "right":
+        return db.Box(box.right + near, centre.y - half_width, box.right + far, centre.y + half_width)
+    return db.Box(box.left - far, centre.y - half_width, box.left - near, centre.y + half_width)
+
+
+def _span(a, b):
+    return min(a, b), max(a, b)
+
+
+def build(spec):
+    """The array's layout and its placement: (layout, sites, geometry)."""
+    sites = place(spec)
+    columns = max(site[0] for site in sites) + 1
+    rows = max(site[1] for site in sites) + 1
+    core_columns = [{sites[column, row] for row in range(1, rows - 1)} for column in range(1, columns - 1)]
+    core_rows = [{sites[column, row] for column in range(1, columns - 1)} for row in range(1, rows - 1)]
+    top_sides, top_channels = assign_sides(core_columns)
+    bottom_sides, bottom_channels = assign_sides(core_rows)
+
+    column_tracks = max(len(tracks) for tracks in top_channels)
+    row_tracks = max(len(tracks) for tracks in bottom_channels)
+    geometry = Geometry(spec.w, spec.l, columns, rows,
+                        spec.w + column_gap(column_tracks), spec.l + row_gap(row_tracks),
+                        column_tracks, row_tracks)
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(CELL)
+    unit = layout.create_cell(f"{CELL}_unit")
+    plates = mim.draw_cmim(unit, spec.w, spec.l)
+    broken = mim.unit_violations(unit)
+    if broken:
+        raise ValueError(f"unit of {spec.w} x {spec.l} nm breaks {', '.join(broken)}")
+    for column, row in sites:
+        top.insert(db.CellInstArray(unit.cell_index(), db.Trans(column * geometry.pitch_x, row * geometry.pitch_y)))
+
+    def shapes(layer):
+        return top.shapes(layout.layer(*layer))
+
+    def top_plate(column, row):
+        return plates["top"].box.moved(column * geometry.pitch_x, row * geometry.pitch_y)
+
+    # Top plates to TopMetal1 tracks
+    track_x = {}
+    for channel, tracks in enumerate(top_channels):
+        low_mim = geometry.mim(channel, 1).right
+        high_mim = geometry.mim(channel + 1, 1).left
+        centres = track_centres(low_mim + TM1_CLEAR_MIM, high_mim - TM1_CLEAR_MIM, len(tracks), mim.TM1_SPACE)
+        for capacitor, centre in zip(tracks, centres):
+            track_x.setdefault(capacitor, []).append(centre)
+            track_x[channel, capacitor] = centre
+
+    for (column, row), capacitor in sites.items():
+        if capacitor is None:
+            continue
+        channel = column - 1 + (top_sides[column - 1][capacitor] > 0)
+        centre = top_plate(column, row).center()
+        left, right = _span(centre.x, track_x[channel, capacitor])
+        shapes(mim.TOPMETAL1).insert(db.Box(left, centre.y - LEAD // 2, right, centre.y + LEAD // 2))
+
+    # Bottom plates to Metal5 tracks
+    track_y = {}
+    for channel, tracks in enumerate(bottom_channels):
+        low_plate = geometry.plate(1, channel).top
+        high_plate = geometry.plate(1, channel + 1).bottom
+        centres = track_centres(low_plate + M5_SPACE_WIDE, high_plate - M5_SPACE_WIDE, len(tracks), M5_SPACE_WIDE)
+        for capacitor, centre in zip(tracks, centres):
+            track_y.setdefault(capacitor, []).append(centre)
+            track_y[channel, capacitor] = centre
+
+    for (column, row), capacitor in sites.items():
+        if capacitor is None:
+            continue
+        channel = row - 1 + (bottom_sides[row - 1][capacitor] > 0)
+        centre = geometry.plate(column, row).center()
+        low, high = _span(centre.y, track_y[channel, capacitor])
+        shapes(mim.METAL5).insert(db.Box(centre.x - LEAD // 2, low, centre.x + LEAD // 2, high))
+
+    # Dummy ties
+    outline = geometry.plate(0, 0) + geometry.plate(columns - 1, rows - 1)
+    for (column, row), capacitor in sites.items():
+        if capacitor is not None:
+            continue
+        direction = "down" if row == 0 else "up" if row == rows - 1 else "left" if column == 0 else "right"
+        plate = geometry.plate(column, row)
+        shapes(mim.METAL5).insert(_outward(plate, direction, -mim.M5_ENCLOSE_MIM, TAB_LENGTH, TAB_WIDTH // 2))
+        lead = _outward(plate, direction, -mim.M5_ENCLOSE_MIM - mim.TM1_INSET_MIM - LEAD, TAB_TOPVIA1[1], LEAD // 2)
+        shapes(mim.TOPMETAL1).insert(lead)
+        middle = sum(TAB_TOPVIA1) // 2
+        via = _outward(plate, direction, middle - mim.TOPVIA1_SIZE // 2, middle + mim.TOPVIA1_SIZE // 2, mim.TOPVIA1_SIZE // 2)
+        mim.draw_topvia1(top, via)
+        mim.draw_via4(top, _outward(plate, direction, TAB_VIA4[0], TAB_VIA4[1], TAB_WIDTH // 2 - 200))
+
+    ring = db.Region(outline.enlarged(RING_M4[1], RING_M4[1])) - db.Region(outline.enlarged(RING_M4[0], RING_M4[0]))
+    shapes(mim.METAL4).insert(ring)
+
+    # Trunks and ports
+    core_low = geometry.mim(1, 1).bottom
+    core_high = geometry.mim(columns - 2, rows - 2).top
+    core_left = geometry.plate(1, 1).left
+    core_right = geometry.plate(columns - 2, rows - 2).right
+    reach = TAB_LENGTH + TRUNK_GAP
+    ports = []
+    for capacitor, (name, upward) in enumerate(((spec.capacitors[0].top, True), (spec.capacitors[1].top, False))):
+        xs = track_x[capacitor]
+        trunk = (db.Box(min(xs) - TRACK // 2, outline.top + reach, max(xs) + TRACK // 2, outline.top + reach + TRUNK) if upward
+                 else db.Box(min(xs) - TRACK // 2, outline.bottom - reach - TRUNK, max(xs) + TRACK // 2, outline.bottom - reach))
+        shapes(mim.TOPMETAL1).insert(trunk)
+        for x in xs:
+            low, high = (core_low, trunk.top) if upward else (trunk.bottom, core_high)
+            shapes(mim.TOPMETAL1).insert(db.Box(x - TRACK // 2, low, x + TRACK // 2, high))
+        ports.append((name, TOPMETAL1_PIN, trunk))
+    for capacitor, (name, leftward) in enumerate(((spec.capacitors[0].bottom, True), (spec.capacitors[1].bottom, False))):
+        ys = track_y[capacitor]
+        trunk = (db.Box(outline.left - reach - TRUNK, min(ys) - TRACK // 2, outline.left - reach, max(ys) + TRACK // 2) if leftward
+                 else db.Box(outline.right + reach, min(ys) - TRACK // 2, outline.right + reach + TRUNK, max(ys) + TRACK // 2))
+        shapes(mim.METAL5).insert(trunk)
+        for y in ys:
+            low, high = (trunk.left, core_right) if leftward else (core_left, trunk.right)
+            shapes(mim.METAL5).insert(db.Box(low, y - TRACK // 2, high, y + TRACK // 2))
+        ports.append((name, METAL5_PIN, trunk))
+    corner = outline.enlarged(RING_M4[1], RING_M4[1])
+    ports.append((spec.dummy_net, METAL4_PIN,
+                  db.Box(corner.left, corner.bottom, corner.left + RING_M4[1] - RING_M4[0], corner.bottom + RING_M4[1] - RING_M4[0])))
+
+    for name, layer, box in ports:
+        shapes(layer).insert(box)
+        shapes(layer).insert(db.Text(name, db.Trans(box.center().x, box.center().y)))
+
+    shapes(BOUNDARY).insert(top.bbox())
+    return layout, sites, geometry
+
+
+# Checks on the drawn array
+
+def net_centroids(layout):
+    """Centroid in nm of the MIMs on each TopMetal1 port net, and the count of MIMs on none.
+
+    A MIM belongs to a net when the merged TopMetal1 shape under that net's
+    port text lies on it. Returns ({net: (x, y, units)}, unlabelled units).
+    """
+    top = layout.top_cell()
+    metal = db.Region(top.begin_shapes_rec(layout.layer(*mim.TOPMETAL1))).merged()
+    capacitors = db.Region(top.begin_shapes_rec(layout.layer(*mim.MIM))).merged()
+    if capacitors.is_empty():
+        raise ValueError(f"{top.name} has no MIM")
+    found, claimed = {}, db.Region()
+    for shape in top.shapes(layout.layer(*TOPMETAL1_PIN)).each():
+        if not shape.is_text():
+            continue
+        point = shape.text.trans.disp
+        net = metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+        units = capacitors.interacting(net)
+        if units.is_empty():
+            raise ValueError(f"port {shape.text.string} reaches no MIM")
+        centres = [polygon.bbox().center() for polygon in units.each()]
+        found[shape.text.string] = (sum(centre.x for centre in centres) / len(centres),
+                                    sum(centre.y for centre in centres) / len(centres), len(centres))
+        claimed += units
+    return found, (capacitors - claimed).count()
+
+
+def check_common_centroid(centroids, tolerance=mim.GRID):
+    """Raise unless every net's centroid lies within tolerance (nm) of every other's in x and in y."""
+    if len(centroids) < 2:
+        raise ValueError(f"two nets needed for a common centroid, got {sorted(centroids)}")
+    points = list(centroids.values())
+    for axis in (0, 1):
+        spread = max(point[axis] for point in points) - min(point[axis] for point in points)
+        if spread > tolerance:
+            raise ValueError(f"centroids are {spread:g} nm apart in {'xy'[axis]}: {centroids}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        sys.exit("usage: python -m goplas.layout.cap_array NETLIST GDS")
+    netlist, gds = argv
+    spec = read_netlist(netlist)
+    layout, _, geometry = build(spec)
+    centroids, unlabelled = net_centroids(layout)
+    check_common_centroid(centroids)
+    if unlabelled != spec.dummies:
+        raise ValueError(f"{unlabelled} MIMs are on no capacitor's top net, {spec.dummies} dummies expected")
+    Path(gds).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(gds)
+    columns, rows = geometry.columns, geometry.rows
+    print(f"{gds}: {columns} x {rows} units of {spec.w / 1000:g} x {spec.l / 1000:g} um, "
+          f"pitch {geometry.pitch_x / 1000:g} x {geometry.pitch_y / 1000:g} um, "
+          f"{spec.capacitors[0].units} + {spec.capacitors[1].units} units and {spec.dummies} dummies")
+
+
+if __name__ == "__main__":
+    main()
