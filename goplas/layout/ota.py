@@ -1,0 +1,374 @@
+"""Layout of the ota cell, drawn from the netlist that xschem writes for it.
+
+    python -m goplas.layout.ota build/spice/ota.spice build/gds/ota.gds
+
+Every device takes its sizes from the netlist, so a change of sizing needs no
+edit here. The floorplan names the devices of each row; a device that it does
+not name goes to the end of its row.
+"""
+
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from goplas.layout import mim, mos, rules, taps, vias
+from goplas.layout.route import Channel, label
+from goplas.layout.vias import draw
+
+CELL = "ota"
+PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ibias", "phi1", "phi2")
+SUPPLY = {"sg13_hv_pmos": "vdd", "sg13_hv_nmos": "vss"}
+TERMINALS = {"sg13_hv_nmos": ("d", "g", "s", "b"), "sg13_hv_pmos": ("d", "g", "s", "b"), "cap_cmim": ("top", "bottom")}
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+# Floorplan: rows from the left, a name in brackets is drawn mirrored.
+# Matched pairs sit mirror-symmetric about the tail and the sinks.
+PMOS_ROW = ["MPB", "MPBN", "MPBN2", "MPBP2", "MPL1", "MPC1", "MP1", "MPT", "[MP2]", "[MPC2]", "[MPL2]"]
+NMOS_ROW = ["MNBN", "MNBN2", "MNBP2", "MS1", "MS2", "MS3", "MS4", "MNS1", "MNC1",
+            "[MNC2]", "[MNS2]", "[MS8]", "[MS7]", "[MS6]", "[MS5]"]
+CAP_ROW = ["CS1", "CR1", "CR2", "CS2"]
+
+# Spacing between neighbours in a row, between a row and its ring, and around the channel
+DEVICE_GAP = 300
+RING_CLEARANCE = 300
+CHANNEL_MARGIN = 600
+CAP_GAP = 3000
+CAP_ROW_LIFT = 2000
+
+# Cap terminals: the top plate's TopMetal1 lead and its landing below the plate
+LEAD = 2100
+LANDING_GAP = 1000
+LANDING_CUTS = 2
+
+
+# Netlist
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    nets: tuple
+    params: dict
+
+    def terminal(self, role):
+        return self.nets[TERMINALS[self.model].index(role)]
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: tuple
+    devices: list = field(default_factory=list)
+
+
+def spice_number(text):
+    """A SPICE value such as 2u, 0.45e-6 or 1meg as a float; anything else raises."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def joined_lines(text):
+    """Lines with continuations joined and comments dropped, each with its first line number."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError(f"line {number}: a continuation with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def parse_device(number, line):
+    words = line.split()
+    name = words[0]
+    models = [index for index, word in enumerate(words) if word.lower() in TERMINALS]
+    if name[0].upper() not in "MXC" or len(models) != 1:
+        raise ValueError(f"line {number}: cannot read device line {line!r}")
+    model_at = models[0]
+    model = words[model_at].lower()
+    nets = tuple(words[1:model_at])
+    if len(nets) != len(TERMINALS[model]):
+        raise ValueError(f"line {number}: {name} has {len(nets)} nets, {model} takes {len(TERMINALS[model])}")
+    params = {}
+    for word in words[model_at + 1:]:
+        key, equals, value = word.partition("=")
+        if not equals or not key:
+            raise ValueError(f"line {number}: cannot read parameter {word!r} of {name}")
+        try:
+            params[key.lower()] = spice_number(value)
+        except ValueError:
+            raise ValueError(f"line {number}: {name} has {key}={value}, which is no number") from None
+    needed = {"w", "l"} | ({"ng"} if model in mos.MODELS else set())
+    if needed - set(params):
+        raise ValueError(f"line {number}: {name} gives no {', '.join(sorted(needed - set(params)))}")
+    return Device(name, model, nets, params)
+
+
+def read_subckt(path, name=CELL):
+    """The devices of one subcircuit of a SPICE netlist; a line that can't be read raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no netlist at {path}")
+    found = None
+    for number, line in joined_lines(path.read_text()):
+        words = line.split()
+        keyword = words[0].lower()
+        if found is None:
+            if keyword == ".subckt" and len(words) > 1 and words[1] == name:
+                found = Subckt(name, tuple(words[2:]))
+            continue
+        if keyword == ".ends":
+            if not found.devices:
+                raise ValueError(f"{path}: subcircuit {name} holds no device")
+            return found
+        if keyword.startswith("."):
+            raise ValueError(f"{path}, line {number}: {words[0]} inside {name} is not read")
+        found.devices.append(parse_device(number, line))
+    raise ValueError(f"{path}: no complete subcircuit {name}")
+
+
+def plain_name(device_name):
+    """The schematic's name of an instance: xschem's LVS netlist doubles the first letter (MMP1, CCS1)."""
+    if len(device_name) > 2 and device_name[0].upper() in "MXC" and device_name[1].upper() in "MC":
+        return device_name[1:]
+    return device_name
+
+
+def copies(device):
+    count = device.params.get("m", 1)
+    if count < 1 or count != int(count):
+        raise ValueError(f"{device.name}: m={count} is not a positive whole number")
+    return int(count)
+
+
+# Rows of transistors
+
+@dataclass
+class Placed:
+    device: Device
+    mos: mos.Mos
+    trans: db.Trans
+
+    def pad(self, role):
+        return self.trans * self.mos.pads[role]
+
+
+def ordered(devices, plan):
+    """Devices in the plan's order with a mirror flag each; unplanned ones follow."""
+    by_name = {plain_name(device.name): device for device in devices}
+    rows, used = [], set()
+    for entry in plan:
+        mirrored = entry.startswith("[")
+        name = entry.strip("[]")
+        if name in by_name:
+            rows.append((by_name[name], mirrored))
+            used.add(name)
+    rows += [(device, False) for device in devices if plain_name(device.name) not in used]
+    return rows
+
+
+def check_bulk(device):
+    bulk = device.terminal("b")
+    if bulk != SUPPLY[device.model]:
+        raise ValueError(f"{device.name}: bulk on {bulk}; this floorplan ties every {device.model} bulk to {SUPPLY[device.model]}")
+
+
+def draw_row(layout, devices, plan, kind):
+    """One row of transistors in its own cell, inside a guard ring.
+
+    The NMOS row has its pads upwards and its sources towards the vss side of
+    the ring below; the PMOS row is mirrored top to bottom, so its pads point
+    down and its sources up towards vdd.
+    """
+    supply = "vss" if kind == "n" else "vdd"
+    row = layout.create_cell(f"{CELL}_{kind}row")
+    placed = []
+    cursor = 0
+    for device, mirrored in ordered(devices, plan):
+        check_bulk(device)
+        to_rail = device.terminal("s") == supply
+        for copy in range(copies(device)):
+            name = device.name if copies(device) == 1 else f"{device.name}_{copy + 1}"
+            drawn = mos.draw_mos(layout, name, device.model, rules.nanometres(device.params["w"] * 1e6),
+                                 rules.nanometres(device.params["l"] * 1e6), int(device.params["ng"]), source_pad=not to_rail)
+            if kind == "n":
+                trans = db.Trans.M90 if mirrored else db.Trans.R0
+            else:
+                trans = db.Trans.R180 if mirrored else db.Trans.M0
+            footprint = db.Trans(trans) * mos.footprint(drawn.cell)
+            trans = db.Trans(trans, cursor - footprint.left, 0)
+            row.insert(db.CellInstArray(drawn.cell.cell_index(), trans))
+            placed.append(Placed(device, drawn, trans))
+            cursor += footprint.width() + DEVICE_GAP
+
+    # oxide and implant over the whole row
+    oxide = db.Box()
+    for one in placed:
+        oxide += one.trans * one.mos.cell.bbox(rules.layer(layout, "ThickGateOx"))
+    draw(row, "ThickGateOx", oxide)
+    if kind == "p":
+        implant = db.Box()
+        for one in placed:
+            implant += one.trans * one.mos.cell.bbox(rules.layer(layout, "pSD"))
+        draw(row, "pSD", implant)
+
+    # ring, and sources tied to the rail side
+    inner = oxide.enlarged(rules.TGO_SPACE_ACTIV, rules.TGO_SPACE_ACTIV)
+    for one in placed:
+        inner += one.trans * mos.footprint(one.mos.cell)
+    inner = inner.enlarged(RING_CLEARANCE, RING_CLEARANCE)
+    ring = taps.guard_ring(row, inner, "p" if kind == "n" else "n")
+    for one in placed:
+        if one.device.terminal("s") != supply:
+            continue
+        bar = one.trans * one.mos.source_bar
+        if kind == "n":
+            draw(row, "Metal1", db.Box(bar.left, inner.bottom, bar.right, bar.bottom))
+        else:
+            draw(row, "Metal1", db.Box(bar.left, bar.top, bar.right, inner.top))
+    return row, placed, ring
+
+
+# Capacitors
+
+@dataclass
+class CapTerminal:
+    net: str
+    x: int
+    top: int
+
+
+def draw_caps(cell, devices, left, bottom):
+    """The capacitors in a row from (left, bottom), each with its two terminals brought down on Metal4.
+
+    Returns the terminals: for each, where a Metal4 line down to a track starts.
+    """
+    terminals = []
+    x = left
+    for device, _ in ordered(devices, CAP_ROW):
+        for _copy in range(copies(device)):
+            w = rules.nanometres(device.params["w"] * 1e6)
+            l = rules.nanometres(device.params["l"] * 1e6)
+            plate_left = x + mim.M5_ENCLOSE_MIM
+            landing_bottom = bottom
+            landing_top = landing_bottom + LEAD
+            mim_bottom = landing_top + LANDING_GAP + mim.M5_ENCLOSE_MIM
+            plates = mim.draw_cmim(cell, w, l, plate_left, mim_bottom)
+            outline = plates["bottom"].box
+
+            # top plate: lead down out of the MIM to a TopVia1 landing
+            middle = rules.snap(outline.center().x)
+            top_plate = plates["top"].box
+            draw(cell, "TopMetal1", db.Box(middle - LEAD // 2, landing_bottom, middle + LEAD // 2, top_plate.bottom + LEAD))
+            cut_span = LANDING_CUTS * rules.TOPVIA1_SIZE + (LANDING_CUTS - 1) * rules.TOPVIA1_SPACE
+            cuts = vias.square(middle, landing_bottom + LEAD // 2, cut_span)
+            mim.draw_topvia1(cell, cuts)
+            drop_y = landing_bottom + LEAD // 2
+            vias.via_stack(cell, middle, drop_y, "Metal4", "Metal5")
+            terminals.append(CapTerminal(device.terminal("top"), middle, drop_y + vias.PAD["Metal4"] // 2))
+
+            # bottom plate: Via4 in the plate's lower margin
+            plate_x = rules.snap(outline.left + (middle - outline.left) // 2)
+            plate_y = outline.bottom + mim.M5_ENCLOSE_MIM // 2
+            vias.via_stack(cell, plate_x, plate_y, "Metal4", "Metal5", pads="inner")
+            draw(cell, "Metal4", vias.square(plate_x, plate_y, vias.PAD["Metal4"]))
+            terminals.append(CapTerminal(device.terminal("bottom"), plate_x, plate_y + vias.PAD["Metal4"] // 2))
+            x = outline.right + CAP_GAP
+    return terminals
+
+
+# The cell
+
+def build(subckt):
+    """The ota layout from its subcircuit; returns (layout, top cell)."""
+    missing = set(PORTS) - set(subckt.ports)
+    if missing:
+        raise ValueError(f"subcircuit {subckt.name} lacks the ports {', '.join(sorted(missing))}")
+    transistors = [device for device in subckt.devices if device.model in mos.MODELS]
+    capacitors = [device for device in subckt.devices if device.model == "cap_cmim"]
+    layout = rules.new_layout()
+    top = layout.create_cell(CELL)
+
+    # rows
+    nrow, nplaced, nring = draw_row(layout, [d for d in transistors if d.model == "sg13_hv_nmos"], NMOS_ROW, "n")
+    prow, pplaced, pring = draw_row(layout, [d for d in transistors if d.model == "sg13_hv_pmos"], PMOS_ROW, "p")
+
+    # tracks: every net that a strap or a capacitor reaches
+    nets = []
+    for one in nplaced + pplaced:
+        for role in one.mos.pads:
+            net = one.device.terminal(role)
+            if net in ("vdd", "vss"):
+                raise ValueError(f"{one.device.name}: {role} on {net} needs a supply strap, which this floorplan lacks")
+            if net not in nets:
+                nets.append(net)
+    for device in capacitors:
+        for role in ("top", "bottom"):
+            net = device.terminal(role)
+            if net in ("vdd", "vss"):
+                raise ValueError(f"{device.name}: {role} plate on {net}, which this floorplan does not route")
+            if net not in nets:
+                nets.append(net)
+    for port in PORTS:
+        if port not in ("vdd", "vss") and port not in nets:
+            raise ValueError(f"port {port} reaches no device")
+
+    # place: NMOS row at the origin, channel above it, PMOS row above the channel
+    channel_bottom = nring.outer.top + CHANNEL_MARGIN
+    channel = Channel(channel_bottom, nets)
+    well_margin = rules.NWELL_ENCLOSE_NTIE
+    prow_bottom = channel.top + CHANNEL_MARGIN + well_margin
+    poffset = db.Trans(0, prow_bottom - pring.outer.bottom)
+    top.insert(db.CellInstArray(nrow.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(prow.cell_index(), poffset))
+    for one in pplaced:
+        one.trans = poffset * one.trans
+
+    # straps
+    for one in nplaced + pplaced:
+        for role in one.mos.pads:
+            channel.strap(top, one.device.terminal(role), one.pad(role))
+
+    # capacitors above the PMOS ring, brought down across it on Metal4
+    ptop = pring.outer.top + poffset.disp.y + well_margin
+    terminals = draw_caps(top, capacitors, nring.outer.left, ptop + CAP_ROW_LIFT)
+    for terminal in terminals:
+        channel.drop(top, terminal.net, terminal.x, terminal.top)
+
+    # ports
+    tracks = channel.draw_tracks(top)
+    for port in PORTS:
+        if port in tracks:
+            box = tracks[port]
+            label(top, "Metal3", db.Box(box.left, box.bottom, box.left + box.height(), box.top), port)
+    vdd_side = poffset * pring.sides["top"]
+    vss_side = nring.sides["bottom"]
+    label(top, "Metal1", db.Box(vdd_side.left, vdd_side.bottom, vdd_side.left + vdd_side.height(), vdd_side.top), "vdd")
+    label(top, "Metal1", db.Box(vss_side.left, vss_side.bottom, vss_side.left + vss_side.height(), vss_side.top), "vss")
+    return layout, top
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python -m goplas.layout.ota NETLIST GDS", file=sys.stderr)
+        return 2
+    subckt = read_subckt(argv[0])
+    layout, _ = build(subckt)
+    Path(argv[1]).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(argv[1])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
