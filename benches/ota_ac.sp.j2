@@ -1,0 +1,49 @@
+* OTA open loop: operating point and AC response with an ideal common-mode loop
+.include {{ header }}
+.include {{ netlist }}
+
+Xdut vdd vss inp inn outp outn vcm ibias phi1 phi2 ota
+
+* supplies and bias
+Vdd vdd 0 {{ vdd }}
+Vss vss 0 0
+Ibias ibias 0 {{ ibias }}
+Vcm vcm 0 {{ vcm }}
+
+* phi1 held closed so that the refresh capacitors sit between vcm and vbn
+Vphi1 phi1 0 {{ vdd }}
+Vphi2 phi2 0 0
+
+* load
+Cloadp outp 0 {{ cload }}
+Cloadn outn 0 {{ cload }}
+
+* differential input around vcm
+* The servo closes the loop at DC only (time constant 1e12 s), so any offset
+* is cancelled in the operating point and the AC sweep sees the open loop.
+Vin ind 0 dc 0 ac 1
+Einp inp vcm ind srv 0.5
+Einn inn vcm srv ind 0.5
+Esense sense 0 outp outn 1
+Rservo sense srv 1e12
+Cservo srv 0 1
+
+* ideal common-mode loop onto the cell's cmfb net
+Bcmfb xdut.cmfb 0 v = v(xdut.vbn) + {{ cm_gain }}*(0.5*(v(outp)+v(outn)) - v(vcm))
+
+* start the operating point at the balanced state
+.nodeset v(outp)={{ vcm }} v(outn)={{ vcm }}
+
+.control
+op
+print v(outp) v(outn) v(xdut.cmfb) v(xdut.vbn) i(vdd) v(srv)
+{% for probe in probes %}
+print {{ probe }}
+{% endfor %}
+ac dec {{ points_per_decade }} {{ fstart }} {{ fstop }}
+let h = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata {{ data }} h
+.endc
+.end

@@ -1,0 +1,35 @@
+* OTA DC transfer around the balance point, open loop, ideal common-mode loop
+.include {{ header }}
+.include {{ netlist }}
+
+Xdut vdd vss inp inn outp outn vcm ibias phi1 phi2 ota
+
+* supplies and bias
+Vdd vdd 0 {{ vdd }}
+Vss vss 0 0
+Ibias ibias 0 {{ ibias }}
+Vcm vcm 0 {{ vcm }}
+Vphi1 phi1 0 {{ vdd }}
+Vphi2 phi2 0 0
+
+* differential input, no servo; each sweep starts at balance
+Vin ind 0 dc 0
+Einp inp vcm ind 0 0.5
+Einn inn vcm 0 ind 0.5
+
+Bcmfb xdut.cmfb 0 v = v(xdut.vbn) + {{ cm_gain }}*(0.5*(v(outp)+v(outn)) - v(vcm))
+
+* start the operating point at the balanced state
+.nodeset v(outp)={{ vcm }} v(outn)={{ vcm }}
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc Vin 0 {{ span }} {{ step }}
+let d = v(outp) - v(outn)
+wrdata {{ data_up }} d
+dc Vin 0 {{ -span }} {{ -step }}
+let d = v(outp) - v(outn)
+wrdata {{ data_down }} d
+.endc
+.end

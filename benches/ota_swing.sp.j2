@@ -1,0 +1,36 @@
+* OTA output swing: differential output forced along a sweep, input read back
+.include {{ header }}
+.include {{ netlist }}
+
+Xdut vdd vss inp inn outp outn vcm ibias phi1 phi2 ota
+
+* supplies and bias
+Vdd vdd 0 {{ vdd }}
+Vss vss 0 0
+Ibias ibias 0 {{ ibias }}
+Vcm vcm 0 {{ vcm }}
+Vphi1 phi1 0 {{ vdd }}
+Vphi2 phi2 0 0
+
+* Each sweep starts at balance and walks out towards a rail.
+* The loop drives the input so that the differential output follows vtarget.
+* Node err holds the differential input in microvolts, well above vntol.
+Vtarget target 0 dc 0
+Berr err 0 v = {{ loop_gain }}*(v(target) - v(outp) + v(outn))
+Einp inp vcm err 0 {{ 0.5e-6 }}
+Einn inn vcm 0 err {{ 0.5e-6 }}
+
+Bcmfb xdut.cmfb 0 v = v(xdut.vbn) + {{ cm_gain }}*(0.5*(v(outp)+v(outn)) - v(vcm))
+
+* start the operating point at the balanced state
+.nodeset v(outp)={{ vcm }} v(outn)={{ vcm }}
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc Vtarget 0 {{ reach }} {{ step }}
+wrdata {{ data_up }} v(outp) v(outn) v(err)
+dc Vtarget 0 {{ -reach }} {{ -step }}
+wrdata {{ data_down }} v(outp) v(outn) v(err)
+.endc
+.end

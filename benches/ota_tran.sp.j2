@@ -1,0 +1,44 @@
+* OTA with the switched-capacitor common-mode loop running
+.include {{ header }}
+.include {{ netlist }}
+
+Xdut vdd vss inp inn outp outn vcm ibias phi1 phi2 ota
+
+* supplies and bias
+Vdd vdd 0 {{ vdd }}
+Vss vss 0 0
+Ibias ibias 0 {{ ibias }}
+Vcm vcm 0 {{ vcm_cell }}
+
+* non-overlapping clocks, phi1 closed at t = 0
+Vphi1 phi1 0 pulse({{ vdd }} 0 {{ phi1_fall }} {{ edge }} {{ edge }} {{ phi1_low }} {{ period }})
+Vphi2 phi2 0 pulse(0 {{ vdd }} {{ phi2_rise }} {{ edge }} {{ edge }} {{ phi2_high }} {{ period }})
+
+* load
+Cloadp outp 0 {{ cload }}
+Cloadn outn 0 {{ cload }}
+
+* differential input around vcm, DC servo as in the AC bench
+{% if tone_amplitude %}
+Vin ind 0 dc 0 sin(0 {{ tone_amplitude }} {{ tone_frequency }})
+{% else %}
+Vin ind 0 dc 0
+{% endif %}
+Einp inp vcm ind srv 0.5
+Einn inn vcm srv ind 0.5
+Esense sense 0 outp outn 1
+Rservo sense srv 1e12
+Cservo srv 0 1
+
+* cmfb floats at DC, so the operating point starts it where the ideal loop put it
+.ic v(xdut.cmfb)={{ cmfb_start }}
+.nodeset v(outp)={{ vcm }} v(outn)={{ vcm }}
+
+.control
+tran {{ step }} {{ stop }}
+set wr_singlescale
+set wr_vecnames
+rusage trantime tranpoints
+wrdata {{ data }} v(outp) v(outn) v(xdut.cmfb) i(vdd) v(ind)
+.endc
+.end

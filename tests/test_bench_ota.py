@@ -1,0 +1,346 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from goplas.benches import ota
+from goplas.benches.ota import BenchError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def two_pole(frequency, gain_db, first_pole, second_pole):
+    s = 1j * np.asarray(frequency)
+    return 10 ** (gain_db / 20) / ((1 + s / first_pole) * (1 + s / second_pole))
+
+
+def two_pole_expected(gain_db, first_pole, second_pole):
+    def excess(log_frequency):
+        return abs(two_pole(10 ** log_frequency, gain_db, first_pole, second_pole)) - 1
+    ugf = 10 ** brentq(excess, -3, 12, xtol=1e-12)
+    margin = 180 - math.degrees(math.atan(ugf / first_pole) + math.atan(ugf / second_pole))
+    return ugf, margin
+
+
+def second_pole_for_margin(margin, gain_db=90.0, first_pole=30.0):
+    return brentq(lambda pole: two_pole_expected(gain_db, first_pole, pole)[1] - margin, 1e5, 1e9)
+
+
+FREQUENCY = np.logspace(-3, 9, 241)
+
+
+# Output files
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+GOOD_AC = " frequency       h               h\n 1.0e-03  4.0e+04 -1.0e+00\n 1.0e+00  3.9e+04 -3.0e+02\n"
+
+
+def test_read_columns_good(tmp_path):
+    frequency, real, imaginary = ota.read_columns(write(tmp_path / "ac.txt", GOOD_AC), ["frequency", "h", "h"])
+    assert frequency == pytest.approx([1e-3, 1.0])
+    assert imaginary == pytest.approx([-1.0, -300.0])
+
+
+def test_read_columns_missing_file(tmp_path):
+    with pytest.raises(BenchError, match="no such file"):
+        ota.read_columns(tmp_path / "absent.txt", ["frequency", "h", "h"])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    (GOOD_AC.replace("frequency", "time"), "columns"),
+    (GOOD_AC + " 2.0e+00  garbage  1.0\n", "unparsed"),
+    (GOOD_AC + " 2.0e+00  1.0\n", "fields"),
+    (GOOD_AC.replace("3.9e+04", "nan"), "NaN"),
+    (" frequency       h               h\n 1.0e-03  4.0e+04 -1.0e+00\n", "fewer than two"),
+])
+def test_read_columns_rejects(tmp_path, text, message):
+    with pytest.raises(BenchError, match=message):
+        ota.read_columns(write(tmp_path / "ac.txt", text), ["frequency", "h", "h"])
+
+
+def test_read_prints():
+    text = "v(outp) = 1.650136e+00\ni(vdd) = -9.99170e-06\n"
+    assert ota.read_prints(text, ["v(outp)", "i(vdd)"]) == {"v(outp)": 1.650136, "i(vdd)": -9.9917e-06}
+
+
+@pytest.mark.parametrize("text", ["v(outn) = 1.6\n", "v(outp) = nan\n", "v(outp) = 1.6.5\n"])
+def test_read_prints_rejects(text):
+    with pytest.raises(BenchError):
+        ota.read_prints(text, ["v(outp)"])
+
+
+# Open-loop response
+def test_two_pole_figures():
+    response = two_pole(FREQUENCY, 90.0, 30.0, 20e6)
+    ugf, margin = two_pole_expected(90.0, 30.0, 20e6)
+    figures = ota.open_loop_figures(FREQUENCY, response)
+    assert figures["dc_gain_db"] == pytest.approx(90.0, abs=1e-6)
+    assert figures["ugf_hz"] == pytest.approx(ugf, rel=5e-3)
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.2)
+
+
+@pytest.mark.parametrize("gain_db", [69.9, 70.1])
+def test_dc_gain_either_side_of_limit(gain_db):
+    figures = ota.open_loop_figures(FREQUENCY, two_pole(FREQUENCY, gain_db, 300.0, 50e6))
+    assert (figures["dc_gain_db"] >= 70) == (gain_db >= 70)
+
+
+@pytest.mark.parametrize("margin", [59.8, 60.2])
+def test_phase_margin_either_side_of_limit(margin):
+    response = two_pole(FREQUENCY, 90.0, 30.0, second_pole_for_margin(margin))
+    figures = ota.open_loop_figures(FREQUENCY, response)
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.1)
+    assert (figures["phase_margin_deg"] >= 60) == (margin >= 60)
+
+
+def test_never_crosses_unity():
+    frequency = np.logspace(-3, 3, 121)
+    with pytest.raises(BenchError, match="never crosses"):
+        ota.open_loop_figures(frequency, two_pole(frequency, 90.0, 30.0, 20e6))
+
+
+def test_below_unity_at_dc():
+    with pytest.raises(BenchError, match="no amplifier"):
+        ota.open_loop_figures(FREQUENCY, two_pole(FREQUENCY, -1.0, 30.0, 20e6))
+
+
+def test_inverted_response():
+    with pytest.raises(BenchError, match="inverted"):
+        ota.open_loop_figures(FREQUENCY, -two_pole(FREQUENCY, 90.0, 30.0, 20e6))
+
+
+@pytest.mark.parametrize("flatness, fails", [(0.09, False), (0.11, True)])
+def test_flatness_limit(flatness, fails):
+    response = two_pole(FREQUENCY, 90.0, 30.0, 20e6)
+    response[0] *= 10 ** (flatness / 20)
+    if fails:
+        with pytest.raises(BenchError, match="not flat"):
+            ota.open_loop_figures(FREQUENCY, response)
+    else:
+        ota.open_loop_figures(FREQUENCY, response)
+
+
+@pytest.mark.parametrize("phase, fails", [(9.5, False), (10.5, True)])
+def test_dc_phase_limit(phase, fails):
+    response = two_pole(FREQUENCY, 90.0, 30.0, 20e6) * np.exp(1j * math.radians(phase))
+    if fails:
+        with pytest.raises(BenchError, match="inverted"):
+            ota.open_loop_figures(FREQUENCY, response)
+    else:
+        ota.open_loop_figures(FREQUENCY, response)
+
+
+def test_nan_in_response():
+    response = two_pole(FREQUENCY, 90.0, 30.0, 20e6)
+    response[100] = np.nan
+    with pytest.raises(BenchError, match="NaN"):
+        ota.open_loop_figures(FREQUENCY, response)
+
+
+def peaked(first_phase, later_phase):
+    """Gain that crosses 0 dB down, comes back up through it and falls again."""
+    frequency = np.logspace(0, 6, 61)
+    gain_db = np.interp(np.log10(frequency), [0, 1, 3, 4, 5, 6], [40, 40, -5, 3, -5, -40])
+    phase = np.where(np.log10(frequency) < 3.5, first_phase, later_phase)
+    phase[:5] = 0.0
+    return frequency, 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("first_phase, later_phase", [(-100.0, -150.0), (-150.0, -100.0)])
+def test_least_margin_over_crossings(first_phase, later_phase):
+    frequency, response = peaked(first_phase, later_phase)
+    crossings = ota.unity_crossings(frequency, response)
+    assert len(crossings) == 3
+    figures = ota.open_loop_figures(frequency, response)
+    assert figures["ugf_hz"] == pytest.approx(crossings[0][0])
+    assert figures["ugf_hz"] < 1e3
+    assert figures["phase_margin_deg"] == pytest.approx(30.0, abs=1e-6)
+
+
+def test_crossing_interpolation():
+    frequency = np.array([1.0, 10.0, 100.0])
+    response = np.array([100.0, 10 ** (10 / 20), 10 ** (-30 / 20)]) * np.exp(-1j * np.radians([0.0, 80.0, 120.0]))
+    (ugf, phase), = ota.unity_crossings(frequency, response)
+    assert ugf == pytest.approx(10 ** 1.25)
+    assert phase == pytest.approx(-90.0)
+
+
+def test_recorded_response(tmp_path):
+    # the case file is a wrdata file behind one comment line
+    lines = (CASES / "ota_ac_tt.txt").read_text().splitlines()
+    assert lines[0].startswith("# generated")
+    path = write(tmp_path / "ota_ac.txt", "\n".join(lines[1:]) + "\n")
+    frequency, real, imaginary = ota.read_columns(path, ["frequency", "h", "h"])
+    figures = ota.open_loop_figures(frequency, real + 1j * imaginary)
+    assert figures["dc_gain_db"] == pytest.approx(92.29, abs=0.01)
+    assert figures["ugf_hz"] == pytest.approx(9.486e5, rel=1e-3)
+    assert figures["phase_margin_deg"] == pytest.approx(88.12, abs=0.01)
+
+
+# DC sweep and swing
+def test_dc_slope_gain():
+    offset = np.linspace(-50e-6, 50e-6, 101)
+    assert ota.dc_slope_gain(offset, 2.0 * np.tanh(1e4 * (offset - 3e-6))) == pytest.approx(2e4, rel=1e-3)
+
+
+def test_dc_slope_gain_sign():
+    offset = np.linspace(-50e-6, 50e-6, 101)
+    assert ota.dc_slope_gain(offset[::-1], -1e4 * offset[::-1]) == pytest.approx(-1e4)
+
+
+def test_dc_slope_two_zeros():
+    offset = np.linspace(-1.0, 1.0, 41)
+    with pytest.raises(BenchError, match="2 times"):
+        ota.dc_slope_gain(offset, offset ** 2 - 0.25)
+
+
+def sweep(limit, gain_inside_db, gain_outside_db, sign=1, reach=2.8, step=0.01, vcm=1.65):
+    differential = sign * np.arange(0, reach + step / 2, step)
+    gain = np.where(np.abs(differential[1:]) <= limit + 1e-9, 10 ** (gain_inside_db / 20),
+                    10 ** (gain_outside_db / 20))
+    input_uv = np.concatenate(([0.0], np.cumsum(np.diff(differential) / gain))) * 1e6
+    return vcm + differential / 2, vcm - differential / 2, input_uv
+
+
+def test_swing_ends():
+    low, high = ota.output_swing([sweep(2.2, 90, 60), sweep(2.2, 90, 60, sign=-1)], 70)
+    assert low == pytest.approx(1.65 - 1.1)
+    assert high == pytest.approx(1.65 + 1.1)
+
+
+@pytest.mark.parametrize("up, down", [(2.2, 2.0), (2.0, 2.2)])
+def test_swing_worse_side(up, down):
+    low, high = ota.output_swing([sweep(up, 90, 60), sweep(down, 90, 60, sign=-1)], 70)
+    assert low == pytest.approx(1.65 - 1.0)
+    assert high == pytest.approx(1.65 + 1.0)
+
+
+@pytest.mark.parametrize("outside_db, reaches_end", [(69.9, False), (70.1, True)])
+def test_swing_floor(outside_db, reaches_end):
+    low, high = ota.output_swing([sweep(1.0, 90, outside_db), sweep(1.0, 90, outside_db, sign=-1)], 70)
+    assert (high == pytest.approx(1.65 + 1.4)) == reaches_end
+
+
+def test_swing_low_gain_at_balance():
+    with pytest.raises(BenchError, match="at balance"):
+        ota.output_swing([sweep(2.0, 60, 60), sweep(2.0, 60, 60, sign=-1)], 70)
+
+
+def test_swing_nan():
+    outp, outn, input_uv = sweep(2.0, 90, 60)
+    outp[3] = np.nan
+    with pytest.raises(BenchError, match="not finite"):
+        ota.output_swing([(outp, outn, input_uv)], 70)
+
+
+# Common-mode error and averages
+def common_mode_wave(error_mv, periods=30, clock=ota.Clock()):
+    """Outputs whose common mode is vcm + error at the end of each phi2, and far off elsewhere."""
+    time = np.linspace(0, periods * clock.period, periods * 400 + 1)
+    middle = np.full_like(time, ota.VCM + 0.1)
+    for k in range(periods):
+        near = np.abs(time - clock.phi2_end(k)) < 100e-9
+        middle[near] = ota.VCM + error_mv * 1e-3
+    swing = 0.5 * np.sin(2 * np.pi * time / 7e-6)
+    return time, middle + swing, middle - swing
+
+
+@pytest.mark.parametrize("error_mv", [19.9, 20.1, -20.1])
+def test_common_mode_error(error_mv):
+    time, outp, outn = common_mode_wave(error_mv)
+    measured = ota.common_mode_error_mv(time, outp, outn, ota.Clock(), 30)
+    assert measured == pytest.approx(error_mv, abs=1e-9)
+    assert (abs(measured) <= 20) == (abs(error_mv) <= 20)
+
+
+@pytest.mark.parametrize("drift_mv, fails", [(0.99, False), (1.01, True), (-0.99, False), (-1.01, True)])
+def test_settled_limit(drift_mv, fails):
+    samples = [3.0] * 5 + [3.0 + drift_mv] * 5
+    if fails:
+        with pytest.raises(BenchError, match="not settled"):
+            ota.settled_mean(samples, 5, 1.0)
+    else:
+        assert ota.settled_mean(samples, 5, 1.0) == pytest.approx(3.0 + drift_mv)
+
+
+def test_settled_too_few_and_nan():
+    with pytest.raises(BenchError, match="need 10"):
+        ota.settled_mean([1.0] * 9, 5, 1.0)
+    with pytest.raises(BenchError, match="NaN"):
+        ota.settled_mean([1.0] * 9 + [np.nan], 5, 1.0)
+
+
+def test_sample_outside_transient():
+    time, outp, outn = common_mode_wave(0.0, periods=10)
+    with pytest.raises(BenchError, match="outside"):
+        ota.common_mode_error_mv(time, outp, outn, ota.Clock(), 30)
+
+
+def test_window_average():
+    time = np.linspace(0, 1e-3, 1001)
+    current = -10e-6 + 1e-6 * np.sin(2 * np.pi * time / 1e-4)
+    assert ota.window_average(time, current, 2e-4, 6e-4) == pytest.approx(-10e-6, rel=1e-4)
+    with pytest.raises(BenchError, match="outside"):
+        ota.window_average(time, current, 2e-4, 2e-3)
+
+
+def test_tone_response():
+    frequency = 1e6
+    time = np.sort(np.random.default_rng(1).uniform(0, 20e-6, 4000))
+    stimulus = 1e-3 * np.sin(2 * np.pi * frequency * time)
+    output = 0.9e-3 * np.sin(2 * np.pi * frequency * time - math.radians(92)) + 2e-3 + 50 * time
+    ratio = ota.tone_response(time, stimulus, output, frequency, 2e-6, 20e-6)
+    assert abs(ratio) == pytest.approx(0.9, rel=1e-3)
+    assert math.degrees(np.angle(ratio)) == pytest.approx(-92, abs=0.1)
+
+
+# Runs
+def test_ngspice_error_fails(tmp_path):
+    deck = write(tmp_path / "bad.sp", "* bad\nV1 a 0 dc 1\nR1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n")
+    with pytest.raises(BenchError):
+        ota.run_ngspice(tmp_path, deck)
+
+
+def test_missing_environment(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert ota.main([]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+def test_missing_header(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(write(tmp_path / "cells.spice", "* none\n")))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    assert ota.main([]) == 1
+
+
+# Second simulations on the schematic at tt
+@pytest.fixture(scope="module")
+def comparison(tmp_path_factory):
+    setting = ota.standalone_setting(tmp_path_factory.mktemp("ota_compare"), "tt")
+    pairs, _, _ = ota.compare(setting)
+    return pairs
+
+
+@pytest.mark.parametrize("name, tolerance", [
+    ("dc_gain_db", 0.5),
+    ("dc_gain_hand_db", 3.0),
+    ("dc_gain_sign", 0.0),
+    ("ugf_gain_db", 1.0),
+    ("phase_margin_deg", 2.0),
+    ("cm_shift_mv", 1.0),
+    ("swing_low_v", 0.15),
+    ("swing_high_v", 0.15),
+    ("idd_ua", 0.5),
+])
+def test_second_simulation_agrees(comparison, name, tolerance):
+    bench, second = comparison[name]
+    assert second == pytest.approx(bench, abs=tolerance)
