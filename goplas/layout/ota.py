@@ -24,9 +24,11 @@ SUPPLY = {"sg13_hv_pmos": "vdd", "sg13_hv_nmos": "vss"}
 TERMINALS = {"sg13_hv_nmos": ("d", "g", "s", "b"), "sg13_hv_pmos": ("d", "g", "s", "b"), "cap_cmim": ("top", "bottom")}
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
-# Floorplan: rows from the left, a name in brackets is drawn mirrored.
-# Matched pairs sit mirror-symmetric about the tail and the sinks.
-PMOS_ROW = ["MPB", "MPBN", "MPBN2", "MPBP2", "MPL1", "MPC1", "MP1", "MPT", "[MP2]", "[MPC2]", "[MPL2]"]
+# Floorplan: rows from the left, a name in brackets is drawn mirrored and
+# NAME:k is the k-th part of a device split in equal parts. Matched pairs sit
+# mirror-symmetric, and the input pair's halves share one centroid (ABBA).
+PMOS_ROW = ["MPB", "MPBN", "MPBN2", "MPBP2", "MPT", "MPL1", "MPC1",
+            "MP1:1", "MP2:1", "[MP2:2]", "[MP1:2]", "[MPC2]", "[MPL2]"]
 NMOS_ROW = ["MNBN", "MNBN2", "MNBP2", "MS1", "MS2", "MS3", "MS4", "MNS1", "MNC1",
             "[MNC2]", "[MNS2]", "[MS8]", "[MS7]", "[MS6]", "[MS5]"]
 CAP_ROW = ["CS1", "CR1", "CR2", "CS2"]
@@ -36,7 +38,6 @@ DEVICE_GAP = 300
 RING_CLEARANCE = 300
 CHANNEL_MARGIN = 600
 CAP_GAP = 3000
-CAP_ROW_LIFT = 2000
 
 # Cap terminals: the top plate's TopMetal1 lead and its landing below the plate
 LEAD = 2100
@@ -164,16 +165,26 @@ class Placed:
 
 
 def ordered(devices, plan):
-    """Devices in the plan's order with a mirror flag each; unplanned ones follow."""
+    """Devices in the plan's order as (device, mirrored, part, parts); unplanned ones follow.
+
+    A name that the plan gives as NAME:1, NAME:2 ... is drawn in that many
+    parts, each with its share of the fingers. A device whose fingers don't
+    divide evenly is drawn whole at its first place.
+    """
     by_name = {plain_name(device.name): device for device in devices}
-    rows, used = [], set()
-    for entry in plan:
-        mirrored = entry.startswith("[")
-        name = entry.strip("[]")
-        if name in by_name:
-            rows.append((by_name[name], mirrored))
-            used.add(name)
-    rows += [(device, False) for device in devices if plain_name(device.name) not in used]
+    entries = [(entry.strip("[]").partition(":")[0], entry.startswith("[")) for entry in plan]
+    counts = {name: sum(other == name for other, _ in entries) for name, _ in entries}
+    rows, seen = [], {}
+    for name, mirrored in entries:
+        if name not in by_name:
+            continue
+        device = by_name[name]
+        parts = counts[name] if device.model in mos.MODELS and device.params["ng"] % counts[name] == 0 else 1
+        part = seen.get(name, 0) + 1
+        seen[name] = part
+        if part <= parts:
+            rows.append((device, mirrored, part, parts))
+    rows += [(device, False, 1, 1) for device in devices if plain_name(device.name) not in seen]
     return rows
 
 
@@ -194,13 +205,14 @@ def draw_row(layout, devices, plan, kind):
     row = layout.create_cell(f"{CELL}_{kind}row")
     placed = []
     cursor = 0
-    for device, mirrored in ordered(devices, plan):
+    for device, mirrored, part, parts in ordered(devices, plan):
         check_bulk(device)
         to_rail = device.terminal("s") == supply
+        w = rules.nanometres(device.params["w"] / parts * 1e6)
+        l = rules.nanometres(device.params["l"] * 1e6)
         for copy in range(copies(device)):
-            name = device.name if copies(device) == 1 else f"{device.name}_{copy + 1}"
-            drawn = mos.draw_mos(layout, name, device.model, rules.nanometres(device.params["w"] * 1e6),
-                                 rules.nanometres(device.params["l"] * 1e6), int(device.params["ng"]), source_pad=not to_rail)
+            name = device.name + f"_{part}" * (parts > 1) + f"_{copy + 1}" * (copies(device) > 1)
+            drawn = mos.draw_mos(layout, name, device.model, w, l, int(device.params["ng"]) // parts, source_pad=not to_rail)
             if kind == "n":
                 trans = db.Trans.M90 if mirrored else db.Trans.R0
             else:
@@ -249,36 +261,34 @@ class CapTerminal:
 
 
 def draw_caps(cell, devices, left, bottom):
-    """The capacitors in a row from (left, bottom), each with its two terminals brought down on Metal4.
+    """The capacitors in a row from (left, bottom), each with both terminals brought down to Metal4.
 
-    Returns the terminals: for each, where a Metal4 line down to a track starts.
+    The top plate leaves its MIM downwards on a TopMetal1 lead to a TopVia1
+    landing under the capacitor; the bottom plate takes a Via4 in its lower
+    margin. Returns the terminals, each where a Metal4 line down to a track
+    starts.
     """
     terminals = []
     x = left
-    for device, _ in ordered(devices, CAP_ROW):
+    for device, *_ in ordered(devices, CAP_ROW):
         for _copy in range(copies(device)):
             w = rules.nanometres(device.params["w"] * 1e6)
             l = rules.nanometres(device.params["l"] * 1e6)
-            plate_left = x + mim.M5_ENCLOSE_MIM
-            landing_bottom = bottom
-            landing_top = landing_bottom + LEAD
-            mim_bottom = landing_top + LANDING_GAP + mim.M5_ENCLOSE_MIM
-            plates = mim.draw_cmim(cell, w, l, plate_left, mim_bottom)
+            mim_bottom = bottom + LEAD + LANDING_GAP + mim.M5_ENCLOSE_MIM
+            plates = mim.draw_cmim(cell, w, l, x + mim.M5_ENCLOSE_MIM, mim_bottom)
             outline = plates["bottom"].box
 
-            # top plate: lead down out of the MIM to a TopVia1 landing
+            # top plate
             middle = rules.snap(outline.center().x)
-            top_plate = plates["top"].box
-            draw(cell, "TopMetal1", db.Box(middle - LEAD // 2, landing_bottom, middle + LEAD // 2, top_plate.bottom + LEAD))
+            draw(cell, "TopMetal1", db.Box(middle - LEAD // 2, bottom, middle + LEAD // 2, plates["top"].box.bottom + LEAD))
             cut_span = LANDING_CUTS * rules.TOPVIA1_SIZE + (LANDING_CUTS - 1) * rules.TOPVIA1_SPACE
-            cuts = vias.square(middle, landing_bottom + LEAD // 2, cut_span)
-            mim.draw_topvia1(cell, cuts)
-            drop_y = landing_bottom + LEAD // 2
-            vias.via_stack(cell, middle, drop_y, "Metal4", "Metal5")
-            terminals.append(CapTerminal(device.terminal("top"), middle, drop_y + vias.PAD["Metal4"] // 2))
+            landing_y = bottom + LEAD // 2
+            mim.draw_topvia1(cell, vias.square(middle, landing_y, cut_span))
+            vias.via_stack(cell, middle, landing_y, "Metal4", "Metal5")
+            terminals.append(CapTerminal(device.terminal("top"), middle, landing_y + vias.PAD["Metal4"] // 2))
 
-            # bottom plate: Via4 in the plate's lower margin
-            plate_x = rules.snap(outline.left + (middle - outline.left) // 2)
+            # bottom plate
+            plate_x = rules.snap(outline.left + (middle - outline.left) / 2)
             plate_y = outline.bottom + mim.M5_ENCLOSE_MIM // 2
             vias.via_stack(cell, plate_x, plate_y, "Metal4", "Metal5", pads="inner")
             draw(cell, "Metal4", vias.square(plate_x, plate_y, vias.PAD["Metal4"]))
@@ -334,14 +344,17 @@ def build(subckt):
     for one in pplaced:
         one.trans = poffset * one.trans
 
-    # straps
-    for one in nplaced + pplaced:
+    # straps: Metal2 up from the NMOS row, Metal4 down from the PMOS row
+    for one in nplaced:
         for role in one.mos.pads:
             channel.strap(top, one.device.terminal(role), one.pad(role))
+    for one in pplaced:
+        for role in one.mos.pads:
+            channel.strap(top, one.device.terminal(role), one.pad(role), "Metal4")
 
-    # capacitors above the PMOS ring, brought down across it on Metal4
-    ptop = pring.outer.top + poffset.disp.y + well_margin
-    terminals = draw_caps(top, capacitors, nring.outer.left, ptop + CAP_ROW_LIFT)
+    # capacitors right of the PMOS row, over the channel's far end
+    pright = pring.outer.right + well_margin
+    terminals = draw_caps(top, capacitors, pright + CAP_GAP, channel.top + CHANNEL_MARGIN)
     for terminal in terminals:
         channel.drop(top, terminal.net, terminal.x, terminal.top)
 

@@ -28,6 +28,7 @@ class Channel:
         self.bottom = bottom
         self.nets = list(nets)
         self.spans = {net: [] for net in self.nets}
+        self.verticals = []
 
     @property
     def top(self):
@@ -38,6 +39,14 @@ class Channel:
             raise KeyError(f"no track for net {net}")
         return self.bottom + self.nets.index(net) * TRACK_PITCH + TRACK // 2
 
+    def claim(self, metal, box, net):
+        """Record a vertical wire; one of another net on its metal must keep the spacing."""
+        clearance = box.enlarged(TRACK_SPACE - 1, TRACK_SPACE - 1)
+        for other_metal, other, other_net in self.verticals:
+            if other_metal == metal and other_net != net and clearance.overlaps(other):
+                raise ValueError(f"{metal} wires of {net} and {other_net} meet at {box} and {other}")
+        self.verticals.append((metal, box, net))
+
     def track_box(self, net):
         xs = self.spans[net]
         if not xs:
@@ -45,29 +54,54 @@ class Channel:
         middle = self.center(net)
         return db.Box(min(xs) - TRACK_END - DROP // 2, middle - TRACK // 2, max(xs) + TRACK_END + DROP // 2, middle + TRACK // 2)
 
-    def strap(self, cell, net, pad):
-        """A Metal2 strap from a pad, of the strap's width, straight up or down to the net's track."""
+    def strap(self, cell, net, pad, metal="Metal2"):
+        """A strap from a Metal2 pad straight up or down to the net's track, of the pad's width.
+
+        On Metal4 the strap starts from a Via2 and Via3 stack in the pad, so
+        that it can cross Metal2 straps coming from the other side.
+        """
         if pad.width() != STRAP:
             raise ValueError(f"a pad of {pad.width()} nm does not fit a {STRAP} nm strap")
+        if metal not in ("Metal2", "Metal4"):
+            raise ValueError(f"no strap on {metal}")
         middle = self.center(net)
         x = pad.center().x
-        if middle > pad.top:
-            box = db.Box(pad.left, pad.bottom, pad.right, middle + TRACK // 2)
-        elif middle < pad.bottom:
-            box = db.Box(pad.left, middle - TRACK // 2, pad.right, pad.top)
+        start = pad
+        if metal == "Metal4":
+            center = pad.center()
+            vias.via_stack(cell, center.x, center.y, "Metal2", "Metal4", pads="inner")
+            start = vias.square(center.x, center.y, STRAP)
+        if middle > start.top:
+            box = db.Box(start.left, start.bottom, start.right, middle + TRACK // 2)
+        elif middle < start.bottom:
+            box = db.Box(start.left, middle - TRACK // 2, start.right, start.top)
         else:
             raise ValueError(f"a pad of {net} lies on its own track")
-        draw(cell, "Metal2", box)
-        vias.via(cell, "Metal2", x, middle)
+        self.claim(metal, box, net)
+        draw(cell, metal, box)
+        vias.via(cell, "Metal2" if metal == "Metal2" else "Metal3", x, middle)
         self.spans[net].append(x)
         return box
+
+    def rise(self, cell, net, x, bottom):
+        """A Metal4 line from height `bottom` up to the net's track, with its Via3."""
+        middle = self.center(net)
+        if bottom >= middle:
+            raise ValueError(f"a rise of {net} starts above its track")
+        box = db.Box(x - DROP // 2, bottom, x + DROP // 2, middle + DROP // 2)
+        self.claim("Metal4", box, net)
+        draw(cell, "Metal4", box)
+        vias.via(cell, "Metal3", x, middle)
+        self.spans[net].append(x)
 
     def drop(self, cell, net, x, top):
         """A Metal4 line from height `top` down to the net's track, with its Via3."""
         middle = self.center(net)
         if top <= middle:
             raise ValueError(f"a drop of {net} starts below its track")
-        draw(cell, "Metal4", db.Box(x - DROP // 2, middle - DROP // 2, x + DROP // 2, top))
+        box = db.Box(x - DROP // 2, middle - DROP // 2, x + DROP // 2, top)
+        self.claim("Metal4", box, net)
+        draw(cell, "Metal4", box)
         vias.via(cell, "Metal3", x, middle)
         self.spans[net].append(x)
 
