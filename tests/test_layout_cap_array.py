@@ -61,7 +61,9 @@ def test_unit_meets_its_rules():
     layout, cell = unit_cell()
     assert mim.unit_violations(cell) == []
     plates = mim.draw_cmim(layout.create_cell("second"), UNIT, UNIT)
-    assert plates["bottom"].box == plates["top"].box.enlarged(800, 800)
+    inset = mim.M5_ENCLOSE_MIM + mim.TM1_INSET_MIM
+    assert plates["top"].box.inside(plates["bottom"].box.enlarged(-inset, -inset))
+    assert plates["bottom"].box.center() == plates["top"].box.center()
     assert plates["top"].layer == mim.TOPMETAL1 and plates["bottom"].layer == mim.METAL5
 
 

@@ -398,7 +398,7 @@ def build(spec):
         direction = "down" if row == 0 else "up" if row == rows - 1 else "left" if column == 0 else "right"
         plate = geometry.plate(column, row)
         shapes(mim.METAL5).insert(_outward(plate, direction, -mim.M5_ENCLOSE_MIM, TAB_LENGTH, TAB_WIDTH // 2))
-        lead = _outward(plate, direction, -mim.M5_ENCLOSE_MIM - mim.TM1_INSET_MIM - LEAD, TAB_TOPVIA1[1], LEAD // 2)
+        lead = _outward(plate, direction, -min(plate.width(), plate.height()) // 2, TAB_TOPVIA1[1], LEAD // 2)
         shapes(mim.TOPMETAL1).insert(lead)
         middle = sum(TAB_TOPVIA1) // 2
         via = _outward(plate, direction, middle - mim.TOPVIA1_SIZE // 2, middle + mim.TOPVIA1_SIZE // 2, mim.TOPVIA1_SIZE // 2)

@@ -46,8 +46,8 @@ MIM_AREA_MAX = 5_625_000_000      # MIM.g, nm2
 # of up to 840 nm merges the cuts into one contact. We keep to that gap.
 VMIM_SPACE = 840
 
-# The top plate stays inside the MIM so that no TopMetal1 edge lies near a
-# MIM edge from outside (MIM.e); only the plate's leads cross it.
+# The top plate stays at least this far inside the MIM so that no TopMetal1
+# edge lies near a MIM edge from outside (MIM.e); only the plate's leads cross it.
 TM1_INSET_MIM = 200
 
 
@@ -108,9 +108,6 @@ def draw_cmim(cell, w, l, x=0, y=0):
 
     mim = mim_box(w, l, x, y)
     bottom = outline(w, l, x, y)
-    top = mim.enlarged(-TM1_INSET_MIM, -TM1_INSET_MIM)
-    if min(top.width(), top.height()) < TM1_WIDTH:
-        raise ValueError(f"top plate {top.width()} x {top.height()} nm is below TM1.a")
 
     # Vmim array
     margin = max(MIM_ENCLOSE_TOPVIA1, TM1_INSET_MIM + TM1_ENCLOSE_TOPVIA1)
@@ -118,11 +115,20 @@ def draw_cmim(cell, w, l, x=0, y=0):
     rows, y_offset = _cuts(l, TOPVIA1_SIZE, VMIM_SPACE, margin)
     pitch = TOPVIA1_SIZE + VMIM_SPACE
     vmim = _index(cell, VMIM)
+    cuts = db.Box()
     for row in range(rows):
         for column in range(columns):
             left = x + x_offset + column * pitch
             bottom_edge = y + y_offset + row * pitch
-            cell.shapes(vmim).insert(db.Box(left, bottom_edge, left + TOPVIA1_SIZE, bottom_edge + TOPVIA1_SIZE))
+            cut = db.Box(left, bottom_edge, left + TOPVIA1_SIZE, bottom_edge + TOPVIA1_SIZE)
+            cell.shapes(vmim).insert(cut)
+            cuts += cut
+
+    # Magic counts TopMetal1 beyond its contact region as wiring over the
+    # Metal5 plate, so the top plate only just encloses the cuts (TV1.d).
+    top = cuts.enlarged(TM1_ENCLOSE_TOPVIA1, TM1_ENCLOSE_TOPVIA1)
+    if min(top.width(), top.height()) < TM1_WIDTH:
+        raise ValueError(f"top plate {top.width()} x {top.height()} nm is below TM1.a")
 
     cell.shapes(_index(cell, MIM)).insert(mim)
     cell.shapes(_index(cell, METAL5)).insert(bottom)
