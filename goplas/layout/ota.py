@@ -313,25 +313,25 @@ def build(subckt):
     nrow, nplaced, nring = draw_row(layout, [d for d in transistors if d.model == "sg13_hv_nmos"], NMOS_ROW, "n")
     prow, pplaced, pring = draw_row(layout, [d for d in transistors if d.model == "sg13_hv_pmos"], PMOS_ROW, "p")
 
-    # tracks: every net that a strap or a capacitor reaches
-    nets = []
+    # tracks: every net that a strap or a capacitor reaches, those reached
+    # mostly from below (the NMOS row) low in the channel
+    reach = {}
     for one in nplaced + pplaced:
         for role in one.mos.pads:
             net = one.device.terminal(role)
             if net in ("vdd", "vss"):
                 raise ValueError(f"{one.device.name}: {role} on {net} needs a supply strap, which this floorplan lacks")
-            if net not in nets:
-                nets.append(net)
+            reach.setdefault(net, []).append(1 if one.mos.is_pmos else -1)
     for device in capacitors:
         for role in ("top", "bottom"):
             net = device.terminal(role)
             if net in ("vdd", "vss"):
                 raise ValueError(f"{device.name}: {role} plate on {net}, which this floorplan does not route")
-            if net not in nets:
-                nets.append(net)
+            reach.setdefault(net, []).append(1)
     for port in PORTS:
-        if port not in ("vdd", "vss") and port not in nets:
+        if port not in ("vdd", "vss") and port not in reach:
             raise ValueError(f"port {port} reaches no device")
+    nets = sorted(reach, key=lambda net: sum(reach[net]) / len(reach[net]))
 
     # place: NMOS row at the origin, channel above it, PMOS row above the channel
     channel_bottom = nring.outer.top + CHANNEL_MARGIN
