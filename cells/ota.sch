@@ -326,8 +326,8 @@ N 2600 30 2600 60 {}
 C {lab_pin.sym} 2600 60 0 1 {name=l181 lab=cmfb}
 C {sg13g2_pr/cap_cmim.sym} 2800 0 0 0 {name=CR1
 model=cap_cmim
-w=13u
-l=13u
+w=18u
+l=18u
 m=1
 spiceprefix=X
 }
@@ -337,8 +337,8 @@ N 2800 30 2800 60 {}
 C {lab_pin.sym} 2800 60 0 1 {name=l186 lab=cr_bp}
 C {sg13g2_pr/cap_cmim.sym} 3000 0 0 0 {name=CR2
 model=cap_cmim
-w=13u
-l=13u
+w=18u
+l=18u
 m=1
 spiceprefix=X
 }
