@@ -344,3 +344,16 @@ def comparison(tmp_path_factory):
 def test_second_simulation_agrees(comparison, name, tolerance):
     bench, second = comparison[name]
     assert second == pytest.approx(bench, abs=tolerance)
+
+
+def test_unit_devices(tmp_path):
+    table = {row["name"]: row for row in ota.run_devices(ota.standalone_setting(tmp_path, "tt"))}
+    assert set(table) == {row.name for row in ota.DEVICE_ROWS}
+    for row in ota.DEVICE_ROWS:
+        values = table[row.name]
+        if row.kind == "switch":
+            assert 1 < values["ron_kohm"] < 50
+        else:
+            assert values["id_ua"] == pytest.approx(row.current * 1e6, rel=0.05)
+            assert 2 < values["gm_id"] < 30
+            assert values["vdsat"] < values["vgs"]

@@ -529,14 +529,77 @@ def compare(setting):
     }, figures, notes
 
 
+# Unit devices for the hand calculation
+
+@dataclass
+class DeviceRow:
+    name: str
+    kind: str
+    w: str
+    l: str
+    ng: int
+    current: float = 0.0
+    vds: float = 0.0
+    level: float = 0.0
+
+
+DEVICE_ROWS = [
+    DeviceRow("MP1", "pmos", "20u", "1u", 4, 2e-6, 2.3),
+    DeviceRow("MPB", "pmos", "2u", "2u", 1, 1e-6, 0.9),
+    DeviceRow("MPL1", "pmos", "2u", "2u", 1, 1e-6, 0.25),
+    DeviceRow("MPC1", "pmos", "4u", "1u", 1, 1e-6, 1.4),
+    DeviceRow("MNS1", "nmos", "6u", "4u", 3, 3e-6, 0.3),
+    DeviceRow("MNC1", "nmos", "8u", "4u", 2, 1e-6, 1.35),
+    DeviceRow("MNBN", "nmos", "2u", "4u", 1, 1e-6, 0.79),
+    DeviceRow("MS1", "switch", "0.5u", "0.45u", 1, level=1.65),
+    DeviceRow("MS2", "switch", "0.5u", "0.45u", 1, level=0.79),
+]
+
+
+def run_devices(setting):
+    """Operating points of the unit devices, one dict a row."""
+    setting.folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(setting.folder)
+    deck = setting.folder / "ota_devices.sp"
+    render("ota_devices.sp.j2", deck, header=setting.header, vdd=setting.vdd, rows=DEVICE_ROWS)
+    log = run_ngspice(setting.folder, deck)
+    table = []
+    for row in DEVICE_ROWS:
+        model = "pmos" if row.kind == "pmos" else "nmos"
+        prefix = f"@n.x{row.name.lower()}.nsg13_hv_{model}"
+        names = [f"{prefix}[{quantity}]" for quantity in ("ids", "gm", "gds", "vth", "vdss", "cgg")]
+        values = read_prints(log, [f"v(g_{row.name.lower()})", *names])
+        current, gm, gds, vth, vdss, cgg = (values[name] for name in names)
+        gate = values[f"v(g_{row.name.lower()})"]
+        if row.kind == "switch":
+            gate_source, drain_source = gate - row.level, 1e-3
+        else:
+            gate_source, drain_source = (gate if model == "nmos" else setting.vdd - gate), row.vds
+        table.append({
+            "name": row.name, "size": f"{row.w}/{row.l} ng={row.ng}", "id_ua": abs(current) * 1e6,
+            "vgs": gate_source, "vds": drain_source,
+            "gm_us": gm * 1e6, "gds_ns": gds * 1e9, "gm_id": gm / abs(current) if current else math.nan,
+            "gm_gds": gm / gds, "vth": abs(vth), "vdsat": abs(vdss), "cgg_ff": cgg * 1e15,
+            "ron_kohm": 1e-3 / gds if row.kind == "switch" else math.nan,
+        })
+    return table
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--compare", metavar="FOLDER",
                         help="run the second simulations on the schematic netlist in FOLDER")
-    parser.add_argument("--corner", default="tt", help="corner of --compare")
+    parser.add_argument("--devices", metavar="FOLDER", help="print the unit-device table, run in FOLDER")
+    parser.add_argument("--corner", default="tt", help="corner of --compare and --devices")
     arguments = parser.parse_args(argv)
 
     try:
+        if arguments.devices:
+            setting = standalone_setting(Path(arguments.devices).resolve(), arguments.corner)
+            for row in run_devices(setting):
+                print("  ".join(f"{key}={value:.4g}" if isinstance(value, float) else f"{key}={value}"
+                                for key, value in row.items()))
+            return 0
         if arguments.compare:
             setting = standalone_setting(Path(arguments.compare).resolve(), arguments.corner)
             pairs, figures, notes = compare(setting)
