@@ -118,7 +118,7 @@ def device_cells(layout, top):
     for row in top.each_child_cell():
         for index in layout.cell(row).each_child_cell():
             cell = layout.cell(index)
-            found[cell.name] = (region(cell, "Activ") & region(cell, "GatPoly")).area()
+            found[cell.name.removeprefix("ota_")] = (region(cell, "Activ") & region(cell, "GatPoly")).area()
     return found
 
 
@@ -144,9 +144,9 @@ def test_input_pair_halves_share_a_centroid(built):
     prow = layout.cell(rows["ota_prow"])
     centers = {}
     for instance in prow.each_inst():
-        if instance.cell.name.startswith(("MMP1_", "MMP2_")):
+        if instance.cell.name.startswith(("ota_MMP1_", "ota_MMP2_")):
             activ = instance.cell.bbox(rules.layer(layout, "Activ")).transformed(instance.trans)
-            centers.setdefault(instance.cell.name[:4], []).append(activ.center().x)
+            centers.setdefault(instance.cell.name[4:8], []).append(activ.center().x)
     assert sorted(centers) == ["MMP1", "MMP2"]
     assert all(len(xs) == 2 for xs in centers.values())
     assert sum(centers["MMP1"]) == pytest.approx(sum(centers["MMP2"]), abs=10)
@@ -174,6 +174,16 @@ def test_every_gate_lies_in_thick_oxide(built):
     _, _, top = built
     gates = region(top, "Activ") & region(top, "GatPoly")
     assert (gates.sized(rules.TGO_ENCLOSE_GATE) - region(top, "ThickGateOx")).is_empty()
+
+
+def test_terminals_on_the_supplies_get_tracks_fed_from_the_rings(tmp_path):
+    dummies = ("MMD1 x1 vss x1 vss sg13_hv_nmos w=1u l=1u ng=1 m=1\n"
+               "MMD2 tail vdd tail vdd sg13_hv_pmos w=1u l=1u ng=1 m=1\n.ends")
+    layout, top = ota.build(ota.read_subckt(netlist(tmp_path, STAND_IN.replace(".ends", dummies))))
+    ring_metal = region(top, "Metal1").merged()
+    feeds = db.Region(top.shapes(rules.layer(layout, "Via1")))
+    assert feeds.count() == 2
+    assert (feeds - ring_metal).is_empty()
 
 
 def test_a_pmos_bulk_off_vdd_is_refused(tmp_path):

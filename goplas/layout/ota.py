@@ -15,7 +15,7 @@ from pathlib import Path
 import klayout.db as db
 
 from goplas.layout import mim, mos, rules, taps, vias
-from goplas.layout.route import Channel, label
+from goplas.layout.route import STRAP, Channel, label
 from goplas.layout.vias import draw
 
 CELL = "ota"
@@ -211,7 +211,7 @@ def draw_row(layout, devices, plan, kind):
         w = rules.nanometres(device.params["w"] / parts * 1e6)
         l = rules.nanometres(device.params["l"] * 1e6)
         for copy in range(copies(device)):
-            name = device.name + f"_{part}" * (parts > 1) + f"_{copy + 1}" * (copies(device) > 1)
+            name = f"{CELL}_{device.name}" + f"_{part}" * (parts > 1) + f"_{copy + 1}" * (copies(device) > 1)
             drawn = mos.draw_mos(layout, name, device.model, w, l, int(device.params["ng"]) // parts, source_pad=not to_rail)
             if kind == "n":
                 trans = db.Trans.M90 if mirrored else db.Trans.R0
@@ -318,16 +318,10 @@ def build(subckt):
     reach = {}
     for one in nplaced + pplaced:
         for role in one.mos.pads:
-            net = one.device.terminal(role)
-            if net in ("vdd", "vss"):
-                raise ValueError(f"{one.device.name}: {role} on {net} needs a supply strap, which this floorplan lacks")
-            reach.setdefault(net, []).append(1 if one.mos.is_pmos else -1)
+            reach.setdefault(one.device.terminal(role), []).append(1 if one.mos.is_pmos else -1)
     for device in capacitors:
         for role in ("top", "bottom"):
-            net = device.terminal(role)
-            if net in ("vdd", "vss"):
-                raise ValueError(f"{device.name}: {role} plate on {net}, which this floorplan does not route")
-            reach.setdefault(net, []).append(1)
+            reach.setdefault(device.terminal(role), []).append(1)
     for port in PORTS:
         if port not in ("vdd", "vss") and port not in reach:
             raise ValueError(f"port {port} reaches no device")
@@ -352,6 +346,20 @@ def build(subckt):
         for role in one.mos.pads:
             channel.strap(top, one.device.terminal(role), one.pad(role), "Metal4")
 
+    # supply tracks, fed from the ring sides along the channel
+    if "vss" in reach:
+        side = nring.sides["top"]
+        x, y = side.left + taps.TIE_WIDTH // 2, side.center().y
+        vias.via(top, "Metal1", x, y)
+        pad = draw(top, "Metal2", db.Box(x - STRAP // 2, y - STRAP // 2, x + STRAP // 2, y - STRAP // 2 + mos.PAD_LENGTH))
+        channel.strap(top, "vss", pad)
+    if "vdd" in reach:
+        side = poffset * pring.sides["bottom"]
+        x, y = side.left + taps.TIE_WIDTH // 2, side.center().y
+        vias.via(top, "Metal1", x, y)
+        pad = draw(top, "Metal2", db.Box(x - STRAP // 2, y + STRAP // 2 - mos.PAD_LENGTH, x + STRAP // 2, y + STRAP // 2))
+        channel.strap(top, "vdd", pad, "Metal4")
+
     # capacitors right of the PMOS row, over the channel's far end
     pright = pring.outer.right + well_margin
     terminals = draw_caps(top, capacitors, pright + CAP_GAP, channel.top + CHANNEL_MARGIN)
@@ -361,7 +369,7 @@ def build(subckt):
     # ports
     tracks = channel.draw_tracks(top)
     for port in PORTS:
-        if port in tracks:
+        if port not in ("vdd", "vss"):
             box = tracks[port]
             label(top, "Metal3", db.Box(box.left, box.bottom, box.left + box.height(), box.top), port)
     vdd_side = poffset * pring.sides["top"]
