@@ -1,0 +1,225 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from goplas.calibration import (HALF_POWER_DB, LSB_RANGE, CalibrationError, butterworth_loss_db, check_lsb,
+                                check_table, estimate_edge, pick_code, sensitivity_table, table_lsb,
+                                uniform_table)
+from goplas.netlist_reader import read_netlist, write_netlist
+from goplas.zdomain import Analysis, loss_frequency, network_from_integrators, scale_integrating
+
+GRID = [500.0, 1000.0, 1500.0, 2000.0]
+DC = 0.5
+LSB = 0.0045
+
+
+def butterworth_tones(edge_hz, grid=GRID):
+    return [(frequency, DC * 10 ** (-butterworth_loss_db(frequency, edge_hz, 5) / 20)) for frequency in grid]
+
+
+# Edge estimate
+def test_butterworth_loss_at_the_edge_and_an_octave_up():
+    # 10 log10(1 + 2^10) = 10 log10(1025) = 30.107 dB
+    assert butterworth_loss_db(1000.0, 1000.0, 5) == pytest.approx(HALF_POWER_DB, abs=1e-12)
+    assert butterworth_loss_db(2000.0, 1000.0, 5) == pytest.approx(30.107, abs=1e-3)
+
+
+@pytest.mark.parametrize("edge_hz, bracketed", [(159.0, False), (1000.0, True), (1600.0, True),
+                                                (3000.0, False)])
+def test_estimate_on_the_butterworth_shape(edge_hz, bracketed):
+    estimate = estimate_edge(butterworth_tones(edge_hz), DC)
+    assert estimate.edge_hz == pytest.approx(edge_hz, rel=1e-9)
+    assert estimate.bracketed is bracketed
+    assert sum(estimate.weights) == pytest.approx(1.0)
+
+
+def test_edge_far_above_the_tones_gives_a_finite_lower_bound():
+    estimate = estimate_edge(butterworth_tones(20000.0), DC)
+    assert math.isfinite(estimate.edge_hz)
+    assert 1000.0 < estimate.edge_hz < 20000.0
+    assert not estimate.bracketed
+
+
+def test_tone_above_the_reference_is_a_bound():
+    tones = [(500.0, 0.51), (1000.0, 0.52)]
+    estimate = estimate_edge(tones, DC)
+    assert math.isfinite(estimate.edge_hz) and estimate.edge_hz > 1000.0
+
+
+@pytest.fixture(scope="module")
+def lpf5_network():
+    from goplas import approximation
+    from goplas.integrators import integrators_stage
+    from goplas.ladder import ladder_stage
+    from goplas.spec import load_spec
+    from goplas.zdomain import zdomain_stage
+
+    spec, _ = load_spec(Path(__file__).parents[1] / "designs" / "lpf5.toml")
+    record = {"approximation": approximation.stage({}, spec)}
+    record["ladder"] = ladder_stage(record, spec)
+    record["integrators"] = integrators_stage(record, spec)
+    corrected, _ = zdomain_stage(record, spec)
+    return network_from_integrators(corrected["integrators"], "ratio_corrected")
+
+
+@pytest.mark.parametrize("edge_hz", [159.0, 1000.0, 1600.0])
+def test_estimate_on_the_z_domain_network(lpf5_network, edge_hz):
+    # review case R5: the hz_for_rad edge at 159 Hz, and one well above the trim range
+    network = scale_integrating(lpf5_network, 1000.0 / edge_hz)
+    analysis = Analysis(network, 1e-5)
+    true_edge = loss_frequency(analysis, HALF_POWER_DB)
+    tones = list(zip(GRID, np.abs(analysis.response(GRID))))
+    estimate = estimate_edge(tones, DC)
+    # a tenth of an LSB
+    assert estimate.edge_hz == pytest.approx(true_edge, rel=LSB / 10)
+
+
+def test_tone_order_does_not_matter():
+    tones = butterworth_tones(1040.0)
+    forward = estimate_edge(tones, DC)
+    backward = estimate_edge(tones[::-1], DC)
+    assert forward == backward
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_unequal_gains_in_both_orders(swap):
+    # 1 kHz reads 4 dB down (an edge of 959.5 Hz alone) and 1.5 kHz 12 dB down (1145.3 Hz alone);
+    # the tone nearer 3 dB weighs more, so the estimate sits below their geometric mean, 1048.3 Hz
+    tones = [(1000.0, DC * 10 ** (-4 / 20)), (1500.0, DC * 10 ** (-12 / 20))]
+    if swap:
+        tones = tones[::-1]
+    estimate = estimate_edge(tones, DC)
+    assert estimate.tone_edges_hz == pytest.approx((959.5, 1145.3), abs=0.1)
+    assert estimate.weights[0] > estimate.weights[1]
+    assert 959.5 < estimate.edge_hz < math.sqrt(959.5 * 1145.3)
+    assert not estimate.bracketed
+
+
+@pytest.mark.parametrize("gain", [0.0, -0.1, float("nan"), float("inf"), None, "0.5"])
+def test_bad_gain_fails(gain):
+    tones = [(500.0, 0.5), (1000.0, gain)]
+    with pytest.raises(CalibrationError):
+        estimate_edge(tones, DC)
+
+
+@pytest.mark.parametrize("tones", [[], [(1000.0, 0.3), (1000.0, 0.2)], [(-500.0, 0.3)], [(math.nan, 0.3)],
+                                   [(1000.0,)], None])
+def test_bad_tones_fail(tones):
+    with pytest.raises(CalibrationError):
+        estimate_edge(tones, DC)
+
+
+@pytest.mark.parametrize("reference, order", [(0.0, 5), (math.nan, 5), (0.5, 0), (0.5, 2.5)])
+def test_bad_reference_or_order_fails(reference, order):
+    with pytest.raises(CalibrationError):
+        estimate_edge(butterworth_tones(1000.0), reference, order)
+
+
+# Codes
+def test_nominal_edge_keeps_code_8():
+    choice = pick_code(1000.0, 1000.0, uniform_table(LSB))
+    assert (choice.code, choice.clamped) == (8, False)
+
+
+def test_one_lsb_high_moves_one_code_down():
+    choice = pick_code(1000.0 * (1 + LSB), 1000.0, uniform_table(LSB))
+    assert choice.code == 7
+
+
+@pytest.mark.parametrize("edge_hz, code", [(159.0, 15), (1600.0, 0)])
+def test_far_edges_clamp(edge_hz, code):
+    choice = pick_code(edge_hz, 1000.0, uniform_table(LSB))
+    assert (choice.code, choice.clamped) == (code, True)
+    assert math.isfinite(choice.error)
+
+
+def test_top_code_limit():
+    # code 15 raises the edge by 7 LSB: 1 + 7 * 0.0045 = 1.0315
+    reach = 1 + 7 * LSB
+    inside = pick_code(1000.0 / reach * (1 + 1e-9), 1000.0, uniform_table(LSB))
+    outside = pick_code(1000.0 / reach * (1 - 1e-6), 1000.0, uniform_table(LSB))
+    assert (inside.code, inside.clamped) == (15, False)
+    assert (outside.code, outside.clamped) == (15, True)
+
+
+def test_bottom_code_limit():
+    # code 0 lowers the edge by 8 LSB: 1 - 8 * 0.0045 = 0.964
+    reach = 1 - 8 * LSB
+    inside = pick_code(1000.0 / reach * (1 - 1e-9), 1000.0, uniform_table(LSB))
+    outside = pick_code(1000.0 / reach * (1 + 1e-6), 1000.0, uniform_table(LSB))
+    assert (inside.code, inside.clamped) == (0, False)
+    assert (outside.code, outside.clamped) == (0, True)
+
+
+def test_measured_at_another_code():
+    # measured at code 10, two LSB up; the same chip at nominal would be on target
+    table = uniform_table(LSB)
+    choice = pick_code(1000.0 * table[10], 1000.0, table, current_code=10)
+    assert choice.code == 8
+
+
+@pytest.mark.parametrize("edge_hz", [0.0, -1000.0, math.nan, math.inf])
+def test_bad_measured_edge_fails(edge_hz):
+    with pytest.raises(CalibrationError):
+        pick_code(edge_hz, 1000.0, uniform_table(LSB))
+
+
+@pytest.mark.parametrize("code", [-1, 16, 8.0, True])
+def test_bad_current_code_fails(code):
+    with pytest.raises(CalibrationError):
+        pick_code(1000.0, 1000.0, uniform_table(LSB), current_code=code)
+
+
+def test_bad_tables_fail():
+    table = uniform_table(LSB)
+    with pytest.raises(CalibrationError, match="16"):
+        check_table(table[:-1])
+    with pytest.raises(CalibrationError, match="rise"):
+        check_table(table[::-1])
+    with pytest.raises(CalibrationError, match="expected 1"):
+        check_table([value * 1.01 for value in table])
+    with pytest.raises(CalibrationError):
+        check_table(table[:15] + [math.nan])
+
+
+def test_sensitivity_table():
+    # sensitivity -1 and a 0.45% step of C_int: code 9 gives 1/(1 - 0.0045) = 1.00452
+    table = sensitivity_table(-1.0, LSB)
+    assert table[8] == 1.0
+    assert table[9] == pytest.approx(1 / (1 - LSB), rel=1e-12)
+    least, greatest = check_lsb(table)
+    assert LSB_RANGE[0] <= least <= greatest <= LSB_RANGE[1]
+
+
+@pytest.mark.parametrize("lsb", [0.0042, 0.0051])
+def test_lsb_outside_the_range_fails(lsb):
+    with pytest.raises(CalibrationError, match="outside"):
+        check_lsb(uniform_table(lsb))
+
+
+@pytest.mark.parametrize("first_big", [True, False])
+def test_lsb_reports_least_and_greatest_step(first_big):
+    steps = [0.006] + [0.0045] * 14 if first_big else [0.0045] * 14 + [0.006]
+    values = [1.0]
+    for step in steps:
+        values.append(values[-1] * (1 + step))
+    values = [value / values[8] for value in values]
+    least, greatest = table_lsb(values)
+    assert least == pytest.approx(0.0045)
+    assert greatest == pytest.approx(0.006)
+    with pytest.raises(CalibrationError, match="outside"):
+        check_lsb(values)
+
+
+def test_calibration_of_the_hz_for_rad_edge(lpf5_network, tmp_path):
+    # the edge estimate of a 159 Hz filter, read back from a netlist, sends the trim to its end
+    path = tmp_path / "slow.sp"
+    path.write_text(write_netlist(scale_integrating(lpf5_network, 2 * math.pi)))
+    analysis = Analysis(read_netlist(path), 1e-5)
+    tones = list(zip(GRID, np.abs(analysis.response(GRID))))
+    estimate = estimate_edge(tones, DC)
+    assert estimate.edge_hz == pytest.approx(159.15, rel=0.001)
+    choice = pick_code(estimate.edge_hz, 1000.0, sensitivity_table(-1.0, LSB))
+    assert (choice.code, choice.clamped) == (15, True)

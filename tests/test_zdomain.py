@@ -1,0 +1,376 @@
+import cmath
+import copy
+import dataclasses
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from goplas import approximation
+from goplas.integrators import integrators_stage, output_response
+from goplas.ladder import ladder_stage
+from goplas.netlist_reader import Capacitor, NetlistError, Switch, read_netlist, write_netlist
+from goplas.record import encode
+from goplas.spec import load_spec
+from goplas.zdomain import (Analysis, Clock, ZdomainError, dc_gain, ideal_switch_run, loss_db,
+                            loss_frequency, network_from_integrators, render_ideal_deck, scale_integrating,
+                            zdomain_stage)
+
+CASES = Path(__file__).parent / "cases"
+T = 1e-5
+A_3DB = 10 * math.log10(2)
+
+
+def case(name):
+    return read_netlist(CASES / f"zdomain_{name}.sp")
+
+
+def unit_circle(frequency):
+    return cmath.exp(2j * math.pi * frequency * T)
+
+
+def design(a_pb_db=A_3DB, damping="split"):
+    spec = {"clock_period": T}
+    record = {"approximation": {"response": "butterworth", "order": 5, "a_pb_db": a_pb_db,
+                                "omega_pb": 2 * math.pi * 1000, "omega_sb": 2 * math.pi * 2000}}
+    record["ladder"] = ladder_stage(record, spec)
+    record["integrators"] = integrators_stage(record, spec, damping=damping)
+    return record, spec
+
+
+@pytest.fixture(scope="module")
+def lpf5():
+    spec, _ = load_spec(Path(__file__).parents[1] / "designs" / "lpf5.toml")
+    record = {"approximation": approximation.stage({}, spec)}
+    record["ladder"] = ladder_stage(record, spec)
+    record["integrators"] = integrators_stage(record, spec)
+    corrected, result = zdomain_stage(record, spec)
+    return record, corrected, result
+
+
+@pytest.fixture(scope="module")
+def lpf5_network(lpf5):
+    _, corrected, _ = lpf5
+    return network_from_integrators(corrected["integrators"], "ratio_corrected")
+
+
+# Single integrators against the filter reference text
+def test_eq_8_5_59_hand_calculation():
+    # hand calculation at f = fs/8 = 12.5 kHz, so z = exp(j pi/4) and C1/C2 = 1 pF / 10 pF = 0.1:
+    # 1 - z^-1 = 1 - 0.70711 + j 0.70711 = 0.29289 + j 0.70711, |1 - z^-1| = 0.76537
+    # H = -0.1 / (0.29289 + j 0.70711) = -0.05 + j 0.12071, |H| = 0.1 / 0.76537 = 0.130656,
+    # arg H = 180 - 67.5 = 112.5 degrees
+    # Eq. 8.5-50 agrees: (w0/w) (wT/2)/sin(wT/2) = (0.1/0.785398) (0.392699/0.382683) = 0.130656
+    response = Analysis(case("inverting"), T).response([12500.0])[0]
+    assert abs(response) == pytest.approx(0.130656, rel=1e-5)
+    assert math.degrees(cmath.phase(response)) == pytest.approx(112.5, abs=1e-6)
+    assert response == pytest.approx(complex(-0.05, 0.120711), abs=1e-6)
+
+
+def test_ota_noise_hand_calculation():
+    # a sample e at the + input in phi2 only: in phi2 the input sits at e, so
+    # C2 (e - out2(n)) + C1 (e - 0) = -C2 out1(n), and in phi1 it returns to 0,
+    # so out1(n) = out2(n-1) - e(n-1).
+    # H = ((1 + 0.1) - z^-1) / (1 - z^-1). At z = exp(j pi/4):
+    # |1.1 - 0.70711 + j 0.70711| = |0.39289 + j 0.70711| = 0.80893, over 0.76537 gives 1.05692
+    transfers = Analysis(case("inverting"), T).noise_transfers([12500.0])
+    assert abs(transfers["phi2 ota x1"][0]) == pytest.approx(1.05692, rel=1e-5)
+    assert abs(transfers["phi1 ota x1"][0]) == 0
+
+
+@pytest.mark.parametrize("name, sign", [("noninverting", 1), ("parallel", -1)])
+def test_eq_8_5_47(name, sign):
+    # both read at the end of phi1, a whole period after the input was sampled
+    analysis = Analysis(case(name), T)
+    frequencies = [100.0, 1000.0, 12500.0, 40000.0]
+    for frequency, response in zip(frequencies, analysis.response(frequencies)):
+        z = unit_circle(frequency)
+        assert response == pytest.approx(sign * 0.1 * z**-1 / (1 - z**-1), rel=1e-9)
+
+
+def test_parallel_integrator_takes_its_stray():
+    # the text's stray sensitivity: 0.5 pF at the switched node adds half of C1 to the coefficient
+    network = case("parallel")
+    network = network.with_capacitors(network.capacitors + (Capacitor("cstray", "x", "0", 0.5e-12),))
+    z = unit_circle(1000.0)
+    response = Analysis(network, T).response([1000.0])[0]
+    assert response == pytest.approx(-0.15 * z**-1 / (1 - z**-1), rel=1e-9)
+
+
+def test_damped_fully_differential_integrator():
+    # y(n) = (1 - d) y(n-1) + a x, a = 2/10, d = 1/10, input half a period before the output
+    analysis = Analysis(case("damped_fd"), T)
+    assert dc_gain(analysis) == pytest.approx(2.0, rel=1e-12)
+    frequencies = [0.0, 500.0, 1000.0, 20000.0]
+    for frequency, response in zip(frequencies, analysis.response(frequencies)):
+        z = unit_circle(frequency)
+        assert response == pytest.approx(0.2 * z**-0.5 / (1 - 0.9 / z), rel=1e-9)
+
+
+def test_strays_leave_the_damped_integrator_alone():
+    network = case("damped_fd")
+    bare = network.with_capacitors(item for item in network.capacitors if not item.name.startswith("cs"))
+    frequencies = [0.0, 1000.0, 30000.0]
+    assert Analysis(bare, T).response(frequencies) == pytest.approx(
+        Analysis(network, T).response(frequencies), rel=1e-12)
+
+
+def test_finite_gain_lowers_the_coefficient():
+    # gain A: the summing node sits at -out/A, so C1 loses C1/A and C2 sees (1 + 1/A) of the step
+    network = case("inverting")
+    network = dataclasses.replace(network, otas=(dataclasses.replace(network.otas[0], gain=1000.0),))
+    ideal = Analysis(case("inverting"), T).response([12500.0])[0]
+    finite = Analysis(network, T).response([12500.0])[0]
+    assert 0.99 < abs(finite / ideal) < 0.999
+
+
+# The design record's network
+def test_record_network_matches_the_integrator_model(lpf5):
+    record, _, _ = lpf5
+    integrators = record["integrators"]["integrators"]
+    network = network_from_integrators(integrators, "ratio_scaled")
+    frequencies = [0.0, 250.0, 1000.0, 2000.0, 20000.0, 49000.0]
+    ours = np.abs(Analysis(network, T).response(frequencies))
+    theirs = np.abs(output_response(integrators, T, frequencies, "ratio_scaled"))
+    assert ours == pytest.approx(theirs, rel=1e-9)
+
+
+def test_lpf5_figures(lpf5):
+    _, corrected, result = lpf5
+    assert result["edge_hz"] == pytest.approx(1000.0, rel=5e-4)
+    assert result["edge_3db_hz"] == pytest.approx(1000.0, rel=5e-4)
+    assert result["dc_gain_db"] == pytest.approx(-6.0206, abs=1e-3)
+    assert result["dc_gain_sign"] == 1
+    assert 30.0 < result["atten_2k_db"] < 30.2
+    assert result["correction"]["applied"]
+    assert corrected["correction_factor"] == pytest.approx(1.00046, rel=1e-4)
+    assert result["correction"]["edge_before_hz"] == pytest.approx(1000.46, abs=0.01)
+    assert encode({"zdomain": result})
+
+
+def test_sensitivities_add_up_to_minus_one(lpf5):
+    # one common factor f on every C_int divides every coefficient by f, and the LDI ladder's
+    # edge follows 1/f but for the warping, so the sensitivities sum to about -1
+    _, _, result = lpf5
+    values = result["sensitivities"]
+    assert len(values) == 5
+    assert sum(values) == pytest.approx(-1.0, abs=0.01)
+    assert values[0] == pytest.approx(values[4], abs=1e-6)
+    assert values[1] == pytest.approx(values[3], abs=1e-6)
+    assert min(values) == values[2]
+
+
+def test_sensitivity_against_a_one_percent_step(lpf5, lpf5_network):
+    _, _, result = lpf5
+    network = lpf5_network
+    third = [k for k, item in enumerate(network.capacitors) if item.name.startswith("ci3")]
+    changed = network.with_capacitors(
+        dataclasses.replace(item, value=item.value * 1.01) if k in third else item
+        for k, item in enumerate(network.capacitors))
+    edge = loss_frequency(Analysis(changed, T), A_3DB)
+    assert math.log(edge / result["edge_hz"]) / math.log(1.01) == pytest.approx(
+        result["sensitivities"][2], abs=0.005)
+
+
+def test_input_capacitor_noise_at_dc(lpf5):
+    # a sample in series with the input capacitor's + half acts as that half's input, which
+    # alone gives half of the differential 0.5: 0.5 * 0.5 / 0.5 = 0.5, in either phase
+    _, _, result = lpf5
+    transfers = result["noise_transfer"]
+    for phase in ("phi1", "phi2"):
+        assert transfers[f"{phase} capacitor c1_1p"]["dc"] == pytest.approx(0.5, rel=1e-9)
+    assert len(transfers) == 2 * (36 + 5)
+
+
+# Checks of the analysis
+def test_against_the_butterworth_magnitude(lpf5_network):
+    analysis = Analysis(lpf5_network, T)
+    dc = dc_gain(analysis)
+    assert 20 * math.log10(dc) == pytest.approx(-6.0206, abs=1e-3)
+    frequencies = np.linspace(10.0, 1000.0, 100)
+    ideal = 10 * np.log10(1 + (frequencies / 1000.0) ** 10)
+    assert np.max(np.abs(loss_db(analysis, frequencies, dc) - ideal)) < 0.05
+    ideal_2k = 10 * math.log10(1 + 2.0**10)
+    assert abs(loss_db(analysis, [2000.0], dc)[0] - ideal_2k) < 0.3
+
+
+def test_against_ideal_switch_ngspice(lpf5_network, tmp_path):
+    # ideal switches (ron 1 kohm) and E amplifiers of gain 1e6, the same gain in both models
+    clock = Clock()
+    network = dataclasses.replace(
+        lpf5_network, otas=tuple(dataclasses.replace(ota, gain=1e6) for ota in lpf5_network.otas))
+    tones = [500.0, 1000.0, 2000.0]
+    measured, sample_time = ideal_switch_run(network, tones, settle_periods=800, window_periods=400,
+                                             clock=clock, folder=tmp_path)
+    expected = Analysis(network, T, clock.phase_ends()).response(tones, reference_time=sample_time)
+    difference_db = 20 * np.log10(np.abs(measured) / np.abs(expected))
+    assert np.max(np.abs(difference_db)) < 0.05, difference_db
+    phase_error = np.degrees(np.angle(measured / expected))
+    assert np.max(np.abs(phase_error)) < 0.5, phase_error
+
+
+def test_ngspice_missing_fails(lpf5_network, tmp_path):
+    with pytest.raises(ZdomainError, match="not found"):
+        ideal_switch_run(lpf5_network, [1000.0], 10, 10, folder=tmp_path, ngspice="ngspice-not-here")
+
+
+def test_bench_node_names_are_refused():
+    text = (CASES / "zdomain_inverting.sp").read_text().replace(" in ", " phi1 ")
+    with pytest.raises(ZdomainError, match="the bench uses this name"):
+        render_ideal_deck(read_netlist(text), Clock(), [(1000.0, 1.0)], 10, "output.txt")
+
+
+def test_ngspice_error_fails(lpf5_network, tmp_path):
+    with pytest.raises(ZdomainError, match="ngspice failed"):
+        ideal_switch_run(lpf5_network, [1000.0], 10, 10, folder=tmp_path, ngspice="false")
+
+
+# Correction
+@pytest.mark.parametrize("damping, low, high", [("delay-free", 1003.0, 1010.0), ("delayed", 990.0, 997.0)])
+def test_correction_of_one_phase_damping(damping, low, high):
+    record, spec = design(damping=damping)
+    _, result = zdomain_stage(record, spec)
+    assert low < result["correction"]["edge_before_hz"] < high
+    assert result["correction"]["applied"]
+    assert result["edge_hz"] == pytest.approx(1000.0, rel=5e-4)
+
+
+def test_one_db_passband_aims_at_one_db():
+    # review case S1: 1 dB at 1 kHz, so the half-power edge sits at 1000 / 0.5088^(1/5) = 1144.8 Hz
+    record, spec = design(a_pb_db=1.0)
+    _, result = zdomain_stage(record, spec)
+    assert result["target"]["loss_db"] == 1.0
+    assert result["edge_hz"] == pytest.approx(1000.0, rel=5e-4)
+    assert result["edge_3db_hz"] == pytest.approx(1144.8, rel=2e-3)
+
+
+def test_a_large_correction_is_refused(lpf5):
+    record, _, _ = lpf5
+    record = copy.deepcopy(record)
+    for integrator in record["integrators"]["integrators"]:
+        for item in integrator["branches"]:
+            item["ratio_scaled"] /= 2 * math.pi
+    _, result = zdomain_stage(record, {"clock_period": T})
+    assert not result["correction"]["applied"]
+    assert result["correction"]["factor"] == 1.0
+    assert result["correction"]["needed_factor"] == pytest.approx(1 / (2 * math.pi), rel=0.01)
+    assert result["warnings"]
+    assert result["edge_hz"] == pytest.approx(159.2, rel=0.01)
+
+
+def test_a_correction_just_inside_the_limit_is_applied(lpf5):
+    record, _, _ = lpf5
+    record = copy.deepcopy(record)
+    for integrator in record["integrators"]["integrators"]:
+        for item in integrator["branches"]:
+            item["ratio_scaled"] *= 1.045
+    _, result = zdomain_stage(record, {"clock_period": T})
+    assert result["correction"]["applied"]
+    assert result["edge_hz"] == pytest.approx(1000.0, rel=5e-4)
+
+
+# Review finding R4: one unit of a four-unit branch dropped
+def test_dropped_unit_clearance(lpf5):
+    _, corrected, result = lpf5
+
+    def edge_without_a_quarter(index, source):
+        integrators = copy.deepcopy(corrected["integrators"])
+        for item in integrators[index - 1]["branches"]:
+            if item["source"] == source:
+                item["ratio_corrected"] *= 0.75
+        network = network_from_integrators(integrators, "ratio_corrected")
+        return loss_frequency(Analysis(network, T), A_3DB, result["edge_hz"]) / result["edge_hz"] - 1
+
+    assert edge_without_a_quarter(2, "int1") == pytest.approx(-0.015, abs=0.001)
+    assert edge_without_a_quarter(3, "int2") == pytest.approx(-0.07, abs=0.001)
+    assert edge_without_a_quarter(3, "int4") == pytest.approx(-0.07, abs=0.001)
+
+
+# Netlists
+def test_netlist_round_trip(lpf5_network, tmp_path):
+    path = tmp_path / "lpf5.sp"
+    path.write_text(write_netlist(lpf5_network, ["lpf5 corrected network"]))
+    network = read_netlist(path)
+    assert len(network.capacitors) == len(lpf5_network.capacitors) == 36
+    assert len(network.switches) == 4 * 26
+    frequencies = [0.0, 1000.0, 2000.0]
+    assert Analysis(network, T).response(frequencies) == pytest.approx(
+        Analysis(lpf5_network, T).response(frequencies), rel=1e-9)
+
+
+def test_scaled_network_moves_the_edge(lpf5_network):
+    edge = loss_frequency(Analysis(scale_integrating(lpf5_network, 2.0), T), A_3DB)
+    assert edge == pytest.approx(500.0, rel=0.01)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("bad_no_value", "no value"),
+    ("bad_negative", "negative value"),
+    ("bad_no_phase", "no phase"),
+    ("bad_no_output", "no output"),
+])
+def test_bad_netlists_fail(name, message):
+    with pytest.raises(NetlistError, match=message):
+        case(name)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("C3 x y 1q", "not a number"),
+    ("C3 x y nan", "not a number"),
+    ("S9 a b phase=phi3", "expected phi1 or phi2"),
+    ("R1 a b 1k", "unknown element"),
+    ("C1 a b 1p", "given twice"),
+    ("X2 a b c d ota_xx", "expected model"),
+    ("X2 a b c d ota_se", "takes 3 nodes"),
+    ("V2 n 0 input=0", "zero input weight"),
+    (".tran 1n 1u", "unknown control line"),
+])
+def test_garbled_lines_fail(line, message):
+    text = (CASES / "zdomain_inverting.sp").read_text().replace(".end", line + "\n.end")
+    with pytest.raises(NetlistError, match=message):
+        read_netlist(text)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(NetlistError, match="can't read"):
+        read_netlist(tmp_path / "nothing.sp")
+
+
+def test_unconnected_output_fails():
+    text = (CASES / "zdomain_inverting.sp").read_text().replace(".output out", ".output nowhere")
+    with pytest.raises(ZdomainError, match="connects to nothing"):
+        Analysis(read_netlist(text), T)
+
+
+def test_shorted_drivers_fail():
+    network = case("inverting")
+    network = dataclasses.replace(network, switches=network.switches + (Switch("s9", "out", "0", "phi1"),))
+    with pytest.raises(ZdomainError, match="shorted together"):
+        Analysis(network, T)
+
+
+def test_node_that_never_meets_a_driver_fails():
+    network = case("inverting")
+    network = network.with_capacitors(network.capacitors + (Capacitor("c9", "out", "lost", 1e-12),))
+    with pytest.raises(ZdomainError, match="charge is undefined"):
+        Analysis(network, T)
+
+
+def test_integrator_without_damping_has_no_dc_gain():
+    with pytest.raises(ZdomainError, match="singular"):
+        dc_gain(Analysis(case("inverting"), T))
+
+
+def test_garbled_record_fails(lpf5):
+    record, _, _ = lpf5
+    with pytest.raises(ZdomainError, match="integrator stage runs first"):
+        zdomain_stage({"approximation": record["approximation"]}, {"clock_period": T})
+    integrators = copy.deepcopy(record["integrators"]["integrators"])
+    integrators[1]["branches"][0]["ratio_scaled"] = float("nan")
+    with pytest.raises(ZdomainError, match="ratio_scaled"):
+        network_from_integrators(integrators)
+    integrators = copy.deepcopy(record["integrators"]["integrators"])
+    integrators[0]["branches"][0]["sample_phase"] = "phi2"
+    with pytest.raises(ZdomainError, match="samples in phi1"):
+        network_from_integrators(integrators)
