@@ -40,6 +40,7 @@ TM1_CLEAR_MIM = max(mim.TM1_SPACE - mim.TM1_INSET_MIM, mim.TM1_SPACE_MIM)
 TAB_WIDTH = 2000
 TAB_TOPVIA1 = (600, 2600)
 TAB_VIA4 = (3000, 5000)
+TAB_VIA4_WIDTH = 1600
 RING_M4 = (2800, 5200)
 TAB_LENGTH = 5200
 TRUNK_GAP = 1700
@@ -134,7 +135,7 @@ def read_netlist(path, cell=CELL):
     if len(sizes) != 1:
         raise ValueError(f"{path}: units differ in size: {sorted(sizes)}")
     (w, l), = sizes
-    mim._on_grid(w, l)
+    mim.check_grid(w, l)
 
     shorted = {top: units for (top, bottom), units in counts.items() if top == bottom}
     active = [Capacitor(top, bottom, units) for (top, bottom), units in counts.items() if top != bottom]
@@ -355,39 +356,39 @@ def build(spec):
         return plates["top"].box.moved(column * geometry.pitch_x, row * geometry.pitch_y)
 
     # Top plates to TopMetal1 tracks
-    track_x = {}
+    track_x, track_x_in = {}, {}
     for channel, tracks in enumerate(top_channels):
         low_mim = geometry.mim(channel, 1).right
         high_mim = geometry.mim(channel + 1, 1).left
         centres = track_centres(low_mim + TM1_CLEAR_MIM, high_mim - TM1_CLEAR_MIM, len(tracks), mim.TM1_SPACE)
         for capacitor, centre in zip(tracks, centres):
             track_x.setdefault(capacitor, []).append(centre)
-            track_x[channel, capacitor] = centre
+            track_x_in[channel, capacitor] = centre
 
     for (column, row), capacitor in sites.items():
         if capacitor is None:
             continue
         channel = column - 1 + (top_sides[column - 1][capacitor] > 0)
         centre = top_plate(column, row).center()
-        left, right = _span(centre.x, track_x[channel, capacitor])
+        left, right = _span(centre.x, track_x_in[channel, capacitor])
         shapes(mim.TOPMETAL1).insert(db.Box(left, centre.y - LEAD // 2, right, centre.y + LEAD // 2))
 
     # Bottom plates to Metal5 tracks
-    track_y = {}
+    track_y, track_y_in = {}, {}
     for channel, tracks in enumerate(bottom_channels):
         low_plate = geometry.plate(1, channel).top
         high_plate = geometry.plate(1, channel + 1).bottom
         centres = track_centres(low_plate + M5_SPACE_WIDE, high_plate - M5_SPACE_WIDE, len(tracks), M5_SPACE_WIDE)
         for capacitor, centre in zip(tracks, centres):
             track_y.setdefault(capacitor, []).append(centre)
-            track_y[channel, capacitor] = centre
+            track_y_in[channel, capacitor] = centre
 
     for (column, row), capacitor in sites.items():
         if capacitor is None:
             continue
         channel = row - 1 + (bottom_sides[row - 1][capacitor] > 0)
         centre = geometry.plate(column, row).center()
-        low, high = _span(centre.y, track_y[channel, capacitor])
+        low, high = _span(centre.y, track_y_in[channel, capacitor])
         shapes(mim.METAL5).insert(db.Box(centre.x - LEAD // 2, low, centre.x + LEAD // 2, high))
 
     # Dummy ties
@@ -403,7 +404,7 @@ def build(spec):
         middle = sum(TAB_TOPVIA1) // 2
         via = _outward(plate, direction, middle - mim.TOPVIA1_SIZE // 2, middle + mim.TOPVIA1_SIZE // 2, mim.TOPVIA1_SIZE // 2)
         mim.draw_topvia1(top, via)
-        mim.draw_via4(top, _outward(plate, direction, TAB_VIA4[0], TAB_VIA4[1], TAB_WIDTH // 2 - 200))
+        mim.draw_via4(top, _outward(plate, direction, TAB_VIA4[0], TAB_VIA4[1], TAB_VIA4_WIDTH // 2))
 
     ring = db.Region(outline.enlarged(RING_M4[1], RING_M4[1])) - db.Region(outline.enlarged(RING_M4[0], RING_M4[0]))
     shapes(mim.METAL4).insert(ring)

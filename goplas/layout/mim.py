@@ -63,7 +63,8 @@ def _index(cell, layer):
     return cell.layout().layer(*layer)
 
 
-def _on_grid(*values):
+def check_grid(*values):
+    """Raise unless every value is a whole number of nanometres on the drawing grid."""
     for value in values:
         if value != int(value) or int(value) % GRID:
             raise ValueError(f"{value} nm is not on the {GRID} nm grid")
@@ -100,7 +101,7 @@ def draw_cmim(cell, w, l, x=0, y=0):
     TopMetal1 only, and nothing else on TopMetal1 may come within
     TM1_SPACE_MIM of the MIM.
     """
-    _on_grid(w, l, x, y)
+    check_grid(w, l, x, y)
     if min(w, l) < MIM_WIDTH:
         raise ValueError(f"MIM side {min(w, l)} nm is below MIM.a ({MIM_WIDTH} nm)")
     if not MIM_AREA_MIN <= w * l <= MIM_AREA_MAX:
@@ -156,7 +157,7 @@ def draw_topvia1(cell, box):
 
     Use it outside a MIM only. The metals are box grown by TV1.c and TV1.d.
     """
-    _on_grid(box.left, box.bottom, box.right, box.top)
+    check_grid(box.left, box.bottom, box.right, box.top)
     return _via_array(cell, box, TOPVIA1_SIZE, TOPVIA1_SPACE, METAL5, TOPMETAL1, TOPVIA1,
                       M5_ENCLOSE_TOPVIA1, TM1_ENCLOSE_TOPVIA1)
 
@@ -167,7 +168,7 @@ def draw_via4(cell, box):
     Both metals are box grown by the endcap enclosure (Vn.c1) on every side,
     and the array spacing of Vn.b1 is used in both directions.
     """
-    _on_grid(box.left, box.bottom, box.right, box.top)
+    check_grid(box.left, box.bottom, box.right, box.top)
     return _via_array(cell, box, VIA4_SIZE, VIA4_SPACE_ARRAY, METAL4, METAL5, VIA4,
                       METAL_ENDCAP_VIA4, METAL_ENDCAP_VIA4)
 
