@@ -1,8 +1,9 @@
 """A routing channel: one horizontal Metal3 track for each net.
 
-Device terminals reach their track on vertical Metal2 straps with a Via2 only
-at their own track, so a strap may cross any other track. Terminals that sit
-above Metal3 come down on vertical Metal4 lines with a Via3 at the track.
+Device terminals reach their track on vertical straps with a via only at their
+own track, so a strap may cross any other track. Straps come on Metal2 from
+one side of the channel and on Metal4 from the other, and terminals that sit
+above Metal4 come down on Metal4 as well.
 """
 
 import klayout.db as db
@@ -82,17 +83,6 @@ class Channel:
         vias.via(cell, "Metal2" if metal == "Metal2" else "Metal3", x, middle)
         self.spans[net].append(x)
         return box
-
-    def rise(self, cell, net, x, bottom):
-        """A Metal4 line from height `bottom` up to the net's track, with its Via3."""
-        middle = self.center(net)
-        if bottom >= middle:
-            raise ValueError(f"a rise of {net} starts above its track")
-        box = db.Box(x - DROP // 2, bottom, x + DROP // 2, middle + DROP // 2)
-        self.claim("Metal4", box, net)
-        draw(cell, "Metal4", box)
-        vias.via(cell, "Metal3", x, middle)
-        self.spans[net].append(x)
 
     def drop(self, cell, net, x, top):
         """A Metal4 line from height `top` down to the net's track, with its Via3."""
