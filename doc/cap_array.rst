@@ -176,7 +176,7 @@ Each dummy ties its top plate to its bottom plate through a TopMetal1 lead and o
 Sign-off
 --------
 
-``signoff run signoff/lpf5.toml --only drc,lvs,pex -v`` on the cap_array sources of commit bc9fc2e gives these results for the cell.
+``signoff run signoff/lpf5.toml --only drc,lvs,pex -v`` on the cap_array sources of commit 7a5329a gives these results for the cell.
 
 .. list-table::
    :header-rows: 1
