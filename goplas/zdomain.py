@@ -1,6 +1,7 @@
 """Step 3: z-domain analysis of the switched-capacitor network from its charge equations."""
 
 import argparse
+import cmath
 import copy
 import dataclasses
 import math
@@ -750,6 +751,37 @@ def ideal_switch_run(network, tones, settle_periods, window_periods, clock=Clock
     return tone_gains(times, values, sample_times, tones, amplitude), end
 
 
+def ideal_switch_comparison(network, tones=(500.0, 1000.0, 2000.0), settle_periods=800, window_periods=400,
+                            gain=1e6, clock=Clock(), folder=None, ngspice="ngspice"):
+    """z-domain and ngspice gains at each tone, both with amplifiers of the same finite gain."""
+    otas = tuple(dataclasses.replace(ota, gain=gain) for ota in network.otas)
+    network = dataclasses.replace(network, otas=otas)
+    measured, sample_time = ideal_switch_run(network, tones, settle_periods, window_periods, clock,
+                                             folder=folder, ngspice=ngspice)
+    expected = Analysis(network, clock.period, clock.phase_ends()).response(tones, reference_time=sample_time)
+    rows = []
+    for tone, simulated, computed in zip(tones, measured, expected):
+        rows.append({"tone_hz": tone, "zdomain_db": 20 * math.log10(abs(computed)),
+                     "ngspice_db": 20 * math.log10(abs(simulated)),
+                     "difference_db": 20 * math.log10(abs(simulated) / abs(computed)),
+                     "phase_difference_deg": math.degrees(cmath.phase(simulated / computed))})
+    return rows
+
+
+def dropped_unit_shifts(integrators, clock_period, loss, edge_hz, fraction=0.25, ratio_key="ratio_corrected"):
+    """Relative edge shift when one branch loses a fraction of its capacitor, for every branch."""
+    rows = []
+    for k, integrator in enumerate(integrators):
+        for m, item in enumerate(integrator["branches"]):
+            changed = copy.deepcopy(integrators)
+            changed[k]["branches"][m][ratio_key] *= 1 - fraction
+            network = network_from_integrators(changed, ratio_key)
+            edge = loss_frequency(Analysis(network, clock_period), loss, edge_hz)
+            rows.append({"integrator": k + 1, "source": item["source"], "role": item["role"],
+                         "type": item["type"], "shift": edge / edge_hz - 1})
+    return rows
+
+
 # Command
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m goplas.zdomain",
@@ -757,6 +789,10 @@ def main(argv=None):
     parser.add_argument("spec", help="design TOML, e.g. designs/lpf5.toml")
     parser.add_argument("--netlist", help="analyse this netlist instead of the record's network")
     parser.add_argument("--write-netlist", help="write the corrected record network to this file")
+    parser.add_argument("--ngspice", action="store_true",
+                        help="compare with an ngspice transient of ideal switches and amplifiers")
+    parser.add_argument("--dropped-unit", action="store_true",
+                        help="edge shift when each branch loses a quarter of its capacitor")
     arguments = parser.parse_args(argv)
 
     try:
@@ -789,6 +825,25 @@ def main(argv=None):
         for integrator in corrected["integrators"]:
             print(f"  {integrator['index']} " + " ".join(
                 f"{item['source']}:{item['ratio_corrected']:.5f}" for item in integrator["branches"]))
+    network = network_from_integrators(corrected["integrators"], "ratio_corrected", title=spec.name)
+
+    if arguments.dropped_unit:
+        print("quarter of one branch dropped: integrator, source, role, type, edge shift")
+        loss = result["target"]["loss_db"]
+        for row in dropped_unit_shifts(corrected["integrators"], spec.clock_period, loss, result["edge_hz"]):
+            print(f"  {row['integrator']} {row['source']:<5} {row['role']:<9} {row['type']:<11} "
+                  f"{row['shift']:+.2%}")
+
+    if arguments.ngspice:
+        try:
+            rows = ideal_switch_comparison(network)
+        except ZdomainError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        print("tone Hz  z-domain dB  ngspice dB  difference dB  phase difference deg")
+        for row in rows:
+            print(f"{row['tone_hz']:7.0f}  {row['zdomain_db']:11.4f}  {row['ngspice_db']:10.4f}  "
+                  f"{row['difference_db']:13.4f}  {row['phase_difference_deg']:20.4f}")
     return 0
 
 

@@ -13,9 +13,9 @@ from goplas.ladder import ladder_stage
 from goplas.netlist_reader import Capacitor, NetlistError, Switch, read_netlist, write_netlist
 from goplas.record import encode
 from goplas.spec import load_spec
-from goplas.zdomain import (Analysis, Clock, ZdomainError, dc_gain, ideal_switch_run, loss_db,
-                            loss_frequency, network_from_integrators, render_ideal_deck, scale_integrating,
-                            zdomain_stage)
+from goplas.zdomain import (Analysis, Clock, ZdomainError, dc_gain, dropped_unit_shifts,
+                            ideal_switch_comparison, ideal_switch_run, loss_db, loss_frequency,
+                            network_from_integrators, render_ideal_deck, scale_integrating, zdomain_stage)
 
 CASES = Path(__file__).parent / "cases"
 T = 1e-5
@@ -197,17 +197,12 @@ def test_against_the_butterworth_magnitude(lpf5_network):
 
 def test_against_ideal_switch_ngspice(lpf5_network, tmp_path):
     # ideal switches (ron 1 kohm) and E amplifiers of gain 1e6, the same gain in both models
-    clock = Clock()
-    network = dataclasses.replace(
-        lpf5_network, otas=tuple(dataclasses.replace(ota, gain=1e6) for ota in lpf5_network.otas))
-    tones = [500.0, 1000.0, 2000.0]
-    measured, sample_time = ideal_switch_run(network, tones, settle_periods=800, window_periods=400,
-                                             clock=clock, folder=tmp_path)
-    expected = Analysis(network, T, clock.phase_ends()).response(tones, reference_time=sample_time)
-    difference_db = 20 * np.log10(np.abs(measured) / np.abs(expected))
-    assert np.max(np.abs(difference_db)) < 0.05, difference_db
-    phase_error = np.degrees(np.angle(measured / expected))
-    assert np.max(np.abs(phase_error)) < 0.5, phase_error
+    rows = ideal_switch_comparison(lpf5_network, folder=tmp_path)
+    assert [row["tone_hz"] for row in rows] == [500.0, 1000.0, 2000.0]
+    for row in rows:
+        assert abs(row["difference_db"]) < 0.05, rows
+        assert abs(row["phase_difference_deg"]) < 0.5, rows
+    assert rows[1]["zdomain_db"] == pytest.approx(-6.0206 - 3.0103, abs=0.01)
 
 
 def test_ngspice_missing_fails(lpf5_network, tmp_path):
@@ -273,18 +268,12 @@ def test_a_correction_just_inside_the_limit_is_applied(lpf5):
 # Review finding R4: one unit of a four-unit branch dropped
 def test_dropped_unit_clearance(lpf5):
     _, corrected, result = lpf5
-
-    def edge_without_a_quarter(index, source):
-        integrators = copy.deepcopy(corrected["integrators"])
-        for item in integrators[index - 1]["branches"]:
-            if item["source"] == source:
-                item["ratio_corrected"] *= 0.75
-        network = network_from_integrators(integrators, "ratio_corrected")
-        return loss_frequency(Analysis(network, T), A_3DB, result["edge_hz"]) / result["edge_hz"] - 1
-
-    assert edge_without_a_quarter(2, "int1") == pytest.approx(-0.015, abs=0.001)
-    assert edge_without_a_quarter(3, "int2") == pytest.approx(-0.07, abs=0.001)
-    assert edge_without_a_quarter(3, "int4") == pytest.approx(-0.07, abs=0.001)
+    rows = dropped_unit_shifts(corrected["integrators"], T, A_3DB, result["edge_hz"])
+    shift = {(row["integrator"], row["source"]): row["shift"] for row in rows}
+    assert shift[2, "int1"] == pytest.approx(-0.015, abs=0.001)
+    assert shift[3, "int2"] == pytest.approx(-0.07, abs=0.001)
+    assert shift[3, "int4"] == pytest.approx(-0.07, abs=0.001)
+    assert len(rows) == 13
 
 
 # Netlists
