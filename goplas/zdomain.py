@@ -768,6 +768,17 @@ def ideal_switch_comparison(network, tones=(500.0, 1000.0, 2000.0), settle_perio
     return rows
 
 
+def butterworth_difference(network, clock_period, order, edge_3db_hz, stopband_hz, points=200):
+    """Largest |loss - Butterworth loss| up to the edge, and the signed difference at stopband_hz, in dB."""
+    analysis = Analysis(network, clock_period)
+    frequencies = np.linspace(edge_3db_hz / points, edge_3db_hz, points)
+    ideal = 10 * np.log10(1 + (frequencies / edge_3db_hz) ** (2 * order))
+    passband = float(np.max(np.abs(loss_db(analysis, frequencies) - ideal)))
+    at_stopband = float(loss_db(analysis, [stopband_hz])[0]) - 10 * math.log10(
+        1 + (stopband_hz / edge_3db_hz) ** (2 * order))
+    return passband, at_stopband
+
+
 def dropped_unit_shifts(integrators, clock_period, loss, edge_hz, fraction=0.25, ratio_key="ratio_corrected"):
     """Relative edge shift when one branch loses a fraction of its capacitor, for every branch."""
     rows = []
@@ -826,6 +837,12 @@ def main(argv=None):
             print(f"  {integrator['index']} " + " ".join(
                 f"{item['source']}:{item['ratio_corrected']:.5f}" for item in integrator["branches"]))
     network = network_from_integrators(corrected["integrators"], "ratio_corrected", title=spec.name)
+    if arguments.netlist is None and spec.response == "butterworth":
+        order = len(corrected["integrators"])
+        passband, at_stopband = butterworth_difference(network, spec.clock_period, order, result["edge_3db_hz"],
+                                                       spec.omega_sb / (2 * math.pi))
+        print(f"against Butterworth: {passband:.4f} dB at most up to the edge, {at_stopband:+.4f} dB "
+              f"at {spec.omega_sb / (2 * math.pi):.0f} Hz")
 
     if arguments.dropped_unit:
         print("quarter of one branch dropped: integrator, source, role, type, edge shift")

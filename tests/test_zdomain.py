@@ -13,9 +13,10 @@ from goplas.ladder import ladder_stage
 from goplas.netlist_reader import Capacitor, NetlistError, Switch, read_netlist, write_netlist
 from goplas.record import encode
 from goplas.spec import load_spec
-from goplas.zdomain import (Analysis, Clock, ZdomainError, dc_gain, dropped_unit_shifts,
-                            ideal_switch_comparison, ideal_switch_run, loss_db, loss_frequency,
-                            network_from_integrators, render_ideal_deck, scale_integrating, zdomain_stage)
+from goplas.zdomain import (Analysis, Clock, ZdomainError, butterworth_difference, dc_gain,
+                            dropped_unit_shifts, ideal_switch_comparison, ideal_switch_run, loss_db,
+                            loss_frequency, network_from_integrators, render_ideal_deck, scale_integrating,
+                            zdomain_stage)
 
 CASES = Path(__file__).parent / "cases"
 T = 1e-5
@@ -185,14 +186,13 @@ def test_input_capacitor_noise_at_dc(lpf5):
 
 # Checks of the analysis
 def test_against_the_butterworth_magnitude(lpf5_network):
+    # normalised to the DC gain of -6.02 dB; 10 log10(1 + 2^10) = 30.107 dB at 2 kHz
     analysis = Analysis(lpf5_network, T)
-    dc = dc_gain(analysis)
-    assert 20 * math.log10(dc) == pytest.approx(-6.0206, abs=1e-3)
-    frequencies = np.linspace(10.0, 1000.0, 100)
-    ideal = 10 * np.log10(1 + (frequencies / 1000.0) ** 10)
-    assert np.max(np.abs(loss_db(analysis, frequencies, dc) - ideal)) < 0.05
-    ideal_2k = 10 * math.log10(1 + 2.0**10)
-    assert abs(loss_db(analysis, [2000.0], dc)[0] - ideal_2k) < 0.3
+    assert 20 * math.log10(dc_gain(analysis)) == pytest.approx(-6.0206, abs=1e-3)
+    passband, at_2k = butterworth_difference(lpf5_network, T, 5, 1000.0, 2000.0)
+    assert passband < 0.05
+    assert abs(at_2k) < 0.3
+    assert loss_db(analysis, [2000.0])[0] == pytest.approx(30.107 + at_2k, abs=1e-3)
 
 
 def test_against_ideal_switch_ngspice(lpf5_network, tmp_path):
