@@ -97,7 +97,7 @@ def read_prints(text, names):
         except ValueError:
             raise BenchError(f"{name}: unparsed value {match.group(1)!r}") from None
         if not math.isfinite(value):
-            raise BenchError(f"{name} = {value}")
+            raise BenchError(f"{name} is {value}")
         values[name] = value
     return values
 
@@ -194,7 +194,7 @@ def output_swing(sweeps, floor_db):
         differential = outp - outn
         with np.errstate(divide="ignore", invalid="ignore"):
             gain = np.diff(differential) / (np.diff(input_uv) * 1e-6)
-        good = gain > 10 ** (floor_db / 20)
+        good = gain >= 10 ** (floor_db / 20)
         if not good[0]:
             raise BenchError(f"gain below {floor_db} dB at balance")
         last = len(good) if good.all() else int(np.argmin(good))
@@ -223,7 +223,7 @@ class Clock:
         }
 
     def phi2_end(self, index):
-        """Sample time just before phi2 of clock period `index` opens."""
+        """Sample time just before phi2 of clock period `index` starts to fall."""
         return index * self.period + self.period - self.gap - SAMPLE_LEAD
 
 
