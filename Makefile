@@ -8,9 +8,14 @@ NETLISTS = $(CELLS:%=build/spice/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 LAYOUT_SOURCES = $(wildcard goplas/layout/*.py)
 
-.PHONY: all netlists layouts test pytest signoff pending clean
+.PHONY: all design netlists layouts test pytest signoff pending clean
 
-all: netlists layouts
+all: design netlists layouts
+
+design: build/lpf5/design.json
+
+build/lpf5/design.json: designs/lpf5.toml $(wildcard goplas/*.py)
+	$(PYTHON) -m goplas.cli design designs/lpf5.toml
 
 netlists: $(NETLISTS)
 
