@@ -36,13 +36,13 @@ The plan of lpf5 went through three reviews (ordinary operation, limits and mode
      - Dropping one of four units moves the edge −1.5% in integrator 2's array, inside the window, but −7% in integrator 3's.
      - serious
      - Aim the patch at integrator 3's input array, and show the clearance in the z-domain first.
-     - z-domain fault test, then the dropped_unit fault entries. Do not exist yet (goplas:zdomain, goplas:faults:dropped-unit).
+     - ``tests/test_zdomain.py::test_dropped_unit_clearance`` (one unit of four moves the edge −1.53% in integrator 2 and −6.98% into integrator 3). The dropped_unit fault entries do not exist yet (goplas:faults:dropped-unit).
    * - R5
      - The hz_for_rad design is too large to build in time
      - Denormalising in Hz makes the ratios sum to 647, about 2 700 units and 20 to 30 minutes of extraction. The edge estimator and calibration can crash on a 159 Hz edge.
      - serious
      - The sizing holds the unit count as a constraint and records any excess as a figure. The edge estimate stays finite, the code is clamped and the logarithms are guarded.
-     - Estimator and calibration tests at 159 Hz and 1.6 kHz, then the hz_for_rad fault. Do not exist yet (goplas:zdomain, goplas:trim, goplas:faults:hz-for-rad).
+     - ``tests/test_calibration.py`` (finite estimates at 159 Hz and 1.6 kHz, clamped codes, non-positive gains refused) and ``tests/test_tool_faults.py::test_hz_for_rad_moves_the_edge_out``. The unit-count constraint of the sizing and the hz_for_rad fault entry do not exist yet (goplas:sizing, goplas:faults:hz-for-rad).
    * - R6
      - The noise reading scatters
      - An 8 ms record holds 8 bins in the band, about ±18% rms spread, so a true 85 µV reads above 100 µV in one run out of five.
@@ -54,13 +54,13 @@ The plan of lpf5 went through three reviews (ordinary operation, limits and mode
      - The damping terms are not LDI pairs. The edge lands at 1006 Hz with damping in one phase, or at 994 Hz with 29.5 dB at 2 kHz when it is delayed.
      - moderate
      - Split each damping capacitor between a delayed and a delay-free branch, then correct the coefficients in the z-domain until the edge is within 0.05% of 1 kHz.
-     - z-domain test of the design record's edge. Does not exist yet (goplas:ladder, goplas:zdomain).
+     - ``tests/test_integrators.py::test_damping_placement`` (1006.4, 993.8 and 1000.46 Hz for the three placements) and ``tests/test_cli_design.py::test_record_edge_is_trimmed_to_one_kilohertz`` (record edge 1000.000 Hz).
    * - R8
      - The DC gain reference contradicts the prototype
      - Doubling the input branch reads +6.02 dB against the doubly terminated ladder, and a magnitude-only measurement can't see an inverted filter.
      - moderate
      - Keep α11 = α21, hold the row at −6.02 dB, and measure the gain with its sign.
-     - thd bench on an inverted netlist must fail dc_gain. Does not exist yet (goplas:benches, goplas:faults:swapped-signs).
+     - ``tests/test_tool_faults.py::test_swapped_signs_inverts_the_dc_gain`` shows the signed gain in the z-domain. The thd bench on an inverted netlist does not exist yet (goplas:benches, goplas:faults:swapped-signs).
    * - R9
      - The unit capacitor rule takes the wrong bound
      - Taking the smaller of the noise bound (0.34 pF) and the matching bound (0.1 pF) gives 0.1 pF and 163 µV of kT/C noise.
@@ -84,7 +84,7 @@ The plan of lpf5 went through three reviews (ordinary operation, limits and mode
      - A Butterworth specification with 1 dB at 1 kHz and 24 dB at 2 kHz gives n = 5. If stage 2 takes the 3 dB-normalised g values with Ωn = ω_PB, the z-domain trim pulls the −3 dB edge to 1 kHz, which is 3 dB of loss where 1 dB is allowed. The −3 dB edge should be at 1 kHz/0.509^(1/5), about 1145 Hz. A Chebyshev specification would get Butterworth g values too. lpf5 passes either way, because its A_PB is 3 dB.
      - serious
      - Step 1 records the response type, A_PB, ε and Ωn = ω_PB/ε^(1/n). Stage 2 must take the type and A_PB from the record, compute its g values from them, reject types the ladder can't realise, and the trim must aim at A_PB of loss at ω_PB.
-     - Step 1 test of the 1 dB case (Ωn gives 1145 Hz). The stage 2 test of the 1 dB case does not exist yet (goplas:ladder).
+     - ``tests/test_approximation.py::test_one_db_butterworth_moves_omega_n``, ``tests/test_ladder.py::test_one_db_butterworth``, ``tests/test_integrators.py::test_one_db_butterworth`` and ``tests/test_zdomain.py::test_one_db_passband_aims_at_one_db``. Chebyshev reaches the ladder code only for odd orders and is refused by ``goplas design`` until step 1 builds its coefficients.
    * - S2
      - The start-up row can pass with a dead bias
      - If "settled" is judged against each signal's own final value, a beta-multiplier stuck at zero current is flat at once, and the neighbours' sampling capacitors, reset to vcm, pull the output common mode to vcm each period. startup_us then reads short and idd_ua near zero, and both rows pass while the chip never starts.

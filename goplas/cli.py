@@ -6,15 +6,23 @@ import sys
 from pathlib import Path
 
 import goplas
-from goplas import approximation, integrators, ladder, tables
+from goplas import approximation, integrators, ladder, tables, zdomain
 from goplas.record import new_record, run_stages, write_record
 from goplas.spec import RESPONSES, SpecError, check_limits, load_spec
+
+# The z-domain stage also corrects the integrating capacitors, so it renews the integrators object
+def zdomain_stage(record, spec):
+    corrected, result = zdomain.zdomain_stage(record, spec)
+    record["integrators"] = corrected
+    return result
+
 
 # Stages of goplas design, in order. Each adds one object to the record.
 STAGES = [
     ("approximation", approximation.stage),
     ("ladder", ladder.ladder_stage),
     ("integrators", integrators.integrators_stage),
+    ("zdomain", zdomain_stage),
 ]
 
 
@@ -34,6 +42,9 @@ def design(arguments):
     print(f"omega_n = {result['omega_n']:.6g} rad/s ({hertz(result['omega_n']):.2f} Hz), "
           f"epsilon = {result['epsilon']:.6f}")
     print(f"ladder g = {', '.join(f'{g:.4f}' for g in record['ladder']['g'])}")
+    result = record["zdomain"]
+    print(f"z-domain edge {result['edge_hz']:.3f} Hz, {result['atten_2k_db']:.2f} dB at 2 kHz, "
+          f"DC gain {result['dc_gain_db']:+.3f} dB (sign {result['dc_gain_sign']:+d})")
     print(f"wrote {path}")
     return 0
 
@@ -139,7 +150,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         return arguments.function(arguments)
-    except (SpecError, ladder.LadderError) as error:
+    except (SpecError, ladder.LadderError, zdomain.ZdomainError) as error:
         print(f"goplas: error: {error}", file=sys.stderr)
         return 1
 

@@ -32,3 +32,11 @@ def test_table_command_prints_table(capsys):
 
 def test_design_of_missing_spec_fails(tmp_path):
     assert cli.main(["design", str(tmp_path / "nothing.toml"), "--build", str(tmp_path)]) != 0
+
+
+def test_record_edge_is_trimmed_to_one_kilohertz(tmp_path):
+    record = run_design(tmp_path)
+    assert abs(record["zdomain"]["edge_hz"] - 1000) / 1000 < 5e-4
+    assert record["zdomain"]["dc_gain_sign"] == 1
+    assert all("ratio_corrected" in branch
+               for integrator in record["integrators"]["integrators"] for branch in integrator["branches"])
