@@ -46,7 +46,7 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 signoff: all
-	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/lpf5.toml
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/lpf5.toml -v
 
 pending:
 	@echo "Open items (signoff/pending):"
