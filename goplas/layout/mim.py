@@ -9,36 +9,22 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-# GDS layer and datatype
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-MIM = (36, 0)
-VMIM = (129, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
+from goplas.layout.rules import (GRID, LAYERS, M5_ENCLOSE_MIM, M5_ENCLOSE_TOPVIA1, MIM_ENCLOSE_TOPVIA1,
+                                 MIM_SPACE, MIM_WIDTH, TM1_ENCLOSE_TOPVIA1, TM1_SPACE, TM1_SPACE_MIM,
+                                 TM1_WIDTH, TOPVIA1_SIZE, TOPVIA1_SPACE)
+from goplas.layout.rules import MN_ENDCAP_VIAN as METAL_ENDCAP_VIA4
+from goplas.layout.rules import VIA_SIZE as VIA4_SIZE
+from goplas.layout.rules import VIA_SPACE_ARRAY as VIA4_SPACE_ARRAY
 
-GRID = 5                          # section 3.1
+METAL4 = LAYERS["Metal4"]
+VIA4 = LAYERS["Via4"]
+METAL5 = LAYERS["Metal5"]
+MIM = LAYERS["MIM"]
+VMIM = LAYERS["Vmim"]
+TOPVIA1 = LAYERS["TopVia1"]
+TOPMETAL1 = LAYERS["TopMetal1"]
 
-# Via4, section 5.20
-VIA4_SIZE = 190                   # Vn.a
-VIA4_SPACE_ARRAY = 290            # Vn.b1
-METAL_ENDCAP_VIA4 = 50            # Vn.c1, Mn.c1
-
-# TopVia1 and TopMetal1, sections 5.21 and 5.22
-TOPVIA1_SIZE = 420                # TV1.a
-TOPVIA1_SPACE = 420               # TV1.b
-M5_ENCLOSE_TOPVIA1 = 100          # TV1.c
-TM1_ENCLOSE_TOPVIA1 = 420         # TV1.d
-TM1_WIDTH = 1640                  # TM1.a
-TM1_SPACE = 1640                  # TM1.b
-
-# MIM, section 6.11
-MIM_WIDTH = 1140                  # MIM.a
-MIM_SPACE = 600                   # MIM.b
-M5_ENCLOSE_MIM = 600              # MIM.c
-MIM_ENCLOSE_TOPVIA1 = 360         # MIM.d
-TM1_SPACE_MIM = 600               # MIM.e
+# MIM area, section 6.11
 MIM_AREA_MIN = 1_300_000          # MIM.f, nm2
 MIM_AREA_MAX = 5_625_000_000      # MIM.g, nm2
 
