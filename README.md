@@ -11,6 +11,15 @@ make          # builds every netlist (xschem) and layout (klayout.db) of the def
 make test     # runs pytest, then signoff run signoff/lpf5.toml, and prints signoff/pending
 ```
 
+The tool itself runs as `goplas` (or `.venv/bin/python -m goplas.cli`):
+
+```
+goplas design designs/lpf5.toml                       # writes build/lpf5/design.json
+goplas orders --apb 3 --astop 30 --omega 2             # Butterworth, Chebyshev and elliptic orders
+goplas orders --example 8.4-2                          # with the reference text's nomograph readings beside
+goplas table integrator-errors                         # Table 8.5-1 recomputed
+```
+
 `.ci/run` does the same from a clean clone. It makes a virtual environment in `.venv`, installs the Python packages and any missing Debian package, and prints the time of each stage.
 
 ## Tools
