@@ -1,0 +1,111 @@
+Simulation and CI time
+======================
+
+The plan's CI budget (design review finding R1) rests on the ngspice cost of one clock period of the extracted filter, which was estimated from a spike at about 1.5 ms a device and clock period and is budgeted at 0.25 s a period for the whole filter. This note is its first calibration on a layout of our own, the extracted OTA.
+
+OTA bench on the extracted netlist
+----------------------------------
+
+The ``ota`` bench includes a transient of the OTA with its switched-capacitor CMFB running, 30 clock periods of 10 µs at 5 pF per output, printed every 20 ns. The extracted netlist has 41 MOS instances (Magic extracts one per finger, from 26 schematic devices) and 4 cap_cmim. The times are ngspice's own "Transient analysis time" from the logs of ``signoff run signoff/lpf5.toml`` under ``make test``, one ngspice thread a run, with the three corners running at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - corner
+     - transient time (s)
+     - time points
+     - ms per extracted MOS and period
+     - ms per schematic device and period
+     - ms per time point
+   * - 8 cores, commit eea230c
+     - tt
+     - 7.65
+     - 16 362
+     - 6.2
+     - 9.8
+     - 0.47
+   * - 8 cores, commit eea230c
+     - slow_hot
+     - 7.28
+     - 16 305
+     - 5.9
+     - 9.3
+     - 0.45
+   * - 8 cores, commit eea230c
+     - fast_cold
+     - 8.39
+     - 16 339
+     - 6.8
+     - 10.8
+     - 0.51
+   * - 2 cores (taskset), commit c356532
+     - tt
+     - 7.35
+     - 16 362
+     - 6.0
+     - 9.4
+     - 0.45
+
+The print step of 20 ns also caps the time step, so this deck takes about 545 time points a period, and the cost a period follows the number of points. We reran the tt deck of the 8-core run with only the print step changed (``ngspice -b`` on a copy of the deck, same machine, one thread):
+
+.. list-table::
+   :header-rows: 1
+
+   * - print step
+     - transient time (s)
+     - time points
+     - points a period
+     - ms per extracted MOS and period
+   * - 20 ns
+     - 8.72
+     - 16 362
+     - 545
+     - 7.1
+   * - 200 ns
+     - 2.91
+     - 3 405
+     - 114
+     - 2.4
+   * - 1 µs
+     - 1.93
+     - 2 411
+     - 80
+     - 1.6
+
+At 80 points a period the cost is 1.6 ms a device and period, which agrees with the spike. Scaled to 250 devices that is 0.39 s a period, above the 0.25 s budget, and at the 20 ns step of this bench it would be 1.5 s. So the filter benches must not cap the step below what the clock edges need. The budget needs the breakpoint-driven steps and the device sharing that R1 lists, and the cost a period still has to be measured on the first extracted integrator slice.
+
+CI stages
+---------
+
+Times printed by ``.ci/run`` on a clean clone with an empty HOME. The 8-core run was at commit eea230c and the 2-core run, under ``taskset -c 0,1``, at commit c356532 (which adds only the ``-v`` flag of the sign-off run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - 8 cores (s)
+     - 2 cores (s)
+   * - apt and home
+     - 0
+     - 0
+   * - virtual environment and packages
+     - 34
+     - 30
+   * - make all (design record, netlists, layouts)
+     - 3
+     - 2
+   * - pytest
+     - 36
+     - 29
+   * - signoff run
+     - 11
+     - 26
+   * - pending list
+     - 0
+     - 0
+   * - total
+     - 84
+     - 87
+
+The whole run is far inside the 45 and 60 minute budgets while only two cells are signed off. The figure that matters for the budget is the one above, ngspice time a device and period, because the filter benches will dominate.
