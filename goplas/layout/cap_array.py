@@ -5,7 +5,6 @@
 
 import itertools
 import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,6 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from goplas.layout import mim
+from goplas.spice import joined_lines, spice_number
 
 CELL = "cap_array"
 DEVICE = "cap_cmim"
@@ -45,8 +45,6 @@ RING_M4 = (2800, 5200)
 TAB_LENGTH = 5200
 TRUNK_GAP = 1700
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
 
 # Netlist reading
 
@@ -67,34 +65,11 @@ class ArraySpec:
     dummies: int
 
 
-def spice_number(text):
-    """A SPICE number such as 15u, 15.0e-6 or 1meg as a float; anything else raises."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
-    if not match:
-        raise ValueError(f"not a number: {text!r}")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
-def _lines(text):
-    joined = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not joined:
-                raise ValueError(f"continuation with nothing before it: {raw!r}")
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    return joined
-
-
 def read_netlist(path, cell=CELL):
     """The array's units from the cell's subcircuit: unit size, capacitors and dummies."""
     text = Path(path).read_text()
     ports, body, inside = None, [], False
-    for line in _lines(text):
+    for _, line in joined_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1] == cell:

@@ -7,7 +7,6 @@ edit here. The floorplan names the devices of each row; a device that it does
 not name goes to the end of its row.
 """
 
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -15,6 +14,7 @@ from pathlib import Path
 import klayout.db as db
 
 from goplas.layout import mim, mos, rules, taps, vias
+from goplas.spice import joined_lines, spice_number
 from goplas.layout.route import STRAP, Channel, label
 from goplas.layout.vias import draw
 
@@ -22,8 +22,6 @@ CELL = "ota"
 PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ibias", "phi1", "phi2")
 SUPPLY = {"sg13_hv_pmos": "vdd", "sg13_hv_nmos": "vss"}
 TERMINALS = {"sg13_hv_nmos": ("d", "g", "s", "b"), "sg13_hv_pmos": ("d", "g", "s", "b"), "cap_cmim": ("top", "bottom")}
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-
 # Floorplan: rows from the left, a name in brackets is drawn mirrored and
 # NAME:k is the k-th part of a device split in equal parts. Matched pairs sit
 # mirror-symmetric, and the input pair's halves share one centroid (ABBA).
@@ -63,30 +61,6 @@ class Subckt:
     name: str
     ports: tuple
     devices: list = field(default_factory=list)
-
-
-def spice_number(text):
-    """A SPICE value such as 2u, 0.45e-6 or 1meg as a float; anything else raises."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
-    if not match:
-        raise ValueError(f"not a number: {text!r}")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
-def joined_lines(text):
-    """Lines with continuations joined and comments dropped, each with its first line number."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ValueError(f"line {number}: a continuation with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((number, line))
-    return lines
 
 
 def parse_device(number, line):
