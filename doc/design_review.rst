@@ -18,7 +18,7 @@ The plan of lpf5 went through three reviews (ordinary operation, limits and mode
      - At 0.37 s of ngspice a clock period for 250 hv devices, the 12 000 periods of the main run and the 8 000 of the faults take about 45 minutes on 8 cores and more than 75 on 2. The longest fault alone runs 2 700 periods on one core.
      - serious
      - Budget 0.25 s a period. Share switches between branches of one phase, step on clock-edge breakpoints, start transients near the steady state, and measure the cost a period on the first extracted slice.
-     - First calibration in ``doc/timing.rst`` (ngspice time per device and period on the extracted OTA bench, CI stage times printed by ``.ci/run``). The 2-core run under taskset and the slice measurement do not exist yet.
+     - ``doc/timing.rst``: ngspice time a device and period on the extracted OTA bench (1.6 ms at 80 points a period, 6 ms at the bench's 545), and CI stage times printed by ``.ci/run`` on 8 cores and under taskset on 2. The measurement on the first extracted integrator slice does not exist yet.
    * - R2
      - THD bench reads the start-up ringing
      - With 200 periods of settling, the 515 µs pole pair has decayed only 3.9 time constants, and an ideal linear filter reads −47 to −64 dB of THD.
