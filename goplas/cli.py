@@ -45,6 +45,8 @@ def design(arguments):
     result = record["zdomain"]
     print(f"z-domain edge {result['edge_hz']:.3f} Hz, {result['atten_2k_db']:.2f} dB at 2 kHz, "
           f"DC gain {result['dc_gain_db']:+.3f} dB (sign {result['dc_gain_sign']:+d})")
+    for warning in result["warnings"]:
+        print(f"goplas: warning: {warning}", file=sys.stderr)
     print(f"wrote {path}")
     return 0
 

@@ -40,3 +40,20 @@ def test_record_edge_is_trimmed_to_one_kilohertz(tmp_path):
     assert record["zdomain"]["dc_gain_sign"] == 1
     assert all("ratio_corrected" in branch
                for integrator in record["integrators"]["integrators"] for branch in integrator["branches"])
+
+
+def test_refused_correction_is_printed(tmp_path, monkeypatch, capsys):
+    stage = cli.zdomain.zdomain_stage
+
+    def refusing(record, spec):
+        corrected, result = stage(record, spec)
+        return corrected, dict(result, warnings=["the edge needs a factor of 6.2832"])
+
+    monkeypatch.setattr(cli.zdomain, "zdomain_stage", refusing)
+    run_design(tmp_path)
+    assert "warning: the edge needs a factor of 6.2832" in capsys.readouterr().err
+
+
+def test_clean_design_prints_no_warning(tmp_path, capsys):
+    run_design(tmp_path)
+    assert "warning" not in capsys.readouterr().err
