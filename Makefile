@@ -1,20 +1,35 @@
 # Goplas build: netlists and layouts of the default design, then tests and sign-off
 
-PYTHON ?= .venv/bin/python
+VENV ?= .venv
+PYTHON = $(VENV)/bin/python
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS = ota cap_array
+RECORD = build/lpf5/design.json
 
 NETLISTS = $(CELLS:%=build/spice/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 LAYOUT_SOURCES = $(wildcard goplas/layout/*.py)
 
-.PHONY: all design netlists layouts test pytest signoff pending clean
+# one line naming the missing tool, before any rule runs it
+require = @command -v $(1) >/dev/null 2>&1 || { echo "make: $(1) not found on PATH; install it (README, Tools)" >&2; exit 1; }
+
+.PHONY: all design netlists layouts test pytest check signoff pending clean kit
 
 all: design netlists layouts
 
-design: build/lpf5/design.json
+# Python environment, made on first use from pyproject.toml
+$(VENV)/.installed: scripts/install.sh pyproject.toml
+	$(call require,python3)
+	bash scripts/install.sh python $(VENV)
+	@touch $@
 
-build/lpf5/design.json: designs/lpf5.toml $(wildcard goplas/*.py)
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set; set it to the folder that holds ihp-sg13g2" >&2; exit 1; }
+	@test -f "$(XSCHEMRC)" || { echo "make: $(XSCHEMRC) not found; PDK_ROOT=$(PDK_ROOT) must hold ihp-sg13g2" >&2; exit 1; }
+
+design: $(RECORD)
+
+$(RECORD): designs/lpf5.toml $(wildcard goplas/*.py) | $(VENV)/.installed
 	$(PYTHON) -m goplas.cli design designs/lpf5.toml
 
 netlists: $(NETLISTS)
@@ -22,31 +37,41 @@ netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
 
 # xschem keeps its undo files in HOME, which is empty in CI
-build/spice/%.spice: cells/%.sch cells/%.sym
+build/spice/%.spice: cells/%.sch cells/%.sym | kit
+	$(call require,xschem)
 	@mkdir -p build/spice $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set lvs_netlist 1; set top_subckt 1' \
 	  -o $(CURDIR)/build/spice -N $*.spice cells/$*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no subcircuit $*"; rm -f $@; exit 1; }
 
-build/gds/%.gds: build/spice/%.spice $(LAYOUT_SOURCES)
+build/gds/%.gds: build/spice/%.spice $(LAYOUT_SOURCES) | $(VENV)/.installed
 	@mkdir -p build/gds
 	$(PYTHON) -m goplas.layout.$* build/spice/$*.spice $@
 
 # each stage prints its elapsed time for the CI log
 test:
-	@for stage in all pytest signoff pending; do \
+	@for stage in all pytest check signoff pending; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || exit 1; \
 	  echo "== make $$stage: $$(( $$(date +%s) - start )) s"; \
 	done
 
 # pytest exits 5 when it collects nothing; that is a failure here too
-pytest:
+pytest: | $(VENV)/.installed
 	$(PYTHON) -m pytest -q
 
-signoff: all
-	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/lpf5.toml -v
+# the design record against its own specification
+check: $(RECORD)
+	$(PYTHON) -m goplas.cli check $(RECORD)
+
+signoff: all | kit
+	$(call require,signoff)
+	$(call require,ngspice)
+	$(call require,magic)
+	$(call require,netgen)
+	$(call require,klayout)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/lpf5.toml -v
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -6,21 +6,26 @@ The design moves through one record, `build/lpf5/design.json`, that each step of
 
 ## Setting up
 
-```
-make          # builds every netlist (xschem) and layout (klayout.db) of the default design into build/
-make test     # runs pytest, then signoff run signoff/lpf5.toml, and prints signoff/pending
-```
-
-The tool itself runs as `goplas` (or `.venv/bin/python -m goplas.cli`):
+The tools of the table below must be on PATH, and `PDK_ROOT` must name the folder that holds the kit (`$PDK_ROOT/ihp-sg13g2`). Then:
 
 ```
-goplas design designs/lpf5.toml                       # writes build/lpf5/design.json
+make          # makes .venv on first use, then builds the design record and every netlist (xschem) and layout (klayout.db) into build/
+make test     # runs pytest, goplas check on the record, signoff run signoff/lpf5.toml, and prints signoff/pending
+```
+
+`make` stops at once with one line that names a missing tool, an unset `PDK_ROOT` or a kit without its xschemrc. The virtual environment and its Python packages come from `scripts/install.sh python`, which reads the list from `pyproject.toml`. `scripts/install.sh debian` installs the Debian packages that a fresh machine lacks (as root).
+
+The tool runs as `.venv/bin/goplas`, or as `goplas` after `. .venv/bin/activate`:
+
+```
+goplas design designs/lpf5.toml                       # writes build/lpf5/design.json and prints every miss
+goplas check build/lpf5/design.json                    # exits non-zero on any miss of the record against its specification
 goplas orders --apb 3 --astop 30 --omega 2             # Butterworth, Chebyshev and elliptic orders
 goplas orders --example 8.4-2                          # with the reference text's nomograph readings beside
 goplas table integrator-errors                         # Table 8.5-1 recomputed
 ```
 
-`.ci/run` does the same from a clean clone. It makes a virtual environment in `.venv`, installs the Python packages and any missing Debian package, and prints the time of each stage.
+`.ci/run` installs the Debian packages and then calls `make` and `make test`, printing the time of each stage.
 
 ## Tools
 
