@@ -14,14 +14,14 @@ from goplas.record import encode, run_stages
 from goplas.spec import SpecError, load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases"
+FIXTURES = Path(__file__).resolve().parent / "fixtures"
 LPF5 = ROOT / "designs" / "lpf5.toml"
 
 
 def read_case(name, columns):
-    """Rows of a typed case file; a row with the wrong column count fails."""
+    """Rows of a fixture file; a row with the wrong column count fails."""
     rows = []
-    for number, line in enumerate((CASES / name).read_text().splitlines(), 1):
+    for number, line in enumerate((FIXTURES / name).read_text().splitlines(), 1):
         if not line.strip() or line.startswith("#"):
             continue
         fields = line.split()

@@ -5,7 +5,7 @@ import pytest
 
 from goplas.tables import integrator_error_rows, integrator_error_table, integrator_errors
 
-CASES = Path(__file__).parent / "cases"
+FIXTURES = Path(__file__).parent / "fixtures"
 ROW = re.compile(r"(\d\.\d\d)\s+(\d+\.\d\d)%\s+(\d+)°")
 
 
@@ -25,14 +25,14 @@ def table_rows(text):
 
 
 def test_printed_table():
-    printed = table_rows((CASES / "table_8_5_1.txt").read_text())
+    printed = table_rows((FIXTURES / "table_8_5_1.txt").read_text())
     generated = table_rows("\n".join(integrator_error_table().splitlines()[2:]))
     assert generated == printed
     assert len(printed) == 11
 
 
 def test_rows_at_printed_precision():
-    printed = table_rows((CASES / "table_8_5_1.txt").read_text())
+    printed = table_rows((FIXTURES / "table_8_5_1.txt").read_text())
     for (ratio, gain, phase), (want_ratio, want_gain, want_phase) in zip(integrator_error_rows(), printed):
         assert f"{ratio:.2f}" == want_ratio
         assert f"{gain:.2f}" == want_gain

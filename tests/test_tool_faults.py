@@ -34,7 +34,7 @@ print(json.dumps({"package": goplas.__file__, "edge_hz": result["edge_hz"], "dc_
 
 
 def copy_project(target):
-    for folder in ("goplas", "designs", "tests/cases"):
+    for folder in ("goplas", "designs", "tests/cases", "tests/fixtures"):
         shutil.copytree(ROOT / folder, target / folder, ignore=shutil.ignore_patterns("__pycache__"))
 
 
