@@ -142,4 +142,4 @@ Where the reference text differs
 Tests
 -----
 
-``tests/test_approximation.py`` and ``tests/test_spec.py`` hold the cases. The reference text's numbers are typed into ``tests/cases/approximation_*.txt``. Table 8.4-1a matches to the printed digits for n = 2 to 10, and the poles of Table 8.4-1b match to the printed digits. The quadratic factors match within one unit of the last digit. The strict comparisons of the rows above are kept as expected failures, seven in all. The magnitude from the coefficients is compared with ``scipy.signal.butter`` for n = 1 to 10, and the three orders with ``scipy.signal.buttord``, ``cheb1ord`` and ``ellipord`` on six specifications. The 1 dB case of A_PB = 1 dB, A_Ω = 24 dB and Ω = 2 gives 4.96, so n = 5, and Ω\ :sub:`n` of 1144.7 Hz for a 1 kHz passband edge. At commit eeef7ee ``pytest tests/test_approximation.py tests/test_spec.py`` gives 130 passed and 7 expected failures.
+``tests/test_approximation.py`` and ``tests/test_spec.py`` hold the cases. The reference text's numbers are in ``tests/fixtures/approximation_*.txt``, which ``python3 tests/fixtures/extract.py`` writes from the copy of the reference text beside them. It takes the tables' rows as they stand and reads the nomograph orders of Examples 8.4-1 to 8.4-3 from the sentences that state them. Table 8.4-1a matches to the printed digits for n = 2 to 10, and the poles of Table 8.4-1b match to the printed digits. The quadratic factors match within one unit of the last digit. The strict comparisons of the rows above are kept as expected failures, seven in all. The magnitude from the coefficients is compared with ``scipy.signal.butter`` for n = 1 to 10, and the three orders with ``scipy.signal.buttord``, ``cheb1ord`` and ``ellipord`` on six specifications. The 1 dB case of A_PB = 1 dB, A_Ω = 24 dB and Ω = 2 gives 4.96, so n = 5, and Ω\ :sub:`n` of 1144.7 Hz for a 1 kHz passband edge. At commit eeef7ee ``pytest tests/test_approximation.py tests/test_spec.py`` gives 130 passed and 7 expected failures.

@@ -153,4 +153,4 @@ With the split, the output peaks 0.0004 dB above its DC gain. For a 1 dB Butterw
 Tests
 -----
 
-``tests/test_ladder.py``, ``tests/test_integrators.py``, ``tests/test_tables.py`` and ``tests/test_bandpass.py`` gave 106 passed at commit 971f3d3. They compare the g values with the formula for n = 3 and 5, the chain-matrix magnitude with 1/(2√(1 + ω\ :sup:`2n`)) for n = 1 to 10, and the Chebyshev and zero-source-resistance ladders with their own magnitudes. Example 8.4-4 is denormalised with a zero-resistance source and a 1000 Ω load, and L1 = 0.24591 H and C2 = 269.68 nF are held to a hand calculation. A time simulation of the leapfrog equations with ``scipy.integrate.solve_ivp`` matches the ladder's gain and phase. The lpf5 ratios, the split-damping edges, the equal peaks, the unchanged output after scaling and the 1 dB case are tested, and the z-domain output is held to the continuous ladder within 0.2% up to 1 kHz. Table 8.5-1 is typed from the reference text into ``tests/cases/table_8_5_1.txt`` and matches at the printed digits. The band-pass transform matches ``scipy.signal.lp2bp`` on Butterworth, Chebyshev, elliptic and first-order low-passes. No SPICE run is part of this step, and the amplifiers are ideal throughout.
+``tests/test_ladder.py``, ``tests/test_integrators.py``, ``tests/test_tables.py`` and ``tests/test_bandpass.py`` gave 106 passed at commit 971f3d3. They compare the g values with the formula for n = 3 and 5, the chain-matrix magnitude with 1/(2√(1 + ω\ :sup:`2n`)) for n = 1 to 10, and the Chebyshev and zero-source-resistance ladders with their own magnitudes. Example 8.4-4 is denormalised with a zero-resistance source and a 1000 Ω load, and L1 = 0.24591 H and C2 = 269.68 nF are held to a hand calculation. A time simulation of the leapfrog equations with ``scipy.integrate.solve_ivp`` matches the ladder's gain and phase. The lpf5 ratios, the split-damping edges, the equal peaks, the unchanged output after scaling and the 1 dB case are tested, and the z-domain output is held to the continuous ladder within 0.2% up to 1 kHz. Table 8.5-1 is extracted from the copy of the reference text into ``tests/fixtures/table_8_5_1.txt`` by ``python3 tests/fixtures/extract.py`` and matches at the printed digits. The band-pass transform matches ``scipy.signal.lp2bp`` on Butterworth, Chebyshev, elliptic and first-order low-passes. No SPICE run is part of this step, and the amplifiers are ideal throughout.

@@ -150,7 +150,7 @@ The code is picked from a table of the edge at each of the 16 codes over the edg
 Tool faults
 -----------
 
-``tests/faults`` holds two patches for ``patch -p1`` from the project root. ``tests/test_tool_faults.py`` copies goplas/, designs/ and tests/cases to a temporary folder, applies each patch, and runs the design and z-domain stages there. The test fails if a patch does not apply.
+``tests/faults`` holds two patches for ``patch -p1`` from the project root. ``tests/test_tool_faults.py`` copies goplas/, designs/, tests/cases and tests/fixtures to a temporary folder, applies each patch, and runs the design and z-domain stages there. The test fails if a patch does not apply.
 
 .. list-table::
    :header-rows: 1
