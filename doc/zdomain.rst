@@ -1,7 +1,7 @@
 z-domain analysis
 =================
 
-Step 3 of the tool solves the switched-capacitor network itself, not the integrator equations of step 2. It builds the fully differential network of the record's integrators (two integrating capacitors per amplifier, and two stray-insensitive branches of four switches for each branch in the record) and writes the charge equations of both clock phases. In each phase the nodes joined by closed switches form a group. A group that holds ground, an input node or an amplifier output takes its voltage from that driver. Every other group keeps, at the end of the phase, the charge its capacitor plates held at the end of the phase before. Amplifiers are voltage-controlled sources of gain A, infinite unless the netlist gives one, and a fully differential amplifier holds its output common mode at 0. With x\ :sub:`1` and x\ :sub:`2` the group voltages at the end of φ1 and φ2 of one period, the two phases read
+The z-domain analysis is the tool's independent path. It runs after step 2 and before step 3 (sizing), and it solves the switched-capacitor network itself, not the integrator equations of step 2. It builds the fully differential network of the record's integrators (two integrating capacitors per amplifier, and two stray-insensitive branches of four switches for each branch in the record) and writes the charge equations of both clock phases. In each phase the nodes joined by closed switches form a group. A group that holds ground, an input node or an amplifier output takes its voltage from that driver. Every other group keeps, at the end of the phase, the charge its capacitor plates held at the end of the phase before. Amplifiers are voltage-controlled sources of gain A, infinite unless the netlist gives one, and a fully differential amplifier holds its output common mode at 0. With x\ :sub:`1` and x\ :sub:`2` the group voltages at the end of φ1 and φ2 of one period, the two phases read
 
    M\ :sub:`1` x\ :sub:`1` = z\ :sup:`−1` N\ :sub:`1` x\ :sub:`2` + b\ :sub:`1`,   M\ :sub:`2` x\ :sub:`2` = N\ :sub:`2` x\ :sub:`1` + b\ :sub:`2`
 
