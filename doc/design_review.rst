@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of lpf5 went through three reviews (ordinary operation, limits and mode changes, budgets) and a second reading of the plan and the specification. This table keeps every finding with the case that fails, what we do about it, and the test or run in this repository that shows the fix holds. Where that test or run does not exist yet, the table says so, and the open item stands in ``signoff/pending``.
+The plan of lpf5 went through three reviews (ordinary operation, limits and mode changes, budgets) and a second reading of the plan and the specification. A second round then measured the first signed-off cells against the plan and ran the tool on held-out specifications and bad input, which gave R12 to R15, and a fresh review of the revised plan gave R16 to R19. This table keeps every finding with the case that fails, what we do about it, and the test or run in this repository that shows the fix holds. Where that test or run does not exist yet, the table says so, and the open item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -79,6 +79,54 @@ The plan of lpf5 went through three reviews (ordinary operation, limits and mode
      - moderate
      - Size at R wcs and C wcs for 3.5 µs. The fast_cold corner uses res wcs and cap wcs.
      - Settling row at every corner. Does not exist yet (lpf5:spec:settling). The locked corners already carry res wcs and cap wcs at fast_cold.
+   * - R12
+     - The common-mode loop clips the output swing
+     - The first cut of the OTA's common-mode loop reaches the outputs through NMOS switches, which stop conducting near 2.43 V. At 2.1 V of differential output the loop senses a clipped plate and pins the other output at 0.87 V, a common-mode error of 132 to 154 mV at all three corners. The swing bench missed it because an ideal source held the common mode.
+     - serious
+     - Every switch that carries a signal is a transmission gate, inside the OTA as well. The swing is measured in a transient with the OTA's own switched-capacitor loop running.
+     - OTA swing rows from that transient. Do not exist yet (lpf5:spec:ota_swing_low, lpf5:spec:ota_swing_high). The ``ota`` bench still reads the swing from an operating-point sweep with the common mode held at vcm, and the cell's switches are still NMOS.
+   * - R13
+     - OTA flicker noise alone is over the noise target
+     - The first-cut OTA reads 21 µVrms input-referred at slow_hot. The combined noise gain of 3.97 carries that to about 85 µV at the filter output, where the design target is 60 µV.
+     - serious
+     - Split the noise target in numbers between kT/C and the OTAs (R18), and choose the input gate area and the sink gm from the OTAs' share.
+     - OTA noise row, and the z-domain noise total in the record. Do not exist yet (lpf5:spec:ota_noise, goplas:sizing). The record already holds the noise transfer from every sampled capacitor and OTA input, checked by ``tests/test_zdomain.py::test_ota_noise_hand_calculation`` and ``tests/test_zdomain.py::test_input_capacitor_noise_at_dc``, but the total in µV waits for the sizing's unit capacitor and OTA noise density.
+   * - R14
+     - The signed-off array is not a filter array
+     - The 4:32 array that passed sign-off would give integrator 3 a coefficient about 3.1 times too large, because that integrator's ratios are 0.040 and 0.026.
+     - serious
+     - Generate each integrator's array from the record's corrected ratios and hold the drawn ratios to the record. The 4:32 array stays as the generator's first proof.
+     - Test of drawn against recorded ratios on the extracted arrays. Does not exist yet (goplas:layout).
+   * - R15
+     - A design that misses its own specification passes
+     - lpf5 at a 10 kHz clock loses only 27.3 dB at 2 kHz in the z-domain, while the summary prints the analog 30.1 dB and ``goplas design`` exits 0. A clock that the ten-times check accepts can also need an edge correction above the 5% limit, which is refused and left as a warning.
+     - serious
+     - The z-domain stage compares the loss at ω_SB with A_Ω and the corrected edge with its tolerance, and writes each figure with a failing flag when it misses. ``goplas check`` is the gate (R16).
+     - ``tests/test_cli_check.py``: a loss 0.01 dB short of A_Ω fails ``goplas check`` and one 0.01 dB over passes, a correction just over 5% is refused and one just under is applied, and lpf5 at a 10 kHz clock fails ``goplas check`` with the z-domain loss and ``clock.period`` in its message. The held-out specifications are kept outside the repository and are run at the next review.
+   * - R16
+     - Refusing a missed design makes hz_for_rad uncatchable
+     - Under the hz_for_rad patch the edge lands at 159 Hz and needs a correction of 6.28 times. If ``goplas design`` exited non-zero, the fault copy would never build, and sign-off counts a crash as no catch.
+     - serious
+     - ``goplas design`` writes the whole record and exits 0 whenever it can compute one, and ``goplas check`` exits non-zero on any miss. hz_for_rad gets one fault entry on spec:edge and one on the own check.
+     - ``tests/test_cli_check.py``: under the hz_for_rad patch ``goplas design`` exits 0 and ``goplas check`` exits non-zero. ``tests/test_tool_faults.py::test_hz_for_rad_moves_the_edge_out`` shows the 159 Hz edge and the refused correction. The two [[fault]] entries do not exist yet (goplas:faults:hz-for-rad).
+   * - R17
+     - The device and time budgets contradict each other
+     - A minimal count of the first plan is about 307 MOS devices, which at 1.6 ms a device and period costs 0.49 s a period. The first plan's 12 600 main and 8 100 fault periods then take 69 to 86 minutes of ngspice on 2 cores.
+     - serious
+     - Budget the CI run in device-periods (3.6 million). Start every transient from the z-domain steady state (tones 2 × 300 periods, thd 600) and share switches to reach 250 devices.
+     - ``doc/timing.rst``: the cost of a device and period on the extracted OTA bench, and CI stage times on 8 cores and on 2 under taskset. The device count from the schematic and the cost a period on the first extracted integrator slice do not exist yet (goplas:schematics, goplas:layout), and neither does a CI run timed with the filter's benches (goplas:benches).
+   * - R18
+     - The noise budget does not close at its own numbers
+     - 52 µV of kT/C at slow_hot leaves √(60² − 52²) = 30 µV at the output for the five OTAs, which is 7.5 µV input-referred at the combined gain of 3.97. Four times the first cut's input gate area reaches only 10.5 µV, or 66.7 µV in all.
+     - moderate
+     - About eight times the input gate area, with sinks and loads at long L and at most 0.3 times the input gm, each device's share taken from its own .noise figures.
+     - OTA noise row at slow_hot, and the noise bench. Do not exist yet (lpf5:spec:ota_noise, lpf5:spec:noise, goplas:benches).
+   * - R19
+     - The fractional capacitor does not fit the grid
+     - A rectangle with the unit's ratio of perimeter to area exists only for one unit or more, and at two units it measures 3.4 by 0.6 unit sides, which no grid site holds.
+     - moderate
+     - The fractional cell keeps the unit's width and takes its length from the kit's area-plus-perimeter model. It sits in a grid site of its own on the array's centre line.
+     - Drawn-ratio test at every corner's capacitor model. Does not exist yet (goplas:layout). The cap_array generator draws whole units only.
    * - S1
      - Stage 2 gets only the order
      - A Butterworth specification with 1 dB at 1 kHz and 24 dB at 2 kHz gives n = 5. If stage 2 takes the 3 dB-normalised g values with Ωn = ω_PB, the z-domain trim pulls the −3 dB edge to 1 kHz, which is 3 dB of loss where 1 dB is allowed. The −3 dB edge should be at 1 kHz/0.509^(1/5), about 1145 Hz. A Chebyshev specification would get Butterworth g values too. lpf5 passes either way, because its A_PB is 3 dB.
