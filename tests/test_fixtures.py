@@ -76,7 +76,7 @@ def test_unreadable_reference_fails(tmp_path, content):
 
 GARBLED = [
     ("5\t3.236068\t5.236068\t", "5\t3.236068\t5.23x068\t", "Table 8.4-1a: line 51: '5.23x068' is not a table entry"),
-    ("2\t1.414214\t\t\t\t", "2\t1.414214\t1.0\t\t\t", "Table 8.4-1a: line 48: more than 1 coefficients"),
+    ("2\t1.414214\t\t\t\t", "2\t1.414214\t1.0\t\t\t", "Table 8.4-1a: line 48: a coefficient past b1 for n = 2"),
     ("7\t4.493959\t10.097835\t14.591794\t\t\n", "", "Table 8.4-1a: orders 2 3 4 5 6 8 9 10"),
     ("$n$\t$b_1$\t$b_2$", "$n$\t$b_1$ $b_2$", "Table 8.4-1a: line 47: not the header row"),
     (" $-0.80902 \\pm j0.58779$", "", "Table 8.4-1b: line 68: 1 pole pairs and 2 factors"),
