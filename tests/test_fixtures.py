@@ -108,3 +108,21 @@ def test_garbled_reference_fails(tmp_path, old, new, message):
     assert done.stderr.count("\n") == 1
     for name in TABLES:
         assert (output / name).read_bytes() == (FIXTURES / name).read_bytes()
+
+
+# goplas orders --example keeps its own copy of the readings
+def test_package_examples_agree_with_the_extracted_readings():
+    from goplas.approximation import EXAMPLES
+
+    rows = [line.split() for line in (FIXTURES / "approximation_examples.txt").read_text().splitlines()
+            if line.strip() and not line.startswith("#")]
+    extracted = {}
+    for example, a_pb, a_stop, omega, response, order in rows:
+        entry = extracted.setdefault(example, {"a_pb_db": float(a_pb), "a_stop_db": float(a_stop),
+                                               "omega_ratio": float(omega), "readings": {}})
+        assert (entry["a_pb_db"], entry["a_stop_db"], entry["omega_ratio"]) == (float(a_pb), float(a_stop),
+                                                                                float(omega))
+        entry["readings"][response] = int(order)
+    assert extracted == {name: {key: EXAMPLES[name][key] for key in ("a_pb_db", "a_stop_db", "omega_ratio",
+                                                                      "readings")}
+                         for name in EXAMPLES}
