@@ -55,5 +55,6 @@ numpy, scipy, sympy, jinja2 and pytest, with matplotlib for datasheet plots, and
 | benches/ | ngspice bench decks and templates |
 | designs/ | filter specifications |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| doc/ | design notes, review table, timing, and the reference text copied from the project's shared folder |
-| tests/ | pytest cases and planted faults |
+| scripts/ | `install.sh`, the set-up of Debian packages and the virtual environment |
+| doc/ | design notes, review table and timing note |
+| tests/ | pytest cases, planted faults, and tests/fixtures: the filter reference text's copy with the tables that `tests/fixtures/extract.py` writes from it |
