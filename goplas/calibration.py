@@ -59,13 +59,13 @@ class EdgeEstimate:
     weights: tuple
 
 
-def butterworth_loss_db(frequency_hz, edge_hz, order, edge_loss_db=HALF_POWER_DB):
+def butterworth_loss_db(frequency_hz, edge_hz, order, edge_loss_db):
     """Loss below DC of an order-n Butterworth magnitude that loses edge_loss_db at edge_hz."""
     excess = math.expm1(edge_loss_db * math.log(10) / 10) * (frequency_hz / edge_hz) ** (2 * order)
     return 10 * math.log10(1 + excess)
 
 
-def estimate_edge(tones, reference_gain, order=5, edge_loss_db=HALF_POWER_DB):
+def estimate_edge(tones, reference_gain, order, edge_loss_db):
     """Frequency where the loss below reference_gain is edge_loss_db, from a Butterworth fit.
 
     Each tone's loss gives its own edge through the Butterworth shape. We average their

@@ -13,30 +13,50 @@ from goplas.zdomain import Analysis, loss_frequency, network_from_integrators, s
 GRID = [500.0, 1000.0, 1500.0, 2000.0]
 DC = 0.5
 LSB = 0.0045
+ORDER = 5
 
 
-def butterworth_tones(edge_hz, grid=GRID):
-    return [(frequency, DC * 10 ** (-butterworth_loss_db(frequency, edge_hz, 5) / 20)) for frequency in grid]
+def butterworth_tones(edge_hz, grid=GRID, order=ORDER, edge_loss_db=HALF_POWER_DB):
+    return [(frequency, DC * 10 ** (-butterworth_loss_db(frequency, edge_hz, order, edge_loss_db) / 20))
+            for frequency in grid]
 
 
 # Edge estimate
 def test_butterworth_loss_at_the_edge_and_an_octave_up():
     # 10 log10(1 + 2^10) = 10 log10(1025) = 30.107 dB
-    assert butterworth_loss_db(1000.0, 1000.0, 5) == pytest.approx(HALF_POWER_DB, abs=1e-12)
-    assert butterworth_loss_db(2000.0, 1000.0, 5) == pytest.approx(30.107, abs=1e-3)
+    assert butterworth_loss_db(1000.0, 1000.0, 5, HALF_POWER_DB) == pytest.approx(HALF_POWER_DB, abs=1e-12)
+    assert butterworth_loss_db(2000.0, 1000.0, 5, HALF_POWER_DB) == pytest.approx(30.107, abs=1e-3)
 
 
 @pytest.mark.parametrize("edge_hz, bracketed", [(159.0, False), (1000.0, True), (1600.0, True),
                                                 (3000.0, False)])
 def test_estimate_on_the_butterworth_shape(edge_hz, bracketed):
-    estimate = estimate_edge(butterworth_tones(edge_hz), DC)
+    estimate = estimate_edge(butterworth_tones(edge_hz), DC, ORDER, HALF_POWER_DB)
     assert estimate.edge_hz == pytest.approx(edge_hz, rel=1e-9)
     assert estimate.bracketed is bracketed
     assert sum(estimate.weights) == pytest.approx(1.0)
 
 
+@pytest.mark.parametrize("order, edge_loss_db", [(3, 3.0), (4, HALF_POWER_DB), (7, 1.0)])
+def test_estimate_on_other_orders_and_edge_losses(order, edge_loss_db):
+    tones = butterworth_tones(1500.0, order=order, edge_loss_db=edge_loss_db)
+    assert estimate_edge(tones, DC, order, edge_loss_db).edge_hz == pytest.approx(1500.0, rel=1e-9)
+
+
+def test_third_order_read_as_fifth_order_misses_the_edge():
+    # the same tones under the fifth-order shape read 1616 Hz, so the order must be given
+    tones = butterworth_tones(1500.0, order=3, edge_loss_db=3.0)
+    assert estimate_edge(tones, DC, 5, 3.0).edge_hz == pytest.approx(1616.4, abs=0.1)
+
+
+@pytest.mark.parametrize("arguments", [(), (5,)])
+def test_order_and_edge_loss_are_required(arguments):
+    with pytest.raises(TypeError):
+        estimate_edge(butterworth_tones(1000.0), DC, *arguments)
+
+
 def test_edge_far_above_the_tones_gives_a_finite_lower_bound():
-    estimate = estimate_edge(butterworth_tones(20000.0), DC)
+    estimate = estimate_edge(butterworth_tones(20000.0), DC, ORDER, HALF_POWER_DB)
     assert math.isfinite(estimate.edge_hz)
     assert 1000.0 < estimate.edge_hz < 20000.0
     assert not estimate.bracketed
@@ -44,7 +64,7 @@ def test_edge_far_above_the_tones_gives_a_finite_lower_bound():
 
 def test_tone_above_the_reference_is_a_bound():
     tones = [(500.0, 0.51), (1000.0, 0.52)]
-    estimate = estimate_edge(tones, DC)
+    estimate = estimate_edge(tones, DC, ORDER, HALF_POWER_DB)
     assert math.isfinite(estimate.edge_hz) and estimate.edge_hz > 1000.0
 
 
@@ -71,15 +91,15 @@ def test_estimate_on_the_z_domain_network(lpf5_network, edge_hz):
     analysis = Analysis(network, 1e-5)
     true_edge = loss_frequency(analysis, HALF_POWER_DB)
     tones = list(zip(GRID, np.abs(analysis.response(GRID))))
-    estimate = estimate_edge(tones, DC)
+    estimate = estimate_edge(tones, DC, ORDER, HALF_POWER_DB)
     # a tenth of an LSB
     assert estimate.edge_hz == pytest.approx(true_edge, rel=LSB / 10)
 
 
 def test_tone_order_does_not_matter():
     tones = butterworth_tones(1040.0)
-    forward = estimate_edge(tones, DC)
-    backward = estimate_edge(tones[::-1], DC)
+    forward = estimate_edge(tones, DC, ORDER, HALF_POWER_DB)
+    backward = estimate_edge(tones[::-1], DC, ORDER, HALF_POWER_DB)
     assert forward == backward
 
 
@@ -90,7 +110,7 @@ def test_unequal_gains_in_both_orders(swap):
     tones = [(1000.0, DC * 10 ** (-4 / 20)), (1500.0, DC * 10 ** (-12 / 20))]
     if swap:
         tones = tones[::-1]
-    estimate = estimate_edge(tones, DC)
+    estimate = estimate_edge(tones, DC, ORDER, HALF_POWER_DB)
     assert estimate.tone_edges_hz == pytest.approx((959.5, 1145.3), abs=0.1)
     assert estimate.weights[0] > estimate.weights[1]
     assert 959.5 < estimate.edge_hz < math.sqrt(959.5 * 1145.3)
@@ -101,20 +121,20 @@ def test_unequal_gains_in_both_orders(swap):
 def test_bad_gain_fails(gain):
     tones = [(500.0, 0.5), (1000.0, gain)]
     with pytest.raises(CalibrationError):
-        estimate_edge(tones, DC)
+        estimate_edge(tones, DC, ORDER, HALF_POWER_DB)
 
 
 @pytest.mark.parametrize("tones", [[], [(1000.0, 0.3), (1000.0, 0.2)], [(-500.0, 0.3)], [(math.nan, 0.3)],
                                    [(1000.0,)], None])
 def test_bad_tones_fail(tones):
     with pytest.raises(CalibrationError):
-        estimate_edge(tones, DC)
+        estimate_edge(tones, DC, ORDER, HALF_POWER_DB)
 
 
 @pytest.mark.parametrize("reference, order", [(0.0, 5), (math.nan, 5), (0.5, 0), (0.5, 2.5)])
 def test_bad_reference_or_order_fails(reference, order):
     with pytest.raises(CalibrationError):
-        estimate_edge(butterworth_tones(1000.0), reference, order)
+        estimate_edge(butterworth_tones(1000.0), reference, order, HALF_POWER_DB)
 
 
 # Codes
@@ -158,6 +178,15 @@ def test_measured_at_another_code():
     table = uniform_table(LSB)
     choice = pick_code(1000.0 * table[10], 1000.0, table, current_code=10)
     assert choice.code == 8
+
+
+def test_prediction_measured_at_another_code():
+    # measured 1020 Hz at code 12 (edge ratio 1.018): the chip gives 1020 / 1.018 = 1001.96 Hz at
+    # code 8 (ratio 1), which is the nearest to 1000 Hz, and 0.196 % high
+    choice = pick_code(1020.0, 1000.0, uniform_table(LSB), current_code=12)
+    assert choice.code == 8
+    assert choice.predicted_hz == pytest.approx(1020.0 / 1.018, rel=1e-12)
+    assert choice.error == pytest.approx(1.02 / 1.018 - 1, rel=1e-9)
 
 
 @pytest.mark.parametrize("edge_hz", [0.0, -1000.0, math.nan, math.inf])
@@ -219,7 +248,7 @@ def test_calibration_of_the_hz_for_rad_edge(lpf5_network, tmp_path):
     path.write_text(write_netlist(scale_integrating(lpf5_network, 2 * math.pi)))
     analysis = Analysis(read_netlist(path), 1e-5)
     tones = list(zip(GRID, np.abs(analysis.response(GRID))))
-    estimate = estimate_edge(tones, DC)
+    estimate = estimate_edge(tones, DC, ORDER, HALF_POWER_DB)
     assert estimate.edge_hz == pytest.approx(159.15, rel=0.001)
     choice = pick_code(estimate.edge_hz, 1000.0, sensitivity_table(-1.0, LSB))
     assert (choice.code, choice.clamped) == (15, True)
