@@ -1,4 +1,5 @@
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -65,14 +66,64 @@ def test_read_columns_rejects(tmp_path, text, message):
 
 
 def test_read_prints():
-    text = "v(outp) = 1.650136e+00\ni(vdd) = -9.99170e-06\n"
-    assert ota.read_prints(text, ["v(outp)", "i(vdd)"]) == {"v(outp)": 1.650136, "i(vdd)": -9.9917e-06}
+    text = "v(outp) = 1.650136e+00\ni(vdd) = -9.99170E-06\nTransient timepoints = 1106\n"
+    assert ota.read_prints(text, ["v(outp)", "i(vdd)", "Transient timepoints"]) == {
+        "v(outp)": 1.650136, "i(vdd)": -9.9917e-06, "Transient timepoints": 1106.0}
 
 
-@pytest.mark.parametrize("text", ["v(outn) = 1.6\n", "v(outp) = nan\n", "v(outp) = 1.6.5\n"])
-def test_read_prints_rejects(text):
-    with pytest.raises(BenchError):
+@pytest.mark.parametrize("text, message", [
+    ("v(outn) = 1.6\n", "no value"),
+    ("v(outp) = nan\n", "NaN"),
+    ("v(outp) = -inf\n", "NaN"),
+    ("v(outp) = 1e999\n", "NaN"),
+    ("v(outp) = 1.6.5\n", "unparsed"),
+    ("v(outp) =\n0\n", "unparsed"),
+    ("v(outp)\n= 0\n", "no value"),
+    ("v(outp) = 1_000\n", "unparsed"),
+    ("v(outp) = \u0661.6\n", "unparsed"),
+    ("v(outp) = 1.6u\n", "unparsed"),
+    ("v(outp) = 1.6 V\n", "unparsed"),
+    ("v(outp) = 1.6e+00,0.0e+00\n", "unparsed"),
+    ("v(outp) = 1.6\nv(outp) = 1.7\n", "2 times"),
+])
+def test_read_prints_rejects(text, message):
+    with pytest.raises(BenchError, match=message):
         ota.read_prints(text, ["v(outp)"])
+
+
+@pytest.mark.parametrize("field, message", [("1_000", "unparsed"), ("infinity", "NaN"), ("1e999", "NaN"),
+                                            ("\u0663.9e+04", "unparsed"), ("3.9e+04V", "unparsed")])
+def test_read_columns_refuses_what_ngspice_does_not_write(tmp_path, field, message):
+    with pytest.raises(BenchError, match=message):
+        ota.read_columns(write(tmp_path / "ac.txt", GOOD_AC.replace("3.9e+04", field)), ["frequency", "h", "h"])
+
+
+AC_PRINTS = ["v(outp) = 1.650000e+00", "v(outn) = 1.650000e+00", "v(xdut.cmfb) = 8.000000e-01",
+             "v(xdut.vbn) = 7.900000e-01", "i(vdd) = -1.000000e-05", "v(srv) = 1.000000e-06"]
+
+
+def fake_ngspice(folder, prints):
+    """An ngspice on PATH that prints the given lines and writes the AC data file."""
+    (folder / "ota_ac.txt").write_text(GOOD_AC)
+    script = folder / "bin" / "ngspice"
+    script.parent.mkdir()
+    script.write_text("#!/bin/sh\ncat <<'EOF'\n" + "\n".join(prints) + "\nEOF\n")
+    script.chmod(0o755)
+    return f"{script.parent}:{os.environ['PATH']}"
+
+
+def test_ac_run_reads_the_printed_point(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, AC_PRINTS))
+    point, frequency, _ = ota.run_ac(ota.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 3.3))
+    assert point["i(vdd)"] == -1e-5
+    assert frequency == pytest.approx([1e-3, 1.0])
+
+
+def test_ac_run_refuses_a_value_on_the_next_line(tmp_path, monkeypatch):
+    prints = [line.replace("i(vdd) = ", "i(vdd) =\n") for line in AC_PRINTS]
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, prints))
+    with pytest.raises(BenchError, match=r"i\(vdd\)"):
+        ota.run_ac(ota.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 3.3))
 
 
 # Open-loop response

@@ -52,6 +52,26 @@ class BenchError(Exception):
 
 # Output files
 
+# ngspice prints and writes decimals with an optional exponent. Python's float() also takes
+# "1_000", "infinity" and digits of other scripts, so the text is matched first.
+NUMBER = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
+NOT_FINITE = re.compile(r"[-+]?(?:nan|inf|infinity)", re.I)
+
+TRAN_TIME = "Transient analysis time"
+
+
+def ngspice_number(text):
+    """A value as ngspice prints it (1.650136e+00, -9.99170e-06, 1106); anything else raises."""
+    if NOT_FINITE.fullmatch(text):
+        raise BenchError(f"NaN or infinite value {text!r}")
+    if not NUMBER.fullmatch(text):
+        raise BenchError(f"unparsed value {text!r}")
+    value = float(text)
+    if not math.isfinite(value):
+        raise BenchError(f"NaN or infinite value {text!r}")
+    return value
+
+
 def read_columns(path, names):
     """Columns of a wrdata file written with wr_vecnames and wr_singlescale."""
     path = Path(path)
@@ -70,35 +90,36 @@ def read_columns(path, names):
         if not line.strip():
             continue
         try:
-            row = [float(field) for field in line.split()]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: unparsed line {line.strip()!r}") from None
+            row = [ngspice_number(field) for field in line.split()]
+        except BenchError as error:
+            raise BenchError(f"{path}:{number}: {error}") from None
         if len(row) != len(header):
             raise BenchError(f"{path}:{number}: {len(row)} fields, expected {len(header)}")
         rows.append(row)
     if len(rows) < 2:
         raise BenchError(f"{path}: fewer than two rows")
-
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise BenchError(f"{path}: NaN or infinite value")
-    return table.T
+    return np.array(rows).T
 
 
 def read_prints(text, names):
-    """Values that ngspice printed as 'name = value'."""
+    """Values that ngspice printed as 'name = value', each name and its value on one line."""
+    printed = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        if equals:
+            printed.setdefault(name.strip(), []).append(value.strip())
+
     values = {}
     for name in names:
-        match = re.search(r"^" + re.escape(name) + r"\s*=\s*(\S+)\s*$", text, re.M)
-        if not match:
+        found = printed.get(name, [])
+        if not found:
             raise BenchError(f"ngspice printed no value for {name}")
+        if len(found) > 1:
+            raise BenchError(f"ngspice printed {name} {len(found)} times")
         try:
-            value = float(match.group(1))
-        except ValueError:
-            raise BenchError(f"{name}: unparsed value {match.group(1)!r}") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is {value}")
-        values[name] = value
+            values[name] = ngspice_number(found[0])
+        except BenchError as error:
+            raise BenchError(f"{name}: {error}") from None
     return values
 
 
@@ -376,8 +397,7 @@ def run_tran(setting, cmfb_start, periods, name="ota_tran", vcm_cell=VCM, tone_a
            tone_frequency=tone_frequency, **values)
     log = run_ngspice(setting.folder, deck)
     columns = read_columns(setting.folder / f"{name}.txt", TRAN_COLUMNS)
-    match = re.search(r"Transient analysis time = (\S+)", log)
-    cpu_seconds = float(match.group(1)) if match else math.nan
+    cpu_seconds = read_prints(log, [TRAN_TIME])[TRAN_TIME]
     return dict(zip(TRAN_COLUMNS, columns)), cpu_seconds
 
 
