@@ -2,12 +2,14 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from goplas.layout import cap_array, mim
+from goplas.spice import SpiceError
 
 UNIT = 15000
 
@@ -178,20 +180,103 @@ def test_netlist_without_a_readable_array_fails(tmp_path, text):
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(SpiceError, match="no such netlist"):
         cap_array.read_netlist(tmp_path / "absent.spice")
 
 
-def test_cli_fails_on_missing_netlist(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        cap_array.main([str(tmp_path / "absent.spice"), str(tmp_path / "cap_array.gds")])
+def test_cli_fails_on_missing_netlist(tmp_path, capsys):
+    assert cap_array.main([str(tmp_path / "absent.spice"), str(tmp_path / "cap_array.gds")]) == 1
+    assert capsys.readouterr().err == f"cap_array layout: {tmp_path / 'absent.spice'}: no such netlist\n"
     assert not (tmp_path / "cap_array.gds").exists()
 
 
-@pytest.mark.parametrize("text, value", [("15.0e-6", 15e-6), ("15u", 15e-6), ("15um", 15e-6),
-                                         ("2meg", 2e6), ("3m", 3e-3), ("0.5p", 0.5e-12)])
-def test_spice_number(text, value):
-    assert cap_array.spice_number(text) == pytest.approx(value)
+def line_of(start):
+    text = netlist()
+    return text[:text.index(start)].count("\n") + 1
+
+
+# unit sides in um: 2.92 holds the least Vmim cuts of a TM1.a top plate, 1 mm is the kit's limit,
+# and MIM.g bounds the area at 5625 um2
+@pytest.mark.parametrize("w, l, passes", [
+    ("2.92u", "2.92u", True), ("2.915u", "2.92u", False), ("2.92u", "2.915u", False),
+    ("1000u", "5.625u", True), ("1000.005u", "5u", False), ("5u", "1000.005u", False),
+    ("75u", "75u", True), ("75u", "75.005u", False), ("15.002u", "15u", False), ("15.0001u", "15u", False),
+])
+def test_unit_size_bounds(tmp_path, w, l, passes):
+    path = write(tmp_path, netlist(w=w, l=l))
+    if passes:
+        spec = cap_array.read_netlist(path)
+        assert (spec.w, spec.l) == (round(float(w[:-1]) * 1000), round(float(l[:-1]) * 1000))
+    else:
+        with pytest.raises(SpiceError, match=rf"cap_array.spice:{line_of('CCA[1]')}: CCA\[1\]: (w|l|area)"):
+            cap_array.read_netlist(path)
+
+
+def test_units_of_two_sizes_name_both_lines(tmp_path):
+    text = netlist().replace("CCB[2] cb_top cb_bot cap_cmim w=15.0e-6", "CCB[2] cb_top cb_bot cap_cmim w=16.0e-6")
+    message = rf"cap_array.spice:{line_of('CCB[2]')}: unit of 16 x 15 um, but .*cap_array.spice:{line_of('CCA[1]')} has 15 x 15"
+    with pytest.raises(SpiceError, match=message):
+        cap_array.read_netlist(write(tmp_path, text))
+
+
+def cli_case(tmp_path, case):
+    """A netlist path for each bad input of the command line."""
+    path = tmp_path / "cap_array.spice"
+    if case == "missing":
+        return path
+    good = netlist()
+    data = {
+        "not UTF-8": good.replace("CCB[2] cb_top cb_bot cap_cmim w=15.0e-6", "CCB[2] cb_top cb_bot cap_cmim w=15\u00b5")
+                         .encode("latin-1"),
+        "empty": b"",
+        "truncated": good[:good.index("CCB[20]")].encode(),
+        "cut in a line": good[:good.index("CCB[20]") + 21].encode() + b"\n.ends\n",
+        "unknown model": good.replace("CCB[2] cb_top cb_bot cap_cmim", "CCB[2] cb_top cb_bot nokit_nmos").encode(),
+        "w=20x": good.replace("CCB[2] cb_top cb_bot cap_cmim w=15.0e-6", "CCB[2] cb_top cb_bot cap_cmim w=20x")
+                     .encode(),
+        "ng=4.5": good.replace("CCB[2] cb_top cb_bot cap_cmim w=15.0e-6 l=15.0e-6",
+                               "CCB[2] cb_top cb_bot cap_cmim w=15.0e-6 l=15.0e-6 ng=4.5").encode(),
+        "m=1.5": good.replace("CCB[2] cb_top cb_bot cap_cmim w=15.0e-6 l=15.0e-6 m=1",
+                              "CCB[2] cb_top cb_bot cap_cmim w=15.0e-6 l=15.0e-6 m=1.5").encode(),
+        "side past": good.replace("CCB[2] cb_top cb_bot cap_cmim w=15.0e-6",
+                                  "CCB[2] cb_top cb_bot cap_cmim w=2.915u").encode(),
+        "area past": good.replace("CCB[2] cb_top cb_bot cap_cmim w=15.0e-6 l=15.0e-6",
+                                  "CCB[2] cb_top cb_bot cap_cmim w=75u l=75.005u").encode(),
+    }[case]
+    path.write_bytes(data)
+    return path
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing", "cap_array.spice: no such netlist"),
+    ("not UTF-8", f"cap_array.spice:{line_of('CCB[2]')}: byte 0xb5 is not UTF-8 text"),
+    ("empty", "cap_array.spice: empty netlist"),
+    ("truncated", "cap_array.spice: subcircuit cap_array has no .ends"),
+    ("cut in a line", f"cap_array.spice:{line_of('CCB[20]')}: CCB[20]: model cb_bot, only cap_cmim units are drawn"),
+    ("unknown model", f"cap_array.spice:{line_of('CCB[2]')}: CCB[2]: model nokit_nmos, only cap_cmim units are drawn"),
+    ("w=20x", f"cap_array.spice:{line_of('CCB[2]')}: CCB[2]: w=20x is no number"),
+    ("ng=4.5", f"cap_array.spice:{line_of('CCB[2]')}: CCB[2]: parameter ng is not one of w, l, m"),
+    ("m=1.5", f"cap_array.spice:{line_of('CCB[2]')}: CCB[2]: m=1.5 is not a whole number of at least 1"),
+    ("side past", f"cap_array.spice:{line_of('CCB[2]')}: CCB[2]: w=2.915 um is outside 2.92 to 1000 um"),
+    ("area past", f"cap_array.spice:{line_of('CCB[2]')}: CCB[2]: area 5625.38 um2 is over 5625 um2 (MIM.g)"),
+])
+def test_command_line_fails_in_one_line(tmp_path, capsys, case, message):
+    out = tmp_path / "gds" / "cap_array.gds"
+    assert cap_array.main([str(cli_case(tmp_path, case)), str(out)]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("cap_array layout: ")
+    assert message in lines[0], lines[0]
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("case", ["missing", "w=20x"])
+def test_module_run_ends_without_a_traceback(tmp_path, case):
+    out = tmp_path / "cap_array.gds"
+    run = subprocess.run([sys.executable, "-m", "goplas.layout.cap_array", str(cli_case(tmp_path, case)), str(out)],
+                         capture_output=True, text=True)
+    assert run.returncode == 1
+    assert len(run.stderr.splitlines()) == 1 and "Traceback" not in run.stderr
+    assert not out.exists()
 
 
 # Placement

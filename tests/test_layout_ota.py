@@ -1,7 +1,12 @@
+import re
+import subprocess
+import sys
+
 import klayout.db as db
 import pytest
 
-from goplas.layout import ota, rules
+from goplas.layout import mim, mos, ota, rules
+from goplas.spice import SpiceError
 
 # Stand-in of the OTA's topology: folded cascode with PMOS input pair and a
 # switched-capacitor CMFB, in xschem's LVS form
@@ -60,7 +65,7 @@ def test_reader_takes_every_device_with_its_sizes(tmp_path):
 
 
 def test_reader_fails_on_a_missing_file(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(SpiceError, match="no such netlist"):
         ota.read_subckt(tmp_path / "none.spice")
 
 
@@ -87,15 +92,169 @@ def test_reader_fails_without_the_subcircuit_or_its_end(tmp_path):
         ota.read_subckt(netlist(tmp_path, STAND_IN.replace(".subckt ota", ".subckt other")))
 
 
-@pytest.mark.parametrize("text, value", [("2u", 2e-6), ("0.45e-6", 0.45e-6), ("1meg", 1e6), ("1.5um", 1.5e-6), ("3", 3.0)])
-def test_spice_numbers(text, value):
-    assert ota.spice_number(text) == pytest.approx(value)
+def with_device(line):
+    return STAND_IN.replace(".ends", line + "\n.ends")
 
 
-@pytest.mark.parametrize("text", ["", "u", "1..2u", "{w}", "2*u"])
-def test_spice_numbers_that_are_not(text):
-    with pytest.raises(ValueError):
-        ota.spice_number(text)
+# (w, l, ng) of an added NMOS or PMOS, and whether the reader takes it; the bounds are in
+# the rules module and the mos primitive's size check
+MOS_BOUNDS = [
+    ("sg13_hv_nmos", "1u", "0.45u", "1", True), ("sg13_hv_nmos", "1u", "0.445u", "1", False),
+    ("sg13_hv_pmos", "1u", "0.4u", "1", True), ("sg13_hv_pmos", "1u", "0.395u", "1", False),
+    ("sg13_hv_nmos", "1u", "10u", "1", True), ("sg13_hv_nmos", "1u", "10.005u", "1", False),
+    ("sg13_hv_pmos", "1u", "10u", "1", True), ("sg13_hv_pmos", "1u", "10.005u", "1", False),
+    ("sg13_hv_nmos", "0.3u", "1u", "1", True), ("sg13_hv_nmos", "0.295u", "1u", "1", False),
+    ("sg13_hv_pmos", "0.6u", "1u", "2", True), ("sg13_hv_pmos", "0.59u", "1u", "2", False),
+    ("sg13_hv_nmos", "10u", "1u", "1", True), ("sg13_hv_nmos", "10.005u", "1u", "1", False),
+    ("sg13_hv_pmos", "20u", "1u", "2", True), ("sg13_hv_pmos", "20.01u", "1u", "2", False),
+    ("sg13_hv_nmos", "100u", "1u", "100", True), ("sg13_hv_nmos", "101u", "1u", "101", False),
+    ("sg13_hv_nmos", "1u", "1u", "0", False), ("sg13_hv_nmos", "4.5u", "1u", "4.5", False),
+]
+
+
+@pytest.mark.parametrize("model, w, l, ng, passes", MOS_BOUNDS)
+def test_transistor_size_bounds(tmp_path, model, w, l, ng, passes):
+    text = with_device(f"MMX1 d g s b {model} w={w} l={l} ng={ng} m=1")
+    if passes:
+        assert ota.read_subckt(netlist(tmp_path, text)).devices[-1].name == "MMX1"
+    else:
+        with pytest.raises(SpiceError, match=r"ota.spice:\d+: MMX1: (l|w/ng|ng)="):
+            ota.read_subckt(netlist(tmp_path, text))
+
+
+# unit sides in um: 2.92 holds the least Vmim cuts of a TM1.a top plate, 1 mm is the kit's limit,
+# and MIM.g bounds the area at 5625 um2
+MIM_BOUNDS = [
+    ("2.92u", "2.92u", True), ("2.915u", "2.92u", False), ("2.92u", "2.915u", False),
+    ("1000u", "5.625u", True), ("1000.005u", "5u", False),
+    ("75u", "75u", True), ("75u", "75.005u", False), ("15.002u", "15u", False),
+]
+
+
+@pytest.mark.parametrize("w, l, passes", MIM_BOUNDS)
+def test_capacitor_size_bounds(tmp_path, w, l, passes):
+    text = with_device(f"CCX1 a b cap_cmim w={w} l={l} m=1")
+    if passes:
+        assert ota.read_subckt(netlist(tmp_path, text)).devices[-1].name == "CCX1"
+    else:
+        with pytest.raises(SpiceError, match=r"ota.spice:\d+: CCX1: (w|l|area)"):
+            ota.read_subckt(netlist(tmp_path, text))
+
+
+@pytest.mark.parametrize("model, w, l, ng", [
+    ("sg13_hv_nmos", 300, 10000, 1), ("sg13_hv_pmos", 10000, 400, 1), ("sg13_hv_nmos", 30000, 450, 100),
+])
+def test_transistors_at_the_bounds_are_drawn(model, w, l, ng):
+    layout = rules.new_layout()
+    device = mos.draw_mos(layout, "dut", model, w, l, ng)
+    gates = (region(device.cell, "Activ") & region(device.cell, "GatPoly")).merged()
+    assert gates.count() == ng and gates.area() == w * l
+
+
+@pytest.mark.parametrize("w, l", [(mim.MIN_SIDE, mim.MIN_SIDE), (mim.MAX_SIDE, mim.MIM_AREA_MAX // mim.MAX_SIDE)])
+def test_capacitors_at_the_bounds_are_drawn(w, l):
+    layout = rules.new_layout()
+    cell = layout.create_cell("unit")
+    mim.draw_cmim(cell, w, l)
+    assert mim.unit_violations(cell) == []
+
+
+def test_the_least_side_is_where_the_top_plate_fits():
+    assert mim.MIN_SIDE == 2920
+    layout = rules.new_layout()
+    with pytest.raises(ValueError, match="2.915 um is outside 2.92 to 1000 um"):
+        mim.draw_cmim(layout.create_cell("unit"), mim.MIN_SIDE - mim.GRID, mim.MIN_SIDE)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("MMX1 d g s b nokit_nmos w=1u l=1u ng=1", "MMX1: model nokit_nmos is not one this layout draws"),
+    ("MMX1 d g s b sg13_hv_nmos w=20x l=1u ng=1", "MMX1: w=20x is no number"),
+    ("MMX1 d g s b sg13_hv_nmos w=1u l=1u ng=4.5", "MMX1: ng=4.5 is not a whole number from 1 to 100"),
+    ("MMX1 d g s b sg13_hv_nmos w=1u l=1u ng=1 m=0", "MMX1: m=0 is not a whole number"),
+    ("MMX1 d g s b sg13_hv_nmos w=1u l=1u ng=1 m=1.5", "MMX1: m=1.5 is not a whole number"),
+    ("MMX1 d g s b sg13_hv_nmos w=1u l=1u ng=1 nf=2", "MMX1: parameter nf is not one of"),
+    ("MMX1 d g s b sg13_hv_nmos w=1u l=1u ng=1 w=2u", "MMX1: w given twice"),
+    ("MMX1 d g s b sg13_hv_nmos w=1u l=1u", "MMX1: no ng"),
+    ("MMX1 d g s b sg13_hv_nmos w=1u ng=1 x", "MMX1: a node or model after the parameters"),
+    ("MMX1 w=1u", "MMX1: no nodes or model"),
+    ("CMX1 d g s b sg13_hv_nmos w=1u l=1u ng=1", "CMX1: sg13_hv_nmos needs a device name starting M or X"),
+    ("MMP1 d g s b sg13_hv_nmos w=1u l=1u ng=1", "MMP1: MP1 given twice"),
+    ("MP1 d g s b sg13_hv_nmos w=1u l=1u ng=1", "MP1: MP1 given twice"),
+])
+def test_reader_names_the_line_and_device(tmp_path, line, message):
+    where = f"ota.spice:{STAND_IN.count(chr(10))}: "
+    with pytest.raises(SpiceError, match=re.escape(where + message)):
+        ota.read_subckt(netlist(tmp_path, with_device(line)))
+
+
+# Command line
+def run_main(capsys, netlist_path, out):
+    code = ota.main([str(netlist_path), str(out)])
+    lines = capsys.readouterr().err.splitlines()
+    return code, lines
+
+
+def cli_case(tmp_path, case):
+    """A netlist path for each bad input of the command line."""
+    path = tmp_path / "ota.spice"
+    if case == "missing":
+        return path
+    data = {
+        "not UTF-8": STAND_IN.replace("x1 vss sg13_hv_nmos w=8u", "x1 vss sg13_hv_nmos w=8\u00b5").encode("latin-1"),
+        "empty": b"",
+        "truncated": STAND_IN[:STAND_IN.index("MMNC2")].encode(),
+        "cut in a line": STAND_IN[:STAND_IN.index("MMNC2") + 30].encode(),
+        "unknown model": STAND_IN.replace("sg13_hv_nmos w=8u", "nokit_nmos w=8u").encode(),
+        "w=20x": STAND_IN.replace("MMNC1 outn vbn x1 vss sg13_hv_nmos w=8u", "MMNC1 outn vbn x1 vss sg13_hv_nmos w=20x").encode(),
+        "ng=4.5": STAND_IN.replace("w=8u l=4u ng=2", "w=8u l=4u ng=4.5").encode(),
+        "l past": STAND_IN.replace("MMPT tail ibias vdd vdd sg13_hv_pmos w=8u l=2u",
+                                   "MMPT tail ibias vdd vdd sg13_hv_pmos w=8u l=10.005u").encode(),
+        "bulk": STAND_IN.replace("MMP1 x1 inp tail vdd", "MMP1 x1 inp tail tail").encode(),
+    }[case]
+    path.write_bytes(data)
+    return path
+
+
+def line_of(start):
+    return STAND_IN[:STAND_IN.index(start)].count("\n") + 1
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing", "ota.spice: no such netlist"),
+    ("not UTF-8", f"ota.spice:{line_of('MMNC1')}: byte 0xb5 is not UTF-8 text"),
+    ("empty", "ota.spice: empty netlist"),
+    ("truncated", "ota.spice: no complete subcircuit ota"),
+    ("cut in a line", f"ota.spice:{line_of('MMNC2')}: MMNC2: model sg13_hv_ is not one this layout draws"),
+    ("unknown model", f"ota.spice:{line_of('MMNC1')}: MMNC1: model nokit_nmos is not one this layout draws"),
+    ("w=20x", f"ota.spice:{line_of('MMNC1')}: MMNC1: w=20x is no number"),
+    ("ng=4.5", f"ota.spice:{line_of('MMNC1')}: MMNC1: ng=4.5 is not a whole number from 1 to 100"),
+    ("l past", f"ota.spice:{line_of('MMPT')}: MMPT: l=10.005 um is over the kit's limit of 10 um"),
+    ("bulk", f"ota.spice:{line_of('MMP1 ')}: MMP1: bulk on tail"),
+])
+def test_command_line_fails_in_one_line(tmp_path, capsys, case, message):
+    out = tmp_path / "gds" / "ota.gds"
+    code, lines = run_main(capsys, cli_case(tmp_path, case), out)
+    assert code == 1
+    assert len(lines) == 1 and lines[0].startswith("ota layout: ")
+    assert message in lines[0], lines[0]
+    assert not out.exists()
+
+
+def test_command_line_fails_on_an_unwritable_gds(tmp_path, capsys):
+    blocker = tmp_path / "gds"
+    blocker.write_text("a file where the folder should be\n")
+    code, lines = run_main(capsys, netlist(tmp_path), blocker / "ota.gds")
+    assert code == 1 and len(lines) == 1 and "can't write the layout" in lines[0]
+
+
+@pytest.mark.parametrize("case", ["missing", "w=20x"])
+def test_module_run_ends_without_a_traceback(tmp_path, case):
+    out = tmp_path / "ota.gds"
+    run = subprocess.run([sys.executable, "-m", "goplas.layout.ota", str(cli_case(tmp_path, case)), str(out)],
+                         capture_output=True, text=True)
+    assert run.returncode == 1
+    assert len(run.stderr.splitlines()) == 1 and "Traceback" not in run.stderr
+    assert not out.exists()
 
 
 def test_plain_names():

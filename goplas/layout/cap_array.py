@@ -7,12 +7,11 @@ import itertools
 import math
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
-from goplas.layout import mim
-from goplas.spice import joined_lines, spice_number
+from goplas.layout import mim, rules
+from goplas.spice import SpiceError, joined_lines, nanometres, parameters, read_netlist_text, whole
 
 CELL = "cap_array"
 DEVICE = "cap_cmim"
@@ -65,11 +64,41 @@ class ArraySpec:
     dummies: int
 
 
+PARAMETER_UNITS = {"w": "m", "l": "m", "m": ""}
+
+
+def read_unit(where, line):
+    """(top, bottom, w, l, m) of one unit line, sizes in nm and checked before anything is drawn."""
+    words = line.split()
+    name = words[0]
+    positional = [word for word in words if "=" not in word]
+    if positional != words[:len(positional)]:
+        raise SpiceError(f"{where}: {name}: a node or model after the parameters")
+    if len(positional) < 2:
+        raise SpiceError(f"{where}: {name}: no nodes or model")
+    if positional[-1] != DEVICE:
+        raise SpiceError(f"{where}: {name}: model {positional[-1]}, only {DEVICE} units are drawn")
+    if name[0] not in "CcXx":
+        raise SpiceError(f"{where}: {name}: {DEVICE} needs a device name starting C or X")
+    if len(positional) != 4:
+        raise SpiceError(f"{where}: {name}: {len(positional) - 2} nets, {DEVICE} takes 2")
+    try:
+        params = parameters(words[4:], PARAMETER_UNITS)
+        if not {"w", "l"} <= params.keys():
+            raise ValueError("needs w and l")
+        multiplier = whole(params.get("m", 1), "m")
+        w, l = nanometres(params["w"]), nanometres(params["l"])
+        mim.check_size(w, l)
+    except ValueError as error:
+        raise SpiceError(f"{where}: {name}: {error}") from None
+    return positional[1], positional[2], int(w), int(l), multiplier
+
+
 def read_netlist(path, cell=CELL):
     """The array's units from the cell's subcircuit: unit size, capacitors and dummies."""
-    text = Path(path).read_text()
+    text = read_netlist_text(path)
     ports, body, inside = None, [], False
-    for _, line in joined_lines(text):
+    for number, line in joined_lines(text, path):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
@@ -77,40 +106,25 @@ def read_netlist(path, cell=CELL):
         elif inside and keyword == ".ends":
             inside = False
         elif inside:
-            body.append(line)
+            body.append((number, line))
     if ports is None:
-        raise ValueError(f"{path}: no subcircuit {cell}")
+        raise SpiceError(f"{path}: no subcircuit {cell}")
     if inside:
-        raise ValueError(f"{path}: subcircuit {cell} has no .ends")
+        raise SpiceError(f"{path}: subcircuit {cell} has no .ends")
 
-    sizes, counts = set(), {}
-    for line in body:
-        words = line.split()
-        if words[0][0] not in "CcXx" or DEVICE not in words:
-            raise ValueError(f"{path}: not a {DEVICE} unit: {line!r}")
-        if words.index(DEVICE) != 3:
-            raise ValueError(f"{path}: {DEVICE} needs two terminals: {line!r}")
-        params = {}
-        for word in words[4:]:
-            key, equals, value = word.partition("=")
-            if not equals or not value:
-                raise ValueError(f"{path}: unreadable parameter {word!r} in {line!r}")
-            params[key.lower()] = spice_number(value)
-        if not {"w", "l"} <= params.keys():
-            raise ValueError(f"{path}: {DEVICE} without w and l: {line!r}")
-        multiplier = params.get("m", 1.0)
-        if multiplier != int(multiplier) or multiplier < 1:
-            raise ValueError(f"{path}: m must be a whole number: {line!r}")
-        sizes.add((round(params["w"] * 1e9), round(params["l"] * 1e9)))
-        key = (words[1], words[2])
-        counts[key] = counts.get(key, 0) + int(multiplier)
+    sizes, counts = {}, {}
+    for number, line in body:
+        top, bottom, w, l, multiplier = read_unit(f"{path}:{number}", line)
+        sizes.setdefault((w, l), f"{path}:{number}")
+        counts[top, bottom] = counts.get((top, bottom), 0) + multiplier
 
     if not counts:
-        raise ValueError(f"{path}: {cell} holds no {DEVICE}")
+        raise SpiceError(f"{path}: {cell} holds no {DEVICE}")
     if len(sizes) != 1:
-        raise ValueError(f"{path}: units differ in size: {sorted(sizes)}")
+        (first, where), (second, other) = list(sizes.items())[:2]
+        raise SpiceError(f"{other}: unit of {second[0] / 1000:g} x {second[1] / 1000:g} um, but "
+                         f"{where} has {first[0] / 1000:g} x {first[1] / 1000:g} um")
     (w, l), = sizes
-    mim.check_grid(w, l)
 
     shorted = {top: units for (top, bottom), units in counts.items() if top == bottom}
     active = [Capacitor(top, bottom, units) for (top, bottom), units in counts.items() if top != bottom]
@@ -464,21 +478,26 @@ def check_common_centroid(centroids, tolerance=mim.GRID):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
-        sys.exit("usage: python -m goplas.layout.cap_array NETLIST GDS")
+        print("usage: python -m goplas.layout.cap_array NETLIST GDS", file=sys.stderr)
+        return 2
     netlist, gds = argv
-    spec = read_netlist(netlist)
-    layout, _, geometry = build(spec)
-    centroids, unlabelled = net_centroids(layout)
-    check_common_centroid(centroids)
-    if unlabelled != spec.dummies:
-        raise ValueError(f"{unlabelled} MIMs are on no capacitor's top net, {spec.dummies} dummies expected")
-    Path(gds).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(gds)
+    try:
+        spec = read_netlist(netlist)
+        layout, _, geometry = build(spec)
+        centroids, unlabelled = net_centroids(layout)
+        check_common_centroid(centroids)
+        if unlabelled != spec.dummies:
+            raise ValueError(f"{unlabelled} MIMs are on no capacitor's top net, {spec.dummies} dummies expected")
+        rules.write_gds(layout, gds)
+    except ValueError as error:
+        print(f"cap_array layout: {error}", file=sys.stderr)
+        return 1
     columns, rows = geometry.columns, geometry.rows
     print(f"{gds}: {columns} x {rows} units of {spec.w / 1000:g} x {spec.l / 1000:g} um, "
           f"pitch {geometry.pitch_x / 1000:g} x {geometry.pitch_y / 1000:g} um, "
           f"{spec.capacitors[0].units} + {spec.capacitors[1].units} units and {spec.dummies} dummies")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -25,7 +25,6 @@ TOPVIA1 = LAYERS["TopVia1"]
 TOPMETAL1 = LAYERS["TopMetal1"]
 
 # MIM area, section 6.11
-MIM_AREA_MIN = 1_300_000          # MIM.f, nm2
 MIM_AREA_MAX = 5_625_000_000      # MIM.g, nm2
 
 # Magic's IHP reading grows each Vmim by 420 nm and shrinks by 60 nm, so a gap
@@ -35,6 +34,23 @@ VMIM_SPACE = 840
 # The top plate stays at least this far inside the MIM so that no TopMetal1
 # edge lies near a MIM edge from outside (MIM.e); only the plate's leads cross it.
 TM1_INSET_MIM = 200
+
+# Vmim cuts keep MIM.d from the MIM edge and TV1.d from the inset top plate's edge
+CUT_MARGIN = max(MIM_ENCLOSE_TOPVIA1, TM1_INSET_MIM + TM1_ENCLOSE_TOPVIA1)
+
+
+def _least_cuts():
+    cuts = 1
+    while cuts * TOPVIA1_SIZE + (cuts - 1) * VMIM_SPACE + 2 * TM1_ENCLOSE_TOPVIA1 < TM1_WIDTH:
+        cuts += 1
+    return cuts
+
+
+# Sides that a unit can have. The least is the side that holds enough Vmim cuts for a top
+# plate of TM1.a (2.92 um, above MIM.a). The greatest is the limit of the kit's own
+# capacitor generator (its PCell technology parameters), 1 mm, and MIM.g bounds the area.
+MIN_SIDE = max(MIM_WIDTH, 2 * CUT_MARGIN + _least_cuts() * (TOPVIA1_SIZE + VMIM_SPACE) - VMIM_SPACE)
+MAX_SIDE = 1_000_000
 
 
 @dataclass(frozen=True)
@@ -54,6 +70,17 @@ def check_grid(*values):
     for value in values:
         if value != int(value) or int(value) % GRID:
             raise ValueError(f"{value} nm is not on the {GRID} nm grid")
+
+
+def check_size(w, l):
+    """Raise unless a unit of MIM sides w and l (nm) is on the grid and within MIN_SIDE, MAX_SIDE and MIM.g."""
+    for name, side in (("w", w), ("l", l)):
+        if not MIN_SIDE <= side <= MAX_SIDE:
+            raise ValueError(f"{name}={side / 1000:g} um is outside {MIN_SIDE / 1000:g} to {MAX_SIDE / 1000:g} um")
+        if side != int(side) or int(side) % GRID:
+            raise ValueError(f"{name}={side / 1000:g} um is not on the {GRID} nm grid")
+    if w * l > MIM_AREA_MAX:
+        raise ValueError(f"area {w * l / 1e6:g} um2 is over {MIM_AREA_MAX / 1e6:g} um2 (MIM.g)")
 
 
 def _cuts(span, size, space, margin):
@@ -87,19 +114,15 @@ def draw_cmim(cell, w, l, x=0, y=0):
     TopMetal1 only, and nothing else on TopMetal1 may come within
     TM1_SPACE_MIM of the MIM.
     """
-    check_grid(w, l, x, y)
-    if min(w, l) < MIM_WIDTH:
-        raise ValueError(f"MIM side {min(w, l)} nm is below MIM.a ({MIM_WIDTH} nm)")
-    if not MIM_AREA_MIN <= w * l <= MIM_AREA_MAX:
-        raise ValueError(f"MIM area {w * l} nm2 is outside MIM.f and MIM.g")
+    check_size(w, l)
+    check_grid(x, y)
 
     mim = mim_box(w, l, x, y)
     bottom = outline(w, l, x, y)
 
     # Vmim array
-    margin = max(MIM_ENCLOSE_TOPVIA1, TM1_INSET_MIM + TM1_ENCLOSE_TOPVIA1)
-    columns, x_offset = _cuts(w, TOPVIA1_SIZE, VMIM_SPACE, margin)
-    rows, y_offset = _cuts(l, TOPVIA1_SIZE, VMIM_SPACE, margin)
+    columns, x_offset = _cuts(w, TOPVIA1_SIZE, VMIM_SPACE, CUT_MARGIN)
+    rows, y_offset = _cuts(l, TOPVIA1_SIZE, VMIM_SPACE, CUT_MARGIN)
     pitch = TOPVIA1_SIZE + VMIM_SPACE
     vmim = _index(cell, VMIM)
     cuts = db.Box()

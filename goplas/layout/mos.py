@@ -71,15 +71,20 @@ def finger_width(w, ng):
 
 
 def check_size(model, w, l, ng):
+    """Raise unless ng is whole and l and w/ng (nm) lie in the ranges of the rules module."""
     if model not in MODELS:
         raise ValueError(f"no primitive for model {model}")
-    if ng < 1 or int(ng) != ng:
-        raise ValueError(f"{model}: ng={ng} is not a positive whole number")
+    if isinstance(ng, bool) or ng != int(ng) or not 1 <= ng <= rules.MOS_MAX_FINGERS:
+        raise ValueError(f"ng={ng:g} is not a whole number from 1 to {rules.MOS_MAX_FINGERS}")
     if l < rules.HV_MIN_L[model]:
-        raise ValueError(f"{model}: l={l} nm is under the thick-oxide minimum of {rules.HV_MIN_L[model]} nm")
-    minimum = rules.CONT_SIZE + 2 * rules.ACTIV_ENCLOSE_CONT
-    if finger_width(w, ng) < minimum:
-        raise ValueError(f"{model}: w/ng={w / ng:.0f} nm is under {minimum} nm, too narrow for a contact")
+        raise ValueError(f"l={l / 1000:g} um is under the thick-oxide minimum of {rules.HV_MIN_L[model] / 1000:g} um")
+    if l > rules.MOS_MAX_L:
+        raise ValueError(f"l={l / 1000:g} um is over the kit's limit of {rules.MOS_MAX_L / 1000:g} um")
+    if w / ng < rules.MOS_MIN_FINGER_W:
+        raise ValueError(f"w/ng={w / ng / 1000:g} um is under {rules.MOS_MIN_FINGER_W / 1000:g} um, "
+                         f"too narrow for a contact")
+    if w / ng > rules.MOS_MAX_FINGER_W:
+        raise ValueError(f"w/ng={w / ng / 1000:g} um is over the kit's limit of {rules.MOS_MAX_FINGER_W / 1000:g} um")
 
 
 def strip_center(index, l):

@@ -9,12 +9,11 @@ not name goes to the end of its row.
 
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
 from goplas.layout import mim, mos, rules, taps, vias
-from goplas.spice import joined_lines, spice_number
+from goplas.spice import SpiceError, joined_lines, nanometres, parameters, read_netlist_text, whole
 from goplas.layout.route import STRAP, Channel, label
 from goplas.layout.vias import draw
 
@@ -51,6 +50,7 @@ class Device:
     model: str
     nets: tuple
     params: dict
+    where: str = ""
 
     def terminal(self, role):
         return self.nets[TERMINALS[self.model].index(role)]
@@ -63,39 +63,51 @@ class Subckt:
     devices: list = field(default_factory=list)
 
 
-def parse_device(number, line):
+PARAMETER_UNITS = {"sg13_hv_nmos": {"w": "m", "l": "m", "ng": "", "m": ""},
+         "sg13_hv_pmos": {"w": "m", "l": "m", "ng": "", "m": ""},
+         "cap_cmim": {"w": "m", "l": "m", "m": ""}}
+
+
+def parse_device(where, line):
+    """One device line; every size is checked against the ranges of the rules before anything is drawn."""
     words = line.split()
     name = words[0]
-    models = [index for index, word in enumerate(words) if word.lower() in TERMINALS]
-    if name[0].upper() not in "MXC" or len(models) != 1:
-        raise ValueError(f"line {number}: cannot read device line {line!r}")
-    model_at = models[0]
-    model = words[model_at].lower()
-    nets = tuple(words[1:model_at])
+    positional = [word for word in words if "=" not in word]
+    if positional != words[:len(positional)]:
+        raise SpiceError(f"{where}: {name}: a node or model after the parameters")
+    if len(positional) < 2:
+        raise SpiceError(f"{where}: {name}: no nodes or model")
+    model = positional[-1].lower()
+    if model not in TERMINALS:
+        raise SpiceError(f"{where}: {name}: model {positional[-1]} is not one this layout draws "
+                         f"({', '.join(TERMINALS)})")
+    letters = "MX" if model in mos.MODELS else "CX"
+    if name[0].upper() not in letters:
+        raise SpiceError(f"{where}: {name}: {model} needs a device name starting {' or '.join(letters)}")
+    nets = tuple(positional[1:-1])
     if len(nets) != len(TERMINALS[model]):
-        raise ValueError(f"line {number}: {name} has {len(nets)} nets, {model} takes {len(TERMINALS[model])}")
-    params = {}
-    for word in words[model_at + 1:]:
-        key, equals, value = word.partition("=")
-        if not equals or not key:
-            raise ValueError(f"line {number}: cannot read parameter {word!r} of {name}")
-        try:
-            params[key.lower()] = spice_number(value)
-        except ValueError:
-            raise ValueError(f"line {number}: {name} has {key}={value}, which is no number") from None
-    needed = {"w", "l"} | ({"ng"} if model in mos.MODELS else set())
-    if needed - set(params):
-        raise ValueError(f"line {number}: {name} gives no {', '.join(sorted(needed - set(params)))}")
-    return Device(name, model, nets, params)
+        raise SpiceError(f"{where}: {name}: {len(nets)} nets, {model} takes {len(TERMINALS[model])}")
+
+    try:
+        params = parameters(words[len(positional):], PARAMETER_UNITS[model])
+        missing = sorted(set(PARAMETER_UNITS[model]) - {"m"} - set(params))
+        if missing:
+            raise ValueError(f"no {', '.join(missing)}")
+        params["m"] = whole(params.get("m", 1), "m")
+        if model in mos.MODELS:
+            mos.check_size(model, nanometres(params["w"]), nanometres(params["l"]), params["ng"])
+            params["ng"] = int(params["ng"])
+        else:
+            mim.check_size(nanometres(params["w"]), nanometres(params["l"]))
+    except ValueError as error:
+        raise SpiceError(f"{where}: {name}: {error}") from None
+    return Device(name, model, nets, params, where)
 
 
 def read_subckt(path, name=CELL):
-    """The devices of one subcircuit of a SPICE netlist; a line that can't be read raises."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no netlist at {path}")
+    """The devices of one subcircuit of a SPICE netlist; a line that can't be read raises SpiceError."""
     found = None
-    for number, line in joined_lines(path.read_text()):
+    for number, line in joined_lines(read_netlist_text(path), path):
         words = line.split()
         keyword = words[0].lower()
         if found is None:
@@ -104,12 +116,15 @@ def read_subckt(path, name=CELL):
             continue
         if keyword == ".ends":
             if not found.devices:
-                raise ValueError(f"{path}: subcircuit {name} holds no device")
+                raise SpiceError(f"{path}:{number}: subcircuit {name} holds no device")
             return found
         if keyword.startswith("."):
-            raise ValueError(f"{path}, line {number}: {words[0]} inside {name} is not read")
-        found.devices.append(parse_device(number, line))
-    raise ValueError(f"{path}: no complete subcircuit {name}")
+            raise SpiceError(f"{path}:{number}: {words[0]} inside {name} is not read")
+        device = parse_device(f"{path}:{number}", line)
+        if any(plain_name(other.name) == plain_name(device.name) for other in found.devices):
+            raise SpiceError(f"{path}:{number}: {device.name}: {plain_name(device.name)} given twice")
+        found.devices.append(device)
+    raise SpiceError(f"{path}: no complete subcircuit {name} (.subckt {name} to .ends)")
 
 
 def plain_name(device_name):
@@ -120,10 +135,7 @@ def plain_name(device_name):
 
 
 def copies(device):
-    count = device.params.get("m", 1)
-    if count < 1 or count != int(count):
-        raise ValueError(f"{device.name}: m={count} is not a positive whole number")
-    return int(count)
+    return device.params.get("m", 1)
 
 
 # Rows of transistors
@@ -165,7 +177,7 @@ def ordered(devices, plan):
 def check_bulk(device):
     bulk = device.terminal("b")
     if bulk != SUPPLY[device.model]:
-        raise ValueError(f"{device.name}: bulk on {bulk}; this floorplan ties every {device.model} bulk to {SUPPLY[device.model]}")
+        raise ValueError(f"{device.where}: {device.name}: bulk on {bulk}; this floorplan ties every {device.model} bulk to {SUPPLY[device.model]}")
 
 
 def draw_row(layout, devices, plan, kind):
@@ -358,10 +370,12 @@ def main(argv=None):
     if len(argv) != 2:
         print("usage: python -m goplas.layout.ota NETLIST GDS", file=sys.stderr)
         return 2
-    subckt = read_subckt(argv[0])
-    layout, _ = build(subckt)
-    Path(argv[1]).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(argv[1])
+    try:
+        layout, _ = build(read_subckt(argv[0]))
+        rules.write_gds(layout, argv[1])
+    except ValueError as error:
+        print(f"ota layout: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

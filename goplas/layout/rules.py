@@ -6,6 +6,7 @@ Layout Rules, chapters 3 to 7).
 """
 
 import math
+from pathlib import Path
 
 import klayout.db as db
 
@@ -150,6 +151,14 @@ TIE_ACTIV_BEYOND_CONT = 6_000     # LU.d, LU.d1
 # Devices drawn in thick oxide at 3.3 V
 HV_MIN_L = {"sg13_hv_nmos": HV_NMOS_MIN_L, "sg13_hv_pmos": HV_PMOS_MIN_L}
 
+# Transistor sizes that the generators accept: from the rules above up to the limits of the
+# kit's own device generators (its PCell technology parameters), which are 10 um of gate
+# length, 10 um of finger width and 100 fingers for both thick-oxide devices.
+MOS_MIN_FINGER_W = CONT_SIZE + 2 * ACTIV_ENCLOSE_CONT
+MOS_MAX_FINGER_W = 10_000
+MOS_MAX_L = 10_000
+MOS_MAX_FINGERS = 100
+
 
 def layer(layout, name, datatype=None):
     """The layout's index of a named layer, on its drawing or another datatype."""
@@ -176,3 +185,13 @@ def new_layout():
     layout = db.Layout()
     layout.dbu = DBU_UM
     return layout
+
+
+def write_gds(layout, path):
+    """Write the layout to path, making its folder; a path that can't be written raises ValueError."""
+    path = Path(path)
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        layout.write(str(path))
+    except (OSError, RuntimeError) as error:
+        raise ValueError(f"{path}: can't write the layout ({error})") from None
