@@ -4,18 +4,13 @@ Voltages are signal voltages, so node 0 is the analog ground (vcm in the chip).
 """
 
 import dataclasses
-import math
-import re
 from pathlib import Path
+
+from goplas.spice import spice_number
 
 PHASES = ("phi1", "phi2")
 GROUND = "0"
 OTA_MODELS = {"ota_se": 3, "ota_fd": 4}
-
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-            "f": 1e-15}
-# A scale letter may be followed by the unit F, as in 10pF
-VALUE_PATTERN = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?f?")
 
 
 class NetlistError(ValueError):
@@ -91,14 +86,12 @@ class Network:
 
 
 # Values
-def parse_value(text, where="value"):
-    match = VALUE_PATTERN.fullmatch(text.lower())
-    if not match:
-        raise NetlistError(f"{where}: not a number: {text!r}")
-    value = float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-    if not math.isfinite(value):
-        raise NetlistError(f"{where}: not a finite number: {text!r}")
-    return value
+def parse_value(text, where="value", unit=""):
+    """A number with an optional scale letter, and after the scale the given unit (10pF)."""
+    try:
+        return spice_number(text, unit)
+    except ValueError as error:
+        raise NetlistError(f"{where}: {error}") from None
 
 
 def format_value(value):
@@ -165,7 +158,7 @@ def read_capacitor(name, positional, parameters, where):
         raise NetlistError(f"{where}: capacitor {name} has no value")
     if len(positional) > 3:
         raise NetlistError(f"{where}: capacitor {name}: expected 'C<name> n1 n2 value'")
-    value = parse_value(positional[2], f"{where}: capacitor {name}")
+    value = parse_value(positional[2], f"{where}: capacitor {name}", "f")
     if value < 0:
         raise NetlistError(f"{where}: capacitor {name} has a negative value {positional[2]}")
     return Capacitor(name, node_name(positional[0]), node_name(positional[1]), value)

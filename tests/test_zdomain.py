@@ -307,6 +307,12 @@ def test_bad_netlists_fail(name, message):
 @pytest.mark.parametrize("line, message", [
     ("C3 x y 1q", "not a number"),
     ("C3 x y nan", "not a number"),
+    ("C3 x y 20x", "not a number"),
+    ("C3 x y 1_000p", "not a number"),
+    ("C3 x y 1pFarad", "not a number"),
+    ("C3 x y 1e999", "not a finite number"),
+    ("X2 a b c ota_se gain=1kf", "not a number"),
+    ("V2 n 0 input=0.5pf", "not a number"),
     ("S9 a b phase=phi3", "expected phi1 or phi2"),
     ("R1 a b 1k", "unknown element"),
     ("C1 a b 1p", "given twice"),
@@ -319,6 +325,13 @@ def test_garbled_lines_fail(line, message):
     text = (CASES / "zdomain_inverting.sp").read_text().replace(".end", line + "\n.end")
     with pytest.raises(NetlistError, match=message):
         read_netlist(text)
+
+
+@pytest.mark.parametrize("value, farads", [("1p", 1e-12), ("1pF", 1e-12), ("1e-12", 1e-12), ("1ff", 1e-15),
+                                           ("1f", 1e-15), ("0.001n", 1e-12)])
+def test_capacitor_values_take_a_scale_and_farads(value, farads):
+    text = (CASES / "zdomain_inverting.sp").read_text().replace("C1 a b 1p", f"C1 a b {value}")
+    assert read_netlist(text).capacitors[0].value == pytest.approx(farads, rel=1e-12)
 
 
 def test_missing_netlist_fails(tmp_path):
