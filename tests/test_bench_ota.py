@@ -365,6 +365,17 @@ def test_missing_environment(monkeypatch, capsys):
     assert " = " not in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("vdd, message", [("3_3", "unparsed"), ("nan", "NaN"), ("0", "not a positive supply"),
+                                          ("-3.3", "not a positive supply"), ("", "unparsed")])
+def test_garbled_supply(tmp_path, monkeypatch, vdd, message):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(write(tmp_path / "header.spice", "* tt\n")))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(write(tmp_path / "cells.spice", "* none\n")))
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    with pytest.raises(BenchError, match=f"SIGNOFF_VDD.*{message}"):
+        ota.setting_from_environment()
+
+
 def test_missing_header(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))

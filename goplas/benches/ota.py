@@ -331,9 +331,15 @@ def setting_from_environment():
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
+        vdd_text = os.environ["SIGNOFF_VDD"]
+    except KeyError as error:
         raise BenchError(f"signoff environment incomplete: {error}") from None
+    try:
+        vdd = ngspice_number(vdd_text)
+    except BenchError as error:
+        raise BenchError(f"SIGNOFF_VDD: {error}") from None
+    if vdd <= 0:
+        raise BenchError(f"SIGNOFF_VDD is {vdd_text}, not a positive supply")
     for path in (header, netlist):
         if not path.is_file():
             raise BenchError(f"{path}: no such file")
