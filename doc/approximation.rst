@@ -50,7 +50,34 @@ Specification
      - −60
      - THD, dB
 
-Every key is required and unknown keys are refused. A bad value raises ``SpecError`` with the key in the message, and the command exits with status 1. The checks are that each value is a finite number, the attenuations are above 0 dB, A_Ω is above A_PB, ω_SB/ω_PB is above 1, the clock period, supply, load and noise are above 0, the THD target is below 0, and the Butterworth order is at most 10.
+Every key is required and unknown keys are refused. A bad value raises ``SpecError`` with the key in the message, and the command exits with status 1 after one error line. Every number must be finite, the clock period, supply, load and noise must be above 0, and the THD target must be below 0. The bounds below keep every value where a designer would put it and keep the order formulas finite. ``goplas orders`` holds ``--apb``, ``--astop`` and ``--omega`` to the same bounds, and the Butterworth order of ``goplas design`` must be at most 10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - bound
+     - reason
+   * - ``name``
+     - letters, digits, ``_`` and ``-``, at most 32 characters
+     - it becomes the top cell name, and classic GDSII holds 32 characters
+   * - ``approximation.a_pb_db``
+     - 0.01 dB to 10 dB
+     - a 0.1% capacitor ratio alone moves the gain by 0.009 dB, and above 10 dB the passband edge lies in the transition band
+   * - ``approximation.a_stop_db``
+     - above A_PB, at most 150 dB
+     - more is past the dynamic range of any switched-capacitor filter
+   * - ``approximation.omega_pb``
+     - 2π·1 Hz to 2π·1 MHz
+     - below, the held charge leaks through the switches between samples, and above, the amplifiers get less than 50 ns to settle at ten times the edge
+   * - ``approximation.omega_sb``
+     - 1.01 to 1000 times ω_PB
+     - a transition band under 1% or over three decades
+   * - ``clock.period``
+     - see Ladder and integrators
+     - checked by the integrator stage against the edge and the capacitor ratios
+
+An order past the tables is refused with the attenuation that order 10 reaches at ω_SB and the ω_SB at which order 10 meets A_Ω.
 
 Running it
 ----------
@@ -66,7 +93,7 @@ Before ``pip install -e .`` the same commands run as ``.venv/bin/python -m gopla
 Design record
 -------------
 
-``build/lpf5/design.json`` is one JSON object written with sorted keys. ``goplas design`` runs a list of stages (``STAGES`` in ``goplas/cli.py``), and each stage adds one object under its own name. Later steps append their stages to that list. A NaN from any stage stops the write.
+``build/lpf5/design.json`` is one JSON object written with sorted keys. ``goplas design`` runs a list of stages (``STAGES`` in ``goplas/cli.py``), and each stage adds one object under its own name. Later steps append their stages to that list. A NaN from any stage stops the write. The record is written to ``design.json.partial`` and then renamed, so a run that fails leaves an earlier record as it was and removes its partial file. A ``--build`` folder that can't be made or written is refused with one error line naming ``--build``.
 
 .. list-table::
    :header-rows: 1

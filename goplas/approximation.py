@@ -161,8 +161,13 @@ def approximate(spec):
     exact = order_exact(spec.response, spec.a_pb_db, spec.a_stop_db, ratio)
     order = integer_order(exact)
     if order > MAX_TABLE_ORDER:
+        # order n reaches A_Omega where omega_ratio^2n = discrimination
+        reached = stopband_attenuation(spec.response, MAX_TABLE_ORDER, spec.a_pb_db, ratio)
+        needed = spec.omega_pb * discrimination(spec.a_pb_db, spec.a_stop_db) ** (1 / (2 * MAX_TABLE_ORDER))
         raise SpecError(f"approximation.a_stop_db: order {order} ({exact:.3f}) from a_pb_db, a_stop_db "
-                        f"and omega_sb/omega_pb is past the Butterworth tables (n <= {MAX_TABLE_ORDER})")
+                        f"and omega_sb/omega_pb is past the Butterworth tables (n <= {MAX_TABLE_ORDER}); "
+                        f"order {MAX_TABLE_ORDER} reaches {reached:.2f} dB at omega_sb, and {spec.a_stop_db:g} dB "
+                        f"needs approximation.omega_sb of at least {needed:.6g} rad/s")
 
     eps = epsilon(spec.a_pb_db)
     return {
