@@ -19,7 +19,7 @@ A damping branch feeds an integrator back to itself and can't be half a period l
 
 Dynamic-range scaling makes the peak gain from the input to every integrator output, between 0 and fs/2, equal to the peak gain to the filter output. We compute the peaks in the z-domain model of the integrator equations with ideal amplifiers, keeping the half-period delays as z\ :sup:`−1/2`. The search is a grid of 4001 linear and 4001 logarithmic points refined with Brent's method. Integrator k is scaled by λ\ :sub:`k` = M\ :sub:`out`/M\ :sub:`k`, so the branches into it are multiplied by λ\ :sub:`k` and the branches out of it divided by λ\ :sub:`k`. The output integrator keeps λ = 1, so the input-to-output response does not change.
 
-The clock must be at least ten times the larger of ω_PB and Ω\ :sub:`n`, over 2π. An unknown integrator kind, two adjacent integrators of the same kind and an unknown damping placement are refused.
+The clock must be at least ten times the larger of ω_PB and Ω\ :sub:`n`, over 2π. It must also be slow enough that every capacitor ratio, before and after scaling, is at least 1/600. The unit is the least capacitor that noise and matching allow, so a branch holds at least one unit, and a smaller ratio would need an integrating capacitor larger than the whole filter's 600 units. For lpf5 the ratio bound puts the fastest clock near 1.58 MHz, and at ten times its edge every Butterworth order from 1 to 10 has ratios more than 50 times above the bound. Both checks name ``clock.period``. An unknown integrator kind, two adjacent integrators of the same kind and an unknown damping placement are refused.
 
 Entry points
 ------------

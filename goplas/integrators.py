@@ -21,6 +21,10 @@ BRANCHES = ("delay-free", "delayed")
 DAMPING = ("split", "delay-free", "delayed")
 PHASES = ("phi1", "phi2")
 MIN_CLOCK_RATIO = 10
+
+# The unit is the least capacitor that noise and matching allow, so a branch holds at least one unit, and
+# a ratio below 1/600 would need an integrating capacitor larger than the whole filter's 600 units.
+MAX_UNITS = 600
 RESPONSE_MODEL = ("z-domain, ideal amplifiers: integrator charge equations at each branch's "
                   "sampling instant, half-period delays kept as z^-1/2")
 
@@ -252,18 +256,38 @@ def clock_frequency(values):
     if values.get("clock_hz") is not None:
         clock = values["clock_hz"]
     elif values.get("clock_period") is not None:
-        clock = 1 / values["clock_period"]
+        period = values["clock_period"]
+        if isinstance(period, bool) or not isinstance(period, (int, float)) or not period > 0:
+            raise IntegratorError(f"clock.period: expected a positive number, got {period!r}")
+        clock = 1 / period
     else:
         raise IntegratorError("spec: no clock_period or clock_hz")
-    if not (isinstance(clock, (int, float)) and math.isfinite(clock) and clock > 0):
-        raise IntegratorError(f"clock: expected a positive frequency, got {clock!r}")
+    if isinstance(clock, bool) or not (isinstance(clock, (int, float)) and math.isfinite(clock) and clock > 0):
+        raise IntegratorError(f"clock.period: expected a positive frequency, got {clock!r} Hz")
     return float(clock)
 
 
 def check_clock(clock_hz, edge_hz):
     if clock_hz < MIN_CLOCK_RATIO * edge_hz:
-        raise IntegratorError(f"clock: {clock_hz:g} Hz is below {MIN_CLOCK_RATIO} times the filter edge "
-                              f"{edge_hz:g} Hz")
+        raise IntegratorError(f"clock.period: the clock {clock_hz:g} Hz is below {MIN_CLOCK_RATIO} times the "
+                              f"filter edge {edge_hz:g} Hz")
+
+
+def check_ratios(integrators, clock_hz, ratio_key):
+    """Refuse a clock so fast that a capacitor ratio falls below one unit in MAX_UNITS."""
+    smallest = min(item[ratio_key] for integrator in integrators for item in integrator["branches"])
+    if smallest * MAX_UNITS >= 1:
+        return
+
+    # every ratio goes as the clock period, the scaled ones nearly so
+    fastest = clock_hz * smallest * MAX_UNITS
+    if ratio_key == "ratio_unscaled":
+        kind, limit = "an unscaled", f"at most {fastest:.4g} Hz before dynamic-range scaling moves that limit"
+    else:
+        kind, limit = "a scaled", f"at most about {fastest:.4g} Hz"
+    raise IntegratorError(f"clock.period: {1 / clock_hz:g} s ({clock_hz:g} Hz) gives {kind} capacitor ratio "
+                          f"of {smallest:.3g}, below 1/{MAX_UNITS}, which needs more than the whole filter's "
+                          f"{MAX_UNITS} units; the clock must be {limit}")
 
 
 def integrators_stage(record, spec, kinds=None, damping="split"):
@@ -286,7 +310,9 @@ def integrators_stage(record, spec, kinds=None, damping="split"):
     states = [str(state) for state in system.states]
     constants = gain_constants(system, proto)
     integrators = map_integrators(constants, states, omega_n, clock_period, kinds, damping)
+    check_ratios(integrators, clock_hz, "ratio_unscaled")
     scale_dynamic_range(integrators, clock_period)
+    check_ratios(integrators, clock_hz, "ratio_scaled")
 
     # response of the scaled network
     dc = output_response(integrators, clock_period, [0.0], "ratio_scaled")[0].real
