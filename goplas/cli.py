@@ -7,7 +7,7 @@ from pathlib import Path
 
 import goplas
 from goplas import approximation, integrators, ladder, tables, zdomain
-from goplas.record import new_record, run_stages, write_record
+from goplas.record import RecordError, new_record, run_stages, write_record
 from goplas.spec import RESPONSES, SpecError, check_limits, load_spec
 
 # The z-domain stage also corrects the integrating capacitors, so it renews the integrators object
@@ -93,16 +93,14 @@ def orders(arguments):
     check_limits(a_pb_db, a_stop_db, omega_ratio, keys=("--apb", "--astop", "--omega"))
     result = approximation.orders(a_pb_db, a_stop_db, omega_ratio)
 
+    # Rows are computed before any line is printed, to avoid a half table on a failure
     title = f"A_PB {a_pb_db:g} dB, A_Omega {a_stop_db:g} dB, Omega {omega_ratio:g}"
     if example:
         title += f", the filter reference text, Example {arguments.example}"
-    print(title)
-    print()
-
     header = f"{'response':<12}  {'closed form':>11}  {'order':>5}  {'A at Omega':>10}"
     if example:
         header += f"  {'nomograph':>9}  {'A at Omega':>10}"
-    print(header)
+    lines = []
     sentences = []
     for response in RESPONSES:
         exact, order = result[response]["exact"], result[response]["order"]
@@ -116,6 +114,12 @@ def orders(arguments):
                                                  a_pb_db, a_stop_db, omega_ratio, exact))
         elif example:
             line += f"  {'-':>9}"
+        lines.append(line)
+
+    print(title)
+    print()
+    print(header)
+    for line in lines:
         print(line)
     if sentences:
         print()
@@ -152,7 +156,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         return arguments.function(arguments)
-    except (SpecError, ladder.LadderError, zdomain.ZdomainError) as error:
+    except (SpecError, ladder.LadderError, zdomain.ZdomainError, RecordError) as error:
         print(f"goplas: error: {error}", file=sys.stderr)
         return 1
 

@@ -8,6 +8,10 @@ from pathlib import Path
 import goplas
 
 
+class RecordError(ValueError):
+    """A design record the tool can't write."""
+
+
 def new_record(spec, spec_path, spec_sha256):
     return {
         "design": spec.name,
@@ -34,13 +38,29 @@ def encode(record):
     return json.dumps(record, sort_keys=True, indent=2, allow_nan=False) + "\n"
 
 
-def write_record(record, path):
+def write_record(record, path, key="--build"):
+    """Write the record through a partial file, so that a failed write leaves an earlier record whole."""
     path = Path(path)
     text = encode(record)
-    path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise RecordError(f"{key}: can't make the folder {path.parent} ({error.strerror or error})") from None
+    if path.is_dir():
+        raise RecordError(f"{key}: {path} is a folder, so the record can't be written there")
+
+    try:
+        handle = open(partial, "w")
+    except OSError as error:
+        raise RecordError(f"{key}: can't write {partial} ({error.strerror or error})") from None
+    try:
+        with handle:
+            handle.write(text)
+        os.replace(partial, path)
+    except OSError as error:
+        partial.unlink(missing_ok=True)
+        raise RecordError(f"{key}: can't write {path} ({error.strerror or error})") from None
     return path
 
 
