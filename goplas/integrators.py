@@ -275,7 +275,13 @@ def check_clock(clock_hz, edge_hz):
 
 def check_ratios(integrators, clock_hz, ratio_key):
     """Refuse a clock so fast that a capacitor ratio falls below one unit in MAX_UNITS."""
-    smallest = min(item[ratio_key] for integrator in integrators for item in integrator["branches"])
+    try:
+        ratios = [item[ratio_key] for integrator in integrators for item in integrator["branches"]]
+    except (KeyError, TypeError):
+        raise IntegratorError(f"integrators: a branch without {ratio_key}") from None
+    if not ratios or not all(isinstance(ratio, (int, float)) and math.isfinite(ratio) for ratio in ratios):
+        raise IntegratorError(f"integrators: expected finite {ratio_key} values, got {ratios!r}")
+    smallest = min(ratios)
     if smallest * MAX_UNITS >= 1:
         return
 

@@ -176,6 +176,13 @@ def test_ratio_just_under_one_unit_in_600_fails(key):
             check_ratios(branches(*ratios, key=key), 1e5, key)
 
 
+@pytest.mark.parametrize("integrators_list", [[], [{"branches": []}], branches(0.1, math.nan),
+                                              [{"branches": [{"ratio_unscaled": 0.1}]}], [{"index": 1}]])
+def test_ratio_check_of_garbled_integrators_fails(integrators_list):
+    with pytest.raises(IntegratorError, match="^integrators: "):
+        check_ratios(integrators_list, 1e5, "ratio_scaled")
+
+
 def test_lpf5_clock_at_the_ratio_bound(tmp_path, capsys):
     # the scaled ratios of lpf5 reach 1/600 near 1.579 MHz
     assert design(tmp_path, lpf5_with(tmp_path, period=f"{1 / 1.571e6!r}")) == 0
