@@ -25,6 +25,7 @@ MIN_CLOCK_RATIO = 10
 # The unit is the least capacitor that noise and matching allow, so a branch holds at least one unit, and
 # a ratio below 1/600 would need an integrating capacitor larger than the whole filter's 600 units.
 MAX_UNITS = 600
+
 RESPONSE_MODEL = ("z-domain, ideal amplifiers: integrator charge equations at each branch's "
                   "sampling instant, half-period delays kept as z^-1/2")
 

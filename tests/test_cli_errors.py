@@ -202,7 +202,10 @@ def test_lpf5_terahertz_clock_fails(tmp_path, capsys):
 
 @pytest.mark.parametrize("order", range(1, 11))
 def test_every_order_has_a_clock_window(order):
-    """At the slowest clock, 10 times the edge, every ratio is well above 1/600."""
+    """At the slowest clock, 10 times the edge, every ratio is well above 1/600.
+
+    Scaling never raises the smallest ratio, so the unscaled check refuses no clock that the scaled one allows.
+    """
     system = leapfrog(order)
     states = [str(state) for state in system.states]
     for a_pb_db in (A_PB_MIN_DB, 10 * math.log10(2), A_PB_MAX_DB):
@@ -211,10 +214,11 @@ def test_every_order_has_a_clock_window(order):
         omega_n = normalising_frequency("butterworth", order, a_pb_db, omega_pb)
         clock_period = 2 * math.pi / (integrators.MIN_CLOCK_RATIO * max(omega_n, omega_pb))
         mapped = integrators.map_integrators(constants, states, omega_n, clock_period)
-        check_ratios(mapped, 1 / clock_period, "ratio_unscaled")
         integrators.scale_dynamic_range(mapped, clock_period)
-        smallest = min(item["ratio_scaled"] for integrator in mapped for item in integrator["branches"])
-        assert smallest * MAX_UNITS > 50
+        unscaled, scaled = (min(item[key] for integrator in mapped for item in integrator["branches"])
+                            for key in ("ratio_unscaled", "ratio_scaled"))
+        assert scaled * MAX_UNITS > 50
+        assert scaled <= unscaled * (1 + 1e-9)
 
 
 # Build folder
