@@ -104,8 +104,8 @@ def test_orders_garbled_number_fails():
 
 
 def test_orders_command_exits_without_traceback():
-    done = subprocess.run([sys.executable, "-m", "goplas", "orders", "--apb", "3", "--astop", "30", "--omega", "inf"],
-                          cwd=ROOT, capture_output=True, text=True)
+    command = [sys.executable, "-m", "goplas", "orders", "--apb", "3", "--astop", "30", "--omega", "inf"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1
     assert done.stdout == ""
     assert done.stderr == "goplas: error: --omega: expected a finite number, got inf\n"
@@ -127,7 +127,8 @@ def test_orders_command_exits_without_traceback():
     ({"name": '"' + "a" * 300 + '"'}, "name: at most 32 characters", None),
     ({"a_stop_db": "nan"}, "approximation.a_stop_db: expected a finite number", None),
     ({"a_stop_db": '"30 dB"'}, "approximation.a_stop_db: expected a number", None),
-], ids=lambda item: ",".join(f"{key}={value[:12]}" for key, value in item.items()) if isinstance(item, dict) else None)
+], ids=lambda item: ",".join(f"{key}={value[:12]}" for key, value in item.items())
+   if isinstance(item, dict) else None)
 def test_design_refuses_with_one_line(values, key, not_key, tmp_path, capsys):
     assert design(tmp_path, lpf5_with(tmp_path, **values)) == 1
     err = one_line_error(capsys, key)
