@@ -175,13 +175,13 @@ Entry points
      - use
    * - ``goplas.zdomain.zdomain_stage(record, spec)``
      - returns the corrected ``integrators`` object and the ``zdomain`` object, after the integrator stage
-   * - ``goplas.zdomain.Analysis(network, clock_period)``
+   * - ``goplas.charge_equations.Analysis(network, clock_period)``
      - charge equations of a network, with ``response`` and ``noise_transfers``
-   * - ``goplas.zdomain.network_from_integrators(integrators, ratio_key)``
+   * - ``goplas.record_network.network_from_integrators(integrators, ratio_key)``
      - fully differential network of the record's integrators
    * - ``goplas.netlist_reader.read_netlist(path)``, ``write_netlist(network)``
      - the netlist form above
-   * - ``goplas.zdomain.ideal_switch_comparison(network)``
+   * - ``goplas.ideal_switch.ideal_switch_comparison(network)``
      - ngspice transient against the z-domain model at three tones
    * - ``goplas.calibration.estimate_edge(tones, reference_gain)``, ``pick_code(edge_hz, target_hz, table)``
      - edge estimate and trim code

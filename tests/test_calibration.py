@@ -7,8 +7,9 @@ import pytest
 from goplas.calibration import (HALF_POWER_DB, LSB_RANGE, CalibrationError, butterworth_loss_db, check_lsb,
                                 check_table, estimate_edge, pick_code, sensitivity_table, table_lsb,
                                 uniform_table)
+from goplas.charge_equations import Analysis, loss_frequency, scale_integrating
 from goplas.netlist_reader import read_netlist, write_netlist
-from goplas.zdomain import Analysis, loss_frequency, network_from_integrators, scale_integrating
+from goplas.record_network import network_from_integrators
 
 GRID = [500.0, 1000.0, 1500.0, 2000.0]
 DC = 0.5

@@ -8,15 +8,15 @@ import numpy as np
 import pytest
 
 from goplas import approximation
+from goplas.charge_equations import Analysis, ZdomainError, dc_gain, loss_db, loss_frequency, scale_integrating
+from goplas.ideal_switch import Clock, ideal_switch_comparison, ideal_switch_run, render_ideal_deck
 from goplas.integrators import integrators_stage, output_response
 from goplas.ladder import ladder_stage
 from goplas.netlist_reader import Capacitor, NetlistError, Switch, read_netlist, write_netlist
 from goplas.record import encode
+from goplas.record_network import network_from_integrators
 from goplas.spec import load_spec
-from goplas.zdomain import (Analysis, Clock, ZdomainError, butterworth_difference, dc_gain,
-                            dropped_unit_shifts, ideal_switch_comparison, ideal_switch_run, loss_db,
-                            loss_frequency, network_from_integrators, render_ideal_deck, scale_integrating,
-                            zdomain_stage)
+from goplas.zdomain import butterworth_difference, dropped_unit_shifts, zdomain_stage
 
 CASES = Path(__file__).parent / "cases"
 T = 1e-5
