@@ -7,7 +7,7 @@ from pathlib import Path
 
 import goplas
 from goplas import approximation, integrators, ladder, tables, zdomain
-from goplas.record import new_record, run_stages, write_record
+from goplas.record import new_record, read_record, run_stages, write_record
 from goplas.spec import RESPONSES, SpecError, check_limits, load_spec
 
 # The z-domain stage also corrects the integrating capacitors, so it renews the integrators object
@@ -43,11 +43,42 @@ def design(arguments):
           f"epsilon = {result['epsilon']:.6f}")
     print(f"ladder g = {', '.join(f'{g:.4f}' for g in record['ladder']['g'])}")
     result = record["zdomain"]
-    print(f"z-domain edge {result['edge_hz']:.3f} Hz, {result['atten_2k_db']:.2f} dB at 2 kHz, "
-          f"DC gain {result['dc_gain_db']:+.3f} dB (sign {result['dc_gain_sign']:+d})")
+    print(f"z-domain edge {result['edge_hz']:.3f} Hz, {result['atten_stopband_db']:.2f} dB at omega_sb "
+          f"({result['stopband_hz']:.6g} Hz), DC gain {result['dc_gain_db']:+.3f} dB "
+          f"(sign {result['dc_gain_sign']:+d})")
     for warning in result["warnings"]:
         print(f"goplas: warning: {warning}", file=sys.stderr)
+
+    # the record is written with its misses, and goplas check is the gate
+    missed = zdomain.misses(result)
+    for row in missed:
+        print(f"goplas: miss: {zdomain.miss_line(row)}", file=sys.stderr)
     print(f"wrote {path}")
+    if missed:
+        print(f"goplas: {len(missed)} of {len(result['checks'])} checks missed; "
+              f"goplas check {path} fails on this record", file=sys.stderr)
+    return 0
+
+
+# goplas check
+def check(arguments):
+    path = arguments.record
+    try:
+        rows = zdomain.record_checks(read_record(path))
+    except OSError as error:
+        print(f"goplas: error: {path}: can't read the record ({error.strerror})", file=sys.stderr)
+        return 1
+    except (ValueError, zdomain.ZdomainError) as error:
+        print(f"goplas: error: {path}: {error}", file=sys.stderr)
+        return 1
+
+    missed = [row for row in rows if not row["pass"]]
+    for row in missed:
+        print(f"goplas: miss: {zdomain.miss_line(row)}", file=sys.stderr)
+    if missed:
+        print(f"goplas: {path}: {len(missed)} of {len(rows)} checks missed", file=sys.stderr)
+        return 1
+    print(f"{path}: {len(rows)} checks passed")
     return 0
 
 
@@ -133,6 +164,10 @@ def parser():
     design_command.add_argument("spec", help="specification TOML, e.g. designs/lpf5.toml")
     design_command.add_argument("--build", default="build", help="build folder (default build)")
     design_command.set_defaults(function=design)
+
+    check_command = commands.add_parser("check", help="exit non-zero on any miss in a design record")
+    check_command.add_argument("record", help="design record, e.g. build/lpf5/design.json")
+    check_command.set_defaults(function=check)
 
     orders_command = commands.add_parser("orders", help="orders of the three approximations")
     orders_command.add_argument("--apb", type=float, help="attenuation at the passband edge, dB")

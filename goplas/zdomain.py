@@ -35,6 +35,9 @@ BAND_POINTS = 101
 # Frequency of the atten_2k_db row
 ATTENUATION_HZ = 2000.0
 
+# Every miss of the stage names the clock, because the order is chosen from the analog response
+CLOCK_KEY = "clock.period"
+
 
 # Coefficient correction
 def correction_factor(network, clock_period, loss, target_hz, phase_ends=None):
@@ -87,6 +90,19 @@ def target_of(record, spec):
     return a_pb_db, omega_pb / (2 * math.pi), None if omega_sb is None else omega_sb / (2 * math.pi)
 
 
+def stopband_of(record, spec):
+    """A_Omega in dB and the stopband edge in Hz."""
+    values = values_of(spec)
+    approximation_record = record.get("approximation", {})
+    result = []
+    for name in ("a_stop_db", "omega_sb"):
+        value = approximation_record.get(name, values.get(name))
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ZdomainError(f"approximation.{name}: expected a positive number, got {value!r}")
+        result.append(value)
+    return result[0], result[1] / (2 * math.pi)
+
+
 def analyse(network, clock_period, loss, target_hz, stopband_hz=None, phase_ends=None):
     """Figures of one network: DC gain with its sign, edges, losses, sensitivities and noise."""
     analysis = Analysis(network, clock_period, phase_ends)
@@ -122,16 +138,14 @@ def zdomain_stage(record, spec):
     except (KeyError, TypeError):
         raise ZdomainError("record: no integrators object; the integrator stage runs first") from None
     clock_period = 1 / clock_frequency(values_of(spec))
-    loss, target_hz, stopband_hz = target_of(record, spec)
+    loss, target_hz, _ = target_of(record, spec)
+    a_stop_db, stopband_hz = stopband_of(record, spec)
 
+    # a correction beyond the limit is not applied, and its check row is the clock miss
     network = network_from_integrators(integrators, "ratio_scaled", title="design record")
     needed, before, _ = correction_factor(network, clock_period, loss, target_hz)
-    warnings = []
-    applied = abs(math.log(needed)) <= math.log1p(MAX_CORRECTION)
+    applied = correction_check(needed)["pass"]
     factor = needed if applied else 1.0
-    if not applied:
-        warnings.append(f"the edge needs a factor of {needed:.4f} on the integrating capacitors, beyond "
-                        f"the {MAX_CORRECTION:.0%} a correction may apply, so none is applied")
 
     integrators_corrected = copy.deepcopy(integrators_record)
     integrators_corrected["integrators"] = corrected_integrators(integrators, factor)
@@ -151,10 +165,108 @@ def zdomain_stage(record, spec):
             "limit": MAX_CORRECTION,
             "edge_before_hz": before,
         },
-        "warnings": warnings,
+        "warnings": [],
     }
     zdomain.update(figures)
+    zdomain["checks"] = specification_checks(zdomain, a_stop_db, target_hz)
     return integrators_corrected, zdomain
+
+
+# Checks against the specification
+def check_row(figure, value, unit, about, low=None, high=None):
+    row = {"figure": figure, "about": about, "value": value, "unit": unit, "key": CLOCK_KEY,
+           "pass": (low is None or value >= low) and (high is None or value <= high)}
+    if low is not None:
+        row["min"] = low
+    if high is not None:
+        row["max"] = high
+    return row
+
+
+def correction_check(needed):
+    return check_row("correction.needed_factor", needed, "",
+                     f"edge correction on every integrating capacitor, at most {MAX_CORRECTION:.0%} either way",
+                     low=1 / (1 + MAX_CORRECTION), high=1 + MAX_CORRECTION)
+
+
+def specification_checks(zdomain, a_stop_db, target_hz):
+    """Loss at omega_sb against A_Omega, the corrected edge against its tolerance, and the
+    needed correction against its limit."""
+    stopband_hz, loss = zdomain["stopband_hz"], zdomain["target"]["loss_db"]
+    return [
+        check_row("atten_stopband_db", zdomain["atten_stopband_db"], "dB",
+                  f"z-domain loss at omega_sb, {stopband_hz:.6g} Hz", low=a_stop_db),
+        check_row("edge_hz", zdomain["edge_hz"], "Hz", f"z-domain edge, {loss:.4g} dB below DC",
+                  low=target_hz * (1 - EDGE_TOLERANCE), high=target_hz * (1 + EDGE_TOLERANCE)),
+        correction_check(zdomain["correction"]["needed_factor"]),
+    ]
+
+
+def misses(zdomain):
+    return [row for row in zdomain["checks"] if not row["pass"]]
+
+
+def miss_line(row):
+    def number(value):
+        return f"{value:.4f}" if not row["unit"] else f"{value:.3f} {row['unit']}"
+
+    if "max" not in row:
+        limit = f"at least {number(row['min'])}"
+    elif "min" not in row:
+        limit = f"at most {number(row['max'])}"
+    else:
+        limit = f"{number(row['min'])} to {number(row['max'])}"
+    return f"zdomain.{row['figure']} = {number(row['value'])} ({row['about']}), limit {limit}; key {row['key']}"
+
+
+def record_value(record, path, number=None):
+    """The value at a dotted path of the record; number "finite" or "positive" checks it."""
+    value = record
+    for name in path.split("."):
+        if not isinstance(value, dict) or name not in value:
+            raise ZdomainError(f"record: no {path}")
+        value = value[name]
+    if number is None:
+        return value
+    if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+            or (number == "positive" and value <= 0)):
+        raise ZdomainError(f"record: {path} is {value!r}, expected a {number} number")
+    return value
+
+
+def record_checks(record):
+    """The checks of a design record, judged again from its figures and its specification.
+
+    Raises ZdomainError when a figure is missing or garbled, or when a flag the stage wrote
+    disagrees with the figure it flags.
+    """
+    a_stop_db = record_value(record, "specification.values.a_stop_db", "positive")
+    omega_pb = record_value(record, "specification.values.omega_pb", "positive")
+    omega_sb = record_value(record, "specification.values.omega_sb", "positive")
+    zdomain = record_value(record, "zdomain")
+    record_value(record, "zdomain.atten_stopband_db", "finite")
+    for path in ("edge_hz", "stopband_hz", "target.loss_db", "correction.needed_factor"):
+        record_value(record, f"zdomain.{path}", "positive")
+    stopband_hz = omega_sb / (2 * math.pi)
+    if abs(zdomain["stopband_hz"] / stopband_hz - 1) > 1e-9:
+        raise ZdomainError(f"record: zdomain.stopband_hz is {zdomain['stopband_hz']:g} Hz, not the "
+                           f"specification's omega_sb ({stopband_hz:g} Hz)")
+    rows = specification_checks(zdomain, a_stop_db, omega_pb / (2 * math.pi))
+
+    flags = {}
+    stored = record_value(record, "zdomain.checks")
+    for item in stored if isinstance(stored, list) else [None]:
+        if not (isinstance(item, dict) and isinstance(item.get("figure"), str)
+                and isinstance(item.get("pass"), bool)):
+            raise ZdomainError(f"record: zdomain.checks holds {item!r}, expected a figure and a pass flag")
+        flags[item["figure"]] = item["pass"]
+    for row in rows:
+        if row["figure"] not in flags:
+            raise ZdomainError(f"record: zdomain.checks has no flag for {row['figure']}")
+        if flags[row["figure"]] != row["pass"]:
+            raise ZdomainError(f"record: the flag of zdomain.{row['figure']} says "
+                               f"{'pass' if flags[row['figure']] else 'miss'}, and its figure says the opposite")
+    return rows
 
 
 # Comparisons
@@ -221,6 +333,8 @@ def main(argv=None):
           f"{result['atten_2k_db']:.3f} dB at 2 kHz, DC gain {result['dc_gain_db']:.3f} dB "
           f"sign {result['dc_gain_sign']:+d}")
     print("sensitivities " + " ".join(f"{value:+.4f}" for value in result["sensitivities"]))
+    for row in misses(result) if "checks" in result else []:
+        print(f"miss: {miss_line(row)}", file=sys.stderr)
     if arguments.netlist is None:
         print("corrected ratios")
         for integrator in corrected["integrators"]:

@@ -111,3 +111,33 @@ def test_a_patch_that_does_not_apply_fails(tmp_path):
     apply_patch(tmp_path, "hz_for_rad")
     with pytest.raises(AssertionError, match="does not apply"):
         apply_patch(tmp_path, "hz_for_rad")
+
+
+def goplas(target, *arguments):
+    return subprocess.run([sys.executable, "-m", "goplas.cli", *arguments], cwd=target, capture_output=True,
+                          text=True, env={"PATH": "/usr/bin:/bin", "PYTHONPATH": str(target),
+                                          "OMP_NUM_THREADS": "1"})
+
+
+def test_hz_for_rad_builds_and_fails_its_own_check(tmp_path):
+    # goplas design must write the record of the faulty filter for the benches, and goplas check is the gate
+    copy_project(tmp_path)
+    apply_patch(tmp_path, "hz_for_rad")
+    built = goplas(tmp_path, "design", "designs/lpf5.toml", "--build", "build")
+    assert built.returncode == 0, built.stderr
+    assert "miss: zdomain.edge_hz" in built.stderr
+    assert "miss: zdomain.correction.needed_factor" in built.stderr
+    record = json.loads((tmp_path / "build" / "lpf5" / "design.json").read_text())
+    assert record["zdomain"]["edge_hz"] == pytest.approx(1000 / (2 * math.pi), rel=0.01)
+
+    checked = goplas(tmp_path, "check", "build/lpf5/design.json")
+    assert checked.returncode != 0
+    assert "miss: zdomain.edge_hz" in checked.stderr
+    assert "miss: zdomain.correction.needed_factor" in checked.stderr
+
+
+def test_clean_copy_passes_its_own_check(tmp_path):
+    copy_project(tmp_path)
+    assert goplas(tmp_path, "design", "designs/lpf5.toml", "--build", "build").returncode == 0
+    checked = goplas(tmp_path, "check", "build/lpf5/design.json")
+    assert checked.returncode == 0, checked.stderr

@@ -16,7 +16,7 @@ from goplas.netlist_reader import Capacitor, NetlistError, Switch, read_netlist,
 from goplas.record import encode
 from goplas.record_network import network_from_integrators
 from goplas.spec import load_spec
-from goplas.zdomain import butterworth_difference, dropped_unit_shifts, zdomain_stage
+from goplas.zdomain import butterworth_difference, dropped_unit_shifts, misses, zdomain_stage
 
 CASES = Path(__file__).parent / "cases"
 T = 1e-5
@@ -33,7 +33,7 @@ def unit_circle(frequency):
 
 def design(a_pb_db=A_3DB, damping="split"):
     spec = {"clock_period": T}
-    record = {"approximation": {"response": "butterworth", "order": 5, "a_pb_db": a_pb_db,
+    record = {"approximation": {"response": "butterworth", "order": 5, "a_pb_db": a_pb_db, "a_stop_db": 30.0,
                                 "omega_pb": 2 * math.pi * 1000, "omega_sb": 2 * math.pi * 2000}}
     record["ladder"] = ladder_stage(record, spec)
     record["integrators"] = integrators_stage(record, spec, damping=damping)
@@ -250,8 +250,10 @@ def test_a_large_correction_is_refused(lpf5):
     assert not result["correction"]["applied"]
     assert result["correction"]["factor"] == 1.0
     assert result["correction"]["needed_factor"] == pytest.approx(1 / (2 * math.pi), rel=0.01)
-    assert result["warnings"]
     assert result["edge_hz"] == pytest.approx(159.2, rel=0.01)
+    flags = {row["figure"]: row["pass"] for row in result["checks"]}
+    assert flags == {"atten_stopband_db": True, "edge_hz": False, "correction.needed_factor": False}
+    assert {row["key"] for row in misses(result)} == {"clock.period"}
 
 
 def test_a_correction_just_inside_the_limit_is_applied(lpf5):
@@ -263,6 +265,42 @@ def test_a_correction_just_inside_the_limit_is_applied(lpf5):
     _, result = zdomain_stage(record, {"clock_period": T})
     assert result["correction"]["applied"]
     assert result["edge_hz"] == pytest.approx(1000.0, rel=5e-4)
+
+
+def scaled_to_need(lpf5, needed):
+    """zdomain object of lpf5 with its ratios scaled so that the edge needs this correction factor.
+
+    The response depends on the ratios alone, so ratios times s need s times the clean factor.
+    """
+    record, corrected, _ = lpf5
+    record = copy.deepcopy(record)
+    scale = needed / corrected["correction_factor"]
+    for integrator in record["integrators"]["integrators"]:
+        for item in integrator["branches"]:
+            item["ratio_scaled"] *= scale
+    return zdomain_stage(record, {"clock_period": T})
+
+
+@pytest.mark.parametrize("needed, applied", [
+    (1.05 * (1 + 1e-4), False), (1.05 * (1 - 1e-4), True),
+    (1 / (1.05 * (1 + 1e-4)), False), (1 / (1.05 * (1 - 1e-4)), True),
+    (1.06, False), (1 / 1.06, False),
+])
+def test_correction_limit(lpf5, needed, applied):
+    # 5% either way: a factor from 1/1.05 to 1.05 is applied, and a 6% one is refused
+    corrected, result = scaled_to_need(lpf5, needed)
+    assert result["correction"]["needed_factor"] == pytest.approx(needed, rel=1e-6)
+    assert result["correction"]["applied"] == applied
+    row = next(row for row in result["checks"] if row["figure"] == "correction.needed_factor")
+    assert row["pass"] == applied
+    assert row["key"] == "clock.period"
+    if applied:
+        assert corrected["correction_factor"] == result["correction"]["needed_factor"]
+        assert result["edge_hz"] == pytest.approx(1000.0, rel=5e-4)
+    else:
+        assert corrected["correction_factor"] == 1.0
+        assert abs(result["edge_hz"] / 1000.0 - 1) > 0.04
+        assert not next(row for row in result["checks"] if row["figure"] == "edge_hz")["pass"]
 
 
 # Review finding R4: one unit of a four-unit branch dropped

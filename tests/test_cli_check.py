@@ -1,0 +1,206 @@
+import json
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from goplas import cli
+
+LPF5 = Path(__file__).resolve().parents[1] / "designs" / "lpf5.toml"
+
+
+def spec_file(folder, **values):
+    """lpf5.toml with the given keys set, written to folder."""
+    text = LPF5.read_text()
+    for key, value in values.items():
+        text, count = re.subn(rf"^{key} = .*$", f"{key} = {value!r}", text, flags=re.M)
+        assert count == 1, key
+    path = folder / "spec.toml"
+    path.write_text(text)
+    return path
+
+
+def design(spec, build, capsys):
+    status = cli.main(["design", str(spec), "--build", str(build)])
+    output = capsys.readouterr()
+    return status, output.out + output.err, build / "lpf5" / "design.json"
+
+
+def check(record, capsys):
+    status = cli.main(["check", str(record)])
+    output = capsys.readouterr()
+    return status, output.out + output.err
+
+
+@pytest.fixture(scope="module")
+def clean(tmp_path_factory):
+    build = tmp_path_factory.mktemp("clean")
+    assert cli.main(["design", str(LPF5), "--build", str(build)]) == 0
+    path = build / "lpf5" / "design.json"
+    return path, json.loads(path.read_text())
+
+
+def rewritten(record, folder):
+    path = folder / "design.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+# Clean lpf5
+def test_clean_record_passes(clean, capsys):
+    path, record = clean
+    assert [row["pass"] for row in record["zdomain"]["checks"]] == [True, True, True]
+    status, output = check(path, capsys)
+    assert status == 0
+    assert "3 checks passed" in output
+
+
+def test_summary_gives_the_loss_at_the_stopband_edge(tmp_path, capsys):
+    # a 2.5 kHz stopband edge: the summary must not read the loss at 2 kHz
+    spec = spec_file(tmp_path, omega_sb=2 * math.pi * 2500)
+    status, output, path = design(spec, tmp_path, capsys)
+    assert status == 0
+    result = json.loads(path.read_text())["zdomain"]
+    assert f"{result['atten_stopband_db']:.2f} dB at omega_sb (2500 Hz)" in output
+    assert "at 2 kHz" not in output
+    assert result["atten_2k_db"] != pytest.approx(result["atten_stopband_db"], abs=0.1)
+
+
+# Stopband loss just either side of A_Omega
+@pytest.mark.parametrize("offset, passes", [(0.01, False), (-0.01, True)])
+def test_loss_just_past_a_omega(clean, tmp_path, capsys, offset, passes):
+    # A_Omega set 0.01 dB above or below the sampled loss; the analog 30.107 dB still gives order 5
+    _, record = clean
+    loss = record["zdomain"]["atten_stopband_db"]
+    spec = spec_file(tmp_path, a_stop_db=loss + offset)
+    status, output, path = design(spec, tmp_path, capsys)
+    assert status == 0
+    result = json.loads(path.read_text())
+    assert result["approximation"]["order"] == 5
+    assert result["zdomain"]["atten_stopband_db"] == pytest.approx(loss, rel=1e-12)
+    assert ("miss" in output) != passes
+
+    status, output = check(path, capsys)
+    assert (status == 0) == passes
+    if not passes:
+        assert "zdomain.atten_stopband_db" in output and "clock.period" in output
+
+
+# Clock too slow for the edge
+def test_ten_kilohertz_clock_misses_the_stopband(tmp_path, capsys):
+    # the lowest clock that the 10-times check accepts: 27.31 dB at 2 kHz against 30 dB
+    spec = spec_file(tmp_path, period=1e-4)
+    status, output, path = design(spec, tmp_path, capsys)
+    assert status == 0
+    assert path.is_file()
+    assert "27.31 dB at omega_sb (2000 Hz)" in output
+    assert re.search(r"miss: zdomain\.atten_stopband_db = 27\.31\d dB \(z-domain loss .*\), "
+                     r"limit at least 30\.000 dB; key clock\.period", output)
+
+    status, output = check(path, capsys)
+    assert status != 0
+    lines = [line for line in output.splitlines() if "miss:" in line]
+    assert len(lines) == 1
+    assert "z-domain loss" in lines[0] and "27.31" in lines[0] and "clock.period" in lines[0]
+
+
+def test_clock_that_needs_a_large_correction_is_a_clock_miss(tmp_path, capsys):
+    # 0.1 dB at 1 kHz and the stopband at 2.5 kHz give order 6 with its half-power edge at 1368 Hz,
+    # so a 13.7 kHz clock passes the 10-times check and needs a 9.9% correction
+    spec = spec_file(tmp_path, a_pb_db=0.1, omega_sb=2 * math.pi * 2500, period=1 / 13700)
+    status, output, path = design(spec, tmp_path, capsys)
+    assert status == 0
+    correction = json.loads(path.read_text())["zdomain"]["correction"]
+    assert not correction["applied"]
+    assert correction["needed_factor"] > 1.05
+    assert re.search(r"miss: zdomain\.correction\.needed_factor = 1\.0\d+ .*"
+                     r"limit 0\.9524 to 1\.0500; key clock\.period", output)
+
+    status, output = check(path, capsys)
+    assert status != 0
+    missed = {line.split()[2] for line in output.splitlines() if "miss:" in line}
+    assert missed == {"zdomain.correction.needed_factor", "zdomain.edge_hz", "zdomain.atten_stopband_db"}
+
+
+# Records that can't be judged
+def test_missing_record_fails(tmp_path, capsys):
+    status, output = check(tmp_path / "nothing.json", capsys)
+    assert status != 0
+    assert "can't read the record" in output
+
+
+def test_folder_in_place_of_a_record_fails(tmp_path, capsys):
+    status, output = check(tmp_path, capsys)
+    assert status != 0
+    assert "can't read the record" in output
+
+
+@pytest.mark.parametrize("text", ['{"zdomain": {', "", "[1, 2]", b"\xff\xfe{}"])
+def test_garbled_record_fails(tmp_path, capsys, text):
+    path = tmp_path / "design.json"
+    if isinstance(text, bytes):
+        path.write_bytes(text)
+    else:
+        path.write_text(text)
+    status, output = check(path, capsys)
+    assert status != 0
+    assert "goplas: error:" in output
+
+
+def test_record_without_zdomain_fails(clean, tmp_path, capsys):
+    _, record = clean
+    record = dict(record)
+    del record["zdomain"]
+    status, output = check(rewritten(record, tmp_path), capsys)
+    assert status != 0
+    assert "no zdomain" in output
+
+
+@pytest.mark.parametrize("path", ["zdomain.atten_stopband_db", "zdomain.edge_hz",
+                                  "zdomain.correction.needed_factor", "zdomain.checks",
+                                  "specification.values.a_stop_db"])
+def test_record_without_a_judged_figure_fails(clean, tmp_path, capsys, path):
+    _, record = clean
+    record = json.loads(json.dumps(record))
+    *parents, name = path.split(".")
+    holder = record
+    for parent in parents:
+        holder = holder[parent]
+    del holder[name]
+    status, output = check(rewritten(record, tmp_path), capsys)
+    assert status != 0
+    assert f"no {path}" in output
+
+
+@pytest.mark.parametrize("value", [float("nan"), "30", None, -1.0])
+def test_garbled_figure_fails(clean, tmp_path, capsys, value):
+    _, record = clean
+    record = json.loads(json.dumps(record))
+    record["zdomain"]["atten_stopband_db"] = value
+    status, output = check(rewritten(record, tmp_path), capsys)
+    assert status != 0
+    assert "zdomain.atten_stopband_db" in output
+
+
+def test_loss_at_another_frequency_fails(clean, tmp_path, capsys):
+    _, record = clean
+    record = json.loads(json.dumps(record))
+    record["zdomain"]["stopband_hz"] = 2500.0
+    status, output = check(rewritten(record, tmp_path), capsys)
+    assert status != 0
+    assert "not the specification's omega_sb" in output
+
+
+@pytest.mark.parametrize("figure, change", [("atten_stopband_db", -0.2), ("atten_stopband_db", None)])
+def test_flag_that_disagrees_with_its_figure_fails(clean, tmp_path, capsys, figure, change):
+    # the figure moved below A_Omega with its pass flag left, or the flag cleared on a good figure
+    _, record = clean
+    record = json.loads(json.dumps(record))
+    if change is None:
+        next(row for row in record["zdomain"]["checks"] if row["figure"] == figure)["pass"] = False
+    else:
+        record["zdomain"][figure] = record["specification"]["values"]["a_stop_db"] + change
+    status, output = check(rewritten(record, tmp_path), capsys)
+    assert status != 0
+    assert "flag of zdomain.atten_stopband_db" in output
