@@ -7,12 +7,43 @@ Step 3 of the tool solves the switched-capacitor network itself, not the integra
 
 and we solve them as one complex linear system at each frequency. The input is exp(jωt), read where each phase's switches open, and the output is read at the end of the phase after the output integrator's transfer. Strays are only more capacitors in the same equations, so stray sensitivity comes out of the solution. A stray at a plate of a stray-insensitive branch drops out, and one at the switched node of the parallel integrator of the filter reference text, Fig. 8.5-10a, adds to C\ :sub:`1`.
 
-From the response the stage takes the DC gain with its sign, the edge, the half-power edge and the loss at 2 kHz. The edge is the highest frequency where the loss below DC rises through A_PB, found on a grid to fs/2 and refined with Brent's method. The sensitivity of the edge to each integrating capacitor, d ln(edge)/d ln(C\ :sub:`int`), is a central difference of ±0.01% on the capacitors from that amplifier's inputs to its outputs. For noise we place a sample in series with each capacitor, and one at each amplifier's + input, held through one phase of every period. The charge a series sample leaves on the plates also drives the next phase. The record keeps the magnitude of each transfer at DC and its rms from DC to the edge. The kT/C figure built on them belongs to the noise work and is not computed here.
+From the response the stage takes the DC gain with its sign, the edge, the half-power edge, and the loss at 2 kHz and at ω_SB. The edge is the highest frequency where the loss below DC rises through A_PB, found on a grid to fs/2 and refined with Brent's method. The sensitivity of the edge to each integrating capacitor, d ln(edge)/d ln(C\ :sub:`int`), is a central difference of ±0.01% on the capacitors from that amplifier's inputs to its outputs. For noise we place a sample in series with each capacitor, and one at each amplifier's + input, held through one phase of every period. The charge a series sample leaves on the plates also drives the next phase. The record keeps the magnitude of each transfer at DC and its rms from DC to the edge. The kT/C figure built on them belongs to the noise work and is not computed here.
 
 Coefficient correction
 ----------------------
 
-The integrator coefficients are corrected by one common factor on every integrating capacitor, which divides every ratio by that factor. This is not a frequency-warping correction. A secant on ln(edge) against ln(factor) runs until the edge is within 10\ :sup:`−7` of the target, well inside the 0.05% that the record must meet. The target is A_PB of loss at ω_PB, so a 1 dB specification is trimmed to 1 dB at 1 kHz and its half-power edge lands near 1145 Hz (review case S1). A correction of more than 5% is not applied. The stage then keeps the mapping as it is and writes a warning, because a factor that large means the mapping is wrong, not slightly off. The hz_for_rad fault needs 0.159 and stays at 159 Hz.
+The integrator coefficients are corrected by one common factor on every integrating capacitor, which divides every ratio by that factor. This is not a frequency-warping correction. A secant on ln(edge) against ln(factor) runs until the edge is within 10\ :sup:`−7` of the target, well inside the 0.05% that the record must meet. The target is A_PB of loss at ω_PB, so a 1 dB specification is trimmed to 1 dB at 1 kHz and its half-power edge lands near 1145 Hz (review case S1). A correction of more than 5% either way (a factor outside 1/1.05 to 1.05) is not applied, because a factor that large means the clock is too slow for the edge or the mapping is wrong. The stage then keeps the mapping as it is and records the miss described below. The hz_for_rad fault needs 0.159 and stays at 159 Hz.
+
+Misses and goplas check
+-----------------------
+
+The order is chosen from the analog response, so the sampled response can miss the specification that the analog one meets. The stage therefore holds its own figures to the specification and writes each check into ``checks`` of the ``zdomain`` object, with the figure, its limits, the key to change and a pass flag.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - key
+   * - ``atten_stopband_db``, loss below DC at ω_SB
+     - at least A_Ω
+     - ``clock.period``
+   * - ``edge_hz``, after correction
+     - ω_PB/2π within 0.05%
+     - ``clock.period``
+   * - ``correction.needed_factor``
+     - 1/1.05 to 1.05
+     - ``clock.period``
+
+Every miss names ``clock.period``, because a faster clock brings the sampled response nearer the analog one and needs a smaller correction. The 10-times clock check of step 2 accepts clocks that need more than the correction limit, and such a clock is reported here as a clock miss. ``goplas design`` prints each miss with its figure, limit and key, and still writes the whole record and exits 0, so that a planted tool fault builds a filter that the benches can fail. The gate is ``goplas check RECORD``. It reads the record, judges the three figures again against the record's own specification, and exits non-zero on any miss with one line for each. It also fails when the record is missing, unreadable or not JSON, when a figure it judges is missing or not a number, when the loss was taken at another frequency than ω_SB, and when a pass flag disagrees with its figure.
+
+The figures below come from ``.venv/bin/goplas design`` and ``.venv/bin/goplas check`` at commit 3a2c532, run on copies of ``designs/lpf5.toml`` with the keys changed as given. lpf5 at a 10 kHz clock (``clock.period = 1e-4``, the lowest clock that the 10-times check accepts) needs a 4.74% correction, which is applied, and then reads 27.31 dB at 2 kHz against A_Ω of 30 dB. Both commands print this line for it.
+
+.. code-block:: text
+
+   goplas: miss: zdomain.atten_stopband_db = 27.312 dB (z-domain loss at omega_sb, 2000 Hz), limit at least 30.000 dB; key clock.period
+
+With ``approximation.a_pb_db = 0.1``, the stopband edge at 2.5 kHz and ``clock.period = 1/13700`` the filter is of order 6 with its half-power edge at 1368 Hz. The 13.7 kHz clock passes the 10-times check and needs a factor of 1.0988, so the correction is refused, the edge stays at 1113.7 Hz and the loss at 2.5 kHz is 26.05 dB. All three checks miss.
 
 Netlists
 --------
@@ -160,7 +191,7 @@ Tool faults
      - what the test requires
    * - ``hz_for_rad.patch``
      - the ratios are denormalised with Ω\ :sub:`n`/2π in place of Ω\ :sub:`n`
-     - edge within 1% of 159.2 Hz and no correction applied, outside 980 to 1020 Hz by more than the clean design's margin
+     - edge within 1% of 159.2 Hz and no correction applied, outside 980 to 1020 Hz by more than the clean design's margin, and ``goplas design`` exits 0 while ``goplas check`` exits non-zero on the edge and correction misses
    * - ``swapped_signs.patch``
      - every input and coupling branch takes the sign of the other integrator kind
      - DC gain −0.5 (−6.02 dB, sign −1) outside the signed −6.02 ± 0.3 dB window by more than the clean margin, with the edge unchanged
@@ -187,6 +218,8 @@ Entry points
      - edge estimate and trim code
    * - ``python -m goplas.zdomain SPEC [--netlist FILE] [--write-netlist FILE] [--dropped-unit] [--ngspice]``
      - prints the figures of a specification or a netlist
+   * - ``goplas check RECORD``
+     - exits non-zero on any miss in a design record
 
 The corrected integrators object is the step 2 object with ``ratio_corrected`` on every branch and ``correction_factor`` at the top.
 
@@ -207,6 +240,8 @@ The corrected integrators object is the step 2 object with ``ratio_corrected`` o
      - by phase and source, magnitude at DC and rms from DC to the edge
    * - ``correction``, ``target``, ``warnings``
      - factor applied and needed, edge before correction, target loss and frequency
+   * - ``checks``
+     - figure, value, limits, unit, key to change and pass flag of each check against the specification
 
 Open
 ----
