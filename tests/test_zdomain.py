@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.integrate import quad
 
 from goplas import approximation
 from goplas.charge_equations import Analysis, ZdomainError, dc_gain, loss_db, loss_frequency, scale_integrating
@@ -80,6 +81,22 @@ def test_ota_noise_hand_calculation():
     assert abs(transfers["phi1 ota x1"][0]) == 0
 
 
+def test_capacitor_noise_split_between_the_phases():
+    # a sample e in series with a capacitor, q = C (v_plus - v_minus - e), held through one phase.
+    # C2 with e in phi1: ink floats alone, so out1(n) = out2(n-1) - e(n), and phi2 takes back the
+    # same charge, so out2 does not see e. C2 with e in phi2: out2(n) = out1(n) - e(n) - a vin, and
+    # phi1 of the next period gives out1(n+1) = out2(n) + e(n), so out2 = -e at every frequency.
+    # C1 with e in either phase acts as the input: 0.1 / |1 - z^-1|, 0.130656 at fs/8
+    frequencies = [100.0, 12500.0, 40000.0]
+    transfers = Analysis(case("inverting"), T).noise_transfers(frequencies)
+    assert np.abs(transfers["phi1 capacitor c2"]) == pytest.approx([0.0, 0.0, 0.0], abs=1e-12)
+    assert np.abs(transfers["phi2 capacitor c2"]) == pytest.approx([1.0, 1.0, 1.0], rel=1e-9)
+    expected = [0.1 / abs(1 - unit_circle(frequency) ** -1) for frequency in frequencies]
+    for phase in ("phi1", "phi2"):
+        assert np.abs(transfers[f"{phase} capacitor c1"]) == pytest.approx(expected, rel=1e-9)
+    assert expected[1] == pytest.approx(0.130656, rel=1e-5)
+
+
 @pytest.mark.parametrize("name, sign", [("noninverting", 1), ("parallel", -1)])
 def test_eq_8_5_47(name, sign):
     # both read at the end of phi1, a whole period after the input was sampled
@@ -127,6 +144,33 @@ def test_finite_gain_lowers_the_coefficient():
 
 
 # The design record's network
+def test_record_network_reads_the_output_after_its_transfer():
+    # one inverting integrator with a delay-free input branch of 0.1, transfer in phi2, output read
+    # at the end of phi1: H = -0.1 z^-1/2 / (1 - z^-1) = j 0.1 / (2 sin(wT/2)), a quarter turn at
+    # every frequency (read in phi2 it would be Eq. 8.5-59, 112.5 degrees at fs/8)
+    integrators = [{"index": 1, "kind": "inverting", "transfer_phase": "phi2", "branches": [
+        {"source": "vin", "role": "input", "type": "delay-free", "sign": -1, "ratio_scaled": 0.1,
+         "sample_phase": "phi2"}]}]
+    network = network_from_integrators(integrators)
+    assert network.output.phase == "phi1"
+    frequencies = [100.0, 1000.0, 12500.0, 40000.0]
+    for frequency, response in zip(frequencies, Analysis(network, T).response(frequencies)):
+        assert response == pytest.approx(0.1j / (2 * math.sin(math.pi * frequency * T)), rel=1e-9)
+        assert math.degrees(cmath.phase(response)) == pytest.approx(90.0, abs=1e-6)
+
+
+def test_record_network_phase_against_the_integrator_model(lpf5):
+    # the integrator model reads the last output at the end of its transfer phase, and the network
+    # half a period later, so the two differ by exactly z^-1/2
+    record, _, _ = lpf5
+    integrators = record["integrators"]["integrators"]
+    network = network_from_integrators(integrators, "ratio_scaled")
+    frequencies = np.array([0.0, 250.0, 1000.0, 2000.0, 20000.0, 49000.0])
+    ours = Analysis(network, T).response(frequencies)
+    theirs = output_response(integrators, T, frequencies, "ratio_scaled") * np.exp(-1j * np.pi * frequencies * T)
+    assert ours == pytest.approx(theirs, rel=1e-9, abs=1e-12)
+
+
 def test_record_network_matches_the_integrator_model(lpf5):
     record, _, _ = lpf5
     integrators = record["integrators"]["integrators"]
@@ -182,6 +226,18 @@ def test_input_capacitor_noise_at_dc(lpf5):
     for phase in ("phi1", "phi2"):
         assert transfers[f"{phase} capacitor c1_1p"]["dc"] == pytest.approx(0.5, rel=1e-9)
     assert len(transfers) == 2 * (36 + 5)
+
+
+def test_noise_band_is_dc_to_the_edge(lpf5):
+    # the input capacitor's sample has the filter's own magnitude, Butterworth within 0.002 dB up to
+    # the edge, so its rms from DC to the edge is 0.5 sqrt(integral of 1 / (1 + x^10) from 0 to 1),
+    # 0.5 sqrt(0.938094) = 0.484276. The stage averages 101 points, ends included, which reads 0.1% low.
+    _, _, result = lpf5
+    integral, _ = quad(lambda x: 1 / (1 + x**10), 0.0, 1.0)
+    assert integral == pytest.approx(0.938094, abs=1e-6)
+    for phase in ("phi1", "phi2"):
+        band_rms = result["noise_transfer"][f"{phase} capacitor c1_1p"]["band_rms"]
+        assert band_rms == pytest.approx(0.5 * math.sqrt(integral), rel=2e-3)
 
 
 # Checks of the analysis
