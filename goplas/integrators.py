@@ -21,6 +21,7 @@ BRANCHES = ("delay-free", "delayed")
 DAMPING = ("split", "delay-free", "delayed")
 PHASES = ("phi1", "phi2")
 MIN_CLOCK_RATIO = 10
+HALF_POWER_DB = 10 * math.log10(2)
 RESPONSE_MODEL = ("z-domain, ideal amplifiers: integrator charge equations at each branch's "
                   "sampling instant, half-period delays kept as z^-1/2")
 
@@ -296,7 +297,7 @@ def integrators_stage(record, spec, kinds=None, damping="split"):
         "dc_gain": dc,
         "dc_gain_db": 20 * math.log10(abs(dc)),
         "gain_sign": 1 if dc > 0 else -1,
-        "edge_3db_hz": loss_frequency(integrators, clock_period, 3.0, "ratio_scaled"),
+        "edge_3db_hz": loss_frequency(integrators, clock_period, HALF_POWER_DB, "ratio_scaled"),
         "passband_edge_hz": loss_frequency(integrators, clock_period, ladder["a_pb_db"], "ratio_scaled"),
         "peak_gains_scaled": [peak for peak, _ in peaks_scaled],
     }

@@ -12,7 +12,7 @@ from goplas import approximation
 from goplas.charge_equations import (Analysis, ZdomainError, dc_gain, loss_db, loss_frequency,
                                      scale_integrating, sensitivities)
 from goplas.ideal_switch import ideal_switch_comparison
-from goplas.integrators import clock_frequency, integrators_stage
+from goplas.integrators import HALF_POWER_DB, clock_frequency, integrators_stage
 from goplas.ladder import ladder_stage, values_of
 from goplas.netlist_reader import read_netlist, write_netlist
 from goplas.record_network import network_from_integrators
@@ -21,7 +21,6 @@ from goplas.spec import load_spec
 MODEL = ("charge conservation at every floating node group in both phases, ideal switches, "
          "amplifiers as voltage-controlled sources, solved at each frequency")
 CORRECTION_METHOD = "common factor on every integrating capacitor"
-HALF_POWER_DB = 10 * math.log10(2)
 
 # Correction
 EDGE_TOLERANCE = 5e-4

@@ -181,6 +181,18 @@ def test_record_network_matches_the_integrator_model(lpf5):
     assert ours == pytest.approx(theirs, rel=1e-9)
 
 
+def test_half_power_edge_means_one_thing(lpf5):
+    # both stages read edge_3db_hz at 10 log10(2) dB, so on the uncorrected network they agree,
+    # and lpf5's A_PB is that same loss (3.000 dB would read 999.986 Hz against 1000.461 Hz)
+    record, _, _ = lpf5
+    response = record["integrators"]["response"]
+    network = network_from_integrators(record["integrators"]["integrators"], "ratio_scaled")
+    edge = loss_frequency(Analysis(network, T), A_3DB, 1000.0)
+    assert response["edge_3db_hz"] == pytest.approx(edge, rel=1e-9)
+    assert response["edge_3db_hz"] == pytest.approx(response["passband_edge_hz"], rel=1e-9)
+    assert response["edge_3db_hz"] == pytest.approx(1000.461, abs=1e-3)
+
+
 def test_lpf5_figures(lpf5):
     _, corrected, result = lpf5
     assert result["edge_hz"] == pytest.approx(1000.0, rel=5e-4)
