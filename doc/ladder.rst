@@ -134,21 +134,21 @@ The delay is in clock periods. The response of the scaled network, in the z-doma
      - loss at 2 kHz
    * - split (design)
      - +0.5000, −6.02 dB
-     - 999.99 Hz
+     - 1000.46 Hz
      - 1000.46 Hz
      - 30.06 dB
    * - all delay-free
      - +0.5000, −6.02 dB
-     - 1005.95 Hz
+     - 1006.41 Hz
      - 1006.41 Hz
      - 30.60 dB
    * - all delayed
      - +0.5000, −6.02 dB
-     - 993.35 Hz
+     - 993.84 Hz
      - 993.84 Hz
      - 29.52 dB
 
-With the split, the output peaks 0.0004 dB above its DC gain. For a 1 dB Butterworth of the same order and edge, Ω\ :sub:`n` is 2π·1144.68 rad/s, the −3 dB edge is at 1144.8 Hz and the loss at 1 kHz is 1.0 dB.
+The −3 dB edge is read at 10 log10(2) dB, as in the z-domain stage, and that is lpf5's A_PB, so the two edge columns agree. That column was printed by the same command with ``--damping`` at commit fed7dba. With the split, the output peaks 0.0004 dB above its DC gain. For a 1 dB Butterworth of the same order and edge, Ω\ :sub:`n` is 2π·1144.68 rad/s, the −3 dB edge is at 1144.8 Hz and the loss at 1 kHz is 1.0 dB.
 
 Tests
 -----
