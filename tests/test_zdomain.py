@@ -18,8 +18,10 @@ from goplas.record import encode
 from goplas.record_network import network_from_integrators
 from goplas.spec import load_spec
 from goplas.zdomain import butterworth_difference, dropped_unit_shifts, misses, zdomain_stage
+from goplas.zdomain import main as zdomain_main
 
 CASES = Path(__file__).parent / "cases"
+LPF5 = Path(__file__).parents[1] / "designs" / "lpf5.toml"
 T = 1e-5
 A_3DB = 10 * math.log10(2)
 
@@ -43,7 +45,7 @@ def design(a_pb_db=A_3DB, damping="split"):
 
 @pytest.fixture(scope="module")
 def lpf5():
-    spec, _ = load_spec(Path(__file__).parents[1] / "designs" / "lpf5.toml")
+    spec, _ = load_spec(LPF5)
     record = {"approximation": approximation.stage({}, spec)}
     record["ladder"] = ladder_stage(record, spec)
     record["integrators"] = integrators_stage(record, spec)
@@ -469,3 +471,23 @@ def test_garbled_record_fails(lpf5):
     integrators[0]["branches"][0]["sample_phase"] = "phi2"
     with pytest.raises(ZdomainError, match="samples in phi1"):
         network_from_integrators(integrators)
+
+
+# Command
+
+
+def test_written_netlist_reads_back(tmp_path, capsys):
+    target = tmp_path / "lpf5.sp"
+    assert zdomain_main([str(LPF5), "--write-netlist", str(target)]) == 0
+    assert len(read_netlist(target).capacitors) == 36
+
+
+@pytest.mark.parametrize("target", ["missing/x.sp", "."])
+def test_netlist_that_can_not_be_written_fails(tmp_path, capsys, target):
+    # a folder under a missing path, and a folder in place of the file
+    path = tmp_path / target
+    assert zdomain_main([str(LPF5), "--write-netlist", str(path)]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1
+    assert error.startswith("error: --write-netlist: can't write")
+    assert not (tmp_path / "missing").exists()
