@@ -254,7 +254,9 @@ def record_checks(record):
 
     flags = {}
     stored = record_value(record, "zdomain.checks")
-    for item in stored if isinstance(stored, list) else [None]:
+    if not isinstance(stored, list):
+        raise ZdomainError(f"record: zdomain.checks is {stored!r}, expected a list")
+    for item in stored:
         if not (isinstance(item, dict) and isinstance(item.get("figure"), str)
                 and isinstance(item.get("pass"), bool)):
             raise ZdomainError(f"record: zdomain.checks holds {item!r}, expected a figure and a pass flag")

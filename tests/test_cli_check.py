@@ -183,6 +183,16 @@ def test_garbled_figure_fails(clean, tmp_path, capsys, value):
     assert "zdomain.atten_stopband_db" in output
 
 
+@pytest.mark.parametrize("checks", [{}, [], [{"figure": "edge_hz"}], [{"figure": "edge_hz", "pass": "yes"}]])
+def test_garbled_flags_fail(clean, tmp_path, capsys, checks):
+    _, record = clean
+    record = json.loads(json.dumps(record))
+    record["zdomain"]["checks"] = checks
+    status, output = check(rewritten(record, tmp_path), capsys)
+    assert status != 0
+    assert "zdomain.checks" in output
+
+
 def test_loss_at_another_frequency_fails(clean, tmp_path, capsys):
     _, record = clean
     record = json.loads(json.dumps(record))
