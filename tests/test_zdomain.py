@@ -6,19 +6,22 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.integrate import quad
 
 from goplas import approximation
+from goplas.charge_equations import Analysis, ZdomainError, dc_gain, loss_db, loss_frequency, scale_integrating
+from goplas.ideal_switch import Clock, ideal_switch_comparison, ideal_switch_run, render_ideal_deck
 from goplas.integrators import integrators_stage, output_response
 from goplas.ladder import ladder_stage
 from goplas.netlist_reader import Capacitor, NetlistError, Switch, read_netlist, write_netlist
 from goplas.record import encode
+from goplas.record_network import network_from_integrators
 from goplas.spec import load_spec
-from goplas.zdomain import (Analysis, Clock, ZdomainError, butterworth_difference, dc_gain,
-                            dropped_unit_shifts, ideal_switch_comparison, ideal_switch_run, loss_db,
-                            loss_frequency, network_from_integrators, render_ideal_deck, scale_integrating,
-                            zdomain_stage)
+from goplas.zdomain import butterworth_difference, dropped_unit_shifts, misses, zdomain_stage
+from goplas.zdomain import main as zdomain_main
 
 CASES = Path(__file__).parent / "cases"
+LPF5 = Path(__file__).parents[1] / "designs" / "lpf5.toml"
 T = 1e-5
 A_3DB = 10 * math.log10(2)
 
@@ -33,7 +36,7 @@ def unit_circle(frequency):
 
 def design(a_pb_db=A_3DB, damping="split"):
     spec = {"clock_period": T}
-    record = {"approximation": {"response": "butterworth", "order": 5, "a_pb_db": a_pb_db,
+    record = {"approximation": {"response": "butterworth", "order": 5, "a_pb_db": a_pb_db, "a_stop_db": 30.0,
                                 "omega_pb": 2 * math.pi * 1000, "omega_sb": 2 * math.pi * 2000}}
     record["ladder"] = ladder_stage(record, spec)
     record["integrators"] = integrators_stage(record, spec, damping=damping)
@@ -42,7 +45,7 @@ def design(a_pb_db=A_3DB, damping="split"):
 
 @pytest.fixture(scope="module")
 def lpf5():
-    spec, _ = load_spec(Path(__file__).parents[1] / "designs" / "lpf5.toml")
+    spec, _ = load_spec(LPF5)
     record = {"approximation": approximation.stage({}, spec)}
     record["ladder"] = ladder_stage(record, spec)
     record["integrators"] = integrators_stage(record, spec)
@@ -78,6 +81,22 @@ def test_ota_noise_hand_calculation():
     transfers = Analysis(case("inverting"), T).noise_transfers([12500.0])
     assert abs(transfers["phi2 ota x1"][0]) == pytest.approx(1.05692, rel=1e-5)
     assert abs(transfers["phi1 ota x1"][0]) == 0
+
+
+def test_capacitor_noise_split_between_the_phases():
+    # a sample e in series with a capacitor, q = C (v_plus - v_minus - e), held through one phase.
+    # C2 with e in phi1: ink floats alone, so out1(n) = out2(n-1) - e(n), and phi2 takes back the
+    # same charge, so out2 does not see e. C2 with e in phi2: out2(n) = out1(n) - e(n) - a vin, and
+    # phi1 of the next period gives out1(n+1) = out2(n) + e(n), so out2 = -e at every frequency.
+    # C1 with e in either phase acts as the input: 0.1 / |1 - z^-1|, 0.130656 at fs/8
+    frequencies = [100.0, 12500.0, 40000.0]
+    transfers = Analysis(case("inverting"), T).noise_transfers(frequencies)
+    assert np.abs(transfers["phi1 capacitor c2"]) == pytest.approx([0.0, 0.0, 0.0], abs=1e-12)
+    assert np.abs(transfers["phi2 capacitor c2"]) == pytest.approx([1.0, 1.0, 1.0], rel=1e-9)
+    expected = [0.1 / abs(1 - unit_circle(frequency) ** -1) for frequency in frequencies]
+    for phase in ("phi1", "phi2"):
+        assert np.abs(transfers[f"{phase} capacitor c1"]) == pytest.approx(expected, rel=1e-9)
+    assert expected[1] == pytest.approx(0.130656, rel=1e-5)
 
 
 @pytest.mark.parametrize("name, sign", [("noninverting", 1), ("parallel", -1)])
@@ -127,6 +146,33 @@ def test_finite_gain_lowers_the_coefficient():
 
 
 # The design record's network
+def test_record_network_reads_the_output_after_its_transfer():
+    # one inverting integrator with a delay-free input branch of 0.1, transfer in phi2, output read
+    # at the end of phi1: H = -0.1 z^-1/2 / (1 - z^-1) = j 0.1 / (2 sin(wT/2)), a quarter turn at
+    # every frequency (read in phi2 it would be Eq. 8.5-59, 112.5 degrees at fs/8)
+    integrators = [{"index": 1, "kind": "inverting", "transfer_phase": "phi2", "branches": [
+        {"source": "vin", "role": "input", "type": "delay-free", "sign": -1, "ratio_scaled": 0.1,
+         "sample_phase": "phi2"}]}]
+    network = network_from_integrators(integrators)
+    assert network.output.phase == "phi1"
+    frequencies = [100.0, 1000.0, 12500.0, 40000.0]
+    for frequency, response in zip(frequencies, Analysis(network, T).response(frequencies)):
+        assert response == pytest.approx(0.1j / (2 * math.sin(math.pi * frequency * T)), rel=1e-9)
+        assert math.degrees(cmath.phase(response)) == pytest.approx(90.0, abs=1e-6)
+
+
+def test_record_network_phase_against_the_integrator_model(lpf5):
+    # the integrator model reads the last output at the end of its transfer phase, and the network
+    # half a period later, so the two differ by exactly z^-1/2
+    record, _, _ = lpf5
+    integrators = record["integrators"]["integrators"]
+    network = network_from_integrators(integrators, "ratio_scaled")
+    frequencies = np.array([0.0, 250.0, 1000.0, 2000.0, 20000.0, 49000.0])
+    ours = Analysis(network, T).response(frequencies)
+    theirs = output_response(integrators, T, frequencies, "ratio_scaled") * np.exp(-1j * np.pi * frequencies * T)
+    assert ours == pytest.approx(theirs, rel=1e-9, abs=1e-12)
+
+
 def test_record_network_matches_the_integrator_model(lpf5):
     record, _, _ = lpf5
     integrators = record["integrators"]["integrators"]
@@ -135,6 +181,18 @@ def test_record_network_matches_the_integrator_model(lpf5):
     ours = np.abs(Analysis(network, T).response(frequencies))
     theirs = np.abs(output_response(integrators, T, frequencies, "ratio_scaled"))
     assert ours == pytest.approx(theirs, rel=1e-9)
+
+
+def test_half_power_edge_means_one_thing(lpf5):
+    # both stages read edge_3db_hz at 10 log10(2) dB, so on the uncorrected network they agree,
+    # and lpf5's A_PB is that same loss (3.000 dB would read 999.986 Hz against 1000.461 Hz)
+    record, _, _ = lpf5
+    response = record["integrators"]["response"]
+    network = network_from_integrators(record["integrators"]["integrators"], "ratio_scaled")
+    edge = loss_frequency(Analysis(network, T), A_3DB, 1000.0)
+    assert response["edge_3db_hz"] == pytest.approx(edge, rel=1e-9)
+    assert response["edge_3db_hz"] == pytest.approx(response["passband_edge_hz"], rel=1e-9)
+    assert response["edge_3db_hz"] == pytest.approx(1000.461, abs=1e-3)
 
 
 def test_lpf5_figures(lpf5):
@@ -182,6 +240,18 @@ def test_input_capacitor_noise_at_dc(lpf5):
     for phase in ("phi1", "phi2"):
         assert transfers[f"{phase} capacitor c1_1p"]["dc"] == pytest.approx(0.5, rel=1e-9)
     assert len(transfers) == 2 * (36 + 5)
+
+
+def test_noise_band_is_dc_to_the_edge(lpf5):
+    # the input capacitor's sample has the filter's own magnitude, Butterworth within 0.002 dB up to
+    # the edge, so its rms from DC to the edge is 0.5 sqrt(integral of 1 / (1 + x^10) from 0 to 1),
+    # 0.5 sqrt(0.938094) = 0.484276. The stage averages 101 points, ends included, which reads 0.1% low.
+    _, _, result = lpf5
+    integral, _ = quad(lambda x: 1 / (1 + x**10), 0.0, 1.0)
+    assert integral == pytest.approx(0.938094, abs=1e-6)
+    for phase in ("phi1", "phi2"):
+        band_rms = result["noise_transfer"][f"{phase} capacitor c1_1p"]["band_rms"]
+        assert band_rms == pytest.approx(0.5 * math.sqrt(integral), rel=2e-3)
 
 
 # Checks of the analysis
@@ -250,8 +320,10 @@ def test_a_large_correction_is_refused(lpf5):
     assert not result["correction"]["applied"]
     assert result["correction"]["factor"] == 1.0
     assert result["correction"]["needed_factor"] == pytest.approx(1 / (2 * math.pi), rel=0.01)
-    assert result["warnings"]
     assert result["edge_hz"] == pytest.approx(159.2, rel=0.01)
+    flags = {row["figure"]: row["pass"] for row in result["checks"]}
+    assert flags == {"atten_stopband_db": True, "edge_hz": False, "correction.needed_factor": False}
+    assert {row["key"] for row in misses(result)} == {"clock.period"}
 
 
 def test_a_correction_just_inside_the_limit_is_applied(lpf5):
@@ -263,6 +335,42 @@ def test_a_correction_just_inside_the_limit_is_applied(lpf5):
     _, result = zdomain_stage(record, {"clock_period": T})
     assert result["correction"]["applied"]
     assert result["edge_hz"] == pytest.approx(1000.0, rel=5e-4)
+
+
+def scaled_to_need(lpf5, needed):
+    """zdomain object of lpf5 with its ratios scaled so that the edge needs this correction factor.
+
+    The response depends on the ratios alone, so ratios times s need s times the clean factor.
+    """
+    record, corrected, _ = lpf5
+    record = copy.deepcopy(record)
+    scale = needed / corrected["correction_factor"]
+    for integrator in record["integrators"]["integrators"]:
+        for item in integrator["branches"]:
+            item["ratio_scaled"] *= scale
+    return zdomain_stage(record, {"clock_period": T})
+
+
+@pytest.mark.parametrize("needed, applied", [
+    (1.05 * (1 + 1e-4), False), (1.05 * (1 - 1e-4), True),
+    (1 / (1.05 * (1 + 1e-4)), False), (1 / (1.05 * (1 - 1e-4)), True),
+    (1.06, False), (1 / 1.06, False),
+])
+def test_correction_limit(lpf5, needed, applied):
+    # 5% either way: a factor from 1/1.05 to 1.05 is applied, and a 6% one is refused
+    corrected, result = scaled_to_need(lpf5, needed)
+    assert result["correction"]["needed_factor"] == pytest.approx(needed, rel=1e-6)
+    assert result["correction"]["applied"] == applied
+    row = next(row for row in result["checks"] if row["figure"] == "correction.needed_factor")
+    assert row["pass"] == applied
+    assert row["key"] == "clock.period"
+    if applied:
+        assert corrected["correction_factor"] == result["correction"]["needed_factor"]
+        assert result["edge_hz"] == pytest.approx(1000.0, rel=5e-4)
+    else:
+        assert corrected["correction_factor"] == 1.0
+        assert abs(result["edge_hz"] / 1000.0 - 1) > 0.04
+        assert not next(row for row in result["checks"] if row["figure"] == "edge_hz")["pass"]
 
 
 # Review finding R4: one unit of a four-unit branch dropped
@@ -376,3 +484,23 @@ def test_garbled_record_fails(lpf5):
     integrators[0]["branches"][0]["sample_phase"] = "phi2"
     with pytest.raises(ZdomainError, match="samples in phi1"):
         network_from_integrators(integrators)
+
+
+# Command
+
+
+def test_written_netlist_reads_back(tmp_path, capsys):
+    target = tmp_path / "lpf5.sp"
+    assert zdomain_main([str(LPF5), "--write-netlist", str(target)]) == 0
+    assert len(read_netlist(target).capacitors) == 36
+
+
+@pytest.mark.parametrize("target", ["missing/x.sp", "."])
+def test_netlist_that_can_not_be_written_fails(tmp_path, capsys, target):
+    # a folder under a missing path, and a folder in place of the file
+    path = tmp_path / target
+    assert zdomain_main([str(LPF5), "--write-netlist", str(path)]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1
+    assert error.startswith("error: --write-netlist: can't write")
+    assert not (tmp_path / "missing").exists()
