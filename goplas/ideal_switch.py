@@ -14,6 +14,7 @@ from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from goplas.charge_equations import Analysis, ZdomainError
 from goplas.netlist_reader import PHASES, format_value
+from goplas.spice import ngspice_number
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "benches" / "templates"
@@ -62,7 +63,7 @@ def read_waveform(path, columns):
     if not lines or lines[0].split() != ["time", *columns]:
         raise ZdomainError(f"{path}: header {lines[:1]}, expected time {' '.join(columns)}")
     try:
-        table = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+        table = np.array([[ngspice_number(field) for field in line.split()] for line in lines[1:] if line.strip()])
     except ValueError:
         raise ZdomainError(f"{path}: unparsed line") from None
     if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(columns) + 1:

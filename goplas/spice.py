@@ -13,6 +13,21 @@ class SpiceError(ValueError):
     """A netlist that can't be read, with its file and line where they are known."""
 
 
+# ngspice prints and writes decimals with an optional exponent. Python's float() also takes
+# "1_000", "infinity" and digits of other scripts, so the text is matched first.
+PRINTED = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
+
+
+def ngspice_number(text):
+    """A value as ngspice prints it (1.650136e+00, -9.99170e-06, 1106); anything else raises ValueError."""
+    if not PRINTED.fullmatch(text):
+        raise ValueError(f"unparsed value {text!r}")
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(f"NaN or infinite value {text!r}")
+    return value
+
+
 def spice_number(text, unit=""):
     """A SPICE value such as 2u, 0.45e-6 or 1meg as a float; anything else raises ValueError.
 

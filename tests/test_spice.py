@@ -1,6 +1,8 @@
 import pytest
 
-from goplas.spice import SpiceError, joined_lines, parameters, read_netlist_text, spice_number, whole
+from goplas.charge_equations import ZdomainError
+from goplas.ideal_switch import read_waveform
+from goplas.spice import SpiceError, joined_lines, ngspice_number, parameters, read_netlist_text, spice_number, whole
 
 
 # Numbers
@@ -88,3 +90,27 @@ def test_continuations_are_joined():
 def test_a_continuation_with_nothing_before_it_fails():
     with pytest.raises(SpiceError, match="cell.spice:2: a continuation"):
         joined_lines("* title\n+ s b nch\n", "cell.spice")
+
+
+# Values as ngspice prints them
+@pytest.mark.parametrize("text, value", [("1.650136e+00", 1.650136), ("-9.99170e-06", -9.9917e-06), ("1106", 1106.0)])
+def test_printed_values(text, value):
+    assert ngspice_number(text) == value
+
+
+@pytest.mark.parametrize("text", ["1_000", "nan", "inf", "1e999", "1.6u", "", "１２", "0x10"])
+def test_printed_value_refused(text):
+    with pytest.raises(ValueError):
+        ngspice_number(text)
+
+
+def test_waveform_reader_takes_only_printed_numbers(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("time v(o5p) v(o5n)\n0 1.0 -1.0\n1e-06 1.5e+00 -2\n")
+    table = read_waveform(good, ["v(o5p)", "v(o5n)"])
+    assert table.shape == (3, 2) and table[1, 1] == 1.5
+    for field in ("1_000", "nan", "１"):
+        bad = tmp_path / "bad.txt"
+        bad.write_text(f"time v(o5p) v(o5n)\n0 1.0 -1.0\n1e-06 {field} -2\n")
+        with pytest.raises(ZdomainError, match="unparsed line"):
+            read_waveform(bad, ["v(o5p)", "v(o5n)"])

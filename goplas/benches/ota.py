@@ -13,6 +13,8 @@ from pathlib import Path
 import numpy as np
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
+from goplas import spice
+
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = ROOT / "benches"
 LIMITS = ROOT / "signoff" / "lpf5.limits.toml"
@@ -52,9 +54,6 @@ class BenchError(Exception):
 
 # Output files
 
-# ngspice prints and writes decimals with an optional exponent. Python's float() also takes
-# "1_000", "infinity" and digits of other scripts, so the text is matched first.
-NUMBER = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
 NOT_FINITE = re.compile(r"[-+]?(?:nan|inf|infinity)", re.I)
 
 TRAN_TIME = "Transient analysis time"
@@ -64,12 +63,10 @@ def ngspice_number(text):
     """A value as ngspice prints it (1.650136e+00, -9.99170e-06, 1106); anything else raises."""
     if NOT_FINITE.fullmatch(text):
         raise BenchError(f"NaN or infinite value {text!r}")
-    if not NUMBER.fullmatch(text):
-        raise BenchError(f"unparsed value {text!r}")
-    value = float(text)
-    if not math.isfinite(value):
-        raise BenchError(f"NaN or infinite value {text!r}")
-    return value
+    try:
+        return spice.ngspice_number(text)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
 
 
 def read_columns(path, names):
