@@ -214,7 +214,7 @@ Entry points
      - the netlist form above
    * - ``goplas.ideal_switch.ideal_switch_comparison(network)``
      - ngspice transient against the z-domain model at three tones
-   * - ``goplas.calibration.estimate_edge(tones, reference_gain)``, ``pick_code(edge_hz, target_hz, table)``
+   * - ``goplas.calibration.estimate_edge(tones, reference_gain, order, edge_loss_db)``, ``pick_code(edge_hz, target_hz, table)``
      - edge estimate and trim code
    * - ``python -m goplas.zdomain SPEC [--netlist FILE] [--write-netlist FILE] [--dropped-unit] [--ngspice]``
      - prints the figures of a specification or a netlist

@@ -159,8 +159,15 @@ def orders(arguments):
     return 0
 
 
+class OneLineParser(argparse.ArgumentParser):
+    """argparse's usage errors as one line, like every other refused input."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: error: {message}\n")
+
+
 def parser():
-    top = argparse.ArgumentParser(prog="goplas", description="Switched-capacitor ladder low-pass filters")
+    top = OneLineParser(prog="goplas", description="Switched-capacitor ladder low-pass filters")
     top.add_argument("--version", action="version", version=f"goplas {goplas.__version__}")
     commands = top.add_subparsers(dest="command", required=True)
 

@@ -269,10 +269,15 @@ def clock_frequency(values):
     return float(clock)
 
 
-def check_clock(clock_hz, edge_hz):
+def check_clock(clock_hz, edge_hz, stopband_hz=None):
     if clock_hz < MIN_CLOCK_RATIO * edge_hz:
         raise IntegratorError(f"clock.period: the clock {clock_hz:g} Hz is below {MIN_CLOCK_RATIO} times the "
                               f"filter edge {edge_hz:g} Hz")
+
+    # A sampled response repeats about half the clock, so a stopband edge there reads an alias.
+    if stopband_hz is not None and stopband_hz >= clock_hz / 2:
+        raise IntegratorError(f"clock.period: the stopband edge {stopband_hz:g} Hz is at or above half the "
+                              f"clock ({clock_hz / 2:g} Hz), where the sampled response repeats")
 
 
 def check_ratios(integrators, clock_hz, ratio_key):
@@ -310,7 +315,7 @@ def integrators_stage(record, spec, kinds=None, damping="split"):
     omega_sb = approximation.get("omega_sb", values.get("omega_sb"))
     clock_hz = clock_frequency(values)
     edge_hz = max(omega_n, omega_pb or 0.0) / (2 * math.pi)
-    check_clock(clock_hz, edge_hz)
+    check_clock(clock_hz, edge_hz, None if omega_sb is None else omega_sb / (2 * math.pi))
     clock_period = 1 / clock_hz
 
     proto = prototype_of(ladder)

@@ -52,7 +52,8 @@ TABLE_KEYS = {
     "load": {"capacitance"},
     "targets": {"noise", "thd_db"},
 }
-NAME_PATTERN = re.compile(r"[A-Za-z0-9_-]+")
+# the name starts cell names and folders, so it starts with a letter
+NAME_PATTERN = re.compile(r"[A-Za-z][A-Za-z0-9_-]*")
 
 # The name becomes the top cell, and classic GDSII holds 32 characters in a cell name
 NAME_MAX = 32
@@ -137,7 +138,7 @@ def check_spec(data):
     # Name and response
     name = data["name"]
     if not isinstance(name, str) or not NAME_PATTERN.fullmatch(name):
-        raise SpecError(f"name: expected letters, digits, '_' or '-', got {name!r}")
+        raise SpecError(f"name: expected a letter, then letters, digits, '_' or '-', got {name!r}")
     if len(name) > NAME_MAX:
         raise SpecError(f"name: at most {NAME_MAX} characters, the GDSII limit on a cell name, "
                         f"got {len(name)}")

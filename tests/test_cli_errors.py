@@ -282,3 +282,39 @@ def test_good_record_survives_a_failed_run(values, tmp_path, capsys):
     assert design(tmp_path, lpf5_with(tmp_path, **values)) == 1
     assert record.read_bytes() == before
     assert sorted(path.name for path in record.parent.iterdir()) == ["design.json"]
+
+
+# Stopband edge against half the clock
+def test_stopband_at_half_the_clock_is_refused(tmp_path, capsys):
+    spec = lpf5_with(tmp_path, omega_sb=2 * math.pi * 50000)
+    assert main(["design", str(spec), "--build", str(tmp_path / "build")]) == 1
+    one_line_error(capsys, "clock.period")
+
+
+def test_stopband_just_below_half_the_clock_builds(tmp_path, capsys):
+    spec = lpf5_with(tmp_path, omega_sb=2 * math.pi * 49000)
+    assert main(["design", str(spec), "--build", str(tmp_path / "build")]) == 0
+
+
+# Names
+@pytest.mark.parametrize("name", ['"-rf"', '"_lpf"', '"5lpf"'])
+def test_name_must_start_with_a_letter(tmp_path, capsys, name):
+    spec = lpf5_with(tmp_path, name=name)
+    assert main(["design", str(spec), "--build", str(tmp_path / "build")]) == 1
+    one_line_error(capsys, "name")
+
+
+def test_name_with_digits_dash_and_underscore_builds(tmp_path):
+    spec = lpf5_with(tmp_path, name='"lpf5_b-2"')
+    assert main(["design", str(spec), "--build", str(tmp_path / "build")]) == 0
+
+
+# Arguments argparse can't read
+@pytest.mark.parametrize("arguments", [["orders", "--apb", "3", "--astop", "thirty", "--omega", "2"],
+                                       ["nokit"], []])
+def test_unreadable_arguments_give_one_line(capsys, arguments):
+    with pytest.raises(SystemExit) as stop:
+        main(arguments)
+    assert stop.value.code == 2
+    out, err = capsys.readouterr()
+    assert out == "" and err.count("\n") == 1 and err.startswith("goplas"), err
