@@ -102,13 +102,13 @@ The plan of lpf5 went through three reviews (ordinary operation, limits and mode
      - lpf5 at a 10 kHz clock loses only 27.3 dB at 2 kHz in the z-domain, while the summary prints the analog 30.1 dB and ``goplas design`` exits 0. A clock that the ten-times check accepts can also need an edge correction above the 5% limit, which is refused and left as a warning.
      - serious
      - The z-domain stage compares the loss at ω_SB with A_Ω and the corrected edge with its tolerance, and writes each figure with a failing flag when it misses. ``goplas check`` is the gate (R16).
-     - ``tests/test_cli_check.py``: a loss 0.01 dB short of A_Ω fails ``goplas check`` and one 0.01 dB over passes, a correction just over 5% is refused and one just under is applied, and lpf5 at a 10 kHz clock fails ``goplas check`` with the z-domain loss and ``clock.period`` in its message. The held-out specifications are kept outside the repository and are run at the next review.
+     - ``tests/test_cli_check.py::test_loss_just_past_a_omega`` (0.01 dB short of A_Ω fails ``goplas check``, 0.01 dB over passes), ``tests/test_zdomain.py::test_correction_limit`` (a correction just over 5% is refused, just under applied, 6% refused), ``tests/test_cli_check.py::test_ten_kilohertz_clock_misses_the_stopband`` (``goplas design`` exits 0 and prints the miss, ``goplas check`` fails with the z-domain loss of 27.31 dB and ``clock.period``) and ``test_clock_that_needs_a_large_correction_is_a_clock_miss``. The held-out specifications are kept outside the repository and are run at the next review.
    * - R16
      - Refusing a missed design makes hz_for_rad uncatchable
      - Under the hz_for_rad patch the edge lands at 159 Hz and needs a correction of 6.28 times. If ``goplas design`` exited non-zero, the fault copy would never build, and sign-off counts a crash as no catch.
      - serious
      - ``goplas design`` writes the whole record and exits 0 whenever it can compute one, and ``goplas check`` exits non-zero on any miss. hz_for_rad gets one fault entry on spec:edge and one on the own check.
-     - ``tests/test_cli_check.py``: under the hz_for_rad patch ``goplas design`` exits 0 and ``goplas check`` exits non-zero. ``tests/test_tool_faults.py::test_hz_for_rad_moves_the_edge_out`` shows the 159 Hz edge and the refused correction. The two [[fault]] entries do not exist yet (goplas:faults:hz-for-rad).
+     - ``tests/test_tool_faults.py::test_hz_for_rad_builds_and_fails_its_own_check`` (``goplas design`` exits 0 and ``goplas check`` exits non-zero under the patch, and a clean copy passes) and ``test_hz_for_rad_moves_the_edge_out`` (159 Hz edge, refused correction). The ``hz_for_rad_check`` [[fault]] entry in ``signoff/lpf5.toml`` plants the patch and fails ``goplas check``. The entry against spec:edge does not exist yet (goplas:faults:hz-for-rad).
    * - R17
      - The device and time budgets contradict each other
      - A minimal count of the first plan is about 307 MOS devices, which at 1.6 ms a device and period costs 0.49 s a period. The first plan's 12 600 main and 8 100 fault periods then take 69 to 86 minutes of ngspice on 2 cores.
