@@ -7,10 +7,11 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.integrate import simpson
 
 from goplas import approximation
-from goplas.charge_equations import (Analysis, ZdomainError, dc_gain, loss_db, loss_frequency,
-                                     scale_integrating, sensitivities)
+from goplas.charge_equations import (SENSITIVITY_STEP, Analysis, ZdomainError, dc_gain, loss_db, loss_frequency,
+                                     scale_capacitors, scale_integrating, sensitivities)
 from goplas.ideal_switch import ideal_switch_comparison
 from goplas.integrators import HALF_POWER_DB, clock_frequency, integrators_stage
 from goplas.ladder import ladder_stage, values_of
@@ -30,6 +31,11 @@ CORRECTION_STEPS = 30
 
 # Noise band
 BAND_POINTS = 101
+
+# Band of the noise row, from 10 Hz to the passband edge. Below a 100 Hz edge the band
+# starts at a tenth of the edge, so it never closes.
+NOISE_LOW_HZ = 10.0
+NOISE_BAND_POINTS = 1001
 
 # Frequency of the atten_2k_db row
 ATTENUATION_HZ = 2000.0
@@ -126,7 +132,31 @@ def analyse(network, clock_period, loss, target_hz, stopband_hz=None, phase_ends
     figures["noise_transfer"] = {
         label: {"dc": float(abs(values[0])), "band_rms": float(np.sqrt(np.mean(np.abs(values) ** 2)))}
         for label, values in transfers.items()}
+
+    # integral of |H|^2 over the noise row's band, Simpson's rule on a linear grid
+    low, high = noise_band(target_hz)
+    band = np.linspace(low, high, NOISE_BAND_POINTS)
+    figures["noise_band"] = {"low_hz": low, "high_hz": high, "points": NOISE_BAND_POINTS}
+    for label, values in analysis.noise_transfers(band).items():
+        figures["noise_transfer"][label]["noise_band_integral"] = float(simpson(np.abs(values) ** 2, x=band))
     return figures
+
+
+def noise_band(target_hz):
+    low = NOISE_LOW_HZ if target_hz >= 10 * NOISE_LOW_HZ else target_hz / 10
+    return low, target_hz
+
+
+def capacitor_sensitivities(network, clock_period, loss, edge_hz, phase_ends=None):
+    """d ln(edge) / d ln(C) of every capacitor of the network by name, central differences."""
+    result = {}
+    for k, item in enumerate(network.capacitors):
+        edges = []
+        for sign in (1, -1):
+            changed = scale_capacitors(network, [k], math.exp(sign * SENSITIVITY_STEP))
+            edges.append(loss_frequency(Analysis(changed, clock_period, phase_ends), loss, edge_hz))
+        result[item.name] = math.log(edges[0] / edges[1]) / (2 * SENSITIVITY_STEP)
+    return result
 
 
 def zdomain_stage(record, spec):
@@ -153,6 +183,7 @@ def zdomain_stage(record, spec):
     final = network_from_integrators(integrators_corrected["integrators"], "ratio_corrected",
                                      title="corrected record")
     figures = analyse(final, clock_period, loss, target_hz, stopband_hz)
+    figures["capacitor_sensitivities"] = capacitor_sensitivities(final, clock_period, loss, figures["edge_hz"])
     zdomain = {
         "model": MODEL,
         "target": {"loss_db": loss, "frequency_hz": target_hz, "tolerance": EDGE_TOLERANCE},
