@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 import goplas
-from goplas import approximation, integrators, ladder, tables, zdomain
+from goplas import approximation, integrators, ladder, sizing, tables, zdomain
 from goplas.record import RecordError, new_record, read_record, run_stages, write_record
 from goplas.spec import RESPONSES, SpecError, check_limits, load_spec
 
@@ -23,6 +23,7 @@ STAGES = [
     ("ladder", ladder.ladder_stage),
     ("integrators", integrators.integrators_stage),
     ("zdomain", zdomain_stage),
+    ("sizing", sizing.sizing_stage),
 ]
 
 
@@ -48,14 +49,25 @@ def design(arguments):
           f"(sign {result['dc_gain_sign']:+d})")
     for warning in result["warnings"]:
         print(f"goplas: warning: {warning}", file=sys.stderr)
+    sized = record["sizing"]
+    unit, count, quantised = sized["unit"], sized["unit_count"], sized["quantised"]
+    bounds = unit["bounds"]
+    print(f"unit cap_cmim {unit['side_um']} x {unit['side_um']} um, {unit['value_f']['typ'] * 1e15:.1f} fF at typ, "
+          f"set by {unit['set_by']} (kT/C {bounds['kT/C']['side_um']:.2f} um, "
+          f"matching {bounds['matching']['side_um']:.2f} um)")
+    print(f"{count['total']} units ({count['active']} active, {count['dummy_estimate']} dummies estimated), "
+          f"kT/C noise {sized['noise']['ktc_v'] * 1e6:.1f} uVrms at {sized['noise']['corner']}")
+    print(f"quantised edge {quantised['edge_hz']:.3f} Hz, {quantised['atten_stopband_db']:.2f} dB at omega_sb, "
+          f"DC gain {quantised['dc_gain_db']:+.3f} dB (sign {quantised['dc_gain_sign']:+d})")
 
     # the record is written with its misses, and goplas check is the gate
-    missed = zdomain.misses(result)
-    for row in missed:
-        print(f"goplas: miss: {zdomain.miss_line(row)}", file=sys.stderr)
+    lines = [zdomain.miss_line(row) for row in zdomain.misses(result)]
+    lines += [sizing.miss_line(row) for row in sizing.misses(sized)]
+    for line in lines:
+        print(f"goplas: miss: {line}", file=sys.stderr)
     print(f"wrote {path}")
-    if missed:
-        print(f"goplas: {len(missed)} of {len(result['checks'])} checks missed; "
+    if lines:
+        print(f"goplas: {len(lines)} of {len(result['checks']) + len(sized['checks'])} checks missed; "
               f"goplas check {path} fails on this record", file=sys.stderr)
     return 0
 
@@ -64,17 +76,19 @@ def design(arguments):
 def check(arguments):
     path = arguments.record
     try:
-        rows = zdomain.record_checks(read_record(path))
+        record = read_record(path)
+        rows = [(row, zdomain.miss_line) for row in zdomain.record_checks(record)]
+        rows += [(row, sizing.miss_line) for row in sizing.record_checks(record)]
     except OSError as error:
         print(f"goplas: error: {path}: can't read the record ({error.strerror})", file=sys.stderr)
         return 1
-    except (ValueError, zdomain.ZdomainError) as error:
+    except ValueError as error:
         print(f"goplas: error: {path}: {error}", file=sys.stderr)
         return 1
 
-    missed = [row for row in rows if not row["pass"]]
-    for row in missed:
-        print(f"goplas: miss: {zdomain.miss_line(row)}", file=sys.stderr)
+    missed = [(row, line) for row, line in rows if not row["pass"]]
+    for row, line in missed:
+        print(f"goplas: miss: {line(row)}", file=sys.stderr)
     if missed:
         print(f"goplas: {path}: {len(missed)} of {len(rows)} checks missed", file=sys.stderr)
         return 1
@@ -191,7 +205,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         return arguments.function(arguments)
-    except (SpecError, ladder.LadderError, zdomain.ZdomainError, RecordError) as error:
+    except (SpecError, ladder.LadderError, zdomain.ZdomainError, sizing.SizingError, RecordError) as error:
         print(f"goplas: error: {error}", file=sys.stderr)
         return 1
 

@@ -1,0 +1,581 @@
+"""Sizing stage: the unit capacitor from kT/C noise and matching, and every capacitor in units."""
+
+import copy
+import math
+
+from goplas.charge_equations import Analysis, ZdomainError, dc_gain, loss_db, loss_frequency
+from goplas.integrators import clock_frequency
+from goplas.ladder import values_of
+from goplas.layout.mim import MAX_SIDE, MIM_AREA_MAX, MIN_SIDE
+from goplas.layout.rules import GRID
+from goplas.record_network import network_from_integrators
+
+
+class SizingError(ValueError):
+    """A record the sizing stage can't size."""
+
+
+# cap_cmim of the kit's ngspice models (cmim_core, cornerCAP), lengths in um
+AREA_CAPACITANCE = 1.5e-15            # F/um2, cap_carea at typ
+PERIMETER_CAPACITANCE = 40e-18        # F/um, CJSW
+CORNER_FACTORS = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+CORNERS = tuple(CORNER_FACTORS)
+TC1, TC2, TNOM_C = 3.6e-6, 2e-9, 27.0
+MISMATCH = 0.01                       # sigma of one instance times the square root of its area in um2
+
+# cornerCAP scales cap_carea only. CJSW is a plain number in cmim_core, so the perimeter
+# term is the same at every corner and a cell's share of a unit moves a little between corners.
+PERIMETER_NOTE = ("cornerCAP scales the area term (cap_carea) by 0.9 at bcs and 1.1 at wcs; the perimeter "
+                  "term CJSW of cmim_core is 40 aF/um at every corner, so the two terms do not scale alike")
+
+# Noise budget at slow_hot (design review R6 and R18)
+DESIGN_TARGET_FRACTION = 0.6          # of the noise row
+KTC_FRACTION = 52 / 60                # of the design target
+NOISE_CORNER = "slow_hot"
+NOISE_CAP = "bcs"
+NOISE_TEMPERATURE_C = 125.0
+TYPICAL_TEMPERATURE_C = 27.0
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+PHASES = ("phi1", "phi2")
+
+# The untrimmed edge's 3 sigma from capacitor mismatch within a quarter of its +-2% window
+EDGE_WINDOW = 0.02
+MATCHING_SHARE = 0.25
+MATCHING_SIGMAS = 3
+MATCHING_LIMIT = EDGE_WINDOW * MATCHING_SHARE
+
+# Active and dummy units of the whole filter, both halves (design review R5)
+UNIT_LIMIT = 600
+
+# Frequency of the atten_2k_db row
+ATTENUATION_HZ = 2000.0
+
+# Unit sides in whole micrometres, from the least drawable side to the largest square that MIM.g allows
+LEAST_SIDE_UM = math.ceil(MIN_SIDE / 1000)
+LARGEST_SIDE_UM = math.floor(min(MAX_SIDE / 1000, math.sqrt(MIM_AREA_MAX / 1e6)))
+
+# Scale search
+SCALE_STEPS = 100_000
+SCALE_LIMIT = 4.0
+SCALE_MARGIN = 1e-12
+
+HALVES = ("p", "n")
+COUNT_KEY = "clock.period"
+NOISE_KEY = "targets.noise"
+DUMMY_RULE = ("estimate: each array holds both halves, its core is the smallest grid of n x n or n x (n + 1) "
+              "sites that holds its units and fractional cells, a fractional cell takes a site of its own, "
+              "and a ring of one site surrounds the core; empty core sites and the ring are dummies")
+
+
+# Kit capacitor model
+def capacitance(w_um, l_um, corner="typ", temperature_c=TNOM_C):
+    """Value of one cap_cmim of MIM sides w and l in um at a capacitor corner, in F."""
+    if corner not in CORNER_FACTORS:
+        raise SizingError(f"capacitor corner {corner!r}: expected one of {', '.join(CORNERS)}")
+    rise = temperature_c - TNOM_C
+    value = CORNER_FACTORS[corner] * AREA_CAPACITANCE * w_um * l_um + PERIMETER_CAPACITANCE * 2 * (w_um + l_um)
+    return value * (1 + TC1 * rise + TC2 * rise * rise)
+
+
+def square_side(value_f, corner="typ", temperature_c=TNOM_C):
+    """Side in um of the square cap_cmim of value_f, unrounded."""
+    temperature = 1 + TC1 * (temperature_c - TNOM_C) + TC2 * (temperature_c - TNOM_C) ** 2
+    area = CORNER_FACTORS[corner] * AREA_CAPACITANCE * temperature
+    perimeter = 4 * PERIMETER_CAPACITANCE * temperature
+    return (-perimeter + math.sqrt(perimeter ** 2 + 4 * area * value_f)) / (2 * area)
+
+
+def cell_length_nm(fraction, side_um):
+    """Length on the grid of the cell of the unit's width that holds fraction of a unit at typ."""
+    unit = capacitance(side_um, side_um)
+    length_um = ((fraction * unit - 2 * PERIMETER_CAPACITANCE * side_um)
+                 / (AREA_CAPACITANCE * side_um + 2 * PERIMETER_CAPACITANCE))
+    return GRID * round(length_um * 1000 / GRID)
+
+
+def length_step_capacitance(side_um, corner="typ"):
+    """Capacitance of one grid step of a cell's length, in F."""
+    return (CORNER_FACTORS[corner] * AREA_CAPACITANCE * side_um + 2 * PERIMETER_CAPACITANCE) * GRID / 1000
+
+
+# Record inputs
+def branch_name(k, m, half):
+    return f"c{k}_{m}{half}"
+
+
+def integrating_name(k, half):
+    return f"ci{k}{half}"
+
+
+def number_at(holder, key, path, least=None):
+    try:
+        value = holder[key]
+    except (KeyError, TypeError, IndexError):
+        raise SizingError(f"record: no {path}") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"record: {path} is {value!r}, expected a finite number")
+    if least is not None and value < least:
+        raise SizingError(f"record: {path} is {value!r}, expected at least {least:g}")
+    return float(value)
+
+
+def object_at(holder, key, path, kind=dict):
+    try:
+        value = holder[key]
+    except (KeyError, TypeError, IndexError):
+        raise SizingError(f"record: no {path}") from None
+    if not isinstance(value, kind) or not value:
+        raise SizingError(f"record: {path} is {value!r}, expected a non-empty {kind.__name__}")
+    return value
+
+
+def filter_capacitors(record):
+    """Each integrator's capacitors: the integrating capacitor, then its branches in record order."""
+    integrators = object_at(object_at(record, "integrators", "integrators"), "integrators",
+                            "integrators.integrators", list)
+    result = []
+    for k, integrator in enumerate(integrators, start=1):
+        where = f"integrators.integrators[{k - 1}]"
+        branches = object_at(integrator, "branches", f"{where}.branches", list)
+        capacitors = [{"name": "ci", "role": "integrating", "multiplier": 1.0,
+                       "network": [integrating_name(k, half) for half in HALVES]}]
+        for m, branch in enumerate(branches, start=1):
+            path = f"{where}.branches[{m - 1}]"
+            ratio = number_at(branch, "ratio_corrected", f"{path}.ratio_corrected")
+            if ratio <= 0:
+                raise SizingError(f"record: {path}.ratio_corrected is {ratio!r}, expected a positive number")
+            source = branch.get("source") if isinstance(branch, dict) else None
+            if not isinstance(source, str):
+                raise SizingError(f"record: {path}.source is {source!r}, expected a node name")
+            capacitors.append({"name": f"c{m}", "role": "branch", "source": source, "multiplier": ratio,
+                               "network": [branch_name(k, m, half) for half in HALVES]})
+        least = max(1.0, 1 / min(item["multiplier"] for item in capacitors[1:]))
+        result.append({"integrator": k, "least_scale": least, "capacitors": capacitors})
+    return integrators, result
+
+
+def noise_integrals(zdomain, capacitors):
+    """noise_band_integral of every branch capacitor's transfer in both phases, by network name."""
+    transfers = object_at(zdomain, "noise_transfer", "zdomain.noise_transfer")
+    result = {}
+    for integrator in capacitors:
+        for item in integrator["capacitors"]:
+            if item["role"] != "branch":
+                continue
+            for name in item["network"]:
+                for phase in PHASES:
+                    label = f"{phase} capacitor {name}"
+                    path = f"zdomain.noise_transfer[{label!r}]"
+                    entry = object_at(transfers, label, path)
+                    result[phase, name] = number_at(entry, "noise_band_integral", f"{path}.noise_band_integral",
+                                                    0.0)
+    return result
+
+
+def capacitor_sensitivities(zdomain, capacitors):
+    table = object_at(zdomain, "capacitor_sensitivities", "zdomain.capacitor_sensitivities")
+    return {name: number_at(table, name, f"zdomain.capacitor_sensitivities[{name!r}]")
+            for integrator in capacitors for item in integrator["capacitors"] for name in item["network"]}
+
+
+# Noise split
+def noise_split(row_limit_v):
+    target = DESIGN_TARGET_FRACTION * row_limit_v
+    ktc = KTC_FRACTION * target
+    return {"row_limit_v": row_limit_v, "design_target_v": target, "ktc_v": ktc,
+            "ota_v": math.sqrt(target ** 2 - ktc ** 2)}
+
+
+def thermal_energy(temperature_c):
+    return BOLTZMANN * (temperature_c + KELVIN)
+
+
+# Bounds
+def ktc_bound(capacitors, integrals, clock_period, ktc_share_v):
+    """Least unit value at slow_hot, in F, with each integrator at its least scale.
+
+    Every branch capacitor takes kT/C on its plates when each phase ends, so each half of a
+    branch gives two samples of kT/C a period. A sample sequence of variance s2 is white with
+    a one-sided density of 2 s2 T, which the noise transfer carries to the output.
+    """
+    energy = thermal_energy(NOISE_TEMPERATURE_C)
+    power_farad = 0.0
+    for integrator in capacitors:
+        for item in integrator["capacitors"]:
+            if item["role"] != "branch":
+                continue
+            units = item["multiplier"] * integrator["least_scale"]
+            for name in item["network"]:
+                for phase in PHASES:
+                    power_farad += 2 * energy * clock_period * integrals[phase, name] / units
+    return power_farad / ktc_share_v ** 2
+
+
+def matching_bound(capacitors, sensitivities):
+    """Least unit area in um2 that keeps the edge's 3 sigma within MATCHING_LIMIT."""
+    total = 0.0
+    for integrator in capacitors:
+        for item in integrator["capacitors"]:
+            units = item["multiplier"] * integrator["least_scale"]
+            total += sum(sensitivities[name] ** 2 for name in item["network"]) / units
+    sigma = MATCHING_LIMIT / MATCHING_SIGMAS
+    return MISMATCH ** 2 * total / sigma ** 2
+
+
+def choose_unit(ktc_value_f, matching_area_um2):
+    """Square unit of whole-um side that meets both bounds: the larger bound sets it."""
+    for name, value in (("kT/C bound", ktc_value_f), ("matching bound", matching_area_um2)):
+        if not (math.isfinite(value) and value >= 0):
+            raise SizingError(f"{name}: {value!r}")
+    sides = {"kT/C": square_side(ktc_value_f, NOISE_CAP, NOISE_TEMPERATURE_C),
+             "matching": math.sqrt(matching_area_um2)}
+    larger = max(sides, key=lambda name: sides[name])
+    needed = sides[larger]
+    side = max(LEAST_SIDE_UM, math.ceil(needed - 1e-9))
+    set_by = larger if needed > LEAST_SIDE_UM else "least side"
+    if side > LARGEST_SIDE_UM:
+        side, set_by = LARGEST_SIDE_UM, "largest side"
+    return {"side_um": side, "larger_bound": larger, "set_by": set_by,
+            "bounds": {"kT/C": {"value_f": ktc_value_f, "corner": NOISE_CORNER, "side_um": sides["kT/C"]},
+                       "matching": {"area_um2": matching_area_um2, "side_um": sides["matching"],
+                                    "value_f": capacitance(sides["matching"], sides["matching"])}}}
+
+
+# Decomposition
+def fraction_limits(side_um):
+    """Largest fraction that rounds to no cell, and least fraction whose cell is drawable."""
+    unit = capacitance(side_um, side_um)
+    return (0.5 * length_step_capacitance(side_um) / unit,
+            capacitance(side_um, MIN_SIDE / 1000) / unit)
+
+
+def least_scale(multipliers, start, side_um):
+    """Smallest integrating capacitor in units, from start up, at which every fraction is zero or drawable."""
+    zero, drawable = fraction_limits(side_um)
+    scale = start
+    for _ in range(SCALE_STEPS):
+        moved = False
+        for multiplier in multipliers:
+            value = scale * multiplier
+            whole = math.floor(value)
+            if zero < value - whole < drawable:
+                scale = (whole + drawable) / multiplier * (1 + SCALE_MARGIN)
+                moved = True
+        if not moved:
+            return scale
+        if scale > SCALE_LIMIT * start:
+            break
+    raise SizingError(f"no integrator scale from {start:.4f} to {SCALE_LIMIT:g} times it leaves every "
+                      f"fraction zero or drawable with a {side_um} um unit")
+
+
+def decompose(value, side_um):
+    """Whole units and the length in nm of the fractional cell (0 for none) of value units."""
+    zero, _ = fraction_limits(side_um)
+    whole = math.floor(value)
+    fraction = value - whole
+    if fraction <= zero:
+        return whole, 0
+    if fraction >= 1 - zero:
+        return whole + 1, 0
+    length = cell_length_nm(fraction, side_um)
+    if length < MIN_SIDE:
+        raise SizingError(f"a fraction of {fraction:.5f} needs a cell {length} nm long, below {MIN_SIDE} nm")
+    return whole, length
+
+
+def capacitor_value(units, length_nm, side_um, corner="typ", temperature_c=TNOM_C):
+    value = units * capacitance(side_um, side_um, corner, temperature_c)
+    if length_nm:
+        value += capacitance(side_um, length_nm / 1000, corner, temperature_c)
+    return value
+
+
+def relative_variance(units, length_nm, side_um):
+    """Variance of a capacitor's value over its square from instance mismatch, at typ."""
+    unit = capacitance(side_um, side_um)
+    total = capacitor_value(units, length_nm, side_um)
+    variance = units * unit ** 2 * MISMATCH ** 2 / side_um ** 2
+    if length_nm:
+        cell = capacitance(side_um, length_nm / 1000)
+        variance += cell ** 2 * MISMATCH ** 2 / (side_um * length_nm / 1000)
+    return variance / total ** 2
+
+
+def core_grid(sites):
+    size = math.ceil(math.sqrt(sites))
+    return (size - 1, size) if (size - 1) * size >= sites else (size, size)
+
+
+def size_integrator(integrator, side_um):
+    multipliers = [item["multiplier"] for item in integrator["capacitors"]]
+    scale = least_scale(multipliers, integrator["least_scale"], side_um)
+    unit = capacitance(side_um, side_um)
+    capacitors = []
+    for item in integrator["capacitors"]:
+        units, length = decompose(scale * item["multiplier"], side_um)
+        values = {corner: capacitor_value(units, length, side_um, corner) for corner in CORNERS}
+        entry = {"name": item["name"], "role": item["role"], "network": item["network"],
+                 "units_exact": scale * item["multiplier"], "units": units,
+                 "fraction": values["typ"] / unit - units, "fraction_l_nm": length, "value_f": values}
+        if item["role"] == "branch":
+            entry["source"] = item["source"]
+            entry["ratio_corrected"] = item["multiplier"]
+        capacitors.append(entry)
+    integrating = capacitors[0]["value_f"]
+    for entry in capacitors[1:]:
+        entry["ratio_quantised"] = {corner: entry["value_f"][corner] / integrating[corner] for corner in CORNERS}
+
+    units = 2 * sum(entry["units"] for entry in capacitors)
+    cells = 2 * sum(1 for entry in capacitors if entry["fraction_l_nm"])
+    rows, columns = core_grid(units + cells)
+    array = {"rows": rows, "columns": columns, "units": units, "fractional_cells": cells,
+             "dummy_estimate": rows * columns - units - cells + 2 * (rows + columns) + 4}
+    return {"integrator": integrator["integrator"], "least_scale": integrator["least_scale"],
+            "integrating_units": scale, "scale": scale / integrator["least_scale"],
+            "capacitors": capacitors, "array": array}
+
+
+# Figures of the sized filter
+def ktc_noise(sized, integrals, clock_period, corner, temperature_c, side_um):
+    """kT/C noise at the output in V rms: the whole filter and each integrator."""
+    energy = thermal_energy(temperature_c)
+    parts = []
+    for integrator in sized:
+        power = 0.0
+        for entry in integrator["capacitors"]:
+            if entry["role"] != "branch":
+                continue
+            value = capacitor_value(entry["units"], entry["fraction_l_nm"], side_um, corner, temperature_c)
+            for name in entry["network"]:
+                for phase in PHASES:
+                    power += 2 * energy / value * clock_period * integrals[phase, name]
+        parts.append(power)
+    return math.sqrt(sum(parts)), [math.sqrt(part) for part in parts]
+
+
+def edge_spread(sized, sensitivities, side_um):
+    variance = sum(sensitivities[name] ** 2 * relative_variance(entry["units"], entry["fraction_l_nm"], side_um)
+                   for integrator in sized for entry in integrator["capacitors"] for name in entry["network"])
+    return MATCHING_SIGMAS * math.sqrt(variance)
+
+
+def quantised_figures(integrators, sized, clock_period, loss, near_hz, stopband_hz):
+    """z-domain figures of the network of the quantised ratios."""
+    def analysis(corner):
+        changed = copy.deepcopy(integrators)
+        for integrator, result in zip(changed, sized):
+            for branch, entry in zip(integrator["branches"], result["capacitors"][1:]):
+                branch["ratio_quantised"] = entry["ratio_quantised"][corner]
+        network = network_from_integrators(changed, "ratio_quantised", title=f"quantised record, cap {corner}")
+        return Analysis(network, clock_period)
+
+    try:
+        typical = analysis("typ")
+        dc = dc_gain(typical)
+        edges = {corner: loss_frequency(typical if corner == "typ" else analysis(corner), loss, near_hz)
+                 for corner in CORNERS}
+        attenuation, at_stopband = (float(value) for value in loss_db(typical, [ATTENUATION_HZ, stopband_hz], dc))
+    except ZdomainError as error:
+        raise SizingError(f"quantised network: {error}") from None
+    return {"edge_hz": edges["typ"], "edge_hz_corners": edges, "atten_2k_db": attenuation,
+            "stopband_hz": stopband_hz, "atten_stopband_db": at_stopband,
+            "dc_gain": dc, "dc_gain_db": 20 * math.log10(abs(dc)), "dc_gain_sign": 1 if dc > 0 else -1}
+
+
+def arrays_of(design, sized, side_um):
+    """The array layout's input: one object per integrator, capacitors of one half."""
+    side_nm = side_um * 1000
+    arrays = []
+    for integrator in sized:
+        capacitors = []
+        for m, entry in enumerate(integrator["capacitors"]):
+            if entry["role"] == "integrating":
+                item = {"name": "ci", "role": "integrating", "top": "vg", "bottom": "out"}
+            else:
+                item = {"name": entry["name"], "role": "branch", "source": entry["source"], "top": "sh",
+                        "bottom": f"a{m}"}
+            item.update(units=entry["units"], fraction_l_nm=entry["fraction_l_nm"])
+            capacitors.append(item)
+        arrays.append({"integrator": integrator["integrator"], "cell": f"{design}_caps{integrator['integrator']}",
+                       "unit": {"w_nm": side_nm, "l_nm": side_nm}, "capacitors": capacitors})
+    return arrays
+
+
+# Checks
+def check_row(figure, value, unit, about, key, low=None, high=None):
+    row = {"figure": figure, "about": about, "value": value, "unit": unit, "key": key,
+           "pass": (low is None or value >= low) and (high is None or value <= high)}
+    if low is not None:
+        row["min"] = low
+    if high is not None:
+        row["max"] = high
+    return row
+
+
+def stage_checks(total, ktc_v, ktc_share_v, spread, shift, tolerance):
+    excess = max(0, total - UNIT_LIMIT)
+    return [
+        check_row("unit_count.total", total, "units",
+                  f"active and dummy units of the whole filter, dummies estimated, {excess} over the limit",
+                  COUNT_KEY, high=UNIT_LIMIT),
+        check_row("noise.ktc_v", ktc_v, "V", f"kT/C noise at the output at {NOISE_CORNER}, "
+                  f"its share of the design target", NOISE_KEY, high=ktc_share_v),
+        check_row("matching.edge_spread_3sigma", spread, "fraction",
+                  "3 sigma of the untrimmed edge from capacitor mismatch", COUNT_KEY, high=MATCHING_LIMIT),
+        check_row("quantised.edge_shift", shift, "fraction",
+                  "edge of the quantised capacitors against the z-domain edge", COUNT_KEY,
+                  low=-tolerance, high=tolerance),
+    ]
+
+
+def misses(sizing):
+    return [row for row in sizing["checks"] if not row["pass"]]
+
+
+def miss_line(row):
+    def number(value):
+        if row["unit"] == "units":
+            return f"{value:.0f} units"
+        if row["unit"] == "V":
+            return f"{value * 1e6:.2f} uV"
+        return f"{value:.4%}"
+
+    if "max" not in row:
+        limit = f"at least {number(row['min'])}"
+    elif "min" not in row:
+        limit = f"at most {number(row['max'])}"
+    else:
+        limit = f"{number(row['min'])} to {number(row['max'])}"
+    return f"sizing.{row['figure']} = {number(row['value'])} ({row['about']}), limit {limit}; key {row['key']}"
+
+
+# Stage
+def sizing_stage(record, spec):
+    """The sizing object of the design record, after the z-domain stage."""
+    values = values_of(spec)
+    clock_period = 1 / clock_frequency(values)
+    row_limit = number_at(values, "noise", "spec noise")
+    zdomain = object_at(record, "zdomain", "zdomain")
+    target = object_at(zdomain, "target", "zdomain.target")
+    loss = number_at(target, "loss_db", "zdomain.target.loss_db")
+    tolerance = number_at(target, "tolerance", "zdomain.target.tolerance", 0.0)
+    edge = number_at(zdomain, "edge_hz", "zdomain.edge_hz", 0.0)
+    stopband = number_at(zdomain, "stopband_hz", "zdomain.stopband_hz", 0.0)
+    band = object_at(zdomain, "noise_band", "zdomain.noise_band")
+    band_hz = [number_at(band, key, f"zdomain.noise_band.{key}", 0.0) for key in ("low_hz", "high_hz")]
+
+    integrators, capacitors = filter_capacitors(record)
+    integrals = noise_integrals(zdomain, capacitors)
+    sensitivities = capacitor_sensitivities(zdomain, capacitors)
+
+    # unit from the larger bound
+    split = noise_split(row_limit)
+    unit = choose_unit(ktc_bound(capacitors, integrals, clock_period, split["ktc_v"]),
+                       matching_bound(capacitors, sensitivities))
+    side = unit["side_um"]
+    unit.update(w_nm=side * 1000, l_nm=side * 1000,
+                value_f={corner: capacitance(side, side, corner) for corner in CORNERS})
+
+    # every capacitor in units
+    sized = [size_integrator(integrator, side) for integrator in capacitors]
+    ktc_v, parts = ktc_noise(sized, integrals, clock_period, NOISE_CAP, NOISE_TEMPERATURE_C, side)
+    ktc_tt_v, _ = ktc_noise(sized, integrals, clock_period, "typ", TYPICAL_TEMPERATURE_C, side)
+    spread = edge_spread(sized, sensitivities, side)
+    quantised = quantised_figures(integrators, sized, clock_period, loss, edge, stopband)
+    quantised["edge_shift"] = quantised["edge_hz"] / edge - 1
+
+    units = sum(item["array"]["units"] for item in sized)
+    cells = sum(item["array"]["fractional_cells"] for item in sized)
+    dummies = sum(item["array"]["dummy_estimate"] for item in sized)
+    total = units + cells + dummies
+    sizing = {
+        "model": {
+            "device": "cap_cmim",
+            "area_f_per_um2": {corner: CORNER_FACTORS[corner] * AREA_CAPACITANCE for corner in CORNERS},
+            "perimeter_f_per_um": PERIMETER_CAPACITANCE,
+            "perimeter_scales_with_corner": False,
+            "note": PERIMETER_NOTE,
+            "tc1": TC1, "tc2": TC2, "tnom_c": TNOM_C,
+            "mismatch": MISMATCH,
+            "grid_nm": GRID, "least_length_nm": MIN_SIDE,
+            "sides_um": [LEAST_SIDE_UM, LARGEST_SIDE_UM],
+        },
+        "noise": {
+            "corner": NOISE_CORNER, "cap": NOISE_CAP, "temperature_c": NOISE_TEMPERATURE_C,
+            "band_hz": band_hz, "split": split,
+            "density": "two samples of kT/C a period on every branch capacitor, one-sided density 2 kT/C T",
+            "ktc_v": ktc_v, "integrators_v": parts, "ktc_tt_v": ktc_tt_v,
+        },
+        "matching": {"window": EDGE_WINDOW, "share": MATCHING_SHARE, "sigmas": MATCHING_SIGMAS,
+                     "limit": MATCHING_LIMIT, "edge_spread_3sigma": spread},
+        "unit": unit,
+        "integrators": sized,
+        "unit_count": {"units": units, "fractional_cells": cells, "dummy_estimate": dummies,
+                       "active": units + cells, "total": total, "limit": UNIT_LIMIT,
+                       "excess": max(0, total - UNIT_LIMIT), "dummy_rule": DUMMY_RULE},
+        "quantised": quantised,
+        "arrays": arrays_of(record.get("design", "filter"), sized, side),
+    }
+    sizing["checks"] = stage_checks(total, ktc_v, split["ktc_v"], spread, quantised["edge_shift"], tolerance)
+    return sizing
+
+
+# goplas check
+def record_checks(record):
+    """The sizing checks of a design record, judged again from its figures.
+
+    Raises SizingError when a figure is missing or garbled, or when a flag the stage wrote
+    disagrees with the figure it flags.
+    """
+    row_limit = number_at(object_at(object_at(record, "specification", "specification"), "values",
+                                    "specification.values"), "noise", "specification.values.noise", 0.0)
+    zdomain = object_at(record, "zdomain", "zdomain")
+    edge = number_at(zdomain, "edge_hz", "zdomain.edge_hz", 0.0)
+    tolerance = number_at(object_at(zdomain, "target", "zdomain.target"), "tolerance",
+                          "zdomain.target.tolerance", 0.0)
+    sizing = object_at(record, "sizing", "sizing")
+
+    count = object_at(sizing, "unit_count", "sizing.unit_count")
+    parts = [number_at(count, key, f"sizing.unit_count.{key}", 0.0) for key in ("units", "fractional_cells",
+                                                                                "dummy_estimate", "total")]
+    if any(value != int(value) for value in parts) or sum(parts[:3]) != parts[3]:
+        raise SizingError(f"record: sizing.unit_count is {parts}, expected whole units, cells and dummies "
+                          f"that add up to the total")
+    drawn = [0, 0]
+    for k, array in enumerate(object_at(sizing, "arrays", "sizing.arrays", list)):
+        for m, item in enumerate(object_at(array, "capacitors", f"sizing.arrays[{k}].capacitors", list)):
+            path = f"sizing.arrays[{k}].capacitors[{m}]"
+            drawn[0] += 2 * number_at(item, "units", f"{path}.units", 0.0)
+            drawn[1] += 2 * (number_at(item, "fraction_l_nm", f"{path}.fraction_l_nm", 0.0) > 0)
+    if drawn != parts[:2]:
+        raise SizingError(f"record: sizing.arrays hold {drawn[0]:.0f} units and {drawn[1]} fractional cells, "
+                          f"and sizing.unit_count counts {parts[0]:.0f} and {parts[1]:.0f}")
+    noise = object_at(sizing, "noise", "sizing.noise")
+    ktc_v = number_at(noise, "ktc_v", "sizing.noise.ktc_v", 0.0)
+    share = noise_split(row_limit)["ktc_v"]
+    recorded = number_at(object_at(noise, "split", "sizing.noise.split"), "ktc_v", "sizing.noise.split.ktc_v")
+    if abs(recorded / share - 1) > 1e-9:
+        raise SizingError(f"record: sizing.noise.split.ktc_v is {recorded:g} V, not the share of the "
+                          f"specification's noise row ({share:g} V)")
+    spread = number_at(object_at(sizing, "matching", "sizing.matching"), "edge_spread_3sigma",
+                       "sizing.matching.edge_spread_3sigma", 0.0)
+    quantised = object_at(sizing, "quantised", "sizing.quantised")
+    shift = number_at(quantised, "edge_hz", "sizing.quantised.edge_hz", 0.0) / edge - 1
+    rows = stage_checks(int(parts[3]), ktc_v, share, spread, shift, tolerance)
+
+    stored = object_at(sizing, "checks", "sizing.checks", list)
+    flags = {}
+    for item in stored:
+        if not (isinstance(item, dict) and isinstance(item.get("figure"), str)
+                and isinstance(item.get("pass"), bool)):
+            raise SizingError(f"record: sizing.checks holds {item!r}, expected a figure and a pass flag")
+        flags[item["figure"]] = item["pass"]
+    for row in rows:
+        if row["figure"] not in flags:
+            raise SizingError(f"record: sizing.checks has no flag for {row['figure']}")
+        if flags[row["figure"]] != row["pass"]:
+            raise SizingError(f"record: the flag of sizing.{row['figure']} says "
+                              f"{'pass' if flags[row['figure']] else 'miss'}, and its figure says the opposite")
+    return rows
