@@ -51,9 +51,10 @@ def rewritten(record, folder):
 def test_clean_record_passes(clean, capsys):
     path, record = clean
     assert [row["pass"] for row in record["zdomain"]["checks"]] == [True, True, True]
+    assert [row["pass"] for row in record["sizing"]["checks"]] == [True, True, True, True]
     status, output = check(path, capsys)
     assert status == 0
-    assert "3 checks passed" in output
+    assert "7 checks passed" in output
 
 
 def test_summary_gives_the_loss_at_the_stopband_edge(tmp_path, capsys):
@@ -214,3 +215,113 @@ def test_flag_that_disagrees_with_its_figure_fails(clean, tmp_path, capsys, figu
     status, output = check(rewritten(record, tmp_path), capsys)
     assert status != 0
     assert "flag of zdomain.atten_stopband_db" in output
+
+
+# Sizing flags
+def sizing_flagged(record):
+    """The record with every sizing flag set from its figure, as the stage sets it."""
+    from goplas import sizing
+
+    result = record["sizing"]
+    rows = sizing.stage_checks(result["unit_count"]["total"], result["noise"]["ktc_v"],
+                               result["noise"]["split"]["ktc_v"], result["matching"]["edge_spread_3sigma"],
+                               result["quantised"]["edge_hz"] / record["zdomain"]["edge_hz"] - 1,
+                               record["zdomain"]["target"]["tolerance"])
+    result["checks"] = rows
+    return record
+
+
+def with_total(record, total):
+    count = record["sizing"]["unit_count"]
+    count["dummy_estimate"] += total - count["total"]
+    count["total"] = total
+    return record
+
+
+def test_record_without_sizing_fails(clean, tmp_path, capsys):
+    _, record = clean
+    record = dict(record)
+    del record["sizing"]
+    status, output = check(rewritten(record, tmp_path), capsys)
+    assert status != 0
+    assert "no sizing" in output
+
+
+@pytest.mark.parametrize("path", ["sizing.unit_count.total", "sizing.noise.ktc_v",
+                                  "sizing.matching.edge_spread_3sigma", "sizing.quantised.edge_hz",
+                                  "sizing.checks", "sizing.arrays", "specification.values.noise"])
+def test_record_without_a_judged_sizing_figure_fails(clean, tmp_path, capsys, path):
+    _, record = clean
+    record = json.loads(json.dumps(record))
+    *parents, name = path.split(".")
+    holder = record
+    for parent in parents:
+        holder = holder[parent]
+    del holder[name]
+    status, output = check(rewritten(record, tmp_path), capsys)
+    assert status != 0
+    assert f"no {path}" in output
+
+
+@pytest.mark.parametrize("total, passes", [(601, False), (600, True)])
+def test_unit_count_just_past_the_limit_and_at_it(clean, tmp_path, capsys, total, passes):
+    _, record = clean
+    record = sizing_flagged(with_total(json.loads(json.dumps(record)), total))
+    status, output = check(rewritten(record, tmp_path), capsys)
+    assert (status == 0) == passes
+    if not passes:
+        lines = [line for line in output.splitlines() if "miss:" in line]
+        assert len(lines) == 1
+        assert re.search(r"miss: sizing\.unit_count\.total = 601 units \(.*1 over the limit\), "
+                         r"limit at most 600 units; key clock\.period", lines[0])
+
+
+def test_every_sizing_miss_has_its_own_line(clean, tmp_path, capsys):
+    _, record = clean
+    record = with_total(json.loads(json.dumps(record)), 700)
+    record["sizing"]["noise"]["ktc_v"] = 52.5e-6
+    record["sizing"]["matching"]["edge_spread_3sigma"] = 0.0051
+    record["sizing"]["quantised"]["edge_hz"] = record["zdomain"]["edge_hz"] * 1.001
+    status, output = check(rewritten(sizing_flagged(record), tmp_path), capsys)
+    assert status != 0
+    lines = [line for line in output.splitlines() if "miss:" in line]
+    expected = {"sizing.unit_count.total": "key clock.period", "sizing.noise.ktc_v": "key targets.noise",
+                "sizing.matching.edge_spread_3sigma": "key clock.period",
+                "sizing.quantised.edge_shift": "key clock.period"}
+    assert {line.split()[2] for line in lines} == set(expected)
+    for line in lines:
+        assert "limit " in line and line.endswith(expected[line.split()[2]])
+    assert any("52.50 uV" in line and "at most 52.00 uV" in line for line in lines)
+    assert any("0.5100%" in line and "at most 0.5000%" in line for line in lines)
+
+
+@pytest.mark.parametrize("figure", ["unit_count.total", "noise.ktc_v"])
+def test_sizing_flag_that_disagrees_with_its_figure_fails(clean, tmp_path, capsys, figure):
+    _, record = clean
+    record = json.loads(json.dumps(record))
+    if figure == "unit_count.total":
+        with_total(record, 601)
+    else:
+        record["sizing"]["noise"]["ktc_v"] = 53e-6
+    status, output = check(rewritten(record, tmp_path), capsys)
+    assert status != 0
+    assert f"flag of sizing.{figure}" in output
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda result: result["unit_count"].update(total=566.5), "whole units"),
+    (lambda result: result["unit_count"].update(total=result["unit_count"]["total"] + 1), "add up"),
+    (lambda result: result["arrays"][2]["capacitors"][0].update(units=result["unit_count"]["units"]),
+     "sizing.arrays hold"),
+    (lambda result: result["arrays"][2]["capacitors"][0].update(units="42"), "units"),
+    (lambda result: result["noise"]["split"].update(ktc_v=60e-6), "not the share"),
+    (lambda result: result.update(checks={}), "sizing.checks"),
+    (lambda result: result.update(checks=[{"figure": "noise.ktc_v", "pass": "yes"}]), "sizing.checks"),
+])
+def test_garbled_sizing_figures_fail(clean, tmp_path, capsys, change, message):
+    _, record = clean
+    record = json.loads(json.dumps(record))
+    change(record["sizing"])
+    status, output = check(rewritten(record, tmp_path), capsys)
+    assert status != 0
+    assert message in output
