@@ -23,8 +23,9 @@ CORNERS = tuple(CORNER_FACTORS)
 TC1, TC2, TNOM_C = 3.6e-6, 2e-9, 27.0
 MISMATCH = 0.01                       # sigma of one instance times the square root of its area in um2
 
-# cornerCAP scales cap_carea only. CJSW is a plain number in cmim_core, so the perimeter
-# term is the same at every corner and a cell's share of a unit moves a little between corners.
+# cornerCAP scales cap_carea only. CJSW is a plain 40E-18 in the cmim_core card, which acts per um
+# because cap_cmim passes w and l in um, and it is the same at every corner. A short cell's share
+# of a unit therefore moves a little between corners.
 PERIMETER_NOTE = ("cornerCAP scales the area term (cap_carea) by 0.9 at bcs and 1.1 at wcs; the perimeter "
                   "term CJSW of cmim_core is 40 aF/um at every corner, so the two terms do not scale alike")
 
@@ -316,9 +317,10 @@ def size_integrator(integrator, side_um):
     for item in integrator["capacitors"]:
         units, length = decompose(scale * item["multiplier"], side_um)
         values = {corner: capacitor_value(units, length, side_um, corner) for corner in CORNERS}
+        fraction = capacitance(side_um, length / 1000) / unit if length else 0.0
         entry = {"name": item["name"], "role": item["role"], "network": item["network"],
                  "units_exact": scale * item["multiplier"], "units": units,
-                 "fraction": values["typ"] / unit - units, "fraction_l_nm": length, "value_f": values}
+                 "fraction": fraction, "fraction_l_nm": length, "value_f": values}
         if item["role"] == "branch":
             entry["source"] = item["source"]
             entry["ratio_corrected"] = item["multiplier"]
