@@ -374,6 +374,8 @@ def array_descriptions(record):
         integrators = record["integrators"]["integrators"]
     except (KeyError, TypeError):
         raise ExtractedError("record: no integrators object") from None
+    if not isinstance(integrators, list) or not integrators:
+        raise ExtractedError(f"record: integrators.integrators is {integrators!r}, expected a list of integrators")
     sizing = record.get("sizing") if isinstance(record, dict) else None
     arrays = sizing.get("arrays") if isinstance(sizing, dict) else None
     if not isinstance(arrays, list):

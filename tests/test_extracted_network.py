@@ -226,6 +226,8 @@ def description_changed(change):
 
 @pytest.mark.parametrize("change, message", [
     (lambda r: r.pop("sizing"), "no sizing.arrays"),
+    (lambda r: r["integrators"].update(integrators=[]), "expected a list of integrators"),
+    (lambda r: r.pop("integrators"), "no integrators object"),
     (lambda r: r["sizing"].update(arrays=[]), "0 arrays for 1 integrators"),
     (lambda r: r["sizing"]["arrays"][0].update(integrator=2), "integrator 2, expected 1"),
     (lambda r: r["sizing"]["arrays"][0]["capacitors"][1].update(source="int1"), "source 'int1'"),
