@@ -12,38 +12,13 @@ from pathlib import Path
 import klayout.db as db
 
 from goplas.layout import mim
-from goplas.spice import joined_lines, spice_number
+from goplas.layout.cmim_array import (BOUNDARY, DEVICE, LEAD, M5_SPACE_WIDE, METAL4_PIN, METAL5_PIN,
+                                      TAB_LENGTH, TM1_CLEAR_MIM, TOPMETAL1_PIN, TRACK, TRUNK, TRUNK_GAP,
+                                      assign_sides, column_gap, draw_dummy_tie, draw_ring, label, read_devices, row_gap,
+                                      span, track_centres)
+from goplas.spice import spice_number  # noqa: F401  (the tests read numbers through this module)
 
 CELL = "cap_array"
-DEVICE = "cap_cmim"
-
-# Port shapes and their texts go on the pin datatype, which Magic reads as a port.
-PIN_DATATYPE = 2
-METAL4_PIN = (50, PIN_DATATYPE)
-METAL5_PIN = (67, PIN_DATATYPE)
-TOPMETAL1_PIN = (126, PIN_DATATYPE)
-BOUNDARY = (189, 0)
-
-# Routing widths
-LEAD = 2000
-TRACK = 2000
-TRUNK = 3000
-
-# Metal5 lines wider than 10 um with a long parallel run need 600 nm (Mn.f).
-M5_SPACE_WIDE = 600
-
-# A TopMetal1 track must keep TM1.b from the top plates beside it, which sit
-# TM1_INSET_MIM inside their MIM. That is further than MIM.e asks.
-TM1_CLEAR_MIM = max(mim.TM1_SPACE - mim.TM1_INSET_MIM, mim.TM1_SPACE_MIM)
-
-# Dummy tab, measured outward from the bottom plate's edge
-TAB_WIDTH = 2000
-TAB_TOPVIA1 = (600, 2600)
-TAB_VIA4 = (3000, 5000)
-TAB_VIA4_WIDTH = 1600
-RING_M4 = (2800, 5200)
-TAB_LENGTH = 5200
-TRUNK_GAP = 1700
 
 
 # Netlist reading
@@ -67,43 +42,12 @@ class ArraySpec:
 
 def read_netlist(path, cell=CELL):
     """The array's units from the cell's subcircuit: unit size, capacitors and dummies."""
-    text = Path(path).read_text()
-    ports, body, inside = None, [], False
-    for _, line in joined_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
-            ports, inside = tuple(words[2:]), True
-        elif inside and keyword == ".ends":
-            inside = False
-        elif inside:
-            body.append(line)
-    if ports is None:
-        raise ValueError(f"{path}: no subcircuit {cell}")
-    if inside:
-        raise ValueError(f"{path}: subcircuit {cell} has no .ends")
-
+    ports, devices = read_devices(path, cell)
     sizes, counts = set(), {}
-    for line in body:
-        words = line.split()
-        if words[0][0] not in "CcXx" or DEVICE not in words:
-            raise ValueError(f"{path}: not a {DEVICE} unit: {line!r}")
-        if words.index(DEVICE) != 3:
-            raise ValueError(f"{path}: {DEVICE} needs two terminals: {line!r}")
-        params = {}
-        for word in words[4:]:
-            key, equals, value = word.partition("=")
-            if not equals or not value:
-                raise ValueError(f"{path}: unreadable parameter {word!r} in {line!r}")
-            params[key.lower()] = spice_number(value)
-        if not {"w", "l"} <= params.keys():
-            raise ValueError(f"{path}: {DEVICE} without w and l: {line!r}")
-        multiplier = params.get("m", 1.0)
-        if multiplier != int(multiplier) or multiplier < 1:
-            raise ValueError(f"{path}: m must be a whole number: {line!r}")
-        sizes.add((round(params["w"] * 1e9), round(params["l"] * 1e9)))
-        key = (words[1], words[2])
-        counts[key] = counts.get(key, 0) + int(multiplier)
+    for device in devices:
+        sizes.add((device.w, device.l))
+        key = (device.top, device.bottom)
+        counts[key] = counts.get(key, 0) + int(device.multiplier)
 
     if not counts:
         raise ValueError(f"{path}: {cell} holds no {DEVICE}")
@@ -192,53 +136,6 @@ def centroid(sites, which):
     return (sum(point[0] for point in points) / len(points), sum(point[1] for point in points) / len(points))
 
 
-# Channel assignment
-
-def assign_sides(lines):
-    """Pick, for each core line, which side each capacitor's units connect to.
-
-    lines[i] is the set of capacitor indices present in core line i. Channel k
-    lies below line k, so channel 0 and channel n are the outer ones. A line
-    with two capacitors sends one to each side. Returns (sides, channels):
-    sides[i] maps capacitor to -1 (low) or +1 (high), and channels[k] lists the
-    capacitors whose tracks run in channel k, from low to high.
-    """
-    count = len(lines)
-    options = []
-    for present in lines:
-        present = sorted(present)
-        if len(present) == 2:
-            options.append([{present[0]: -1, present[1]: 1}, {present[0]: 1, present[1]: -1}])
-        elif len(present) == 1:
-            options.append([{present[0]: -1}, {present[0]: 1}])
-        elif not present:
-            options.append([{}])
-        else:
-            raise ValueError("a core line holds more than two capacitors")
-
-    def channels_of(sides):
-        channels = [[] for _ in range(count + 1)]
-        for index, chosen in enumerate(sides):
-            for capacitor, side in chosen.items():
-                channels[index + (side > 0)].append((side, capacitor))
-        ordered = []
-        for tracks in channels:
-            nets = [capacitor for _, capacitor in sorted(tracks, key=lambda track: -track[0])]
-            ordered.append(list(dict.fromkeys(nets)))
-        return ordered
-
-    def cost(sides):
-        channels = channels_of(sides)
-        widest = max(len(tracks) for tracks in channels)
-        outer = len(channels[0]) + len(channels[-1])
-        total = sum(len(tracks) for tracks in channels)
-        asymmetry = sum(sorted(channels[k]) != sorted(channels[count - k]) for k in range(count + 1))
-        return widest, outer, total, asymmetry
-
-    best = min(itertools.product(*options), key=cost)
-    return list(best), channels_of(best)
-
-
 # Drawing
 
 @dataclass
@@ -257,44 +154,6 @@ class Geometry:
 
     def plate(self, column, row):
         return mim.outline(self.w, self.l, column * self.pitch_x, row * self.pitch_y)
-
-
-def _snap_up(value):
-    return -mim.GRID * (-value // mim.GRID)
-
-
-def column_gap(tracks):
-    """MIM to MIM distance across a column channel of TopMetal1 tracks."""
-    return _snap_up(2 * TM1_CLEAR_MIM + max(tracks, 1) * TRACK + max(tracks - 1, 0) * mim.TM1_SPACE)
-
-
-def row_gap(tracks):
-    """MIM to MIM distance across a row channel of Metal5 tracks."""
-    plates = 2 * M5_SPACE_WIDE + max(tracks, 1) * TRACK + max(tracks - 1, 0) * M5_SPACE_WIDE
-    return _snap_up(plates + 2 * mim.M5_ENCLOSE_MIM)
-
-
-def track_centres(low_edge, high_edge, tracks, space):
-    """Centres of tracks spread across a channel between two edges, low to high."""
-    if tracks == 1:
-        return [mim.GRID * ((low_edge + high_edge) // (2 * mim.GRID))]
-    first = low_edge + (high_edge - low_edge - tracks * TRACK - (tracks - 1) * space) // 2 + TRACK // 2
-    return [mim.GRID * ((first + index * (TRACK + space)) // mim.GRID) for index in range(tracks)]
-
-
-def _outward(box, direction, near, far, half_width):
-    centre = box.center()
-    if direction == "up":
-        return db.Box(centre.x - half_width, box.top + near, centre.x + half_width, box.top + far)
-    if direction == "down":
-        return db.Box(centre.x - half_width, box.bottom - far, centre.x + half_width, box.bottom - near)
-    if direction == "right":
-        return db.Box(box.right + near, centre.y - half_width, box.right + far, centre.y + half_width)
-    return db.Box(box.left - far, centre.y - half_width, box.left - near, centre.y + half_width)
-
-
-def _span(a, b):
-    return min(a, b), max(a, b)
 
 
 def build(spec):
@@ -345,7 +204,7 @@ def build(spec):
             continue
         channel = column - 1 + (top_sides[column - 1][capacitor] > 0)
         centre = top_plate(column, row).center()
-        left, right = _span(centre.x, track_x_in[channel, capacitor])
+        left, right = span(centre.x, track_x_in[channel, capacitor])
         shapes(mim.TOPMETAL1).insert(db.Box(left, centre.y - LEAD // 2, right, centre.y + LEAD // 2))
 
     # Bottom plates to Metal5 tracks
@@ -363,26 +222,16 @@ def build(spec):
             continue
         channel = row - 1 + (bottom_sides[row - 1][capacitor] > 0)
         centre = geometry.plate(column, row).center()
-        low, high = _span(centre.y, track_y_in[channel, capacitor])
+        low, high = span(centre.y, track_y_in[channel, capacitor])
         shapes(mim.METAL5).insert(db.Box(centre.x - LEAD // 2, low, centre.x + LEAD // 2, high))
 
     # Dummy ties
     outline = geometry.plate(0, 0) + geometry.plate(columns - 1, rows - 1)
     for (column, row), capacitor in sites.items():
-        if capacitor is not None:
-            continue
-        direction = "down" if row == 0 else "up" if row == rows - 1 else "left" if column == 0 else "right"
-        plate = geometry.plate(column, row)
-        shapes(mim.METAL5).insert(_outward(plate, direction, -mim.M5_ENCLOSE_MIM, TAB_LENGTH, TAB_WIDTH // 2))
-        lead = _outward(plate, direction, -min(plate.width(), plate.height()) // 2, TAB_TOPVIA1[1], LEAD // 2)
-        shapes(mim.TOPMETAL1).insert(lead)
-        middle = sum(TAB_TOPVIA1) // 2
-        via = _outward(plate, direction, middle - mim.TOPVIA1_SIZE // 2, middle + mim.TOPVIA1_SIZE // 2, mim.TOPVIA1_SIZE // 2)
-        mim.draw_topvia1(top, via)
-        mim.draw_via4(top, _outward(plate, direction, TAB_VIA4[0], TAB_VIA4[1], TAB_VIA4_WIDTH // 2))
-
-    ring = db.Region(outline.enlarged(RING_M4[1], RING_M4[1])) - db.Region(outline.enlarged(RING_M4[0], RING_M4[0]))
-    shapes(mim.METAL4).insert(ring)
+        if capacitor is None:
+            direction = "down" if row == 0 else "up" if row == rows - 1 else "left" if column == 0 else "right"
+            draw_dummy_tie(top, geometry.plate(column, row), direction)
+    ring_corner = draw_ring(top, outline)
 
     # Trunks and ports
     core_low = geometry.mim(1, 1).bottom
@@ -409,13 +258,10 @@ def build(spec):
             low, high = (trunk.left, core_right) if leftward else (core_left, trunk.right)
             shapes(mim.METAL5).insert(db.Box(low, y - TRACK // 2, high, y + TRACK // 2))
         ports.append((name, METAL5_PIN, trunk))
-    corner = outline.enlarged(RING_M4[1], RING_M4[1])
-    ports.append((spec.dummy_net, METAL4_PIN,
-                  db.Box(corner.left, corner.bottom, corner.left + RING_M4[1] - RING_M4[0], corner.bottom + RING_M4[1] - RING_M4[0])))
+    ports.append((spec.dummy_net, METAL4_PIN, ring_corner))
 
     for name, layer, box in ports:
-        shapes(layer).insert(box)
-        shapes(layer).insert(db.Text(name, db.Trans(box.center().x, box.center().y)))
+        label(top, name, layer, box)
 
     shapes(BOUNDARY).insert(top.bbox())
     return layout, sites, geometry
