@@ -36,6 +36,9 @@ VMIM_SPACE = 840
 # edge lies near a MIM edge from outside (MIM.e); only the plate's leads cross it.
 TM1_INSET_MIM = 200
 
+# Shortest MIM side that draw_cmim can draw: a top plate of TM1.a over one row of cuts
+LEAST_SIDE = TM1_WIDTH + 2 * TM1_INSET_MIM
+
 
 @dataclass(frozen=True)
 class Plate:
@@ -113,9 +116,13 @@ def draw_cmim(cell, w, l, x=0, y=0):
 
     # Magic counts TopMetal1 beyond its contact region as wiring over the
     # Metal5 plate, so the top plate only just encloses the cuts (TV1.d).
+    # Over a single row or column of cuts it is widened to TM1.a.
     top = cuts.enlarged(TM1_ENCLOSE_TOPVIA1, TM1_ENCLOSE_TOPVIA1)
-    if min(top.width(), top.height()) < TM1_WIDTH:
-        raise ValueError(f"top plate {top.width()} x {top.height()} nm is below TM1.a")
+    grow_x = GRID * -(-max(TM1_WIDTH - top.width(), 0) // (2 * GRID))
+    grow_y = GRID * -(-max(TM1_WIDTH - top.height(), 0) // (2 * GRID))
+    top = top.enlarged(grow_x, grow_y)
+    if not top.inside(mim.enlarged(-TM1_INSET_MIM, -TM1_INSET_MIM)):
+        raise ValueError(f"top plate of TM1.a does not fit {TM1_INSET_MIM} nm inside a {w} x {l} nm MIM")
 
     cell.shapes(_index(cell, MIM)).insert(mim)
     cell.shapes(_index(cell, METAL5)).insert(bottom)
