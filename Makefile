@@ -3,8 +3,11 @@
 VENV ?= .venv
 PYTHON = $(VENV)/bin/python
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS = ota cap_array
+ARRAYS = lpf5_caps1 lpf5_caps2 lpf5_caps3 lpf5_caps4 lpf5_caps5
+CELLS = ota $(ARRAYS)
 RECORD = build/lpf5/design.json
+# Integrator arrays: their description, until the sizing stage writes it into the record
+ARRAY_DESCRIPTION = tests/cases/arrays_provisional.json
 
 NETLISTS = $(CELLS:%=build/spice/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
@@ -13,9 +16,9 @@ LAYOUT_SOURCES = $(wildcard goplas/layout/*.py)
 # one line naming the missing tool, before any rule runs it
 require = @command -v $(1) >/dev/null 2>&1 || { echo "make: $(1) not found on PATH; install it (README, Tools)" >&2; exit 1; }
 
-.PHONY: all design netlists layouts test pytest check signoff pending clean kit
+.PHONY: all design arrays netlists layouts test pytest check signoff pending clean kit extracted-test
 
-all: design netlists layouts
+all: design arrays netlists layouts
 
 # Python environment, made on first use from pyproject.toml
 $(VENV)/.installed: scripts/install.sh pyproject.toml
@@ -49,6 +52,17 @@ build/gds/%.gds: build/spice/%.spice $(LAYOUT_SOURCES) | $(VENV)/.installed
 	@mkdir -p build/gds
 	$(PYTHON) -m goplas.layout.$* build/spice/$*.spice $@
 
+build/gds/lpf5_caps%.gds: build/spice/lpf5_caps%.spice $(LAYOUT_SOURCES) | $(VENV)/.installed
+	@mkdir -p build/gds
+	$(PYTHON) -m goplas.layout.integrator_array $< $@
+
+# The arrays' schematics as the script writes them now; sign-off holds cells/ equal to these ([[rebuilt]]).
+arrays: build/arrays/.written
+
+build/arrays/.written: $(ARRAY_DESCRIPTION) cells/write_arrays.py $(LAYOUT_SOURCES) | $(VENV)/.installed
+	$(PYTHON) cells/write_arrays.py $(ARRAY_DESCRIPTION) build/arrays
+	@touch $@
+
 # each stage prints its elapsed time for the CI log
 test:
 	@for stage in all pytest check signoff pending; do \
@@ -72,6 +86,12 @@ signoff: all | kit
 	$(call require,netgen)
 	$(call require,klayout)
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/lpf5.toml -v
+
+# drawn ratios of the integrator arrays, read from the netlists that signoff extracts from the layouts
+extracted-test: all | kit
+	$(call require,signoff)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff extract signoff/lpf5.toml $(ARRAYS)
+	$(PYTHON) -m pytest -q -m extracted
 
 pending:
 	@echo "Open items (signoff/pending):"
