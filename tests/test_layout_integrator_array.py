@@ -1,0 +1,571 @@
+import importlib.util
+import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from goplas import cli
+from goplas.layout import cmim_model, integrator_array, mim
+from goplas.layout.integrator_array import HALVES, Part, Unit
+from goplas.spice import spice_number
+
+ROOT = Path(__file__).resolve().parents[1]
+PROVISIONAL = ROOT / "tests" / "cases" / "arrays_provisional.json"
+UNIT = 15000
+
+
+def load(path, name):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+write_arrays = load(ROOT / "cells" / "write_arrays.py", "write_arrays")
+provisional = load(ROOT / "tests" / "cases" / "arrays_provisional.py", "arrays_provisional")
+
+
+def parts_of(array):
+    return [Part(item["top"], item["bottom"], item["units"], item["fraction_l_nm"]) for item in array["capacitors"]]
+
+
+def metres(nm):
+    return f"{nm / 1000}e-6"
+
+
+def netlist(parts, cell="lpf5_caps9", dummies=None, extra=(), w=UNIT, l=UNIT, drop=()):
+    """A stand-in for the netlist that xschem writes: every unit its own capacitor line."""
+    if dummies is None:
+        dummies = integrator_array.plan_array(parts, w, l).dummies
+    nets = list(dict.fromkeys(net for part in parts for net in (part.top, part.bottom)))
+    ports = [net + half for half in HALVES for net in nets] + ["vss"]
+    lines = [f"** sch_path: cells/{cell}.sch", f".subckt {cell} {' '.join(ports)}"]
+    for half in HALVES:
+        for index, part in enumerate(parts):
+            for unit in range(1, part.units + 1):
+                lines.append(f"CC{index}{half.upper()}[{unit}] {part.top}{half} {part.bottom}{half} cap_cmim "
+                             f"w={metres(w)} l={metres(l)} m=1")
+            if part.fraction:
+                lines.append(f"CC{index}{half.upper()}F {part.top}{half} {part.bottom}{half} cap_cmim "
+                             f"w={metres(w)} l={metres(part.fraction)} m=1")
+    lines += [f"CD[{index}] vss vss cap_cmim w={metres(w)} l={metres(l)} m=1" for index in range(1, dummies + 1)]
+    lines = [line for line in lines if not any(line.startswith(name) for name in drop)]
+    return "\n".join([*lines, *extra, ".ends", ""])
+
+
+def write(tmp_path, text, cell="lpf5_caps9"):
+    path = tmp_path / f"{cell}.spice"
+    path.write_text(text)
+    return path
+
+
+# A small array with one fractional cell, a capacitor of two units and single units
+SMALL = [Part("vg", "out", 12, 6000), Part("sh", "a1", 2, 2500), Part("sh", "a2", 1, 0)]
+
+
+@pytest.fixture(scope="module")
+def provisional_arrays():
+    return json.loads(PROVISIONAL.read_text())["arrays"]
+
+
+@pytest.fixture(scope="module")
+def drawn(provisional_arrays, tmp_path_factory):
+    """The five provisional arrays drawn from stand-in netlists and traced: {integrator: (spec, layout, geometry, units)}."""
+    folder = tmp_path_factory.mktemp("arrays")
+    found = {}
+    for array in provisional_arrays:
+        path = write(folder, netlist(parts_of(array), cell=array["cell"]), cell=array["cell"])
+        spec = integrator_array.read_netlist(path)
+        layout, _, geometry = integrator_array.build(spec)
+        units = integrator_array.check(spec, layout, geometry)
+        found[array["integrator"]] = (spec, layout, geometry, units)
+    return found
+
+
+INTEGRATORS = [1, 2, 3, 4, 5]
+
+
+# Placement of the five arrays
+
+@pytest.mark.parametrize("integrator", INTEGRATORS)
+def test_centroids_meet_their_half_centre(drawn, integrator):
+    spec, _, geometry, units = drawn[integrator]
+    centre_x, centre_y = geometry.core_centre()
+    checked = 0
+    for half in HALVES:
+        expected_x = centre_x if half == "p" else geometry.mirror_x(centre_x)
+        for part in spec.parts:
+            if part.units < 2:
+                continue
+            points = [unit for unit in units if (unit.top, unit.bottom) == (part.top + half, part.bottom + half)
+                      and unit.l == UNIT]
+            assert len(points) == part.units
+            x = sum(unit.x for unit in points) / len(points)
+            y = sum(unit.y for unit in points) / len(points)
+            assert abs(x - expected_x) <= mim.GRID and abs(y - centre_y) <= mim.GRID
+            checked += 1
+    assert checked == 2 * sum(1 for part in spec.parts if part.units >= 2)
+
+
+@pytest.mark.parametrize("integrator", INTEGRATORS)
+def test_halves_are_mirror_images(drawn, integrator):
+    _, _, geometry, units = drawn[integrator]
+    positive = sorted((unit.top[:-1], unit.bottom[:-1], unit.w, unit.l, geometry.mirror_x(unit.x), unit.y)
+                      for unit in units if unit.top.endswith("p"))
+    negative = sorted((unit.top[:-1], unit.bottom[:-1], unit.w, unit.l, unit.x, unit.y)
+                      for unit in units if unit.top.endswith("n"))
+    assert positive == negative and positive
+    assert all(unit.x < geometry.axis for unit in units if unit.top.endswith("p"))
+
+
+@pytest.mark.parametrize("integrator", INTEGRATORS)
+def test_fractional_cells_sit_beside_the_centre_line(drawn, provisional_arrays, integrator):
+    spec, _, geometry, units = drawn[integrator]
+    fractions = [unit for unit in units if unit.l != UNIT]
+    wanted = sum(1 for item in provisional_arrays[integrator - 1]["capacitors"] if item["fraction_l_nm"])
+    assert len(fractions) == 2 * wanted
+    line = geometry.mim(geometry.centre_column, 1).center().x
+    assert geometry.mirror_x(line) - line == geometry.pitch_x
+    assert (line + geometry.mirror_x(line)) / 2 == geometry.axis
+    assert {unit.x for unit in fractions} <= {line, geometry.mirror_x(line)}
+
+
+@pytest.mark.parametrize("integrator", INTEGRATORS)
+def test_every_mim_is_traced_to_its_nets_and_dummies_fill_the_rest(drawn, integrator):
+    spec, _, geometry, units = drawn[integrator]
+    assert len(units) == geometry.columns * geometry.rows
+    dummies = [unit for unit in units if unit.top == unit.bottom == "vss"]
+    assert len(dummies) == spec.dummies
+    assert all(unit.top and unit.bottom for unit in units)
+
+
+def test_ports_are_labelled_on_metal_pins(drawn):
+    spec, layout, _, _ = drawn[3]
+    top = layout.top_cell()
+    labels = {}
+    for layer in ((126, 2), (50, 2)):
+        for shape in top.shapes(layout.layer(*layer)).each():
+            if shape.is_text():
+                labels[shape.text.string] = layer[0]
+    assert set(labels) == set(spec.ports)
+    assert all(labels[f"{net}{half}"] == 126 for net in ("vg", "sh") for half in HALVES)
+    assert all(labels[f"{net}{half}"] == 50 for net in ("out", "a1", "a2") for half in HALVES)
+
+
+def test_largest_capacitor_fills_the_core_in_either_order():
+    forward = integrator_array.plan_array(SMALL, UNIT, UNIT)
+    backward = integrator_array.plan_array(SMALL[::-1], UNIT, UNIT)
+    assert forward.core == backward.core and forward.column == backward.column
+    assert forward.parts[0] == Part("vg", "out", 12, 6000)
+
+
+def test_small_array_with_every_kind_of_cell_checks(tmp_path):
+    spec = integrator_array.read_netlist(write(tmp_path, netlist(SMALL)))
+    layout, plan, geometry = integrator_array.build(spec)
+    units = integrator_array.check(spec, layout, geometry)
+    assert {unit.l for unit in units} == {UNIT, 6000, 2500}
+    assert plan.has_column
+
+
+def test_array_without_fractions_needs_no_centre_column(tmp_path):
+    parts = [Part("vg", "out", 32, 0), Part("sh", "a1", 2, 0), Part("sh", "a2", 2, 0)]
+    spec = integrator_array.read_netlist(write(tmp_path, netlist(parts)))
+    layout, plan, geometry = integrator_array.build(spec)
+    integrator_array.check(spec, layout, geometry)
+    assert not plan.has_column and plan.column_dummies == 0
+
+
+# Own checks, each just past its limit
+
+def units_of(drawn, integrator=3):
+    spec, _, geometry, units = drawn[integrator]
+    return spec, geometry, list(units)
+
+
+def moved(unit, dx=0, dy=0):
+    return Unit(unit.top, unit.bottom, unit.w, unit.l, unit.x + dx, unit.y + dy)
+
+
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("offset, passes", [(mim.GRID, True), (mim.GRID + 1, False)])
+def test_centroid_check_just_past_a_grid_step(drawn, axis, offset, passes):
+    spec, geometry, units = units_of(drawn)
+    x, y = geometry.core_centre()
+    centre = (x + offset, y) if axis == "x" else (x, y + offset)
+    if passes:
+        integrator_array.check_centroids(spec, units, centre, geometry.mirror_x)
+    else:
+        with pytest.raises(ValueError, match="centroid"):
+            integrator_array.check_centroids(spec, units, centre, geometry.mirror_x)
+
+
+@pytest.mark.parametrize("half", HALVES)
+def test_mirror_check_finds_a_unit_moved_by_a_grid_step(drawn, half):
+    spec, geometry, units = units_of(drawn)
+    index = next(index for index, unit in enumerate(units) if unit.top == "sh" + half)
+    units[index] = moved(units[index], dx=mim.GRID)
+    with pytest.raises(ValueError, match="mirror"):
+        integrator_array.check_mirror(units, geometry.mirror_x)
+
+
+def test_centre_line_check_finds_a_fraction_one_column_out(drawn):
+    spec, geometry, units = units_of(drawn)
+    index = next(index for index, unit in enumerate(units) if unit.l != UNIT)
+    units[index] = moved(units[index], dx=-geometry.pitch_x)
+    with pytest.raises(ValueError, match="centre line"):
+        integrator_array.check_centre_line(spec, units, geometry.mim(geometry.centre_column, 1).center().x,
+                                           geometry.mirror_x)
+
+
+@pytest.mark.parametrize("change", ["untraced", "missing", "dummy"])
+def test_unit_check_finds_a_unit_on_the_wrong_nets(drawn, change):
+    spec, _, units = units_of(drawn)
+    index = next(index for index, unit in enumerate(units) if unit.top == "vgp")
+    unit = units[index]
+    if change == "untraced":
+        units[index] = Unit(None, unit.bottom, unit.w, unit.l, unit.x, unit.y)
+    elif change == "missing":
+        del units[index]
+    else:
+        units[index] = Unit("vss", "vss", unit.w, unit.l, unit.x, unit.y)
+    with pytest.raises(ValueError, match="differ"):
+        integrator_array.check_units(spec, units)
+
+
+def test_drawn_array_with_a_trunk_cut_off_fails_its_check(tmp_path):
+    spec = integrator_array.read_netlist(write(tmp_path, netlist(SMALL)))
+    layout, _, geometry = integrator_array.build(spec)
+    via4 = layout.layer(*mim.VIA4)
+    outline = geometry.plate(0, 0)
+    shapes = layout.top_cell().shapes(via4)
+    kept = [shape.box for shape in shapes.each() if shape.box.right > outline.left - 5200]
+    shapes.clear()
+    for box in kept:
+        shapes.insert(box)
+    with pytest.raises(ValueError, match="differ"):
+        integrator_array.check(spec, layout, geometry)
+
+
+# Netlists the generator refuses
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        integrator_array.read_netlist(tmp_path / "lpf5_caps9.spice")
+
+
+def test_cli_refuses_a_missing_netlist_in_one_line(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        integrator_array.main([str(tmp_path / "lpf5_caps9.spice"), str(tmp_path / "lpf5_caps9.gds")])
+    message = str(stop.value.code)
+    assert message.startswith("integrator_array: ") and "\n" not in message and "lpf5_caps9.spice" in message
+    assert not (tmp_path / "lpf5_caps9.gds").exists()
+
+
+def test_cli_writes_a_good_array(tmp_path, capsys):
+    gds = tmp_path / "out" / "lpf5_caps9.gds"
+    integrator_array.main([str(write(tmp_path, netlist(SMALL))), str(gds)])
+    assert gds.is_file()
+    assert capsys.readouterr().out.count("\n") == 1
+
+
+@pytest.mark.parametrize("line, match", [
+    ("CCX shp a1p cap_cmim w=15.0e-6 l=", r"line \d+: CCX: unreadable parameter"),
+    ("CCX shp a1p cap_cmim w=fifteen l=15.0e-6", r"line \d+: CCX: unreadable parameter"),
+    ("CCX shp cap_cmim w=15.0e-6 l=15.0e-6", "CCX: cap_cmim needs two terminals"),
+    ("CCX shp a1p nokit_cmim w=15.0e-6 l=15.0e-6", "CCX: model nokit_cmim is not the kit's cap_cmim"),
+    ("RX shp a1p 1k", "RX: not a cap_cmim unit"),
+    ("CCX shp a1p cap_cmim w=15.0e-6 l=15.0e-6 m=2", "CCX: m=2, every unit must be its own instance"),
+    ("CCX shp a1p cap_cmim w=15.0e-6 l=15.0e-6 m=1.5", "CCX: m must be a whole number"),
+])
+def test_garbled_or_foreign_line_fails_naming_line_and_device(tmp_path, line, match):
+    with pytest.raises(ValueError, match=match):
+        integrator_array.read_netlist(write(tmp_path, netlist(SMALL, extra=[line])))
+
+
+@pytest.mark.parametrize("replace, match", [
+    (("CC0P[3] vgp outp cap_cmim w=15.0e-6", "CC0P[3] vgp outp cap_cmim w=15.005e-6"), "CC0P\\[3\\]: units of unequal size"),
+    (("CD[4] vss vss cap_cmim w=15.0e-6 l=15.0e-6", "CD[4] vss vss cap_cmim w=15.0e-6 l=14.995e-6"),
+     "CD\\[4\\]: units of unequal size"),
+    (("CC0PF vgp outp cap_cmim w=15.0e-6 l=6.0e-6", "CC0PF vgp outp cap_cmim w=15.0e-6 l=15.005e-6"),
+     "CC0PF: fractional cell of l=15005 nm is longer than the 15000 nm unit"),
+    (("CC1PF shp a1p cap_cmim w=15.0e-6 l=2.5e-6", f"CC1PF shp a1p cap_cmim w=15.0e-6 l={mim.LEAST_SIDE - 5}e-9"),
+     f"CC1PF: fractional cell of l={mim.LEAST_SIDE - 5} nm is shorter than"),
+])
+def test_units_of_unequal_size_and_bad_fractions_fail(tmp_path, replace, match):
+    text = netlist(SMALL)
+    assert replace[0] in text
+    with pytest.raises(ValueError, match=match):
+        integrator_array.read_netlist(write(tmp_path, text.replace(replace[0], replace[1])))
+
+
+def test_fraction_of_the_least_side_is_drawn(tmp_path):
+    parts = [Part("vg", "out", 12, 6000), Part("sh", "a1", 2, mim.LEAST_SIDE), Part("sh", "a2", 1, 0)]
+    spec = integrator_array.read_netlist(write(tmp_path, netlist(parts)))
+    layout, _, geometry = integrator_array.build(spec)
+    integrator_array.check(spec, layout, geometry)
+
+
+def test_second_fraction_of_one_capacitor_fails(tmp_path):
+    extra = ["CCXPF shp a1p cap_cmim w=15.0e-6 l=3.0e-6"]
+    with pytest.raises(ValueError, match="second fractional cell"):
+        integrator_array.read_netlist(write(tmp_path, netlist(SMALL, extra=extra)))
+
+
+def test_halves_that_differ_fail(tmp_path):
+    with pytest.raises(ValueError, match="halves differ"):
+        integrator_array.read_netlist(write(tmp_path, netlist(SMALL, drop=["CC2N["])))
+
+
+@pytest.mark.parametrize("change", [-1, 1])
+def test_dummy_count_other_than_the_placement_fails(tmp_path, change):
+    right = integrator_array.plan_array(SMALL, UNIT, UNIT).dummies
+    spec = integrator_array.read_netlist(write(tmp_path, netlist(SMALL, dummies=right + change)))
+    with pytest.raises(ValueError, match="dummies in the netlist"):
+        integrator_array.build(spec)
+
+
+def test_net_outside_the_halves_fails(tmp_path):
+    text = netlist(SMALL).replace("CC2P[1] shp a2p", "CC2P[1] shp a2x")
+    with pytest.raises(ValueError, match="not of one half"):
+        integrator_array.read_netlist(write(tmp_path, text))
+
+
+def test_three_top_plate_nets_fail(tmp_path):
+    parts = SMALL + [Part("tx", "a3", 1, 0)]
+    with pytest.raises(ValueError, match="at most two fit"):
+        integrator_array.read_netlist(write(tmp_path, netlist(parts, dummies=60)))
+
+
+def test_two_odd_capacitors_fail():
+    parts = [Part("vg", "out", 19, 0), Part("sh", "a1", 3, 0)]
+    with pytest.raises(ValueError, match="only one can take the centre site"):
+        integrator_array.plan_array(parts, UNIT, UNIT)
+
+
+@pytest.mark.parametrize("text", ["", "* nothing\n", netlist(SMALL).replace(".ends", "")])
+def test_netlist_without_the_subcircuit_fails(tmp_path, text):
+    with pytest.raises(ValueError):
+        integrator_array.read_netlist(write(tmp_path, text))
+
+
+# The kit's capacitor model
+
+def test_model_scales_area_only_at_the_corners():
+    area = {corner: cmim_model.coefficients()[corner][0] for corner in cmim_model.CORNERS}
+    perimeter = {corner: cmim_model.coefficients()[corner][1] for corner in cmim_model.CORNERS}
+    assert area == pytest.approx({"typ": 1.5e-15, "bcs": 0.9 * 1.5e-15, "wcs": 1.1 * 1.5e-15})
+    assert perimeter == {"typ": 40e-18, "bcs": 40e-18, "wcs": 40e-18}
+    share = {corner: cmim_model.value(UNIT, 2195, corner) / cmim_model.value(UNIT, UNIT, corner)
+             for corner in cmim_model.CORNERS}
+    assert share["bcs"] > share["typ"] > share["wcs"]
+
+
+def test_model_agrees_with_ngspice_at_each_corner(tmp_path):
+    kit = cmim_model.models_folder().parent
+    shutil.copy(kit / ".spiceinit", tmp_path / ".spiceinit")
+    found = {}
+    for corner in cmim_model.CORNERS:
+        (tmp_path / "cell.cir").write_text(f"""* cap_cmim fractional cell and unit
+.lib {kit}/models/cornerCAP.lib cap_{corner}
+V1 top 0 dc 0 ac 1
+V2 unit 0 dc 0 ac 1
+X1 top 0 cap_cmim w=15u l=2.195u
+X2 unit 0 cap_cmim w=15u l=15u
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let cfraction = abs(imag(i(V1))) / (2 * pi * 1e6)
+let cunit = abs(imag(i(V2))) / (2 * pi * 1e6)
+print cfraction cunit
+.endc
+.end
+""")
+        run = subprocess.run(["ngspice", "-b", "cell.cir"], cwd=tmp_path, capture_output=True, text=True,
+                             env=os.environ | {"PDK": "ihp-sg13g2"})
+        values = re.findall(r"c(?:fraction|unit)\s*=\s*([-+0-9.eE]+)", run.stdout)
+        assert len(values) == 2, run.stdout + run.stderr
+        found[corner] = [float(value) for value in values]
+    for corner, (fraction, unit) in found.items():
+        assert fraction == pytest.approx(cmim_model.value(UNIT, 2195, corner), rel=1e-4)
+        assert unit == pytest.approx(cmim_model.value(UNIT, UNIT, corner), rel=1e-4)
+
+
+@pytest.mark.parametrize("file, old, new", [
+    ("cornerCAP.lib", ".LIB cap_wcs", ".LIB cap_nokit"),
+    ("cornerCAP.lib", ".param cap_carea = 0.9*1.5E-15", ".param cap_carea = 0.9*one"),
+    ("capacitors_mod.lib", "CJSW=40E-18", "CJ0=40E-18"),
+])
+def test_garbled_model_files_fail(tmp_path, file, old, new):
+    for name in ("cornerCAP.lib", "capacitors_mod.lib"):
+        text = (cmim_model.models_folder() / name).read_text()
+        if name == file:
+            assert old in text
+            text = text.replace(old, new)
+        (tmp_path / name).write_text(text)
+    with pytest.raises(ValueError):
+        cmim_model.coefficients(str(tmp_path))
+
+
+def test_missing_model_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        cmim_model.coefficients(str(tmp_path))
+
+
+# The provisional description and the schematics written from it
+
+def test_provisional_description_is_what_its_script_writes(tmp_path):
+    assert cli.main(["design", "designs/lpf5.toml", "--build", str(tmp_path)]) == 0
+    provisional.main([str(tmp_path / "lpf5" / "design.json"), str(tmp_path / "arrays.json")])
+    assert json.loads((tmp_path / "arrays.json").read_text()) == json.loads(PROVISIONAL.read_text())
+
+
+def value_of(item, corner, w=UNIT, l=UNIT):
+    fraction = item["fraction_l_nm"]
+    return item["units"] * cmim_model.value(w, l, corner) + (cmim_model.value(w, fraction, corner) if fraction else 0)
+
+
+def rounding(item, corner, w=UNIT):
+    """Value that half a grid step of the fractional cell's length makes, in farads."""
+    if not item["fraction_l_nm"]:
+        return 0.0
+    area, perimeter = cmim_model.coefficients()[corner]
+    return (area * w / 1000 + 2 * perimeter) * mim.GRID / 2 / 1000
+
+
+def ratio_tolerance(item, integrating, corner):
+    """The ratio's change from half a grid step on each fractional cell, and float rounding on sums of units."""
+    ratio = value_of(item, corner) / value_of(integrating, corner)
+    return ratio * (rounding(item, corner) / value_of(item, corner)
+                    + rounding(integrating, corner) / value_of(integrating, corner) + 1e-12)
+
+
+# The shortest MIM (2040 nm) moved these fractions of the provisional description, and
+# cornerCAP scales only the area term, so fractional cells change their share at bcs and wcs.
+SHORTEST = "the fraction needs a cell below the 2040 nm shortest MIM and was rounded"
+PERIMETER = "cornerCAP scales cap_carea only, so a fractional cell's share of a unit moves at this corner"
+MISSES = {(1, "c1"): SHORTEST, (2, "c1"): SHORTEST, (2, "c2"): SHORTEST, (3, "c1"): SHORTEST, (3, "c2"): SHORTEST,
+          (1, "c2", "bcs"): PERIMETER, (1, "c3", "bcs"): PERIMETER, (4, "c1", "bcs"): PERIMETER,
+          (4, "c1", "wcs"): PERIMETER, (5, "c1", "bcs"): PERIMETER, (5, "c1", "wcs"): PERIMETER,
+          (5, "c2", "bcs"): PERIMETER, (5, "c3", "bcs"): PERIMETER}
+
+
+def record_cases():
+    cases = []
+    arrays = json.loads(PROVISIONAL.read_text())["arrays"]
+    for array in arrays:
+        for number, item in enumerate(array["capacitors"][1:]):
+            for corner in cmim_model.CORNERS:
+                key = (array["integrator"], item["name"])
+                reason = MISSES.get(key) or MISSES.get(key + (corner,))
+                marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
+                cases.append(pytest.param(array["integrator"], number, corner, marks=marks,
+                                          id=f"{array['cell']}-{item['name']}-{corner}"))
+    return cases
+
+
+@pytest.fixture(scope="module")
+def record(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("record")
+    assert cli.main(["design", "designs/lpf5.toml", "--build", str(folder)]) == 0
+    return json.loads((folder / "lpf5" / "design.json").read_text())
+
+
+@pytest.mark.parametrize("integrator, number, corner", record_cases())
+def test_provisional_ratio_holds_the_record(record, provisional_arrays, integrator, number, corner):
+    array = provisional_arrays[integrator - 1]
+    integrating, item = array["capacitors"][0], array["capacitors"][number + 1]
+    branch = record["integrators"]["integrators"][integrator - 1]["branches"][number]
+    assert item["source"] == branch["source"]
+    described = value_of(item, corner) / value_of(integrating, corner)
+    assert abs(described - branch["ratio_corrected"]) <= ratio_tolerance(item, integrating, corner)
+
+
+def test_committed_schematics_are_what_the_script_writes(tmp_path):
+    write_arrays.main([str(PROVISIONAL.relative_to(ROOT)), str(tmp_path)])
+    for array in json.loads(PROVISIONAL.read_text())["arrays"]:
+        for suffix in (".sch", ".sym"):
+            name = array["cell"] + suffix
+            assert (tmp_path / name).read_text() == (ROOT / "cells" / name).read_text(), name
+
+
+def test_schematic_says_it_is_generated_and_by_which_command():
+    text = (ROOT / "cells" / "lpf5_caps3.sch").read_text()
+    first = next(line for line in text.splitlines() if line.startswith("T {"))
+    assert first.startswith("T {Generated by python cells/write_arrays.py tests/cases/arrays_provisional.json cells")
+    assert "m=1" in text and not re.search(r"\bm=[2-9]", text)
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda array: array["capacitors"][1].update(units=0), "units at least 1"),
+    (lambda array: array["capacitors"][1].update(fraction_l_nm=15000), "shorter than the 15000 nm unit"),
+    (lambda array: array["capacitors"][1].pop("bottom"), "capacitor without 'bottom'"),
+    (lambda array: array.pop("unit"), "missing or unreadable 'unit'"),
+])
+def test_writer_refuses_a_bad_description(tmp_path, provisional_arrays, change, match):
+    arrays = json.loads(json.dumps(provisional_arrays))
+    change(arrays[2])
+    source = tmp_path / "arrays.json"
+    source.write_text(json.dumps({"arrays": arrays}))
+    with pytest.raises(SystemExit) as stop:
+        write_arrays.main([str(source), str(tmp_path / "out")])
+    assert re.search(match, str(stop.value.code)) and "\n" not in str(stop.value.code)
+    assert not (tmp_path / "out").exists()
+
+
+def test_writer_reads_the_record_form(tmp_path, provisional_arrays):
+    source = tmp_path / "design.json"
+    source.write_text(json.dumps({"sizing": {"arrays": provisional_arrays}}))
+    write_arrays.main([str(source), str(tmp_path / "out")])
+    assert sorted(path.name for path in (tmp_path / "out").iterdir()) == sorted(
+        f"lpf5_caps{index}{suffix}" for index in INTEGRATORS for suffix in (".sch", ".sym"))
+
+
+# Drawn ratios of the extracted arrays
+
+def extracted_values(path, corner):
+    """{(top, bottom): capacitance in farads} of every cap_cmim in an extracted netlist."""
+    values = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) < 4 or words[3] != "cap_cmim":
+            continue
+        params = dict(word.split("=", 1) for word in words[4:])
+        w, l = round(spice_number(params["w"]) * 1e9), round(spice_number(params["l"]) * 1e9)
+        key = (words[1], words[2])
+        values[key] = values.get(key, 0.0) + cmim_model.value(w, l, corner)
+    return values
+
+
+def description_of(cell):
+    """The array description that the committed schematic names in its first line."""
+    text = (ROOT / "cells" / f"{cell}.sch").read_text()
+    found = re.search(r"T \{Generated by python cells/write_arrays.py (\S+) cells;", text)
+    assert found, f"cells/{cell}.sch does not name its description"
+    source = ROOT / found.group(1)
+    arrays = write_arrays.arrays_of(json.loads(source.read_text()), source)
+    return next(array for array in arrays if array["cell"] == cell)
+
+
+@pytest.mark.extracted
+@pytest.mark.parametrize("corner", cmim_model.CORNERS)
+@pytest.mark.parametrize("integrator", INTEGRATORS)
+def test_drawn_ratios_hold_the_description(integrator, corner):
+    cell = f"lpf5_caps{integrator}"
+    path = ROOT / "build" / "extracted" / f"{cell}.spice"
+    assert path.is_file(), f"{path} is missing: run signoff extract signoff/lpf5.toml {cell} after make"
+    values = extracted_values(path, corner)
+    array = description_of(cell)
+    integrating, branches = array["capacitors"][0], array["capacitors"][1:]
+    nets = {(item["top"] + half, item["bottom"] + half) for item in array["capacitors"] for half in HALVES}
+    assert set(values) == nets | {("vss", "vss")}
+    for half in HALVES:
+        drawn_integrating = values[integrating["top"] + half, integrating["bottom"] + half]
+        assert drawn_integrating == pytest.approx(value_of(integrating, corner), rel=1e-9)
+        for item in branches:
+            drawn = values[item["top"] + half, item["bottom"] + half] / drawn_integrating
+            described = value_of(item, corner) / value_of(integrating, corner)
+            assert abs(drawn - described) <= ratio_tolerance(item, integrating, corner), (half, item["name"])
