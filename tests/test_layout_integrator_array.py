@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from goplas import cli
-from goplas.layout import cmim_model, integrator_array, mim
+from goplas.layout import array_report, cmim_model, integrator_array, mim
 from goplas.layout.integrator_array import HALVES, Part, Unit
 from goplas.spice import spice_number
 
@@ -569,3 +569,61 @@ def test_drawn_ratios_hold_the_description(integrator, corner):
             drawn = values[item["top"] + half, item["bottom"] + half] / drawn_integrating
             described = value_of(item, corner) / value_of(integrating, corner)
             assert abs(drawn - described) <= ratio_tolerance(item, integrating, corner), (half, item["name"])
+
+
+# Reports for the array note
+
+@pytest.mark.parametrize("first, second, kind, because", [
+    ("vgp", "outp", "signal", "integrating capacitor"),
+    ("shp", "a2p", "signal", "adds to branch a2"),
+    ("vgn", "a1n", "signal", "unswitched path from a1"),
+    ("outp", "shp", "signal", "damping"),
+    ("a1n", "shp", "signal", "of the other"),
+    ("vgp", "shp", "harmless", "fixed voltages"),
+    ("shp", "shn", "harmless", "fixed voltages"),
+    ("vgp", "untied_substrate", "harmless", "fixed voltages"),
+    ("outp", "a1p", "harmless", "driven"),
+    ("a1p", "a2n", "harmless", "driven"),
+    ("outn", "vss", "harmless", "to ground"),
+])
+def test_coupling_effect_in_either_order(first, second, kind, because):
+    for pair in ((first, second), (second, first)):
+        found = array_report.effect(*pair)
+        assert found[0] == kind and because in found[1]
+
+
+@pytest.mark.parametrize("net", ["vgx", "gate", "nokit"])
+def test_coupling_of_an_unknown_net_fails(net):
+    with pytest.raises(ValueError):
+        array_report.effect(net, "vgp")
+
+
+@pytest.mark.parametrize("text, match", [
+    ("Cw0 a1p outp\n", "without two nets and a value"),
+    ("Cw0 a1p outp lots\n", "unreadable value"),
+    ("X1 vgp outp cap_cmim w=15u l=15u\n", "no wiring capacitance"),
+])
+def test_garbled_extracted_netlist_fails(tmp_path, text, match):
+    path = tmp_path / "lpf5_caps9.spice"
+    path.write_text(".subckt lpf5_caps9 vgp outp\n" + text + ".ends\n")
+    with pytest.raises(ValueError, match=match):
+        array_report.couplings(path)
+
+
+def test_couplings_add_parallel_capacitors(tmp_path):
+    path = tmp_path / "lpf5_caps9.spice"
+    path.write_text(".subckt lpf5_caps9 vgp outp vss\nCw0 vgp outp 1f\nCw1 outp vgp 2f\nX1 vgp outp cap_cmim w=15u l=15u\n"
+                    "Cw2 vgp vss 0.5f\n.ends\n")
+    found = array_report.couplings(path)
+    assert found == {("outp", "vgp"): pytest.approx(3e-15), ("vgp", "vss"): pytest.approx(0.5e-15)}
+
+
+def test_placement_table_shows_mirrored_halves(tmp_path):
+    spec = integrator_array.read_netlist(write(tmp_path, netlist(SMALL)))
+    plan = integrator_array.plan_array(spec.parts, spec.w, spec.l)
+    grid = array_report.placement(spec, plan)
+    assert all(row == row[::-1] for row in grid)
+    assert all(label == "D" for label in grid[0] + grid[-1])
+    flat = [label for row in grid for label in row]
+    assert flat.count("out") == 2 * 12 and flat.count("a1") == 4 and flat.count("a1f") == 2
+    assert flat.count("D") == spec.dummies

@@ -487,7 +487,7 @@ def _centre(box):
     return db.Point(mim.GRID * round(box.center().x / mim.GRID), mim.GRID * round(box.center().y / mim.GRID))
 
 
-def _cells(spec, plan):
+def active_cells(spec, plan):
     """Active sites of the positive half: (site column, site row, part index, l of the MIM)."""
     found = []
     for (column, row), part in plan.core.items():
@@ -532,7 +532,7 @@ def build(spec, plan=None):
         box = geometry.mim(column, row, l)
         top.insert(db.CellInstArray(cells[l].cell_index(), db.Trans(box.left, box.bottom)))
 
-    active = _cells(spec, plan)
+    active = active_cells(spec, plan)
     taken = {(column, row) for column, row, _, _ in active}
     for column, row, _, l in active:
         place(column, row, l)

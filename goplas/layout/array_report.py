@@ -1,0 +1,129 @@
+"""Placement and extracted coupling of an integrator array, as reStructuredText tables for the array note.
+
+    python -m goplas.layout.array_report placement build/spice/lpf5_caps3.spice
+    python -m goplas.layout.array_report coupling build/extracted/lpf5_caps3.spice
+"""
+
+import re
+import sys
+from pathlib import Path
+
+from goplas.layout import integrator_array
+from goplas.spice import joined_lines, spice_number
+
+SUBSTRATE = "untied_substrate"
+
+
+# Placement
+
+def placement(spec, plan):
+    """Label of every site, rows from the top: the bottom-plate net's name without its half, f for a fractional cell, D for a dummy."""
+    columns, rows = plan.all_columns, plan.all_rows
+    labels = {}
+    for column, row, part, l in integrator_array.active_cells(spec, plan):
+        name = plan.parts[part].bottom + ("f" if l != spec.l else "")
+        labels[column, row] = labels[columns - 1 - column, row] = name
+    return [[labels.get((column, row), "D") for column in range(columns)] for row in reversed(range(rows))]
+
+
+def simple_table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return "\n".join([rule, line(header), rule, *map(line, rows), rule])
+
+
+def placement_table(path):
+    spec = integrator_array.read_netlist(path)
+    plan = integrator_array.plan_array(spec.parts, spec.w, spec.l)
+    grid = placement(spec, plan)
+    header = ["row"] + [str(column) for column in range(plan.all_columns)]
+    rows = [[str(plan.all_rows - 1 - index)] + labels for index, labels in enumerate(grid)]
+    return simple_table(header, rows)
+
+
+# Coupling
+
+def base(net):
+    """A net's name without its half, and the half (p, n or None)."""
+    if net in ("vss", SUBSTRATE):
+        return net, None
+    if len(net) > 1 and net[-1] in integrator_array.HALVES:
+        return net[:-1], net[-1]
+    raise ValueError(f"net {net} is none of vg, out, sh, a<m> of a half, vss or {SUBSTRATE}")
+
+
+def effect(first, second):
+    """Whether a capacitance between two nets of the array is harmless, and why, or how it enters a signal path.
+
+    vg is a virtual ground and sh is on vg in the transfer phase and on vcm in
+    the other, so both stay at the common mode. out and every a<m> are driven.
+    """
+    (a, half_a), (b, half_b) = sorted([base(first), base(second)])
+    quiet = {"vg", "sh", "vss", SUBSTRATE}
+    for name in (a, b):
+        if name not in quiet and name != "out" and not re.fullmatch(r"a\d+", name):
+            raise ValueError(f"net {name} has no role in an integrator array")
+    if a in quiet and b in quiet:
+        return "harmless", "both ends stay at fixed voltages"
+    if a not in quiet and b not in quiet:
+        return "harmless", "both ends are driven"
+    if {a, b} & {"vss", SUBSTRATE}:
+        return "harmless", "a driven net to ground"
+    driven, still = (a, b) if b in quiet else (b, a)
+    if half_a != half_b:
+        return "signal", f"path from {driven} of one half into {still} of the other, opposite in sign"
+    if driven == "out" and still == "vg":
+        return "signal", "adds to the integrating capacitor"
+    if driven == "out":
+        return "signal", "switched path from the output, like a damping branch"
+    if still == "sh":
+        return "signal", f"adds to branch {driven}"
+    return "signal", f"unswitched path from {driven} into the virtual ground"
+
+
+def couplings(path):
+    """{(net, net): farads} of every capacitor between two nets of an extracted netlist, cap_cmim devices left out."""
+    found = {}
+    for number, line in joined_lines(Path(path).read_text()):
+        words = line.split()
+        if words[0][0] not in "Cc" or "cap_cmim" in words:
+            continue
+        if len(words) < 4:
+            raise ValueError(f"{path}: line {number}: {words[0]}: capacitor without two nets and a value")
+        try:
+            value = spice_number(words[3])
+        except ValueError:
+            raise ValueError(f"{path}: line {number}: {words[0]}: unreadable value {words[3]!r}") from None
+        key = tuple(sorted(words[1:3]))
+        found[key] = found.get(key, 0.0) + value
+    if not found:
+        raise ValueError(f"{path}: no wiring capacitance")
+    return found
+
+
+def coupling_table(path):
+    """One row for each pair of the positive half and each pair across the halves, with its effect."""
+    rows = []
+    for (first, second), value in sorted(couplings(path).items()):
+        halves = {base(first)[1], base(second)[1]}
+        if "n" in halves and "p" not in halves:
+            continue
+        kind, why = effect(first, second)
+        rows.append([first, second, f"{value * 1e15:.2f}", kind, why])
+    return simple_table(["net", "net", "fF", "effect", "because"], rows)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    commands = {"placement": placement_table, "coupling": coupling_table}
+    if len(argv) != 2 or argv[0] not in commands:
+        sys.exit("usage: python -m goplas.layout.array_report placement NETLIST | coupling EXTRACTED")
+    try:
+        print(commands[argv[0]](argv[1]))
+    except (OSError, ValueError) as error:
+        sys.exit(f"array_report: {error}")
+
+
+if __name__ == "__main__":
+    main()
