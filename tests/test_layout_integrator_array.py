@@ -627,3 +627,13 @@ def test_placement_table_shows_mirrored_halves(tmp_path):
     flat = [label for row in grid for label in row]
     assert flat.count("out") == 2 * 12 and flat.count("a1") == 4 and flat.count("a1f") == 2
     assert flat.count("D") == spec.dummies
+
+
+def test_coupling_shares_compare_with_the_right_capacitor(tmp_path):
+    path = tmp_path / "lpf5_caps9.spice"
+    units = "".join(f"X{index} vgp outp cap_cmim l=15u w=15u\n" for index in range(10))
+    path.write_text(".subckt lpf5_caps9 vgp outp shp a1p vss\n" + units + "X20 shp a1p cap_cmim l=15u w=15u\n"
+                    "Cw0 vgp outp 33.99f\nCw1 shp a1p 3.399f\nCw2 vgp a1p 0.3399f\nCw3 shp outp 0.001f\n.ends\n")
+    table = array_report.coupling_table(path)
+    assert "1.000% of Cint" in table and "1.000% of a1" in table and "0.100% of a1" in table
+    assert "<0.001% of Cint" in table

@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from goplas.layout import integrator_array
+from goplas.layout import cmim_model, integrator_array
 from goplas.spice import joined_lines, spice_number
 
 SUBSTRATE = "untied_substrate"
@@ -82,6 +82,23 @@ def effect(first, second):
     return "signal", f"unswitched path from {driven} into the virtual ground"
 
 
+def capacitors(path, corner="typ"):
+    """{(top, bottom): farads} of the cap_cmim devices of an extracted netlist, at a capacitor corner."""
+    found = {}
+    for number, line in joined_lines(Path(path).read_text()):
+        words = line.split()
+        if "cap_cmim" not in words:
+            continue
+        try:
+            params = dict(word.split("=", 1) for word in words[4:])
+            w, l = (round(spice_number(params[key]) * 1e9) for key in ("w", "l"))
+        except (KeyError, ValueError):
+            raise ValueError(f"{path}: line {number}: {words[0]}: cap_cmim without a readable w and l") from None
+        key = (words[1], words[2])
+        found[key] = found.get(key, 0.0) + cmim_model.value(w, l, corner)
+    return found
+
+
 def couplings(path):
     """{(net, net): farads} of every capacitor between two nets of an extracted netlist, cap_cmim devices left out."""
     found = {}
@@ -102,16 +119,32 @@ def couplings(path):
     return found
 
 
+def share(first, second, value, devices):
+    """The coupling as a share of the capacitor it is compared with: a branch for sh and vg to a<m>, else the integrating one."""
+    (a, half_a), (b, half_b) = sorted([base(first), base(second)])
+    driven, still = (a, b) if b in ("vg", "sh") else (b, a)
+    half = half_b if still == b else half_a
+    compared = ("sh", driven) if driven.startswith("a") and half_a == half_b else ("vg", "out")
+    reference = devices.get((compared[0] + half, compared[1] + half))
+    if not reference:
+        raise ValueError(f"no cap_cmim between {compared[0] + half} and {compared[1] + half}")
+    name = "Cint" if compared == ("vg", "out") else driven
+    percent = 100 * value / reference
+    return f"{percent:.3f}% of {name}" if percent >= 0.001 else f"<0.001% of {name}"
+
+
 def coupling_table(path):
     """One row for each pair of the positive half and each pair across the halves, with its effect."""
+    devices = capacitors(path)
     rows = []
     for (first, second), value in sorted(couplings(path).items()):
         halves = {base(first)[1], base(second)[1]}
         if "n" in halves and "p" not in halves:
             continue
         kind, why = effect(first, second)
-        rows.append([first, second, f"{value * 1e15:.2f}", kind, why])
-    return simple_table(["net", "net", "fF", "effect", "because"], rows)
+        size = share(first, second, value, devices) if kind == "signal" else ""
+        rows.append([first, second, f"{value * 1e15:.2f}", kind, size, why])
+    return simple_table(["net", "net", "fF", "effect", "share", "because"], rows)
 
 
 def main(argv=None):
