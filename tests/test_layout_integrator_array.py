@@ -550,6 +550,48 @@ def description_of(cell):
     return next(array for array in arrays if array["cell"] == cell)
 
 
+def ratio_misses(values, array, corner):
+    """Drawn ratios of an extracted array that miss the description: (half, capacitor, drawn, described)."""
+    integrating, branches = array["capacitors"][0], array["capacitors"][1:]
+    nets = {(item["top"] + half, item["bottom"] + half) for item in array["capacitors"] for half in HALVES}
+    if set(values) != nets | {("vss", "vss")}:
+        return [("nets", sorted(set(values) ^ (nets | {("vss", "vss")})), None, None)]
+    misses = []
+    for half in HALVES:
+        drawn_integrating = values[integrating["top"] + half, integrating["bottom"] + half]
+        if drawn_integrating != pytest.approx(value_of(integrating, corner), rel=1e-9):
+            misses.append((half, integrating["name"], drawn_integrating, value_of(integrating, corner)))
+        for item in branches:
+            drawn = values[item["top"] + half, item["bottom"] + half] / drawn_integrating
+            described = value_of(item, corner) / value_of(integrating, corner)
+            if abs(drawn - described) > ratio_tolerance(item, integrating, corner):
+                misses.append((half, item["name"], drawn, described))
+    return misses
+
+
+def extracted_stand_in(array, drop=None):
+    """An extracted netlist as signoff writes it, from a description; drop names a capacitor to lose one unit."""
+    lines = [f".subckt {array['cell']}"]
+    for half in HALVES:
+        for item in array["capacitors"]:
+            count = item["units"] - (1 if item["name"] == drop else 0)
+            nets = f"{item['top']}{half} {item['bottom']}{half}"
+            lines += [f"X{len(lines)} {nets} cap_cmim l=15u w=15u"] * count
+            if item["fraction_l_nm"]:
+                lines.append(f"X{len(lines)} {nets} cap_cmim l={item['fraction_l_nm'] / 1000}u w=15u")
+    lines += ["X90 vss vss cap_cmim l=15u w=15u", "Cw0 vgp outp 1f", ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("corner", cmim_model.CORNERS)
+@pytest.mark.parametrize("drop", [None, "ci", "c1", "c2"])
+def test_ratio_check_finds_a_dropped_unit(tmp_path, provisional_arrays, corner, drop):
+    path = tmp_path / "lpf5_caps3.spice"
+    path.write_text(extracted_stand_in(provisional_arrays[2], drop))
+    misses = ratio_misses(extracted_values(path, corner), provisional_arrays[2], corner)
+    assert bool(misses) == bool(drop)
+
+
 @pytest.mark.extracted
 @pytest.mark.parametrize("corner", cmim_model.CORNERS)
 @pytest.mark.parametrize("integrator", INTEGRATORS)
@@ -557,18 +599,7 @@ def test_drawn_ratios_hold_the_description(integrator, corner):
     cell = f"lpf5_caps{integrator}"
     path = ROOT / "build" / "extracted" / f"{cell}.spice"
     assert path.is_file(), f"{path} is missing: run signoff extract signoff/lpf5.toml {cell} after make"
-    values = extracted_values(path, corner)
-    array = description_of(cell)
-    integrating, branches = array["capacitors"][0], array["capacitors"][1:]
-    nets = {(item["top"] + half, item["bottom"] + half) for item in array["capacitors"] for half in HALVES}
-    assert set(values) == nets | {("vss", "vss")}
-    for half in HALVES:
-        drawn_integrating = values[integrating["top"] + half, integrating["bottom"] + half]
-        assert drawn_integrating == pytest.approx(value_of(integrating, corner), rel=1e-9)
-        for item in branches:
-            drawn = values[item["top"] + half, item["bottom"] + half] / drawn_integrating
-            described = value_of(item, corner) / value_of(integrating, corner)
-            assert abs(drawn - described) <= ratio_tolerance(item, integrating, corner), (half, item["name"])
+    assert ratio_misses(extracted_values(path, corner), description_of(cell), corner) == []
 
 
 # Reports for the array note
