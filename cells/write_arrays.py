@@ -10,6 +10,7 @@ import json
 import sys
 from pathlib import Path
 
+from goplas.layout import mim
 from goplas.layout.integrator_array import HALVES, Part, plan_array
 
 HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\n"
@@ -35,7 +36,7 @@ def checked(array, source):
     """The array's cell, unit and capacitors, or a one-line error naming what is wrong."""
     where = f"{source}: array {array.get('cell', array.get('integrator', '?'))}"
     try:
-        cell = array["cell"]
+        cell, _ = array["cell"], array["integrator"]
         w, l = int(array["unit"]["w_nm"]), int(array["unit"]["l_nm"])
         capacitors = array["capacitors"]
     except (KeyError, TypeError, ValueError) as error:
@@ -43,17 +44,23 @@ def checked(array, source):
     names, parts = set(), []
     for capacitor in capacitors:
         try:
-            name, top, bottom = capacitor["name"], capacitor["top"], capacitor["bottom"]
+            name, role, top, bottom = (capacitor[key] for key in ("name", "role", "top", "bottom"))
             units, fraction = capacitor["units"], capacitor["fraction_l_nm"]
         except (KeyError, TypeError) as error:
             raise ValueError(f"{where}: capacitor without {error}") from None
         if not isinstance(units, int) or not isinstance(fraction, int) or units < 1 or not 0 <= fraction < l:
             raise ValueError(f"{where}: capacitor {name}: units={units!r} and fraction_l_nm={fraction!r} "
                              f"must be whole, units at least 1 and the fraction shorter than the {l} nm unit")
+        if 0 < fraction < mim.LEAST_SIDE:
+            raise ValueError(f"{where}: capacitor {name}: fraction_l_nm={fraction} is shorter than the "
+                             f"{mim.LEAST_SIDE} nm of the shortest MIM cell")
         if name in names:
             raise ValueError(f"{where}: capacitor {name} appears twice")
         names.add(name)
         parts.append(Part(top, bottom, units, fraction))
+    integrating = [capacitor["name"] for capacitor in capacitors if capacitor["role"] == "integrating"]
+    if len(integrating) != 1:
+        raise ValueError(f"{where}: one integrating capacitor expected, found {integrating}")
     return cell, w, l, capacitors, parts
 
 

@@ -504,6 +504,9 @@ def test_schematic_says_it_is_generated_and_by_which_command():
     (lambda array: array["capacitors"][1].update(fraction_l_nm=15000), "shorter than the 15000 nm unit"),
     (lambda array: array["capacitors"][1].pop("bottom"), "capacitor without 'bottom'"),
     (lambda array: array.pop("unit"), "missing or unreadable 'unit'"),
+    (lambda array: array["capacitors"][1].update(fraction_l_nm=mim.LEAST_SIDE - 5), "shortest MIM cell"),
+    (lambda array: array["capacitors"][1].pop("role"), "capacitor without 'role'"),
+    (lambda array: array["capacitors"][1].update(role="integrating"), "one integrating capacitor expected"),
 ])
 def test_writer_refuses_a_bad_description(tmp_path, provisional_arrays, change, match):
     arrays = json.loads(json.dumps(provisional_arrays))
