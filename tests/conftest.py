@@ -7,7 +7,7 @@ def pytest_configure(config):
 
 
 def pytest_collection_modifyitems(config, items):
-    if config.option.markexpr:
+    if "extracted" in (config.option.markexpr or ""):
         return
     chosen, deselected = [], []
     for item in items:
