@@ -9,6 +9,8 @@ from goplas.extracted_network import (CORNERS, ExtractedError, array_description
 from goplas.record import read_record
 from goplas.spec import load_spec
 
+pytestmark = pytest.mark.extracted
+
 ROOT = Path(__file__).parents[1]
 RECORD = ROOT / "build" / "lpf5" / "design.json"
 EXTRACTED = ROOT / "build" / "extracted"

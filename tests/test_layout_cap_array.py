@@ -195,10 +195,10 @@ def line_of(start):
     return text[:text.index(start)].count("\n") + 1
 
 
-# unit sides in um: 2.92 holds the least Vmim cuts of a TM1.a top plate, 1 mm is the kit's limit,
+# unit sides in um: 2.04 holds a TM1.a top plate over one row of Vmim cuts, 1 mm is the kit's limit,
 # and MIM.g bounds the area at 5625 um2
 @pytest.mark.parametrize("w, l, passes", [
-    ("2.92u", "2.92u", True), ("2.915u", "2.92u", False), ("2.92u", "2.915u", False),
+    ("2.04u", "2.04u", True), ("2.035u", "2.04u", False), ("2.04u", "2.035u", False),
     ("1000u", "5.625u", True), ("1000.005u", "5u", False), ("5u", "1000.005u", False),
     ("75u", "75u", True), ("75u", "75.005u", False), ("15.002u", "15u", False), ("15.0001u", "15u", False),
 ])
@@ -239,7 +239,7 @@ def cli_case(tmp_path, case):
         "m=1.5": good.replace("CCB[2] cb_top cb_bot cap_cmim w=15.0e-6 l=15.0e-6 m=1",
                               "CCB[2] cb_top cb_bot cap_cmim w=15.0e-6 l=15.0e-6 m=1.5").encode(),
         "side past": good.replace("CCB[2] cb_top cb_bot cap_cmim w=15.0e-6",
-                                  "CCB[2] cb_top cb_bot cap_cmim w=2.915u").encode(),
+                                  "CCB[2] cb_top cb_bot cap_cmim w=2.035u").encode(),
         "area past": good.replace("CCB[2] cb_top cb_bot cap_cmim w=15.0e-6 l=15.0e-6",
                                   "CCB[2] cb_top cb_bot cap_cmim w=75u l=75.005u").encode(),
     }[case]
@@ -257,7 +257,7 @@ def cli_case(tmp_path, case):
     ("w=20x", f"cap_array.spice:{line_of('CCB[2]')}: CCB[2]: w=20x is no number"),
     ("ng=4.5", f"cap_array.spice:{line_of('CCB[2]')}: CCB[2]: parameter ng is not one of w, l, m"),
     ("m=1.5", f"cap_array.spice:{line_of('CCB[2]')}: CCB[2]: m=1.5 is not a whole number of at least 1"),
-    ("side past", f"cap_array.spice:{line_of('CCB[2]')}: CCB[2]: w=2.915 um is outside 2.92 to 1000 um"),
+    ("side past", f"cap_array.spice:{line_of('CCB[2]')}: CCB[2]: w=2.035 um is outside 2.04 to 1000 um"),
     ("area past", f"cap_array.spice:{line_of('CCB[2]')}: CCB[2]: area 5625.38 um2 is over 5625 um2 (MIM.g)"),
 ])
 def test_command_line_fails_in_one_line(tmp_path, capsys, case, message):

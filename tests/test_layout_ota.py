@@ -122,10 +122,10 @@ def test_transistor_size_bounds(tmp_path, model, w, l, ng, passes):
             ota.read_subckt(netlist(tmp_path, text))
 
 
-# unit sides in um: 2.92 holds the least Vmim cuts of a TM1.a top plate, 1 mm is the kit's limit,
+# unit sides in um: 2.04 holds a TM1.a top plate over one row of Vmim cuts, 1 mm is the kit's limit,
 # and MIM.g bounds the area at 5625 um2
 MIM_BOUNDS = [
-    ("2.92u", "2.92u", True), ("2.915u", "2.92u", False), ("2.92u", "2.915u", False),
+    ("2.04u", "2.04u", True), ("2.035u", "2.04u", False), ("2.04u", "2.035u", False),
     ("1000u", "5.625u", True), ("1000.005u", "5u", False),
     ("75u", "75u", True), ("75u", "75.005u", False), ("15.002u", "15u", False),
 ]
@@ -160,9 +160,9 @@ def test_capacitors_at_the_bounds_are_drawn(w, l):
 
 
 def test_the_least_side_is_where_the_top_plate_fits():
-    assert mim.MIN_SIDE == 2920
+    assert mim.MIN_SIDE == 2040
     layout = rules.new_layout()
-    with pytest.raises(ValueError, match="2.915 um is outside 2.92 to 1000 um"):
+    with pytest.raises(ValueError, match="2.035 um is outside 2.04 to 1000 um"):
         mim.draw_cmim(layout.create_cell("unit"), mim.MIN_SIDE - mim.GRID, mim.MIN_SIDE)
 
 

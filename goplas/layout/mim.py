@@ -38,18 +38,12 @@ TM1_INSET_MIM = 200
 # Vmim cuts keep MIM.d from the MIM edge and TV1.d from the inset top plate's edge
 CUT_MARGIN = max(MIM_ENCLOSE_TOPVIA1, TM1_INSET_MIM + TM1_ENCLOSE_TOPVIA1)
 
-
-def _least_cuts():
-    cuts = 1
-    while cuts * TOPVIA1_SIZE + (cuts - 1) * VMIM_SPACE + 2 * TM1_ENCLOSE_TOPVIA1 < TM1_WIDTH:
-        cuts += 1
-    return cuts
-
-
-# Sides that a unit can have. The least is the side that holds enough Vmim cuts for a top
-# plate of TM1.a (2.92 um, above MIM.a). The greatest is the limit of the kit's own
-# capacitor generator (its PCell technology parameters), 1 mm, and MIM.g bounds the area.
-MIN_SIDE = max(MIM_WIDTH, 2 * CUT_MARGIN + _least_cuts() * (TOPVIA1_SIZE + VMIM_SPACE) - VMIM_SPACE)
+# Sides that a unit can have. The least holds a top plate of TM1.a over one row of Vmim cuts
+# (2.04 um, above MIM.a); draw_cmim widens such a plate over its cuts. The greatest is the
+# limit of the kit's own capacitor generator (its PCell technology parameters), 1 mm, and
+# MIM.g bounds the area.
+MIN_SIDE = max(MIM_WIDTH, TM1_WIDTH + 2 * TM1_INSET_MIM)
+LEAST_SIDE = MIN_SIDE
 MAX_SIDE = 1_000_000
 
 
@@ -136,9 +130,13 @@ def draw_cmim(cell, w, l, x=0, y=0):
 
     # Magic counts TopMetal1 beyond its contact region as wiring over the
     # Metal5 plate, so the top plate only just encloses the cuts (TV1.d).
+    # Over a single row or column of cuts it is widened to TM1.a.
     top = cuts.enlarged(TM1_ENCLOSE_TOPVIA1, TM1_ENCLOSE_TOPVIA1)
-    if min(top.width(), top.height()) < TM1_WIDTH:
-        raise ValueError(f"top plate {top.width()} x {top.height()} nm is below TM1.a")
+    grow_x = GRID * -(-max(TM1_WIDTH - top.width(), 0) // (2 * GRID))
+    grow_y = GRID * -(-max(TM1_WIDTH - top.height(), 0) // (2 * GRID))
+    top = top.enlarged(grow_x, grow_y)
+    if not top.inside(mim.enlarged(-TM1_INSET_MIM, -TM1_INSET_MIM)):
+        raise ValueError(f"top plate of TM1.a does not fit {TM1_INSET_MIM} nm inside a {w} x {l} nm MIM")
 
     cell.shapes(_index(cell, MIM)).insert(mim)
     cell.shapes(_index(cell, METAL5)).insert(bottom)
