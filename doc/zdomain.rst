@@ -236,14 +236,18 @@ The corrected integrators object is the step 2 object with ``ratio_corrected`` o
      - signed DC gain, its magnitude in dB, and +1 or −1
    * - ``sensitivities``
      - d ln(edge)/d ln(C\ :sub:`int`) of each integrator
+   * - ``capacitor_sensitivities``
+     - d ln(edge)/d ln(C) of every capacitor of the network, each half on its own
    * - ``noise_transfer``
-     - by phase and source, magnitude at DC and rms from DC to the edge
+     - by phase and source, magnitude at DC, rms from DC to the edge, and the integral of its square over the noise band
+   * - ``noise_band``
+     - the noise band's ends (10 Hz to the passband edge for lpf5) and its grid
    * - ``correction``, ``target``, ``warnings``
      - factor applied and needed, edge before correction, target loss and frequency
    * - ``checks``
      - figure, value, limits, unit, key to change and pass flag of each check against the specification
 
-Open
-----
+Extracted arrays
+----------------
 
-The comparison with extracted capacitor values is not made yet. The netlist reader takes the form above, and turning an extracted netlist (MOS switches and cap_cmim) into it comes with the extraction.
+``goplas/extracted_network.py`` builds the same charge equations from the five extracted integrator arrays: every cap_cmim at its corner's value from the kit's model, every wiring capacitor between the arrays' nets and to ground, with the record's ideal switches and amplifiers. Its figures and comparisons are in the capacitor note.
