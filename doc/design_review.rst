@@ -66,7 +66,7 @@ The plan of lpf5 went through three reviews (ordinary operation, limits and mode
      - Taking the smaller of the noise bound (0.34 pF) and the matching bound (0.1 pF) gives 0.1 pF and 163 µV of kT/C noise.
      - moderate
      - The unit is the larger of the two lower bounds.
-     - Sizing test with both bounds in both orders. Does not exist yet (goplas:sizing).
+     - ``tests/test_sizing.py::test_larger_bound_sets_the_unit`` (each bound the larger in turn, in both orders) and ``test_lpf5_unit_is_set_by_kt_over_c``. For lpf5 the kT/C bound is 0.672 pF at slow_hot and the matching bound 7.5 fF, so the unit is a 23 µm square of 797 fF at typical (``goplas design designs/lpf5.toml``, capacitor note). The plan's 0.34 pF was too small.
    * - R10
      - Trim range and LSB do not close
      - Code 8 nominal reaches 7 LSB up, so a 0.4% LSB gives only +2.8%. A 0.5% LSB is a quarter of a main unit.
@@ -126,7 +126,7 @@ The plan of lpf5 went through three reviews (ordinary operation, limits and mode
      - A rectangle with the unit's ratio of perimeter to area exists only for one unit or more, and at two units it measures 3.4 by 0.6 unit sides, which no grid site holds.
      - moderate
      - The fractional cell keeps the unit's width and takes its length from the kit's area-plus-perimeter model. It sits in a grid site of its own on the array's centre line.
-     - Drawn-ratio test at every corner's capacitor model. Does not exist yet (goplas:layout). The cap_array generator draws whole units only.
+     - ``tests/test_sizing.py::test_quantised_ratios_hold_the_record_within_one_grid_step`` (every recorded ratio at typical, bcs and wcs) and ``test_every_fraction_is_zero_or_drawable``. The integrator arrays draw each fractional cell in a site of its own beside the centre line. The kit's cmim_core keeps CJSW fixed while cornerCAP scales only the area term, so at bcs and wcs a few ratios with short cells move by just over one 5 nm step; those cases are strict expected failures.
    * - S1
      - Stage 2 gets only the order
      - A Butterworth specification with 1 dB at 1 kHz and 24 dB at 2 kHz gives n = 5. If stage 2 takes the 3 dB-normalised g values with Ωn = ω_PB, the z-domain trim pulls the −3 dB edge to 1 kHz, which is 3 dB of loss where 1 dB is allowed. The −3 dB edge should be at 1 kHz/0.509^(1/5), about 1145 Hz. A Chebyshev specification would get Butterworth g values too. lpf5 passes either way, because its A_PB is 3 dB.
