@@ -3,7 +3,7 @@ Capacitor sizing
 
 Every capacitor of lpf5 is built from one square cap_cmim unit. The sizing stage (``goplas.sizing``) picks that unit from two lower bounds, one set by kT/C noise and one by matching, and takes the larger. It then writes each integrator's capacitors as a whole number of units plus at most one fractional cell, and it computes the z-domain response of the quantised capacitors. ``goplas design`` runs it after the z-domain stage and stores the result under ``sizing`` in the design record.
 
-Unless a line says otherwise, the figures on this page come from ``.venv/bin/goplas design designs/lpf5.toml`` at commit 1f8d1cd and are read from ``build/lpf5/design.json``.
+Unless a line says otherwise, the figures on this page come from ``.venv/bin/python -m goplas.cli design designs/lpf5.toml`` at commit b1f34a2 and are read from ``build/lpf5/design.json``.
 
 Capacitor model
 ---------------
@@ -14,7 +14,7 @@ The kit's cap_cmim is the capacitor model cmim_core with an area term and a peri
 
    C = CJ \cdot w l + CJSW \cdot 2 (w + l),
 
-with w and l in µm. cornerCAP sets CJ to ``cap_carea``, which is 1.5 fF/µm² at typ, 0.9 times that at bcs and 1.1 times at wcs. CJSW is written as 40E-18 in the model card, and because the cap_cmim subcircuit passes w and l in µm it acts as 40 aF/µm. It is a plain number, so it does not change with the corner. The plan assumed that both terms scale alike. They do not, and a cell's share of a unit therefore moves slightly between corners (see Corners below). The record says so in ``sizing.model``, and an ngspice run of a 23 x 4.6 µm cell in ``tests/test_sizing.py`` reads 0.15% more at bcs than 0.9 times its typ value. TC1 = 3.6 ppm/K and TC2 = 2 ppb/K² raise every value by 0.037% at 125 °C.
+with w and l in µm. CJ is ``cap_carea``, which is 1.5 fF/µm² at typ. Of the two terms, cornerCAP scales only ``cap_carea``, by 0.9 at bcs and 1.1 at wcs. The kit's CJSW is fixed. It is written as 40E-18 in the model card, and because the cap_cmim subcircuit passes w and l in µm it acts as 40 aF/µm at every corner. The plan assumed that both terms scale alike. They do not, and a cell's share of a unit therefore moves slightly between corners (see Corners below). The record says so in ``sizing.model``, and an ngspice run of a 23 x 4.6 µm cell in ``tests/test_sizing.py`` reads 0.15% more at bcs than 0.9 times its typ value. TC1 = 3.6 ppm/K and TC2 = 2 ppb/K² raise every value by 0.037% at 125 °C.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +59,7 @@ Both bounds are computed with each integrator at its least scale, where its smal
 
 This needs a unit of at least 0.672 pF at slow_hot, a square of 22.25 µm side.
 
-**Matching.** The untrimmed edge's 3σ spread from capacitor mismatch may use at most a quarter of the ±2% window, 0.5%, so σ of the edge must stay within 0.167%. The z-domain stage records the edge sensitivity d ln(edge)/d ln(C) of every capacitor, each half on its own (``capacitor_sensitivities``, central differences of ±0.01%). With capacitor c of k\ :sub:`c` units, σ²(edge) = Σ S\ :sub:`c`\ ² (1%)²/(k\ :sub:`c` A\ :sub:`u`), which needs A\ :sub:`u` of at least 4.74 µm², a side of 2.18 µm (7.5 fF). That is below the least drawable side of 2.92 µm, so matching does not bind anywhere near kT/C.
+**Matching.** The untrimmed edge's 3σ spread from capacitor mismatch may use at most a quarter of the ±2% window, 0.5%, so σ of the edge must stay within 0.167%. The z-domain stage records the edge sensitivity d ln(edge)/d ln(C) of every capacitor, each half on its own (``capacitor_sensitivities``, central differences of ±0.01%). With capacitor c of k\ :sub:`c` units, σ²(edge) = Σ S\ :sub:`c`\ ² (1%)²/(k\ :sub:`c` A\ :sub:`u`), which needs A\ :sub:`u` of at least 4.74 µm², a side of 2.18 µm (7.5 fF). That is about a tenth of the kT/C side and below the least unit side of 3 µm (the least drawable side of 2.04 µm, rounded up to a whole µm), so matching does not bind anywhere near kT/C.
 
 The unit is the smallest square of whole-µm side that meets both bounds. kT/C is the larger bound, and the unit is 23 x 23 µm, 797.2 fF at typ. The plan's first estimate of about 0.34 pF for the kT/C bound does not hold at 52 µV. The demonstrator's 15 µm unit (306 fF at slow_hot) would give about 77 µVrms of kT/C noise with every integrator at its least scale.
 
@@ -82,17 +82,17 @@ The unit is the smallest square of whole-µm side that meets both bounds. kT/C i
 Hand calculation of one integrator
 ----------------------------------
 
-We check the kT/C figure on integrator 3, whose branches are fed from integrators 2 and 4. At slow_hot, kT = 1.3806·10⁻²³ · 398.15 = 5.497·10⁻²¹ J. The branches are 1240.01 fF and 810.57 fF at bcs, 1240.47 fF and 810.87 fF at 125 °C. White noise spread evenly up to fs/2 = 50 kHz puts 990/50 000 = 0.0198 of it into the band. The noise gain is the rms of the recorded transfer over the band (``band_rms``), 0.9260 for the int2 branch and 0.6052 for the int4 branch. For both halves of each branch,
+We check the kT/C figure on integrator 3, whose branches are fed from integrators 2 and 4. At slow_hot, kT = 1.3806·10⁻²³ · 398.15 = 5.497·10⁻²¹ J. The branches are 1197.98 fF and 783.18 fF at bcs, 1198.43 fF and 783.47 fF at 125 °C. White noise spread evenly up to fs/2 = 50 kHz puts 990/50 000 = 0.0198 of it into the band. The noise gain is the rms of the recorded transfer over the band (``band_rms``), 0.9260 for the int2 branch and 0.6052 for the int4 branch. For both halves of each branch,
 
 .. math::
 
    v^2 = 2 \cdot \frac{2kT}{C} \cdot 0.0198 \cdot G^2
 
-   \text{int2 branch: } 2 \cdot 8.863\cdot10^{-9} \cdot 0.0198 \cdot 0.8575 = 3.009\cdot10^{-10}\ \mathrm{V^2}
+   \text{int2 branch: } 2 \cdot 9.174\cdot10^{-9} \cdot 0.0198 \cdot 0.8575 = 3.115\cdot10^{-10}\ \mathrm{V^2}
 
-   \text{int4 branch: } 2 \cdot 1.3558\cdot10^{-8} \cdot 0.0198 \cdot 0.3663 = 1.967\cdot10^{-10}\ \mathrm{V^2}
+   \text{int4 branch: } 2 \cdot 1.4033\cdot10^{-8} \cdot 0.0198 \cdot 0.3663 = 2.036\cdot10^{-10}\ \mathrm{V^2}
 
-which add up to 4.976·10⁻¹⁰ V², or 22.31 µVrms. The stage gives 22.34 µVrms for integrator 3 (``sizing.noise.integrators_v``), 0.15% more, because it integrates \|H\|² over the band on a fine grid where the hand calculation takes the mean square from DC to the edge. ``tests/test_sizing.py`` repeats this comparison within 5%, which catches a lost phase, a lost half or a two-sided density.
+which add up to 5.151·10⁻¹⁰ V², or 22.70 µVrms. The stage gives 22.73 µVrms for integrator 3 (``sizing.noise.integrators_v``), 0.15% more, because it integrates \|H\|² over the band on a fine grid where the hand calculation takes the mean square from DC to the edge. ``tests/test_sizing.py`` repeats this comparison within 5%, which catches a lost phase, a lost half or a two-sided density.
 
 .. list-table::
    :header-rows: 1
@@ -105,14 +105,14 @@ which add up to 4.976·10⁻¹⁰ V², or 22.31 µVrms. The stage gives 22.34 µ
      - 5
      - filter
    * - kT/C noise at slow_hot, µVrms
-     - 23.65
-     - 24.10
-     - 22.34
+     - 24.06
+     - 24.49
+     - 22.73
      - 22.59
      - 13.02
-     - 48.15
+     - 48.73
 
-The quantised filter has 48.15 µVrms of kT/C noise at slow_hot and 39.68 µVrms at tt, both under the 52 µV share.
+The quantised filter has 48.73 µVrms of kT/C noise at slow_hot and 40.16 µVrms at tt, both under the 52 µV share.
 
 Every capacitor in units
 ------------------------
@@ -123,9 +123,9 @@ Each capacitor is a whole number of units and at most one fractional cell. The c
 
    L = \frac{f\,C_u - 2\,CJSW\,W}{CJ\,W + 2\,CJSW},
 
-rounded to the 5 nm grid. At f = 1 this gives L = W. A cell can't be shorter than the unit primitive's least side, 2.92 µm (``MIN_SIDE`` of the MIM primitive), which holds 0.129 of a 23 µm unit. A fraction below 0.000108 of a unit (half a grid step of length) is dropped, and one within that of a whole unit is rounded up to it. Fractions between these two are not drawable.
+rounded to the 5 nm grid. At f = 1 this gives L = W. A cell can't be shorter than the unit primitive's least side, 2.04 µm (``MIN_SIDE`` of the MIM primitive), which holds 0.0908 of a 23 µm unit. A fraction below 0.000108 of a unit (half a grid step of length) is dropped, and one within that of a whole unit is rounded up to it. Fractions between these two are not drawable.
 
-An integrator's capacitors are scaled together, which leaves its charge equation as it is. The least scale makes the smallest capacitor one unit. From there the stage raises the scale until every fraction is zero or drawable, taking the first scale that works, and records it as ``scale`` against the least scale. In integrators 1 to 3 some capacitor has an undrawable fraction at the least scale, and then every scale up to 1.129 leaves the smallest capacitor with an undrawable fraction of its own, so these three integrators sit at 1.129. Integrators 4 and 5 keep their least scale.
+An integrator's capacitors are scaled together, which leaves its charge equation as it is. The least scale makes the smallest capacitor one unit. From there the stage raises the scale until every fraction is zero or drawable, taking the first scale that works, and records it as ``scale`` against the least scale. In integrators 1 to 3 some capacitor has an undrawable fraction at the least scale (the vin branch of integrator 1 holds 1.031 units, and the integrating capacitors of integrators 2 and 3 hold 33.018 and 38.018). Every scale from there up to 1.0908 leaves the smallest capacitor with an undrawable fraction of its own, so integrators 1 and 3 sit at 1.0908, where their smallest capacitors take the shortest cell. At that scale the integrating capacitor of integrator 2 holds 36.016 units, again undrawable, and the search goes on to 1.0931, where that capacitor takes the shortest cell and the smallest one a 2.09 µm cell. Integrators 4 and 5 keep their least scale.
 
 .. list-table::
    :header-rows: 1
@@ -140,115 +140,115 @@ An integrator's capacitors are scaled together, which leaves its charge equation
      - bcs
      - wcs
      - quantised ratio at typ
-   * - 1 (scale 1.129)
+   * - 1 (scale 1.0908)
      - ci
      -
      -
-     - 22
-     - 5.020 µm
-     - 17.713 pF
-     - 15.950 pF
-     - 19.476 pF
+     - 21
+     - 10.755 µm
+     - 17.115 pF
+     - 15.411 pF
+     - 18.818 pF
      -
    * -
      - c1
      - vin
      - 0.052400
      - 1
-     - 3.735 µm
-     - 928.18 fF
-     - 835.94 fF
-     - 1020.41 fF
-     - 0.052400
+     - 2.830 µm
+     - 896.88 fF
+     - 807.77 fF
+     - 985.99 fF
+     - 0.052405
    * -
      - c2
      - int1
      - 0.050809
      - 1
-     - 2.920 µm
-     - 899.99 fF
-     - 810.57 fF
-     - 989.42 fF
-     - 0.050809
+     - 2.040 µm
+     - 869.56 fF
+     - 783.18 fF
+     - 955.95 fF
+     - 0.050808
    * -
      - c3
      - int1
      - 0.050809
      - 1
-     - 2.920 µm
-     - 899.99 fF
-     - 810.57 fF
-     - 989.42 fF
-     - 0.050809
+     - 2.040 µm
+     - 869.56 fF
+     - 783.18 fF
+     - 955.95 fF
+     - 0.050808
    * -
      - c4
      - int2
      - 0.086156
      - 1
-     - 21.025 µm
-     - 1526.06 fF
-     - 1374.18 fF
-     - 1677.95 fF
-     - 0.086153
-   * - 2 (scale 1.129)
+     - 19.535 µm
+     - 1474.54 fF
+     - 1327.79 fF
+     - 1621.29 fF
+     - 0.086157
+   * - 2 (scale 1.0931)
      - ci
      -
      -
-     - 37
-     - 6.320 µm
-     - 29.716 pF
-     - 26.758 pF
-     - 32.674 pF
+     - 36
+     - 2.040 µm
+     - 28.771 pF
+     - 25.907 pF
+     - 31.635 pF
      -
    * -
      - c1
      - int1
      - 0.045780
      - 1
-     - 16.235 µm
-     - 1360.43 fF
-     - 1225.07 fF
-     - 1495.79 fF
-     - 0.045781
+     - 14.985 µm
+     - 1317.20 fF
+     - 1186.15 fF
+     - 1448.25 fF
+     - 0.045782
    * -
      - c2
      - int3
      - 0.030286
      - 1
-     - 2.920 µm
-     - 899.99 fF
-     - 810.57 fF
-     - 989.42 fF
-     - 0.030286
-   * - 3 (scale 1.129)
+     - 2.090 µm
+     - 871.29 fF
+     - 784.73 fF
+     - 957.85 fF
+     - 0.030284
+   * - 3 (scale 1.0908)
      - ci
      -
      -
-     - 42
-     - 21.180 µm
-     - 34.216 pF
-     - 30.810 pF
-     - 37.622 pF
+     - 41
+     - 10.780 µm
+     - 33.059 pF
+     - 29.768 pF
+     - 36.350 pF
      -
    * -
      - c1
      - int2
      - 0.040243
      - 1
-     - 16.715 µm
-     - 1377.02 fF
-     - 1240.01 fF
-     - 1514.04 fF
-     - 0.040245
+     - 15.365 µm
+     - 1330.34 fF
+     - 1197.98 fF
+     - 1462.70 fF
+     - 0.040241
    * -
      - c2
      - int4
      - 0.026303
      - 1
-     - 2.920 µm
-     - 899.99 fF
-     - 810.57 fF
-     - 989.42 fF
+     - 2.040 µm
+     - 869.56 fF
+     - 783.18 fF
+     - 955.95 fF
      - 0.026303
    * - 4 (scale 1)
      - ci
@@ -321,12 +321,36 @@ An integrator's capacitors are scaled together, which leaves its charge equation
      - 876.53 fF
      - 0.050809
 
-The table gives one half. The other half is its mirror image, and both halves together hold 266.7 pF at typ. The branch capacitors are numbered as in the record's integrator branches, and the two int1 branches of integrator 1 (and the two int5 branches of integrator 5) are the delay-free and delayed halves of the damping capacitor.
+The table gives one half. The other half is its mirror image, and both halves together hold 260.7 pF at typ. The branch capacitors are numbered as in the record's integrator branches, and the two int1 branches of integrator 1 (and the two int5 branches of integrator 5) are the delay-free and delayed halves of the damping capacitor.
 
 Corners
 -------
 
-``tests/test_sizing.py`` holds every quantised ratio to the record's corrected ratio within the change that one 5 nm step of the branch's cell makes, (CJ·W + 2·CJSW)·5 nm over the integrating capacitor, at each corner's model. Its ``relative_ratio_errors`` on the record above gives the largest difference as 0.39 of a step at typ and 0.84 at wcs. At bcs three ratios miss: the int3 branch of integrator 2 (1.001 steps), the int4 branch of integrator 3 (1.028) and the int4 branch of integrator 5 (1.202). Their short cells (2.92 to 3.39 µm) carry the largest perimeter share, so when CJ falls by 10% and CJSW stays, they lose less than the units and their ratio rises. The case stays in the tests as a strict xfail. The effect on the filter is small, because the quantised edge moves by only +0.015% at bcs and −0.010% at wcs. Rounding a cell to the other neighbouring grid point does not mend it either. The best choice of rounding for each cell still leaves integrator 5's int4 branch 1.09 steps away at one corner.
+``tests/test_sizing.py`` holds every quantised ratio to the record's corrected ratio within the change that one 5 nm step of the branch's cell makes, (CJ·W + 2·CJSW)·5 nm over the integrating capacitor, at each corner's model. Its ``relative_ratio_errors`` on the record above gives the largest difference at typ as 0.46 of a step (the vin branch of integrator 1). At bcs and at wcs some ratios miss, and both cases stay in the tests as strict xfails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ratio that misses
+     - difference in steps
+   * - bcs
+     - integrator 1, vin branch
+     - 1.457
+   * - bcs
+     - integrator 1, both int1 branches
+     - 1.026
+   * - bcs
+     - integrator 3, int4 branch
+     - 1.046
+   * - bcs
+     - integrator 5, int4 branch
+     - 1.202
+   * - wcs
+     - integrator 2, int3 branch
+     - 1.284
+
+Every branch that misses has a short cell (2.04 to 3.39 µm), which carries the largest perimeter share. When CJ falls by 10% at bcs and CJSW stays, such a branch loses less than the units, and its ratio rises by 0.96 to 1.06 steps. At wcs it falls by 0.79 to 0.86 of a step. For a cell of about 2 µm the shift at bcs alone is more than one step, so the branches with a 2.04 µm cell miss there. For the others, the shift adds to the rounding of the cell's length at typ, up to half a step either way, and that rounding decides the corner at which they miss. The int3 branch of integrator 2, for example, is 0.44 of a step low at typ and 1.28 steps low at wcs. The effect on the filter is small, because the quantised edge moves by only +0.011% at bcs and −0.015% at wcs from the z-domain edge. Rounding a cell to the other neighbouring grid point does not mend it either. The best choice of rounding for each cell of an integrator, its integrating capacitor's included, still leaves a ratio more than one step away in integrators 1, 2, 3 and 5, the farthest being the vin branch of integrator 1 at 1.31 steps at wcs.
 
 Quantised design
 ----------------
@@ -340,19 +364,19 @@ The stage builds the z-domain network from the quantised ratios and solves it as
      - quantised
      - z-domain record
    * - edge (3.01 dB below DC), typ
-     - 1000.016 Hz
+     - 999.971 Hz
      - 1000.000 Hz
    * - edge at bcs and wcs capacitor models
-     - 1000.152 Hz, 999.905 Hz
+     - 1000.115 Hz, 999.853 Hz
      -
    * - loss at 2 kHz
-     - 30.079 dB
+     - 30.080 dB
      - 30.080 dB
    * - DC gain
-     - −6.020 dB, sign +1
+     - −6.019 dB, sign +1
      - −6.021 dB, sign +1
    * - 3σ of the untrimmed edge from mismatch
-     - 0.045%
+     - 0.046%
      -
 
 Unit count
@@ -371,21 +395,21 @@ The whole filter, with active and dummy units of both halves, must stay within 6
      - sites
    * - 1
      - 8 x 8
-     - 52
+     - 50
      - 10
-     - 38
+     - 40
      - 100
    * - 2
      - 9 x 10
-     - 78
+     - 76
      - 6
-     - 48
+     - 50
      - 132
    * - 3
      - 10 x 10
-     - 88
+     - 86
      - 6
-     - 50
+     - 52
      - 144
    * - 4
      - 8 x 8
@@ -401,16 +425,16 @@ The whole filter, with active and dummy units of both halves, must stay within 6
      - 90
    * - filter
      -
-     - 322
+     - 316
      - 30
-     - 214
+     - 220
      - 566
 
-566 sites are within the limit, with 34 to spare. The trim banks of step 4 are not counted yet. A design that needs more is still built, with the excess recorded in ``sizing.unit_count.excess`` and a failing flag. For example, a copy of ``designs/lpf5.toml`` with ``clock.period = 2e-6`` (500 kHz) needs 2185 units, and at the same commit ``goplas design`` and ``goplas check`` on it both print this line.
+The 566 sites are 346 active ones (316 units and 30 fractional cells) and an estimated 220 dummies, within the limit with 34 to spare. The trim banks of step 4 are not counted yet. A design that needs more is still built, with the excess recorded in ``sizing.unit_count.excess`` and a failing flag. For example, a copy of ``designs/lpf5.toml`` with ``clock.period = 2e-6`` (500 kHz) needs 2042 units, and at the same commit ``goplas design`` and ``goplas check`` on it both print this line.
 
 .. code-block:: text
 
-   goplas: miss: sizing.unit_count.total = 2185 units (active and dummy units of the whole filter, dummies estimated, 1585 over the limit), limit at most 600 units; key clock.period
+   goplas: miss: sizing.unit_count.total = 2042 units (active and dummy units of the whole filter, dummies estimated, 1442 over the limit), limit at most 600 units; key clock.period
 
 Array input
 -----------
