@@ -11,7 +11,7 @@ import pytest
 from goplas import cli
 from goplas.layout import array_report, cmim_model, integrator_array, mim
 from goplas.layout.integrator_array import HALVES, Part, Unit
-from goplas.spice import spice_number
+from goplas.spice import SpiceError, spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
 PROVISIONAL = ROOT / "tests" / "cases" / "arrays_provisional.json"
@@ -253,7 +253,7 @@ def test_drawn_array_with_a_trunk_cut_off_fails_its_check(tmp_path):
 # Netlists the generator refuses
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(SpiceError, match=r"lpf5_caps9\.spice: no such netlist"):
         integrator_array.read_netlist(tmp_path / "lpf5_caps9.spice")
 
 
@@ -273,13 +273,13 @@ def test_cli_writes_a_good_array(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("line, match", [
-    ("CCX shp a1p cap_cmim w=15.0e-6 l=", r"line \d+: CCX: unreadable parameter"),
-    ("CCX shp a1p cap_cmim w=fifteen l=15.0e-6", r"line \d+: CCX: unreadable parameter"),
-    ("CCX shp cap_cmim w=15.0e-6 l=15.0e-6", "CCX: cap_cmim needs two terminals"),
-    ("CCX shp a1p nokit_cmim w=15.0e-6 l=15.0e-6", "CCX: model nokit_cmim is not the kit's cap_cmim"),
-    ("RX shp a1p 1k", "RX: not a cap_cmim unit"),
-    ("CCX shp a1p cap_cmim w=15.0e-6 l=15.0e-6 m=2", "CCX: m=2, every unit must be its own instance"),
-    ("CCX shp a1p cap_cmim w=15.0e-6 l=15.0e-6 m=1.5", "CCX: m must be a whole number"),
+    ("CCX shp a1p cap_cmim w=15.0e-6 l=", r"\.spice:\d+: CCX: cannot read parameter 'l='"),
+    ("CCX shp a1p cap_cmim w=fifteen l=15.0e-6", r"\.spice:\d+: CCX: w=fifteen is no number"),
+    ("CCX shp cap_cmim w=15.0e-6 l=15.0e-6", r"\.spice:\d+: CCX: 1 nets, cap_cmim takes 2"),
+    ("CCX shp a1p nokit_cmim w=15.0e-6 l=15.0e-6", r"\.spice:\d+: CCX: model nokit_cmim, only cap_cmim units"),
+    ("RX shp a1p 1k", r"\.spice:\d+: RX: model 1k, only cap_cmim units"),
+    ("CCX shp a1p cap_cmim w=15.0e-6 l=15.0e-6 m=2", r"\.spice:\d+: CCX: m=2, every unit must be its own instance"),
+    ("CCX shp a1p cap_cmim w=15.0e-6 l=15.0e-6 m=1.5", r"\.spice:\d+: CCX: m=1.5 is not a whole number"),
 ])
 def test_garbled_or_foreign_line_fails_naming_line_and_device(tmp_path, line, match):
     with pytest.raises(ValueError, match=match):
@@ -293,7 +293,7 @@ def test_garbled_or_foreign_line_fails_naming_line_and_device(tmp_path, line, ma
     (("CC0PF vgp outp cap_cmim w=15.0e-6 l=6.0e-6", "CC0PF vgp outp cap_cmim w=15.0e-6 l=15.005e-6"),
      "CC0PF: fractional cell of l=15005 nm is longer than the 15000 nm unit"),
     (("CC1PF shp a1p cap_cmim w=15.0e-6 l=2.5e-6", f"CC1PF shp a1p cap_cmim w=15.0e-6 l={mim.LEAST_SIDE - 5}e-9"),
-     f"CC1PF: fractional cell of l={mim.LEAST_SIDE - 5} nm is shorter than"),
+     f"CC1PF: l={(mim.LEAST_SIDE - 5) / 1000:g} um is outside {mim.LEAST_SIDE / 1000:g} to"),
 ])
 def test_units_of_unequal_size_and_bad_fractions_fail(tmp_path, replace, match):
     text = netlist(SMALL)
@@ -633,8 +633,8 @@ def test_coupling_of_an_unknown_net_fails(net):
 
 
 @pytest.mark.parametrize("text, match", [
-    ("Cw0 a1p outp\n", "without two nets and a value"),
-    ("Cw0 a1p outp lots\n", "unreadable value"),
+    ("Cw0 a1p outp\n", r"lpf5_caps9\.spice:2: Cw0: capacitor without two nets and a value"),
+    ("Cw0 a1p outp lots\n", r"lpf5_caps9\.spice:2: Cw0: unreadable value"),
     ("X1 vgp outp cap_cmim w=15u l=15u\n", "no wiring capacitance"),
 ])
 def test_garbled_extracted_netlist_fails(tmp_path, text, match):
@@ -642,6 +642,24 @@ def test_garbled_extracted_netlist_fails(tmp_path, text, match):
     path.write_text(".subckt lpf5_caps9 vgp outp\n" + text + ".ends\n")
     with pytest.raises(ValueError, match=match):
         array_report.couplings(path)
+
+
+def test_unit_without_a_length_fails(tmp_path):
+    path = tmp_path / "lpf5_caps9.spice"
+    path.write_text(".subckt lpf5_caps9 vgp outp\nX1 vgp outp cap_cmim w=15u\n.ends\n")
+    with pytest.raises(SpiceError, match=r"lpf5_caps9\.spice:2: X1: cap_cmim without a readable w and l"):
+        array_report.capacitors(path)
+
+
+@pytest.mark.parametrize("content, match", [(None, "no such netlist"), (b"", "empty netlist"),
+                                            (b"Cw0 vgp outp 1f\xff\n", "not UTF-8")])
+def test_missing_or_unreadable_extracted_netlist_fails(tmp_path, content, match):
+    path = tmp_path / "lpf5_caps9.spice"
+    if content is not None:
+        path.write_bytes(content)
+    for read in (array_report.couplings, array_report.capacitors):
+        with pytest.raises(SpiceError, match=match):
+            read(path)
 
 
 def test_couplings_add_parallel_capacitors(tmp_path):

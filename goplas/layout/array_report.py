@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from goplas.layout import cmim_model, integrator_array
-from goplas.spice import joined_lines, spice_number
+from goplas.spice import SpiceError, joined_lines, read_netlist_text, spice_number
 
 SUBSTRATE = "untied_substrate"
 
@@ -82,10 +82,15 @@ def effect(first, second):
     return "signal", f"unswitched path from {driven} into the virtual ground"
 
 
+def netlist_lines(path):
+    path = Path(path)
+    return joined_lines(read_netlist_text(path), path)
+
+
 def capacitors(path, corner="typ"):
     """{(top, bottom): farads} of the cap_cmim devices of an extracted netlist, at a capacitor corner."""
     found = {}
-    for number, line in joined_lines(Path(path).read_text()):
+    for number, line in netlist_lines(path):
         words = line.split()
         if "cap_cmim" not in words:
             continue
@@ -93,7 +98,7 @@ def capacitors(path, corner="typ"):
             params = dict(word.split("=", 1) for word in words[4:])
             w, l = (round(spice_number(params[key]) * 1e9) for key in ("w", "l"))
         except (KeyError, ValueError):
-            raise ValueError(f"{path}: line {number}: {words[0]}: cap_cmim without a readable w and l") from None
+            raise SpiceError(f"{path}:{number}: {words[0]}: cap_cmim without a readable w and l") from None
         key = (words[1], words[2])
         found[key] = found.get(key, 0.0) + cmim_model.value(w, l, corner)
     return found
@@ -102,16 +107,16 @@ def capacitors(path, corner="typ"):
 def couplings(path):
     """{(net, net): farads} of every capacitor between two nets of an extracted netlist, cap_cmim devices left out."""
     found = {}
-    for number, line in joined_lines(Path(path).read_text()):
+    for number, line in netlist_lines(path):
         words = line.split()
         if words[0][0] not in "Cc" or "cap_cmim" in words:
             continue
         if len(words) < 4:
-            raise ValueError(f"{path}: line {number}: {words[0]}: capacitor without two nets and a value")
+            raise SpiceError(f"{path}:{number}: {words[0]}: capacitor without two nets and a value")
         try:
             value = spice_number(words[3])
         except ValueError:
-            raise ValueError(f"{path}: line {number}: {words[0]}: unreadable value {words[3]!r}") from None
+            raise SpiceError(f"{path}:{number}: {words[0]}: unreadable value {words[3]!r}") from None
         key = tuple(sorted(words[1:3]))
         found[key] = found.get(key, 0.0) + value
     if not found:

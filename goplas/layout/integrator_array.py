@@ -17,6 +17,7 @@ from goplas.layout.cmim_array import (BOUNDARY, LEAD, M5_SPACE_WIDE, METAL4_PIN,
                                       TM1_CLEAR_MIM, TOPMETAL1_PIN, TRACK, TRUNK, TRUNK_GAP, assign_sides,
                                       column_gap, draw_dummy_tie, draw_ring, label, read_devices, ring_direction,
                                       row_gap, span, track_centres)
+from goplas.spice import SpiceError
 
 HALVES = ("p", "n")
 
@@ -72,7 +73,7 @@ def read_netlist(path, cell=None):
 
     for device in devices:
         if device.multiplier != 1:
-            raise ValueError(f"{path}: line {device.line}: {device.name}: m={device.multiplier:g}, "
+            raise SpiceError(f"{path}:{device.line}: {device.name}: m={device.multiplier:g}, "
                              f"every unit must be its own instance")
     dummies = [device for device in devices if device.top == device.bottom]
     if not dummies:
@@ -82,7 +83,7 @@ def read_netlist(path, cell=None):
 
     wholes, fractions, dummy_nets = {}, {}, set()
     for device in devices:
-        where = f"{path}: line {device.line}: {device.name}"
+        where = f"{path}:{device.line}: {device.name}"
         try:
             mim.check_grid(device.w, device.l)
         except ValueError as error:
@@ -105,9 +106,6 @@ def read_netlist(path, cell=None):
             wholes[key] = wholes.get(key, 0) + 1
         elif key in fractions:
             raise ValueError(f"{where}: a second fractional cell between {device.top} and {device.bottom}")
-        elif device.l < mim.LEAST_SIDE:
-            raise ValueError(f"{where}: fractional cell of l={device.l} nm is shorter than the {mim.LEAST_SIDE} nm "
-                             f"that one row of Vmim under a TM1.a top plate needs")
         else:
             fractions[key] = device.l
 
