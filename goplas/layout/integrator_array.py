@@ -31,6 +31,11 @@ M4_TRUNK_GAP = 1000
 # Channel width beyond the exact fit, so that tracks spread on the grid keep their spaces
 CHANNEL_SLACK = 2 * mim.GRID
 
+# A unit count that fills no core rectangle (41 is prime) leaves core sites to dummies. Their
+# bottom plates run on Metal5 lanes of this net to the ring, like a capacitor's to its trunk.
+DUMMY_NET = "vss"
+MAX_CORE_DUMMY_ORBITS = 3
+
 
 # Netlist reading
 
@@ -150,9 +155,10 @@ class NoFit(Exception):
 class Plan:
     """Placement of one half and its routing sides; the other half is its mirror image.
 
-    core maps (column, row) of the core to a part index. column maps a row to
-    (part index, "unit" or "fraction") in the column on the centre line, and
-    its rows that are missing hold dummies.
+    core maps (column, row) of the core to a part index, and core_dummies holds
+    the core sites left to dummies. column maps a row to (part index, "unit" or
+    "fraction") in the column on the centre line, and its rows that are missing
+    hold dummies.
     """
 
     parts: tuple
@@ -161,6 +167,7 @@ class Plan:
     core: dict
     column: dict
     has_column: bool
+    core_dummies: frozenset = frozenset()
     row_sides: list = field(default_factory=list)
     row_channels: list = field(default_factory=list)
     column_sides: list = field(default_factory=list)
@@ -185,7 +192,7 @@ class Plan:
 
     @property
     def dummies(self):
-        return self.ring + 2 * self.column_dummies
+        return self.ring + 2 * self.column_dummies + 2 * len(self.core_dummies)
 
     @property
     def upper(self):
@@ -207,11 +214,13 @@ def orbits_of(columns, rows):
     return orbits
 
 
-def _arrange_core(parts, columns, rows, core_singles, branches=3):
-    """Core placements, nearest the centre first, each as (core, row_nets).
+def _arrange_core(parts, columns, rows, core_singles, spare=0, branches=3):
+    """Core placements, nearest the centre first, each as (core, dummies, row_nets).
 
-    Each core row holds at most one net besides the largest part's. Every
-    piece tries the first few orbits that fit, so a few alternatives come out.
+    Each core row holds at most one net besides the largest part's, and a row
+    with a core dummy counts DUMMY_NET as that net. The spare core sites, an even
+    count, go to dummies in the orbits farthest from the centre. Every piece
+    tries the first few orbits that fit, so a few alternatives come out.
     """
     background = parts[0].bottom
     orbits = orbits_of(columns, rows)
@@ -230,11 +239,13 @@ def _arrange_core(parts, columns, rows, core_singles, branches=3):
     for index in sorted((index for index in wanted if index != 0), key=lambda index: (wanted[index], index)):
         pieces += [("orbit", index, index)] * (wanted[index] // 2)
 
-    def row_nets_of(core):
+    def row_nets_of(core, dummies=()):
         nets = [set() for _ in range(rows)]
         for site, part in core.items():
             if parts[part].bottom != background:
                 nets[site[1]].add(parts[part].bottom)
+        for site in dummies:
+            nets[site[1]].add(DUMMY_NET)
         return nets
 
     def fits(core, placed):
@@ -249,12 +260,19 @@ def _arrange_core(parts, columns, rows, core_singles, branches=3):
 
     def extend(core, free, pieces):
         if not pieces:
+            pairs = [orbit for orbit in free if len(orbit) == 2]
+            left = set(itertools.chain(*pairs[len(pairs) - spare // 2:])) if spare else set()
+            if len(left) != spare:
+                return
             filled = dict(core)
             for orbit in free:
                 for site in orbit:
-                    filled[site] = 0
-            if sum(1 for part in filled.values() if part == 0) == parts[0].units:
-                yield filled, row_nets_of(filled)
+                    if site not in left:
+                        filled[site] = 0
+            nets = row_nets_of(filled, left)
+            if (sum(1 for part in filled.values() if part == 0) == parts[0].units
+                    and all(len(present) <= 1 for present in nets)):
+                yield filled, frozenset(left), nets
             return
         kind, first, second = pieces[0]
         tried = 0
@@ -310,6 +328,8 @@ def _lines(plan):
         column_lines[column].add(parts[part].top)
     for row, (part, _) in plan.column.items():
         row_lines[row].add(parts[part].bottom)
+    for _, row in plan.core_dummies:
+        row_lines[row].add(DUMMY_NET)
     return row_lines, column_lines
 
 
@@ -350,15 +370,18 @@ def _route(plan):
     return plan
 
 
-def _candidates(parts):
-    """Every placement that the search tries: core shapes, which single units the core takes, and their sites."""
+def _candidates(parts, spare=0):
+    """Every placement that the search tries: core shapes, which single units the core takes, and their sites.
+
+    spare, an even count, is the number of core sites left to dummies.
+    """
     symmetric = [index for index, part in enumerate(parts) if part.units >= 2]
     singles = [index for index, part in enumerate(parts) if part.units == 1]
     odd = [index for index in symmetric if parts[index].units % 2]
     fixed = sum(parts[index].units for index in symmetric)
     fractional = [(index, "fraction") for index, part in enumerate(parts) if part.fraction]
     for count in range(len(singles) + 1):
-        sites = fixed + count
+        sites = fixed + count + spare
         for columns in range(1, sites + 1):
             rows = sites // columns
             if sites % columns or max(columns, rows) > 4 * min(columns, rows):
@@ -371,9 +394,9 @@ def _candidates(parts):
                 if len(cells) > rows:
                     continue
                 for order in sorted(set(itertools.permutations(chosen))):
-                    for core, row_nets in _arrange_core(parts, columns, rows, order):
+                    for core, dummies, row_nets in _arrange_core(parts, columns, rows, order, spare):
                         for column in _arrange_column(parts, rows, cells, row_nets) if cells else [{}]:
-                            yield Plan(parts, columns, rows, core, column, bool(cells))
+                            yield Plan(parts, columns, rows, core, column, bool(cells), dummies)
 
 
 def _cost(plan, w, l, lanes=None):
@@ -404,20 +427,23 @@ def plan_array(parts, w, l):
         names = " and ".join(f"{part.top}/{part.bottom}" for part in odd)
         raise ValueError(f"capacitors {names} have odd unit counts of 3 or more, only one can take the centre site")
 
-    best = None
-    for plan in _candidates(parts):
-        if best is not None and _cost(plan, w, l, lanes=1) >= best[0]:
-            continue
-        try:
-            _route(plan)
-        except NoFit:
-            continue
-        cost = _cost(plan, w, l)
-        if best is None or cost < best[0]:
-            best = (cost, plan)
-    if best is None:
-        raise ValueError("no placement fits: each row of a half takes at most two bottom-plate nets")
-    return best[1]
+    # Core dummies only where no core of the units alone fits, fewest first
+    for spare in range(0, 2 * MAX_CORE_DUMMY_ORBITS + 1, 2):
+        best = None
+        for plan in _candidates(parts, spare):
+            if best is not None and _cost(plan, w, l, lanes=1) >= best[0]:
+                continue
+            try:
+                _route(plan)
+            except NoFit:
+                continue
+            cost = _cost(plan, w, l)
+            if best is None or cost < best[0]:
+                best = (cost, plan)
+        if best is not None:
+            return best[1]
+    raise ValueError(f"no placement fits with up to {2 * MAX_CORE_DUMMY_ORBITS} core dummies: no core of at most "
+                     f"4:1 holds the units, or a row of a half would take more than two bottom-plate nets")
 
 
 # Geometry
@@ -622,6 +648,23 @@ def build(spec, plan=None):
             both(mim.TOPMETAL1, db.Box(left, reach[0], right, reach[1]))
         tm1_reach.setdefault((lane, net_top), []).append(reach)
 
+    # Core dummies: both plates down or up to a lane of the dummy net, the top plate through a TopVia1 on it
+    for column, row in sorted(plan.core_dummies):
+        capacitor = geometry.mim(1 + column, 1 + row)
+        centre = _centre(capacitor)
+        side = plan.row_sides[row][DUMMY_NET]
+        channel = row + (side > 0)
+        y = lane_y[channel, DUMMY_NET]
+        low, high = span(centre.y, y)
+        both(mim.METAL5, db.Box(centre.x - LEAD // 2, low, centre.x + LEAD // 2, high))
+        low, high = (y - LEAD // 2, centre.y) if side < 0 else (centre.y, y + LEAD // 2)
+        both(mim.TOPMETAL1, db.Box(centre.x - LEAD // 2, low, centre.x + LEAD // 2, high))
+        half = mim.TOPVIA1_SIZE // 2
+        via = db.Box(centre.x - half, y - half, centre.x + half, y + half)
+        mim.draw_topvia1(top, via)
+        mim.draw_topvia1(top, geometry.mirror(via))
+        m5_reach.setdefault((channel, DUMMY_NET), []).append(centre.x + LEAD // 2)
+
     # Dummy ring
     outline = geometry.plate(0, 0) + geometry.plate(columns - 1, rows - 1)
     for column, row in dummies:
@@ -687,6 +730,18 @@ def build(spec, plan=None):
             mim.draw_via4(top, via)
             mim.draw_via4(top, geometry.mirror(via))
         ports += [(net + "p", METAL4_PIN, trunk), (net + "n", METAL4_PIN, geometry.mirror(trunk))]
+
+    # Lanes of the dummy net end on the Metal4 ring
+    ring_inside = outline.left - RING_M4[0]
+    for (channel, name), ends in m5_reach.items():
+        if name != DUMMY_NET:
+            continue
+        y = lane_y[channel, name]
+        both(mim.METAL5, db.Box(ring_outside, y - TRACK // 2, max(ends), y + TRACK // 2))
+        via = db.Box(ring_outside + mim.METAL_ENDCAP_VIA4, y - TRACK // 2 + mim.METAL_ENDCAP_VIA4,
+                     ring_inside - mim.METAL_ENDCAP_VIA4, y + TRACK // 2 - mim.METAL_ENDCAP_VIA4)
+        mim.draw_via4(top, via)
+        mim.draw_via4(top, geometry.mirror(via))
     ports.append((spec.dummy_net, METAL4_PIN, ring_corner))
 
     for name, layer, box in ports:
