@@ -6,8 +6,8 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 ARRAYS = lpf5_caps1 lpf5_caps2 lpf5_caps3 lpf5_caps4 lpf5_caps5
 CELLS = ota $(ARRAYS)
 RECORD = build/lpf5/design.json
-# Integrator arrays: their description, until the sizing stage writes it into the record
-ARRAY_DESCRIPTION = tests/cases/arrays_provisional.json
+# Integrator arrays: the sizing stage writes their description into the record (sizing.arrays)
+ARRAY_DESCRIPTION = $(RECORD)
 
 NETLISTS = $(CELLS:%=build/spice/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)

@@ -88,7 +88,7 @@ def schematic(array, command, dummies):
     for capacitor in capacitors:
         fraction = f" and one cell of l={capacitor['fraction_l_nm'] / 1000:g} um" if capacitor["fraction_l_nm"] else ""
         source = f" from {capacitor['source']}" if capacitor.get("source") else ""
-        lines.append(f"T {{{capacitor['name']}: {capacitor['role']}{source}, {capacitor['units']} units{fraction}, "
+        lines.append(f"T {{{capacitor['name']}: {capacitor['role']}{source}, {capacitor['units']} unit{'s' if capacitor['units'] != 1 else ''}{fraction}, "
                      f"top {capacitor['top']}, bottom {capacitor['bottom']}}} -300 {text_y} 0 0 0.2 0.2 {{}}")
         text_y += 20
     lines.append(f"T {{Dummies: {dummies} units, both plates on vss}} -300 {text_y} 0 0 0.2 0.2 {{}}")

@@ -9,7 +9,6 @@ import argparse
 import cmath
 import dataclasses
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -17,8 +16,10 @@ from pathlib import Path
 import numpy as np
 
 from goplas.charge_equations import Analysis, ZdomainError, dc_gain, loss_db, loss_frequency
+from goplas.cmim_model import CORNERS, UNIT_MODEL, kit_model, kit_models
 from goplas.ideal_switch import Clock, ideal_switch_run
 from goplas.integrators import HALF_POWER_DB
+from goplas.layout.rules import GRID
 from goplas.netlist_reader import GROUND, Capacitor, Switch
 from goplas.record import read_record
 from goplas.record_network import network_from_integrators
@@ -26,15 +27,12 @@ from goplas.spec import load_spec
 from goplas.spice import SpiceError, joined_lines, nanometres, read_netlist_text, spice_number
 from goplas.zdomain import ATTENUATION_HZ, target_of
 
-CORNERS = ("typ", "bcs", "wcs")
-MODELS = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "models"
-UNIT_MODEL = "cap_cmim"
 
 # Nets of an array that are ground in the z-domain (signoff ties untied_substrate to 0)
 GROUND_NETS = ("vss", "untied_substrate", "0", "gnd")
 
 # Grid of the fractional cell's length
-GRID_NM = 5
+GRID_NM = GRID
 
 # edge_untrimmed row: 980 to 1020 Hz around the 1 kHz target
 UNTRIMMED_WINDOW = 0.02
@@ -54,93 +52,6 @@ SUBSTRATE_TIE = {"untied_substrate", "0"}
 
 class ExtractedError(ZdomainError):
     """An extracted array, a kit model or an array description the analysis can't use."""
-
-
-# Kit model of cap_cmim
-@dataclasses.dataclass(frozen=True)
-class CapacitorModel:
-    """cap_cmim at one corner: CJ in F/um2 and CJSW in F/um, since the kit passes w and l in um."""
-    corner: str
-    area: float
-    perimeter: float
-
-    def value(self, w_um, l_um):
-        return self.area * w_um * l_um + 2 * self.perimeter * (w_um + l_um)
-
-    def length_step(self, w_um, step_um=GRID_NM / 1000):
-        """Change of value when a cell of width w grows by step in length."""
-        return (self.area * w_um + 2 * self.perimeter) * step_um
-
-
-def models_folder(pdk_root=None):
-    root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
-    if not root:
-        raise ExtractedError("PDK_ROOT is not set; the cap_cmim values come from the kit's cornerCAP.lib "
-                             "and capacitors_mod.lib")
-    folder = Path(root) / MODELS
-    if not folder.is_dir():
-        raise ExtractedError(f"{folder}: no such folder; PDK_ROOT={root} must hold ihp-sg13g2")
-    return folder
-
-
-def kit_text(path):
-    try:
-        return path.read_text()
-    except OSError as error:
-        raise ExtractedError(f"{path}: can't read the kit's model file ({error.strerror})") from None
-
-
-def product(text, where):
-    """A .param value written as a product of numbers (0.9*1.5E-15)."""
-    value = 1.0
-    for factor in text.split("*"):
-        try:
-            value *= spice_number(factor)
-        except ValueError:
-            raise ExtractedError(f"{where}: can't read {text!r} as a product of numbers") from None
-    return value
-
-
-def kit_model(corner, pdk_root=None):
-    """cap_cmim at corner typ, bcs or wcs, read from the kit's cornerCAP.lib and capacitors_mod.lib."""
-    if corner not in CORNERS:
-        raise ExtractedError(f"capacitor corner {corner!r}, expected one of {', '.join(CORNERS)}")
-    folder = models_folder(pdk_root)
-
-    path = folder / "cornerCAP.lib"
-    text = kit_text(path)
-    block = re.search(rf"^\.lib\s+cap_{corner}\s*$(.*?)^\.endl\s+cap_{corner}\b", text, re.I | re.M | re.S)
-    if not block:
-        raise ExtractedError(f"{path}: no .LIB cap_{corner} section")
-    found = re.search(r"^\.param\s+cap_carea\s*=\s*(\S+)\s*$", block.group(1), re.I | re.M)
-    if not found:
-        raise ExtractedError(f"{path}: section cap_{corner} sets no cap_carea")
-    area = product(found.group(1), f"{path}: cap_{corner} cap_carea")
-
-    path = folder / "capacitors_mod.lib"
-    text = kit_text(path)
-    found = re.search(r"^\.model\s+cmim_core\s+c\s*\(([^)]*)\)", text, re.I | re.M)
-    if not found:
-        raise ExtractedError(f"{path}: no .model cmim_core")
-    fields = dict(re.findall(r"(\w+)\s*=\s*(\S+)", found.group(1)))
-    fields = {key.lower(): value for key, value in fields.items()}
-    if fields.get("cj", "").lower() != "cap_carea":
-        raise ExtractedError(f"{path}: cmim_core has CJ={fields.get('cj')!r}, expected cap_carea")
-    if "cjsw" not in fields:
-        raise ExtractedError(f"{path}: cmim_core sets no CJSW")
-    perimeter = product(fields["cjsw"], f"{path}: cmim_core CJSW")
-
-    # The value formula holds only while the subcircuit passes w and l in um to cmim_core
-    found = re.search(rf"^\.subckt\s+{UNIT_MODEL}\b(.*?)^\.ends", text, re.I | re.M | re.S)
-    if not found:
-        raise ExtractedError(f"{path}: no .subckt {UNIT_MODEL}")
-    body = found.group(1).lower().replace(" ", "")
-    if ".paramsf=1e-6" not in body or "cmim_corel=l/sfw=w/sf" not in body:
-        raise ExtractedError(f"{path}: {UNIT_MODEL} no longer passes l/sf and w/sf with sf=1E-6 to cmim_core")
-    for name, value in (("cap_carea", area), ("CJSW", perimeter)):
-        if not (math.isfinite(value) and value > 0):
-            raise ExtractedError(f"{path}: {name} = {value!r}, expected a positive number")
-    return CapacitorModel(corner, area, perimeter)
 
 
 # Extracted netlists
@@ -692,7 +603,7 @@ def drawn_ratio_misses(rows):
 
 
 def corner_models(pdk_root=None):
-    return {corner: kit_model(corner, pdk_root) for corner in CORNERS}
+    return kit_models(pdk_root)
 
 
 # Command

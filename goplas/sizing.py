@@ -3,25 +3,18 @@
 import copy
 import math
 
+from goplas import cmim_model
 from goplas.charge_equations import Analysis, ZdomainError, dc_gain, loss_db, loss_frequency
+from goplas.cmim_model import CORNERS, MISMATCH, TNOM_C
 from goplas.integrators import clock_frequency
 from goplas.ladder import values_of
-from goplas.layout.mim import MAX_SIDE, MIM_AREA_MAX, MIN_SIDE
-from goplas.layout.rules import GRID
+from goplas.layout.rules import GRID, MIM_AREA_MAX, MIM_MAX_SIDE, MIM_MIN_SIDE
 from goplas.record_network import network_from_integrators
 
 
 class SizingError(ValueError):
     """A record the sizing stage can't size."""
 
-
-# cap_cmim of the kit's ngspice models (cmim_core, cornerCAP), lengths in um
-AREA_CAPACITANCE = 1.5e-15            # F/um2, cap_carea at typ
-PERIMETER_CAPACITANCE = 40e-18        # F/um, CJSW
-CORNER_FACTORS = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
-CORNERS = tuple(CORNER_FACTORS)
-TC1, TC2, TNOM_C = 3.6e-6, 2e-9, 27.0
-MISMATCH = 0.01                       # sigma of one instance times the square root of its area in um2
 
 # cornerCAP scales cap_carea only. CJSW is a plain 40E-18 in the cmim_core card, which acts per um
 # because cap_cmim passes w and l in um, and it is the same at every corner. A short cell's share
@@ -53,8 +46,8 @@ UNIT_LIMIT = 600
 ATTENUATION_HZ = 2000.0
 
 # Unit sides in whole micrometres, from the least drawable side to the largest square that MIM.g allows
-LEAST_SIDE_UM = math.ceil(MIN_SIDE / 1000)
-LARGEST_SIDE_UM = math.floor(min(MAX_SIDE / 1000, math.sqrt(MIM_AREA_MAX / 1e6)))
+LEAST_SIDE_UM = math.ceil(MIM_MIN_SIDE / 1000)
+LARGEST_SIDE_UM = math.floor(min(MIM_MAX_SIDE / 1000, math.sqrt(MIM_AREA_MAX / 1e6)))
 
 # Scale search
 SCALE_STEPS = 100_000
@@ -70,34 +63,35 @@ DUMMY_RULE = ("estimate: each array holds both halves, its core is the smallest 
 
 
 # Kit capacitor model
+def model(corner="typ"):
+    try:
+        return cmim_model.nominal(corner)
+    except cmim_model.ModelError as error:
+        raise SizingError(str(error)) from None
+
+
 def capacitance(w_um, l_um, corner="typ", temperature_c=TNOM_C):
     """Value of one cap_cmim of MIM sides w and l in um at a capacitor corner, in F."""
-    if corner not in CORNER_FACTORS:
-        raise SizingError(f"capacitor corner {corner!r}: expected one of {', '.join(CORNERS)}")
-    rise = temperature_c - TNOM_C
-    value = CORNER_FACTORS[corner] * AREA_CAPACITANCE * w_um * l_um + PERIMETER_CAPACITANCE * 2 * (w_um + l_um)
-    return value * (1 + TC1 * rise + TC2 * rise * rise)
+    return model(corner).value(w_um, l_um, temperature_c)
 
 
 def square_side(value_f, corner="typ", temperature_c=TNOM_C):
     """Side in um of the square cap_cmim of value_f, unrounded."""
-    temperature = 1 + TC1 * (temperature_c - TNOM_C) + TC2 * (temperature_c - TNOM_C) ** 2
-    area = CORNER_FACTORS[corner] * AREA_CAPACITANCE * temperature
-    perimeter = 4 * PERIMETER_CAPACITANCE * temperature
+    chosen = model(corner)
+    temperature = chosen.temperature_factor(temperature_c)
+    area = chosen.area * temperature
+    perimeter = 4 * chosen.perimeter * temperature
     return (-perimeter + math.sqrt(perimeter ** 2 + 4 * area * value_f)) / (2 * area)
 
 
 def cell_length_nm(fraction, side_um):
     """Length on the grid of the cell of the unit's width that holds fraction of a unit at typ."""
-    unit = capacitance(side_um, side_um)
-    length_um = ((fraction * unit - 2 * PERIMETER_CAPACITANCE * side_um)
-                 / (AREA_CAPACITANCE * side_um + 2 * PERIMETER_CAPACITANCE))
-    return GRID * round(length_um * 1000 / GRID)
+    return GRID * round(model().fraction_length(fraction, side_um, side_um) * 1000 / GRID)
 
 
 def length_step_capacitance(side_um, corner="typ"):
     """Capacitance of one grid step of a cell's length, in F."""
-    return (CORNER_FACTORS[corner] * AREA_CAPACITANCE * side_um + 2 * PERIMETER_CAPACITANCE) * GRID / 1000
+    return model(corner).length_step(side_um)
 
 
 # Record inputs
@@ -248,7 +242,7 @@ def fraction_limits(side_um):
     """Largest fraction that rounds to no cell, and least fraction whose cell is drawable."""
     unit = capacitance(side_um, side_um)
     return (0.5 * length_step_capacitance(side_um) / unit,
-            capacitance(side_um, MIN_SIDE / 1000) / unit)
+            capacitance(side_um, MIM_MIN_SIDE / 1000) / unit)
 
 
 def least_scale(multipliers, start, side_um):
@@ -281,8 +275,8 @@ def decompose(value, side_um):
     if fraction >= 1 - zero:
         return whole + 1, 0
     length = cell_length_nm(fraction, side_um)
-    if length < MIN_SIDE:
-        raise SizingError(f"a fraction of {fraction:.5f} needs a cell {length} nm long, below {MIN_SIDE} nm")
+    if length < MIM_MIN_SIDE:
+        raise SizingError(f"a fraction of {fraction:.5f} needs a cell {length} nm long, below {MIM_MIN_SIDE} nm")
     return whole, length
 
 
@@ -495,13 +489,13 @@ def sizing_stage(record, spec):
     sizing = {
         "model": {
             "device": "cap_cmim",
-            "area_f_per_um2": {corner: CORNER_FACTORS[corner] * AREA_CAPACITANCE for corner in CORNERS},
-            "perimeter_f_per_um": PERIMETER_CAPACITANCE,
+            "area_f_per_um2": {corner: model(corner).area for corner in CORNERS},
+            "perimeter_f_per_um": model().perimeter,
             "perimeter_scales_with_corner": False,
             "note": PERIMETER_NOTE,
-            "tc1": TC1, "tc2": TC2, "tnom_c": TNOM_C,
+            "tc1": model().tc1, "tc2": model().tc2, "tnom_c": model().tnom_c,
             "mismatch": MISMATCH,
-            "grid_nm": GRID, "least_length_nm": MIN_SIDE,
+            "grid_nm": GRID, "least_length_nm": MIM_MIN_SIDE,
             "sides_um": [LEAST_SIDE_UM, LARGEST_SIDE_UM],
         },
         "noise": {

@@ -3,9 +3,11 @@ from pathlib import Path
 
 import pytest
 
-from goplas.extracted_network import (CORNERS, ExtractedError, array_descriptions, butterworth_comparison,
-                                      drawn_ratio_misses, drawn_ratio_rows, dropped_unit_figure, extracted_network,
-                                      figures, kit_model, load_netlists, ngspice_comparison)
+from goplas.cmim_model import kit_model
+from goplas.extracted_network import (CORNERS, ExtractedError, array_descriptions, array_elements,
+                                      butterworth_comparison, drawn_ratio_misses, drawn_ratio_rows,
+                                      dropped_unit_figure, extracted_network, figures, load_netlists,
+                                      ngspice_comparison)
 from goplas.record import read_record
 from goplas.spec import load_spec
 
@@ -47,6 +49,49 @@ def test_drawn_ratios_at_every_corner(arrays):
     assert len(rows) == 2 * len(CORNERS) * sum(len(item["capacitors"]) for item in descriptions)
     missed = [(row["corner"], row["cell"], row["capacitor"], row["half"]) for row in drawn_ratio_misses(rows)]
     assert not missed
+
+
+# Branch capacitors of lpf5's integrators, and the ratios that CJSW moves past one grid step at a corner.
+# cmim_core's CJSW is the same at every corner while cornerCAP scales the area term, so a short
+# fractional cell's share of a unit rises at bcs and falls at wcs.
+BRANCHES = {1: ("c1", "c2", "c3", "c4"), 2: ("c1", "c2"), 3: ("c1", "c2"), 4: ("c1", "c2"), 5: ("c1", "c2", "c3")}
+CJSW_MISSES = {
+    ("bcs", 1, "c1"): "the vin branch of integrator 1 (a 2830 nm cell) is 1.46 grid steps off at bcs",
+    ("bcs", 1, "c2"): "an int1 branch of integrator 1 (a 2040 nm cell) is 1.03 grid steps off at bcs",
+    ("bcs", 1, "c3"): "an int1 branch of integrator 1 (a 2040 nm cell) is 1.03 grid steps off at bcs",
+    ("bcs", 3, "c2"): "the int4 branch of integrator 3 (a 2040 nm cell) is 1.05 grid steps off at bcs",
+    ("bcs", 5, "c1"): "the int4 branch of integrator 5 (a 3390 nm cell) is 1.20 grid steps off at bcs",
+    ("wcs", 2, "c2"): "the int3 branch of integrator 2 (a 2090 nm cell) is 1.28 grid steps off at wcs",
+}
+
+
+def record_cases():
+    cases = []
+    for corner in CORNERS:
+        for integrator, names in BRANCHES.items():
+            for name in names:
+                reason = CJSW_MISSES.get((corner, integrator, name))
+                marks = [pytest.mark.xfail(strict=True, reason=f"CJSW fixed at every corner: {reason}")] if reason else []
+                cases.append(pytest.param(integrator, name, corner, marks=marks,
+                                          id=f"lpf5_caps{integrator}-{name}-{corner}"))
+    return cases
+
+
+@pytest.mark.parametrize("integrator, name, corner", record_cases())
+def test_drawn_ratio_holds_the_record(arrays, integrator, name, corner):
+    # within one 5 nm step of the branch's fractional cell, over the integrating capacitor, in both halves
+    _, record, descriptions, netlists, models, _ = arrays
+    description, netlist = descriptions[integrator - 1], netlists[integrator - 1]
+    branches = [item for item in description["capacitors"] if item["role"] == "branch"]
+    assert tuple(item["name"] for item in branches) == BRANCHES[integrator]
+    number = next(m for m, item in enumerate(branches) if item["name"] == name)
+    corrected = record["integrators"]["integrators"][integrator - 1]["branches"][number]["ratio_corrected"]
+    model = models[corner]
+    values = array_elements(netlist, description, model).values
+    step = model.length_step(description["unit"]["w_nm"] / 1000)
+    for half in "pn":
+        integrating = values["ci", half]
+        assert abs(values[name, half] / integrating - corrected) <= step / integrating, half
 
 
 def test_untrimmed_figures(arrays):

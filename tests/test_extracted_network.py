@@ -2,9 +2,6 @@ import copy
 import dataclasses
 import json
 import math
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -12,11 +9,12 @@ import pytest
 
 from goplas.charge_equations import Analysis, dc_gain, loss_db, loss_frequency, scale_integrating
 from goplas.cli import STAGES
-from goplas.extracted_network import (CORNERS, MODELS, NGSPICE_TOLERANCE_DB, NGSPICE_TOLERANCE_DEG,
-                                      ExtractedError, array_descriptions, array_elements, butterworth_comparison,
-                                      drawn_ratio_misses, drawn_ratio_rows, drop_unit, dropped_unit_figure,
-                                      extracted_network, figures, kit_model, load_netlists, ngspice_comparison,
-                                      outside_window, read_array_netlist, share_branch_plates)
+from goplas.cmim_model import kit_model
+from goplas.extracted_network import (CORNERS, NGSPICE_TOLERANCE_DB, NGSPICE_TOLERANCE_DEG, ExtractedError,
+                                      array_descriptions, array_elements, butterworth_comparison, drawn_ratio_misses,
+                                      drawn_ratio_rows, drop_unit, dropped_unit_figure, extracted_network, figures,
+                                      load_netlists, ngspice_comparison, outside_window, read_array_netlist,
+                                      share_branch_plates)
 from goplas.extracted_network import main as extracted_main
 from goplas.netlist_reader import read_netlist
 from goplas.provisional_arrays import decompose, quantised_integrators, write_arrays
@@ -40,87 +38,6 @@ def typ():
 @pytest.fixture(scope="module")
 def models():
     return {corner: kit_model(corner) for corner in CORNERS}
-
-
-# Kit model of cap_cmim
-def test_kit_model_corners(models):
-    assert [models[corner].area for corner in CORNERS] == pytest.approx([1.5e-15, 1.35e-15, 1.65e-15], rel=1e-12)
-    assert [models[corner].perimeter for corner in CORNERS] == pytest.approx([40e-18] * 3, rel=1e-12)
-    # 1.5 fF/um2 times 225 um2 plus 40 aF/um times 60 um of perimeter
-    assert models["typ"].value(15, 15) == pytest.approx(339.9e-15, rel=1e-12)
-    assert models["typ"].length_step(15) == pytest.approx((22.5e-15 + 80e-18) * 0.005, rel=1e-12)
-
-
-def test_kit_model_against_ngspice(models, tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice not found on PATH; the kit model check runs cap_cmim in ngspice"
-    library = Path(os.environ["PDK_ROOT"]) / MODELS / "cornerCAP.lib"
-    sizes = [(15, 15), (15, 7.955), (15, 0.215)]
-    for corner in CORNERS:
-        lines = [f"cap_cmim at {corner}", f".lib {library} cap_{corner}"]
-        for k, (w, l) in enumerate(sizes):
-            lines += [f"V{k} n{k} 0 dc 0 ac 1", f"X{k} n{k} 0 cap_cmim l={l}u w={w}u"]
-        lines += [".control", "ac lin 1 1e6 1e6"]
-        lines += [f"let c{k} = -imag(i(v{k}))/(2*pi*1e6)" for k in range(len(sizes))]
-        lines += [f"print c{k}" for k in range(len(sizes))] + [".endc", ".end"]
-        deck = tmp_path / f"{corner}.sp"
-        deck.write_text("\n".join(lines) + "\n")
-        done = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-        assert done.returncode == 0, done.stderr[-1000:]
-        printed = {}
-        for line in done.stdout.splitlines():
-            fields = line.split()
-            if len(fields) == 3 and fields[1] == "=" and fields[0].startswith("c"):
-                printed[fields[0]] = float(fields[2])
-        assert len(printed) == len(sizes), done.stdout[-1000:]
-        for k, (w, l) in enumerate(sizes):
-            assert printed[f"c{k}"] == pytest.approx(models[corner].value(w, l), rel=1e-6)
-
-
-def kit_copy(tmp_path, file_name=None, old=None, new=None):
-    folder = tmp_path / MODELS
-    folder.mkdir(parents=True)
-    for name in ("cornerCAP.lib", "capacitors_mod.lib"):
-        shutil.copy(Path(os.environ["PDK_ROOT"]) / MODELS / name, folder / name)
-    if file_name:
-        path = folder / file_name
-        text = path.read_text()
-        assert old in text
-        path.write_text(text.replace(old, new))
-    return tmp_path
-
-
-def test_kit_copy_reads_like_the_kit(tmp_path, typ):
-    assert kit_model("typ", kit_copy(tmp_path)) == typ
-
-
-@pytest.mark.parametrize("file_name, old, new, message", [
-    ("cornerCAP.lib", ".LIB cap_bcs\n", ".LIB cap_bcs_gone\n", "no .LIB cap_bcs section"),
-    ("cornerCAP.lib", ".param cap_carea = 0.9*1.5E-15", ".param cap_carea = 0.9*x", "as a product"),
-    ("cornerCAP.lib", ".param cap_carea = 0.9*1.5E-15", "* no area", "sets no cap_carea"),
-    ("capacitors_mod.lib", "CJSW=40E-18", "", "sets no CJSW"),
-    ("capacitors_mod.lib", "CJ=cap_carea", "CJ=1.5E-15", "expected cap_carea"),
-    ("capacitors_mod.lib", ".param sf=1E-6\n.param ic", ".param sf=1\n.param ic", "sf=1E-6"),
-    ("capacitors_mod.lib", ".model cmim_core", ".model other_core", "no .model cmim_core"),
-])
-def test_kit_model_refuses_a_changed_kit(tmp_path, file_name, old, new, message):
-    root = kit_copy(tmp_path, file_name, old, new)
-    with pytest.raises(ExtractedError, match=message):
-        kit_model("bcs", root)
-
-
-def test_kit_model_refusals(tmp_path, monkeypatch):
-    with pytest.raises(ExtractedError, match="capacitor corner 'nokit'"):
-        kit_model("nokit")
-    monkeypatch.delenv("PDK_ROOT")
-    with pytest.raises(ExtractedError, match="PDK_ROOT is not set"):
-        kit_model("typ")
-    with pytest.raises(ExtractedError, match="no such folder"):
-        kit_model("typ", tmp_path)
-    folder = tmp_path / MODELS
-    folder.mkdir(parents=True)
-    with pytest.raises(ExtractedError, match="can't read the kit's model file"):
-        kit_model("typ", tmp_path)
 
 
 # Netlist reader
@@ -340,11 +257,11 @@ def test_ngspice_tolerance_catches_faults(typ, tmp_path, fault):
         assert all(abs(row["phase_difference_deg"]) > 2 * NGSPICE_TOLERANCE_DEG for row in rows)
 
 
-# Provisional five-array set from the lpf5 record
+# The record's five arrays in extracted form, every unit its own cap_cmim and no wiring capacitance
 @pytest.fixture(scope="module")
-def provisional(lpf5, tmp_path_factory):
+def stand_in(lpf5, tmp_path_factory):
     spec, record = lpf5
-    folder = tmp_path_factory.mktemp("provisional")
+    folder = tmp_path_factory.mktemp("stand_in")
     write_arrays(record, folder)
     copied = json.loads((folder / "design.json").read_text())
     descriptions = array_descriptions(copied)
@@ -359,8 +276,8 @@ def test_decompose_rounds_to_the_grid(typ):
     assert decompose(unit + typ.value(15, 7.9576), 15000, typ) == (1, 7960)
 
 
-def test_provisional_arrays_match_the_quantised_record_network(provisional, typ):
-    _, record, _, descriptions, netlists = provisional
+def test_stand_in_arrays_match_the_quantised_record_network(stand_in, typ):
+    _, record, _, descriptions, netlists = stand_in
     integrators = record["integrators"]["integrators"]
     extracted = extracted_network(integrators, descriptions, netlists, typ)
     quantised = network_from_integrators(quantised_integrators(integrators, descriptions, typ), "ratio_quantised")
@@ -375,10 +292,10 @@ def record_figures(network, target_hz=1000.0):
                      float(loss_db(analysis, [2000.0], dc)[0]), dc])
 
 
-def test_provisional_arrays_reproduce_the_record_figures(provisional, typ):
+def test_stand_in_arrays_reproduce_the_record_figures(stand_in, typ):
     # the first-order bound of the quantisation: the change of each figure with each branch ratio
     # times the ratio's own rounding, summed in magnitude
-    _, record, _, descriptions, netlists = provisional
+    _, record, _, descriptions, netlists = stand_in
     integrators = record["integrators"]["integrators"]
     quantised = quantised_integrators(integrators, descriptions, typ)
     reference = record_figures(network_from_integrators(integrators, "ratio_corrected"))
@@ -400,8 +317,8 @@ def test_provisional_arrays_reproduce_the_record_figures(provisional, typ):
     assert shown["dc_gain_sign"] == 1
 
 
-def test_provisional_arrays_against_butterworth(provisional, typ):
-    _, record, _, descriptions, netlists = provisional
+def test_stand_in_arrays_against_butterworth(stand_in, typ):
+    _, record, _, descriptions, netlists = stand_in
     network = extracted_network(record["integrators"]["integrators"], descriptions, netlists, typ)
     compared = butterworth_comparison(network, T, 5, 1000.0)
     assert abs(compared["largest_db"]) <= 0.05 and abs(compared["shape_db"]) <= 0.05
@@ -409,8 +326,8 @@ def test_provisional_arrays_against_butterworth(provisional, typ):
     assert compared["shape_at_hz"] == 2000.0 and compared["shape_db"] == pytest.approx(-0.028, abs=0.002)
 
 
-def test_butterworth_comparison_explains_an_edge_offset(provisional, typ):
-    _, record, _, descriptions, netlists = provisional
+def test_butterworth_comparison_explains_an_edge_offset(stand_in, typ):
+    _, record, _, descriptions, netlists = stand_in
     network = extracted_network(record["integrators"]["integrators"], descriptions, netlists, typ)
     compared = butterworth_comparison(scale_integrating(network, 1.01), T, 5, 1000.0)
     assert abs(compared["largest_db"]) > 0.05
@@ -419,16 +336,16 @@ def test_butterworth_comparison_explains_an_edge_offset(provisional, typ):
     assert abs(compared["largest_db"] - compared["edge_part_db"]) <= 0.05
 
 
-def test_provisional_arrays_against_ngspice(provisional, typ, tmp_path):
-    _, record, _, descriptions, netlists = provisional
+def test_stand_in_arrays_against_ngspice(stand_in, typ, tmp_path):
+    _, record, _, descriptions, netlists = stand_in
     network = extracted_network(record["integrators"]["integrators"], descriptions, netlists, typ)
     rows = ngspice_comparison(network, folder=tmp_path)
     assert [row["tone_hz"] for row in rows] == [500.0, 1000.0, 2000.0]
     assert all(row["pass"] for row in rows), rows
 
 
-def test_dropped_unit_on_the_provisional_arrays(provisional, typ):
-    _, record, _, descriptions, netlists = provisional
+def test_dropped_unit_on_the_stand_in_arrays(stand_in, typ):
+    _, record, _, descriptions, netlists = stand_in
     result = dropped_unit_figure(record["integrators"]["integrators"], descriptions, netlists, typ, T, A_3DB, 1000.0)
     assert result["cell"] == "lpf5_caps3" and result["source"] == "int2"
     assert result["edge_before_hz"] == pytest.approx(1000.0, rel=5e-4)
@@ -446,8 +363,8 @@ def test_untrimmed_window_just_past_each_limit(edge, outside):
     assert outside_window(edge, 1000.0) is outside
 
 
-def test_drawn_ratios_of_the_provisional_arrays(provisional, models):
-    _, _, _, descriptions, netlists = provisional
+def test_drawn_ratios_of_the_stand_in_arrays(stand_in, models):
+    _, _, _, descriptions, netlists = stand_in
     rows = drawn_ratio_rows(descriptions, netlists, models=models)
     assert len(rows) == 3 * 2 * sum(len(d["capacitors"]) for d in descriptions)
     assert not drawn_ratio_misses(rows)
@@ -474,8 +391,8 @@ def lengthened(netlists, descriptions, integrator, capacitor, nm):
 
 
 @pytest.mark.parametrize("nm, passes", [(4, True), (6, False), (-4, True), (-6, False)])
-def test_drawn_ratio_just_past_one_step(provisional, models, nm, passes):
-    _, _, _, descriptions, netlists = provisional
+def test_drawn_ratio_just_past_one_step(stand_in, models, nm, passes):
+    _, _, _, descriptions, netlists = stand_in
     rows = drawn_ratio_rows(descriptions, lengthened(netlists, descriptions, 3, "c1", nm), models=models)
     missed = drawn_ratio_misses(rows)
     if passes:
@@ -486,16 +403,16 @@ def test_drawn_ratio_just_past_one_step(provisional, models, nm, passes):
         assert not any(row["ratio_pass"] for row in missed)
 
 
-def test_drawn_integrating_capacitor_off_by_more_than_a_step(provisional, models):
-    _, _, _, descriptions, netlists = provisional
+def test_drawn_integrating_capacitor_off_by_more_than_a_step(stand_in, models):
+    _, _, _, descriptions, netlists = stand_in
     rows = drawn_ratio_rows(descriptions, lengthened(netlists, descriptions, 3, "ci", 6), models=models)
     missed = drawn_ratio_misses(rows)
     assert {(row["integrator"], row["capacitor"], row["half"]) for row in missed} == {(3, "ci", "p")}
     assert len(missed) == 3 and not any(row["value_pass"] for row in missed)
 
 
-def test_extracted_network_refuses_a_mismatch(provisional, typ):
-    _, record, _, descriptions, netlists = provisional
+def test_extracted_network_refuses_a_mismatch(stand_in, typ):
+    _, record, _, descriptions, netlists = stand_in
     integrators = record["integrators"]["integrators"]
     with pytest.raises(ExtractedError, match="5 integrators, 5 array descriptions and 4 netlists"):
         extracted_network(integrators, descriptions, netlists[:4], typ)
@@ -504,8 +421,8 @@ def test_extracted_network_refuses_a_mismatch(provisional, typ):
 
 
 # Command
-def test_command_on_the_provisional_arrays(provisional, capsys):
-    _, _, folder, _, _ = provisional
+def test_command_on_the_stand_in_arrays(stand_in, capsys):
+    _, _, folder, _, _ = stand_in
     assert extracted_main([str(LPF5), "--netlists", str(folder), "--record", str(folder / "design.json"),
                            "--no-ngspice"]) == 0
     out = capsys.readouterr().out
@@ -516,16 +433,16 @@ def test_command_on_the_provisional_arrays(provisional, capsys):
     assert "0 misses" in out
 
 
-def test_command_without_netlists_fails(provisional, tmp_path, capsys):
-    _, _, folder, _, _ = provisional
+def test_command_without_netlists_fails(stand_in, tmp_path, capsys):
+    _, _, folder, _, _ = stand_in
     assert extracted_main([str(LPF5), "--netlists", str(tmp_path), "--record", str(folder / "design.json")]) == 1
     error = capsys.readouterr().err
     assert error.count("\n") == 1
     assert "lpf5_caps1.spice: no such netlist; run make, then signoff extract signoff/lpf5.toml lpf5_caps1" in error
 
 
-def test_command_refuses_a_record_of_another_spec(provisional, tmp_path, capsys):
-    _, record, folder, _, _ = provisional
+def test_command_refuses_a_record_of_another_spec(stand_in, tmp_path, capsys):
+    _, record, folder, _, _ = stand_in
     changed = copy.deepcopy(record)
     changed["specification"]["sha256"] = "0" * 64
     path = tmp_path / "design.json"

@@ -1,20 +1,18 @@
 import importlib.util
 import json
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from goplas import cli
-from goplas.layout import array_report, cmim_model, integrator_array, mim
+from goplas.cmim_model import CORNERS, kit_model
+from goplas.layout import array_report, integrator_array, mim
 from goplas.layout.integrator_array import HALVES, Part, Unit
 from goplas.spice import SpiceError, spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
-PROVISIONAL = ROOT / "tests" / "cases" / "arrays_provisional.json"
+
+# Unit of the small arrays that exercise the generator on their own
 UNIT = 15000
 
 
@@ -26,7 +24,6 @@ def load(path, name):
 
 
 write_arrays = load(ROOT / "cells" / "write_arrays.py", "write_arrays")
-provisional = load(ROOT / "tests" / "cases" / "arrays_provisional.py", "arrays_provisional")
 
 
 def parts_of(array):
@@ -68,17 +65,19 @@ SMALL = [Part("vg", "out", 12, 6000), Part("sh", "a1", 2, 2500), Part("sh", "a2"
 
 
 @pytest.fixture(scope="module")
-def provisional_arrays():
-    return json.loads(PROVISIONAL.read_text())["arrays"]
+def arrays(lpf5_record):
+    return json.loads(lpf5_record.read_text())["sizing"]["arrays"]
 
 
 @pytest.fixture(scope="module")
-def drawn(provisional_arrays, tmp_path_factory):
-    """The five provisional arrays drawn from stand-in netlists and traced: {integrator: (spec, layout, geometry, units)}."""
+def drawn(arrays, tmp_path_factory):
+    """The record's five arrays drawn from stand-in netlists and traced: {integrator: (spec, layout, geometry, units)}."""
     folder = tmp_path_factory.mktemp("arrays")
     found = {}
-    for array in provisional_arrays:
-        path = write(folder, netlist(parts_of(array), cell=array["cell"]), cell=array["cell"])
+    for array in arrays:
+        unit = array["unit"]
+        text = netlist(parts_of(array), cell=array["cell"], w=unit["w_nm"], l=unit["l_nm"])
+        path = write(folder, text, cell=array["cell"])
         spec = integrator_array.read_netlist(path)
         layout, _, geometry = integrator_array.build(spec)
         units = integrator_array.check(spec, layout, geometry)
@@ -102,7 +101,7 @@ def test_centroids_meet_their_half_centre(drawn, integrator):
             if part.units < 2:
                 continue
             points = [unit for unit in units if (unit.top, unit.bottom) == (part.top + half, part.bottom + half)
-                      and unit.l == UNIT]
+                      and unit.l == spec.l]
             assert len(points) == part.units
             x = sum(unit.x for unit in points) / len(points)
             y = sum(unit.y for unit in points) / len(points)
@@ -123,10 +122,10 @@ def test_halves_are_mirror_images(drawn, integrator):
 
 
 @pytest.mark.parametrize("integrator", INTEGRATORS)
-def test_fractional_cells_sit_beside_the_centre_line(drawn, provisional_arrays, integrator):
+def test_fractional_cells_sit_beside_the_centre_line(drawn, arrays, integrator):
     spec, _, geometry, units = drawn[integrator]
-    fractions = [unit for unit in units if unit.l != UNIT]
-    wanted = sum(1 for item in provisional_arrays[integrator - 1]["capacitors"] if item["fraction_l_nm"])
+    fractions = [unit for unit in units if unit.l != spec.l]
+    wanted = sum(1 for item in arrays[integrator - 1]["capacitors"] if item["fraction_l_nm"])
     assert len(fractions) == 2 * wanted
     line = geometry.mim(geometry.centre_column, 1).center().x
     assert geometry.mirror_x(line) - line == geometry.pitch_x
@@ -179,6 +178,55 @@ def test_array_without_fractions_needs_no_centre_column(tmp_path):
     assert not plan.has_column and plan.column_dummies == 0
 
 
+# Core dummies: 41 units of the integrating capacitor and two single units fill no core rectangle
+PRIME = [Part("vg", "out", 41, 6000), Part("sh", "a1", 1, 5000), Part("sh", "a2", 1, 2500)]
+
+
+def test_core_dummies_take_the_outermost_orbit_only_where_needed(drawn):
+    plan = integrator_array.plan_array(PRIME, UNIT, UNIT)
+    assert (plan.columns, plan.rows) == (5, 9)
+    assert plan.core_dummies == {(0, 8), (4, 0)}
+    assert plan.dummies == plan.ring + 2 * plan.column_dummies + 4
+    assert integrator_array.plan_array(SMALL, UNIT, UNIT).core_dummies == frozenset()
+    # of the record's arrays only the 41 units of integrator 3 leave core sites to dummies
+    assert {integrator: len(integrator_array.plan_array(spec.parts, spec.w, spec.l).core_dummies)
+            for integrator, (spec, _, _, _) in drawn.items()} == {1: 0, 2: 0, 3: 2, 4: 0, 5: 0}
+
+
+def test_core_dummies_are_traced_to_the_dummy_net(tmp_path):
+    spec = integrator_array.read_netlist(write(tmp_path, netlist(PRIME)))
+    layout, plan, geometry = integrator_array.build(spec)
+    units = integrator_array.check(spec, layout, geometry)
+    for column, row in plan.core_dummies:
+        centre = geometry.mim(1 + column, 1 + row).center()
+        for x in (centre.x, geometry.mirror_x(centre.x)):
+            assert [(unit.top, unit.bottom) for unit in units if (unit.x, unit.y) == (x, centre.y)] == [("vss", "vss")]
+
+
+def test_core_dummy_without_its_topvia1_fails_the_check(tmp_path):
+    spec = integrator_array.read_netlist(write(tmp_path, netlist(PRIME)))
+    layout, plan, geometry = integrator_array.build(spec)
+    column, row = min(plan.core_dummies)
+    x = geometry.mim(1 + column, 1 + row).center().x
+    shapes = layout.top_cell().shapes(layout.layer(*mim.TOPVIA1))
+    kept = [shape.box for shape in shapes.each() if shape.box.center().x != x]
+    assert len(kept) < shapes.size()
+    shapes.clear()
+    for box in kept:
+        shapes.insert(box)
+    with pytest.raises(ValueError, match="differ"):
+        integrator_array.check(spec, layout, geometry)
+
+
+def test_core_dummies_just_past_their_limit(monkeypatch):
+    # 37, 39, 41 and 43 sites make no core of odd sides within 4:1; 45 (5 x 9) takes eight dummies
+    parts = [Part("vg", "out", 37, 0)]
+    with pytest.raises(ValueError, match="with up to 6 core dummies"):
+        integrator_array.plan_array(parts, UNIT, UNIT)
+    monkeypatch.setattr(integrator_array, "MAX_CORE_DUMMY_ORBITS", 4)
+    assert len(integrator_array.plan_array(parts, UNIT, UNIT).core_dummies) == 8
+
+
 # Own checks, each just past its limit
 
 def units_of(drawn, integrator=3):
@@ -214,7 +262,7 @@ def test_mirror_check_finds_a_unit_moved_by_a_grid_step(drawn, half):
 
 def test_centre_line_check_finds_a_fraction_one_column_out(drawn):
     spec, geometry, units = units_of(drawn)
-    index = next(index for index, unit in enumerate(units) if unit.l != UNIT)
+    index = next(index for index, unit in enumerate(units) if unit.l != spec.l)
     units[index] = moved(units[index], dx=-geometry.pitch_x)
     with pytest.raises(ValueError, match="centre line"):
         integrator_array.check_centre_line(spec, units, geometry.mim(geometry.centre_column, 1).center().x,
@@ -352,176 +400,51 @@ def test_netlist_without_the_subcircuit_fails(tmp_path, text):
         integrator_array.read_netlist(write(tmp_path, text))
 
 
-# The kit's capacitor model
+# Schematics written from the record
 
-def test_model_scales_area_only_at_the_corners():
-    area = {corner: cmim_model.coefficients()[corner][0] for corner in cmim_model.CORNERS}
-    perimeter = {corner: cmim_model.coefficients()[corner][1] for corner in cmim_model.CORNERS}
-    assert area == pytest.approx({"typ": 1.5e-15, "bcs": 0.9 * 1.5e-15, "wcs": 1.1 * 1.5e-15})
-    assert perimeter == {"typ": 40e-18, "bcs": 40e-18, "wcs": 40e-18}
-    share = {corner: cmim_model.value(UNIT, 2195, corner) / cmim_model.value(UNIT, UNIT, corner)
-             for corner in cmim_model.CORNERS}
-    assert share["bcs"] > share["typ"] > share["wcs"]
-
-
-def test_model_agrees_with_ngspice_at_each_corner(tmp_path):
-    kit = cmim_model.models_folder().parent
-    shutil.copy(kit / ".spiceinit", tmp_path / ".spiceinit")
-    found = {}
-    for corner in cmim_model.CORNERS:
-        (tmp_path / "cell.cir").write_text(f"""* cap_cmim fractional cell and unit
-.lib {kit}/models/cornerCAP.lib cap_{corner}
-V1 top 0 dc 0 ac 1
-V2 unit 0 dc 0 ac 1
-X1 top 0 cap_cmim w=15u l=2.195u
-X2 unit 0 cap_cmim w=15u l=15u
-.control
-set num_threads=1
-ac lin 1 1meg 1meg
-let cfraction = abs(imag(i(V1))) / (2 * pi * 1e6)
-let cunit = abs(imag(i(V2))) / (2 * pi * 1e6)
-print cfraction cunit
-.endc
-.end
-""")
-        run = subprocess.run(["ngspice", "-b", "cell.cir"], cwd=tmp_path, capture_output=True, text=True,
-                             env=os.environ | {"PDK": "ihp-sg13g2"})
-        values = re.findall(r"c(?:fraction|unit)\s*=\s*([-+0-9.eE]+)", run.stdout)
-        assert len(values) == 2, run.stdout + run.stderr
-        found[corner] = [float(value) for value in values]
-    for corner, (fraction, unit) in found.items():
-        assert fraction == pytest.approx(cmim_model.value(UNIT, 2195, corner), rel=1e-4)
-        assert unit == pytest.approx(cmim_model.value(UNIT, UNIT, corner), rel=1e-4)
-
-
-@pytest.mark.parametrize("file, old, new", [
-    ("cornerCAP.lib", ".LIB cap_wcs", ".LIB cap_nokit"),
-    ("cornerCAP.lib", ".param cap_carea = 0.9*1.5E-15", ".param cap_carea = 0.9*one"),
-    ("capacitors_mod.lib", "CJSW=40E-18", "CJ0=40E-18"),
-])
-def test_garbled_model_files_fail(tmp_path, file, old, new):
-    for name in ("cornerCAP.lib", "capacitors_mod.lib"):
-        text = (cmim_model.models_folder() / name).read_text()
-        if name == file:
-            assert old in text
-            text = text.replace(old, new)
-        (tmp_path / name).write_text(text)
-    with pytest.raises(ValueError):
-        cmim_model.coefficients(str(tmp_path))
-
-
-def test_missing_model_file_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        cmim_model.coefficients(str(tmp_path))
-
-
-# The provisional description and the schematics written from it
-
-def test_provisional_description_is_what_its_script_writes(tmp_path):
-    assert cli.main(["design", "designs/lpf5.toml", "--build", str(tmp_path)]) == 0
-    provisional.main([str(tmp_path / "lpf5" / "design.json"), str(tmp_path / "arrays.json")])
-    assert json.loads((tmp_path / "arrays.json").read_text()) == json.loads(PROVISIONAL.read_text())
-
-
-def value_of(item, corner, w=UNIT, l=UNIT):
-    fraction = item["fraction_l_nm"]
-    return item["units"] * cmim_model.value(w, l, corner) + (cmim_model.value(w, fraction, corner) if fraction else 0)
-
-
-def rounding(item, corner, w=UNIT):
-    """Value that half a grid step of the fractional cell's length makes, in farads."""
-    if not item["fraction_l_nm"]:
-        return 0.0
-    area, perimeter = cmim_model.coefficients()[corner]
-    return (area * w / 1000 + 2 * perimeter) * mim.GRID / 2 / 1000
-
-
-def ratio_tolerance(item, integrating, corner):
-    """The ratio's change from half a grid step on each fractional cell, and float rounding on sums of units."""
-    ratio = value_of(item, corner) / value_of(integrating, corner)
-    return ratio * (rounding(item, corner) / value_of(item, corner)
-                    + rounding(integrating, corner) / value_of(integrating, corner) + 1e-12)
-
-
-# The shortest MIM (2040 nm) moved these fractions of the provisional description, and
-# cornerCAP scales only the area term, so fractional cells change their share at bcs and wcs.
-SHORTEST = "the fraction needs a cell below the 2040 nm shortest MIM and was rounded"
-PERIMETER = "cornerCAP scales cap_carea only, so a fractional cell's share of a unit moves at this corner"
-MISSES = {(1, "c1"): SHORTEST, (2, "c1"): SHORTEST, (2, "c2"): SHORTEST, (3, "c1"): SHORTEST, (3, "c2"): SHORTEST,
-          (1, "c2", "bcs"): PERIMETER, (1, "c3", "bcs"): PERIMETER, (4, "c1", "bcs"): PERIMETER,
-          (4, "c1", "wcs"): PERIMETER, (5, "c1", "bcs"): PERIMETER, (5, "c1", "wcs"): PERIMETER,
-          (5, "c2", "bcs"): PERIMETER, (5, "c3", "bcs"): PERIMETER}
-
-
-def record_cases():
-    cases = []
-    arrays = json.loads(PROVISIONAL.read_text())["arrays"]
+def test_committed_schematics_are_what_the_script_writes(tmp_path, lpf5_record, arrays, monkeypatch):
+    # the script names its source in each file, so it reads the record from the path that make gives it
+    source = tmp_path / "build" / "lpf5" / "design.json"
+    source.parent.mkdir(parents=True)
+    source.write_text(lpf5_record.read_text())
+    monkeypatch.chdir(tmp_path)
+    write_arrays.main(["build/lpf5/design.json", str(tmp_path / "cells")])
     for array in arrays:
-        for number, item in enumerate(array["capacitors"][1:]):
-            for corner in cmim_model.CORNERS:
-                key = (array["integrator"], item["name"])
-                reason = MISSES.get(key) or MISSES.get(key + (corner,))
-                marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
-                cases.append(pytest.param(array["integrator"], number, corner, marks=marks,
-                                          id=f"{array['cell']}-{item['name']}-{corner}"))
-    return cases
-
-
-@pytest.fixture(scope="module")
-def record(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("record")
-    assert cli.main(["design", "designs/lpf5.toml", "--build", str(folder)]) == 0
-    return json.loads((folder / "lpf5" / "design.json").read_text())
-
-
-@pytest.mark.parametrize("integrator, number, corner", record_cases())
-def test_provisional_ratio_holds_the_record(record, provisional_arrays, integrator, number, corner):
-    array = provisional_arrays[integrator - 1]
-    integrating, item = array["capacitors"][0], array["capacitors"][number + 1]
-    branch = record["integrators"]["integrators"][integrator - 1]["branches"][number]
-    assert item["source"] == branch["source"]
-    described = value_of(item, corner) / value_of(integrating, corner)
-    assert abs(described - branch["ratio_corrected"]) <= ratio_tolerance(item, integrating, corner)
-
-
-def test_committed_schematics_are_what_the_script_writes(tmp_path):
-    write_arrays.main([str(PROVISIONAL.relative_to(ROOT)), str(tmp_path)])
-    for array in json.loads(PROVISIONAL.read_text())["arrays"]:
         for suffix in (".sch", ".sym"):
             name = array["cell"] + suffix
-            assert (tmp_path / name).read_text() == (ROOT / "cells" / name).read_text(), name
+            assert (tmp_path / "cells" / name).read_text() == (ROOT / "cells" / name).read_text(), name
 
 
 def test_schematic_says_it_is_generated_and_by_which_command():
     text = (ROOT / "cells" / "lpf5_caps3.sch").read_text()
     first = next(line for line in text.splitlines() if line.startswith("T {"))
-    assert first.startswith("T {Generated by python cells/write_arrays.py tests/cases/arrays_provisional.json cells")
+    assert first.startswith("T {Generated by python cells/write_arrays.py build/lpf5/design.json cells")
     assert "m=1" in text and not re.search(r"\bm=[2-9]", text)
 
 
 @pytest.mark.parametrize("change, match", [
     (lambda array: array["capacitors"][1].update(units=0), "units at least 1"),
-    (lambda array: array["capacitors"][1].update(fraction_l_nm=15000), "shorter than the 15000 nm unit"),
+    (lambda array: array["capacitors"][1].update(fraction_l_nm=23000), "shorter than the 23000 nm unit"),
     (lambda array: array["capacitors"][1].pop("bottom"), "capacitor without 'bottom'"),
     (lambda array: array.pop("unit"), "missing or unreadable 'unit'"),
     (lambda array: array["capacitors"][1].update(fraction_l_nm=mim.LEAST_SIDE - 5), "shortest MIM cell"),
     (lambda array: array["capacitors"][1].pop("role"), "capacitor without 'role'"),
     (lambda array: array["capacitors"][1].update(role="integrating"), "one integrating capacitor expected"),
 ])
-def test_writer_refuses_a_bad_description(tmp_path, provisional_arrays, change, match):
-    arrays = json.loads(json.dumps(provisional_arrays))
-    change(arrays[2])
+def test_writer_refuses_a_bad_description(tmp_path, arrays, change, match):
+    changed = json.loads(json.dumps(arrays))
+    change(changed[2])
     source = tmp_path / "arrays.json"
-    source.write_text(json.dumps({"arrays": arrays}))
+    source.write_text(json.dumps({"arrays": changed}))
     with pytest.raises(SystemExit) as stop:
         write_arrays.main([str(source), str(tmp_path / "out")])
     assert re.search(match, str(stop.value.code)) and "\n" not in str(stop.value.code)
     assert not (tmp_path / "out").exists()
 
 
-def test_writer_reads_the_record_form(tmp_path, provisional_arrays):
+def test_writer_reads_the_record_form(tmp_path, arrays):
     source = tmp_path / "design.json"
-    source.write_text(json.dumps({"sizing": {"arrays": provisional_arrays}}))
+    source.write_text(json.dumps({"sizing": {"arrays": arrays}}))
     write_arrays.main([str(source), str(tmp_path / "out")])
     assert sorted(path.name for path in (tmp_path / "out").iterdir()) == sorted(
         f"lpf5_caps{index}{suffix}" for index in INTEGRATORS for suffix in (".sch", ".sym"))
@@ -529,17 +452,38 @@ def test_writer_reads_the_record_form(tmp_path, provisional_arrays):
 
 # Drawn ratios of the extracted arrays
 
+def value_of(item, unit, corner):
+    model = kit_model(corner)
+    w, l, fraction = unit["w_nm"] / 1000, unit["l_nm"] / 1000, item["fraction_l_nm"] / 1000
+    return item["units"] * model.value(w, l) + (model.value(w, fraction) if fraction else 0)
+
+
+def rounding(item, unit, corner):
+    """Value that half a grid step of the fractional cell's length makes, in farads."""
+    if not item["fraction_l_nm"]:
+        return 0.0
+    return kit_model(corner).length_step(unit["w_nm"] / 1000) / 2
+
+
+def ratio_tolerance(item, integrating, unit, corner):
+    """The ratio's change from half a grid step on each fractional cell, and float rounding on sums of units."""
+    ratio = value_of(item, unit, corner) / value_of(integrating, unit, corner)
+    return ratio * (rounding(item, unit, corner) / value_of(item, unit, corner)
+                    + rounding(integrating, unit, corner) / value_of(integrating, unit, corner) + 1e-12)
+
+
 def extracted_values(path, corner):
     """{(top, bottom): capacitance in farads} of every cap_cmim in an extracted netlist."""
+    model = kit_model(corner)
     values = {}
     for line in path.read_text().splitlines():
         words = line.split()
         if len(words) < 4 or words[3] != "cap_cmim":
             continue
         params = dict(word.split("=", 1) for word in words[4:])
-        w, l = round(spice_number(params["w"]) * 1e9), round(spice_number(params["l"]) * 1e9)
+        w, l = (round(spice_number(params[key]) * 1e9) / 1000 for key in ("w", "l"))
         key = (words[1], words[2])
-        values[key] = values.get(key, 0.0) + cmim_model.value(w, l, corner)
+        values[key] = values.get(key, 0.0) + model.value(w, l)
     return values
 
 
@@ -559,44 +503,46 @@ def ratio_misses(values, array, corner):
     nets = {(item["top"] + half, item["bottom"] + half) for item in array["capacitors"] for half in HALVES}
     if set(values) != nets | {("vss", "vss")}:
         return [("nets", sorted(set(values) ^ (nets | {("vss", "vss")})), None, None)]
+    unit = array["unit"]
     misses = []
     for half in HALVES:
         drawn_integrating = values[integrating["top"] + half, integrating["bottom"] + half]
-        if drawn_integrating != pytest.approx(value_of(integrating, corner), rel=1e-9):
-            misses.append((half, integrating["name"], drawn_integrating, value_of(integrating, corner)))
+        if drawn_integrating != pytest.approx(value_of(integrating, unit, corner), rel=1e-9):
+            misses.append((half, integrating["name"], drawn_integrating, value_of(integrating, unit, corner)))
         for item in branches:
             drawn = values[item["top"] + half, item["bottom"] + half] / drawn_integrating
-            described = value_of(item, corner) / value_of(integrating, corner)
-            if abs(drawn - described) > ratio_tolerance(item, integrating, corner):
+            described = value_of(item, unit, corner) / value_of(integrating, unit, corner)
+            if abs(drawn - described) > ratio_tolerance(item, integrating, unit, corner):
                 misses.append((half, item["name"], drawn, described))
     return misses
 
 
 def extracted_stand_in(array, drop=None):
     """An extracted netlist as signoff writes it, from a description; drop names a capacitor to lose one unit."""
+    w, l = (f"{array['unit'][key] / 1000:g}u" for key in ("w_nm", "l_nm"))
     lines = [f".subckt {array['cell']}"]
     for half in HALVES:
         for item in array["capacitors"]:
             count = item["units"] - (1 if item["name"] == drop else 0)
             nets = f"{item['top']}{half} {item['bottom']}{half}"
-            lines += [f"X{len(lines)} {nets} cap_cmim l=15u w=15u"] * count
+            lines += [f"X{len(lines)} {nets} cap_cmim l={l} w={w}"] * count
             if item["fraction_l_nm"]:
-                lines.append(f"X{len(lines)} {nets} cap_cmim l={item['fraction_l_nm'] / 1000}u w=15u")
-    lines += ["X90 vss vss cap_cmim l=15u w=15u", "Cw0 vgp outp 1f", ".ends"]
+                lines.append(f"X{len(lines)} {nets} cap_cmim l={item['fraction_l_nm'] / 1000}u w={w}")
+    lines += [f"X900 vss vss cap_cmim l={l} w={w}", "Cw0 vgp outp 1f", ".ends"]
     return "\n".join(lines) + "\n"
 
 
-@pytest.mark.parametrize("corner", cmim_model.CORNERS)
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("drop", [None, "ci", "c1", "c2"])
-def test_ratio_check_finds_a_dropped_unit(tmp_path, provisional_arrays, corner, drop):
+def test_ratio_check_finds_a_dropped_unit(tmp_path, arrays, corner, drop):
     path = tmp_path / "lpf5_caps3.spice"
-    path.write_text(extracted_stand_in(provisional_arrays[2], drop))
-    misses = ratio_misses(extracted_values(path, corner), provisional_arrays[2], corner)
+    path.write_text(extracted_stand_in(arrays[2], drop))
+    misses = ratio_misses(extracted_values(path, corner), arrays[2], corner)
     assert bool(misses) == bool(drop)
 
 
 @pytest.mark.extracted
-@pytest.mark.parametrize("corner", cmim_model.CORNERS)
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("integrator", INTEGRATORS)
 def test_drawn_ratios_hold_the_description(integrator, corner):
     cell = f"lpf5_caps{integrator}"

@@ -1,9 +1,7 @@
 import copy
 import json
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -403,58 +401,7 @@ def test_noise_band_integral_against_the_band_rms(record):
             assert entry["noise_band_integral"] == pytest.approx(entry["band_rms"] ** 2 * 990, rel=0.02), label
 
 
-# Kit model
-def kit_files():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set; the kit's capacitor model can't be read")
-    return Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-
-
-def test_model_constants_are_the_kit_ones():
-    models = kit_files() / "models"
-    corners = (models / "cornerCAP.lib").read_text()
-    for corner, factor in (("typ", ""), ("bcs", r"0\.9\*"), ("wcs", r"1\.1\*")):
-        block = re.search(rf"\.LIB cap_{corner}\n(.*?)\.ENDL", corners, re.S).group(1)
-        assert re.search(rf"cap_carea = {factor}1\.5E-15", block), corner
-    core = re.search(r"\.model cmim_core C \((.*)\)", (models / "capacitors_mod.lib").read_text()).group(1)
-    assert "CJ=cap_carea" in core and "CJSW=40E-18" in core
-    assert "TC1=3.6E-6" in core and "TC2=2E-9" in core and "TNOM=27" in core
-    mismatch = (models / "capacitors_mod_mismatch.lib").read_text()
-    assert "agauss(1, 0.01," in mismatch
-    assert "(1+(cap_carea_mm-1)/sqrt(l*w*1e12))" in mismatch
-    assert (sizing.AREA_CAPACITANCE, sizing.PERIMETER_CAPACITANCE, sizing.MISMATCH) == (1.5e-15, 40e-18, 0.01)
-    assert sizing.CORNER_FACTORS == {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
-
-
-@pytest.mark.parametrize("corner, temperature", [("typ", 27), ("bcs", 125), ("wcs", 27)])
-def test_cell_value_against_ngspice(tmp_path, corner, temperature):
-    # a 23 x 4.6 um cell: the perimeter term stays 40 aF/um at every corner
-    kit = kit_files()
-    (tmp_path / ".spiceinit").write_text((kit / ".spiceinit").read_text())
-    (tmp_path / "cell.cir").write_text(f"""* cap_cmim fractional cell
-.lib {kit}/models/cornerCAP.lib cap_{corner}
-.temp {temperature}
-V1 top 0 dc 0 ac 1
-X1 top 0 cap_cmim w=23u l=4.6u
-.control
-set num_threads=1
-ac lin 1 1meg 1meg
-let ccell = abs(imag(i(V1))) / (2 * pi * 1e6)
-print ccell
-.endc
-.end
-""")
-    run = subprocess.run(["ngspice", "-b", "cell.cir"], cwd=tmp_path, capture_output=True, text=True,
-                         env=os.environ | {"PDK": "ihp-sg13g2"})
-    found = re.search(r"ccell\s*=\s*(\S+)", run.stdout)
-    assert found, run.stdout + run.stderr
-    assert float(found.group(1)) == pytest.approx(sizing.capacitance(23, 4.6, corner, temperature), rel=1e-4)
-    # with the perimeter term scaled too, bcs would read 0.9 of typ
-    if corner == "bcs":
-        assert float(found.group(1)) > 1.001 * 0.9 * sizing.capacitance(23, 4.6, "typ", temperature)
-
-
+# Fractional cell
 def test_cell_length_from_the_area_and_perimeter_model():
     # 0.2 of a 23 um unit: (0.2 * 797.18 fF - 2 * 0.04 * 23 fF) / (1.5 * 23 + 0.08) fF/um = 4.5574 um
     assert sizing.cell_length_nm(0.2, 23) == 4555

@@ -8,8 +8,9 @@ import re
 import sys
 from pathlib import Path
 
-from goplas.layout import cmim_model, integrator_array
-from goplas.spice import SpiceError, joined_lines, read_netlist_text, spice_number
+from goplas.cmim_model import kit_model
+from goplas.layout import integrator_array
+from goplas.spice import SpiceError, joined_lines, nanometres, read_netlist_text, spice_number
 
 SUBSTRATE = "untied_substrate"
 
@@ -89,6 +90,7 @@ def netlist_lines(path):
 
 def capacitors(path, corner="typ"):
     """{(top, bottom): farads} of the cap_cmim devices of an extracted netlist, at a capacitor corner."""
+    model = kit_model(corner)
     found = {}
     for number, line in netlist_lines(path):
         words = line.split()
@@ -96,11 +98,11 @@ def capacitors(path, corner="typ"):
             continue
         try:
             params = dict(word.split("=", 1) for word in words[4:])
-            w, l = (round(spice_number(params[key]) * 1e9) for key in ("w", "l"))
+            w, l = (nanometres(spice_number(params[key], "m")) / 1000 for key in ("w", "l"))
         except (KeyError, ValueError):
             raise SpiceError(f"{path}:{number}: {words[0]}: cap_cmim without a readable w and l") from None
         key = (words[1], words[2])
-        found[key] = found.get(key, 0.0) + cmim_model.value(w, l, corner)
+        found[key] = found.get(key, 0.0) + model.value(w, l)
     return found
 
 

@@ -9,9 +9,9 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from goplas.layout.rules import (GRID, LAYERS, M5_ENCLOSE_MIM, M5_ENCLOSE_TOPVIA1, MIM_ENCLOSE_TOPVIA1,
-                                 MIM_SPACE, MIM_WIDTH, TM1_ENCLOSE_TOPVIA1, TM1_SPACE, TM1_SPACE_MIM,
-                                 TM1_WIDTH, TOPVIA1_SIZE, TOPVIA1_SPACE)
+from goplas.layout.rules import (GRID, LAYERS, M5_ENCLOSE_MIM, M5_ENCLOSE_TOPVIA1, MIM_AREA_MAX, MIM_ENCLOSE_TOPVIA1,
+                                 MIM_MAX_SIDE, MIM_MIN_SIDE, MIM_SPACE, MIM_WIDTH, TM1_ENCLOSE_TOPVIA1,
+                                 TM1_INSET_MIM, TM1_SPACE, TM1_SPACE_MIM, TM1_WIDTH, TOPVIA1_SIZE, TOPVIA1_SPACE)
 from goplas.layout.rules import MN_ENDCAP_VIAN as METAL_ENDCAP_VIA4
 from goplas.layout.rules import VIA_SIZE as VIA4_SIZE
 from goplas.layout.rules import VIA_SPACE_ARRAY as VIA4_SPACE_ARRAY
@@ -24,27 +24,17 @@ VMIM = LAYERS["Vmim"]
 TOPVIA1 = LAYERS["TopVia1"]
 TOPMETAL1 = LAYERS["TopMetal1"]
 
-# MIM area, section 6.11
-MIM_AREA_MAX = 5_625_000_000      # MIM.g, nm2
-
 # Magic's IHP reading grows each Vmim by 420 nm and shrinks by 60 nm, so a gap
 # of up to 840 nm merges the cuts into one contact. We keep to that gap.
 VMIM_SPACE = 840
 
-# The top plate stays at least this far inside the MIM so that no TopMetal1
-# edge lies near a MIM edge from outside (MIM.e); only the plate's leads cross it.
-TM1_INSET_MIM = 200
-
 # Vmim cuts keep MIM.d from the MIM edge and TV1.d from the inset top plate's edge
 CUT_MARGIN = max(MIM_ENCLOSE_TOPVIA1, TM1_INSET_MIM + TM1_ENCLOSE_TOPVIA1)
 
-# Sides that a unit can have. The least holds a top plate of TM1.a over one row of Vmim cuts
-# (2.04 um, above MIM.a); draw_cmim widens such a plate over its cuts. The greatest is the
-# limit of the kit's own capacitor generator (its PCell technology parameters), 1 mm, and
-# MIM.g bounds the area.
-MIN_SIDE = max(MIM_WIDTH, TM1_WIDTH + 2 * TM1_INSET_MIM)
+# Sides that a unit can have; draw_cmim widens the top plate of the least over its one row of cuts
+MIN_SIDE = MIM_MIN_SIDE
 LEAST_SIDE = MIN_SIDE
-MAX_SIDE = 1_000_000
+MAX_SIDE = MIM_MAX_SIDE
 
 
 @dataclass(frozen=True)

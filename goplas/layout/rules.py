@@ -8,8 +8,6 @@ Layout Rules, chapters 3 to 7).
 import math
 from pathlib import Path
 
-import klayout.db as db
-
 DBU_UM = 0.001
 
 # GDS layer and datatype
@@ -159,6 +157,17 @@ MOS_MAX_FINGER_W = 10_000
 MOS_MAX_L = 10_000
 MOS_MAX_FINGERS = 100
 
+# A cap_cmim's top plate stays at least this far inside the MIM so that no TopMetal1 edge
+# lies near a MIM edge from outside (MIM.e); only the plate's leads cross it.
+TM1_INSET_MIM = 200
+
+# cap_cmim sides that the generators accept. The least holds a top plate of TM1.a over one
+# row of Vmim cuts (2.04 um, above MIM.a). The greatest is the limit of the kit's own
+# capacitor generator (its PCell technology parameters), 1 mm, and MIM.g bounds the area.
+MIM_MIN_SIDE = max(MIM_WIDTH, TM1_WIDTH + 2 * TM1_INSET_MIM)
+MIM_MAX_SIDE = 1_000_000
+MIM_AREA_MAX = 5_625_000_000      # MIM.g, nm2
+
 
 def layer(layout, name, datatype=None):
     """The layout's index of a named layer, on its drawing or another datatype."""
@@ -182,6 +191,9 @@ def nanometres(text_um):
 
 
 def new_layout():
+    # klayout is imported here so that the design stage, which reads the sizes above, runs without it
+    import klayout.db as db
+
     layout = db.Layout()
     layout.dbu = DBU_UM
     return layout
