@@ -16,7 +16,7 @@ LAYOUT_SOURCES = $(wildcard goplas/layout/*.py)
 # one line naming the missing tool, before any rule runs it
 require = @command -v $(1) >/dev/null 2>&1 || { echo "make: $(1) not found on PATH; install it (README, Tools)" >&2; exit 1; }
 
-.PHONY: all design arrays netlists layouts test pytest check signoff pending clean kit extracted-test
+.PHONY: all design arrays netlists layouts test pytest extracted check signoff pending clean kit
 
 all: design arrays netlists layouts
 
@@ -65,7 +65,7 @@ build/arrays/.written: $(ARRAY_DESCRIPTION) cells/write_arrays.py $(LAYOUT_SOURC
 
 # each stage prints its elapsed time for the CI log
 test:
-	@for stage in all pytest check signoff pending; do \
+	@for stage in all pytest extracted check signoff pending; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$stage || exit 1; \
 	  echo "== make $$stage: $$(( $$(date +%s) - start )) s"; \
@@ -87,9 +87,12 @@ signoff: all | kit
 	$(call require,klayout)
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/lpf5.toml -v
 
-# drawn ratios of the integrator arrays, read from the netlists that signoff extracts from the layouts
-extracted-test: all | kit
+# The integrator arrays as signoff extracts them from the layouts: drawn ratios against the record,
+# and the filter's z-domain figures with their parasitics
+extracted: all | kit
 	$(call require,signoff)
+	$(call require,magic)
+	$(call require,ngspice)
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff extract signoff/lpf5.toml $(ARRAYS)
 	$(PYTHON) -m pytest -q -m extracted
 

@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def pytest_configure(config):
-    config.addinivalue_line("markers", "extracted: reads signoff's extracted netlists; run after make with "
-                                       "make extracted-test")
+    config.addinivalue_line("markers", "extracted: reads signoff's extracted netlists; make extracted (a stage of "
+                                       "make test) runs them")
 
 
 def pytest_collection_modifyitems(config, items):

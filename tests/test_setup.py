@@ -38,6 +38,18 @@ def test_make_test_runs_the_record_check_before_signoff():
     assert stages.index("check") < stages.index("signoff")
 
 
+def test_make_test_runs_the_extracted_tests_after_the_build_and_before_signoff():
+    text = (ROOT / "Makefile").read_text()
+    stages = re.search(r"for stage in ([a-z ]+); do", text).group(1).split()
+    assert stages.index("all") < stages.index("extracted") < stages.index("check") < stages.index("signoff")
+    done = make("-n", "extracted")
+    assert done.returncode == 0, done.stderr
+    lines = [line for line in done.stdout.splitlines() if "signoff extract" in line or "pytest" in line]
+    assert len(lines) == 2 and lines[0].endswith(
+        "signoff extract signoff/lpf5.toml lpf5_caps1 lpf5_caps2 lpf5_caps3 lpf5_caps4 lpf5_caps5")
+    assert lines[1].endswith("-m pytest -q -m extracted")
+
+
 # Virtual environment on first use
 def test_fresh_clone_makes_the_environment_first(tmp_path):
     done = make("-n", "-B", "all", VENV=tmp_path / "venv")
