@@ -36,7 +36,7 @@ The plan of lpf5 went through three reviews (ordinary operation, limits and mode
      - Dropping one of four units moves the edge −1.5% in integrator 2's array, inside the window, but −7% in integrator 3's.
      - serious
      - Aim the patch at integrator 3's input array, and show the clearance in the z-domain first.
-     - ``tests/test_zdomain.py::test_dropped_unit_clearance`` (one unit of four moves the edge −1.53% in integrator 2 and −6.98% into integrator 3). The dropped_unit fault entries do not exist yet (goplas:faults:dropped-unit).
+     - ``tests/test_zdomain.py::test_dropped_unit_clearance`` (one unit of four moves the edge −1.53% in integrator 2 and −6.98% into integrator 3). On the drawn arrays, ``tests/test_extracted_arrays.py::test_dropped_unit_leaves_the_window`` takes one unit out of integrator 3's input branch (from V2) in the extracted netlist, which moves the untrimmed edge from 1000.49 Hz to 910.1 Hz (−9.0%), because that branch is one unit and a fractional cell. The dropped_unit fault entries do not exist yet (goplas:faults:dropped-unit).
    * - R5
      - The hz_for_rad design is too large to build in time
      - Denormalising in Hz makes the ratios sum to 647, about 2 700 units and 20 to 30 minutes of extraction. The edge estimator and calibration can crash on a 159 Hz edge.
@@ -96,7 +96,7 @@ The plan of lpf5 went through three reviews (ordinary operation, limits and mode
      - The 4:32 array that passed sign-off would give integrator 3 a coefficient about 3.1 times too large, because that integrator's ratios are 0.040 and 0.026.
      - serious
      - Generate each integrator's array from the record's corrected ratios and hold the drawn ratios to the record. The 4:32 array stays as the generator's first proof.
-     - Test of drawn against recorded ratios on the extracted arrays. Does not exist yet (goplas:layout).
+     - ``tests/test_extracted_arrays.py::test_drawn_ratio_holds_the_record`` reads the five extracted arrays (``signoff extract``) and holds every drawn ratio to the record's corrected ratio within one 5 nm step of the fractional cell's length at typical, bcs and wcs, in the ``extracted`` stage of ``make test``. Six corner cases miss by 1.03 to 1.46 steps because the kit keeps CJSW fixed at every corner, and they stay as strict expected failures. The 4:32 array has left sign-off.
    * - R15
      - A design that misses its own specification passes
      - lpf5 at a 10 kHz clock loses only 27.3 dB at 2 kHz in the z-domain, while the summary prints the analog 30.1 dB and ``goplas design`` exits 0. A clock that the ten-times check accepts can also need an edge correction above the 5% limit, which is refused and left as a warning.
