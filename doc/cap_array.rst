@@ -1,7 +1,9 @@
 Capacitor array
 ===============
 
-``cap_array`` holds the two capacitors of integrator 3 as one common-centroid array of cap_cmim units. Capacitor A is the branch capacitor of 4 units and capacitor B the integrating capacitor of 32 units. The 36 units form a 6 x 6 core with A's four units in its centre, and a ring of 28 dummy units surrounds the core with both plates on vss. Each capacitor has its own top-plate and bottom-plate port.
+``cap_array`` is the 4:32 demonstrator, the first proof of the array generator. It left sign-off when the five integrator arrays described in Capacitors took its place, and its generator and tests stay. Its unit and ratio come from the plan's first estimates and not from the design record (design review R14), and its sign-off figures on this page are from commit 7a5329a.
+
+The cell holds the two capacitors of integrator 3 as one common-centroid array of cap_cmim units. Capacitor A is the branch capacitor of 4 units and capacitor B the integrating capacitor of 32 units. The 36 units form a 6 x 6 core with A's four units in its centre, and a ring of 28 dummy units surrounds the core with both plates on vss. Each capacitor has its own top-plate and bottom-plate port.
 
 The schematic ``cells/cap_array.sch`` uses the kit's ``sg13g2_pr/cap_cmim.sym`` as three vector instances, ``CA[1:4]``, ``CB[1:32]`` and ``CD[1:28]``, so every unit is its own instance and no ``m`` is used. Under ``lvs_netlist`` xschem names the first unit of each vector instance ``CCA[1]`` and the others ``CA[2]`` and so on. All of them are capacitor lines with the cap_cmim model, which is what LVS compares, and the simulation netlist names them ``XCA[1]`` to ``XCA[4]``. The layout is drawn from the netlist that xschem writes::
 

@@ -66,7 +66,7 @@ The plan of lpf5 went through three reviews (ordinary operation, limits and mode
      - Taking the smaller of the noise bound (0.34 pF) and the matching bound (0.1 pF) gives 0.1 pF and 163 µV of kT/C noise.
      - moderate
      - The unit is the larger of the two lower bounds.
-     - ``tests/test_sizing.py::test_larger_bound_sets_the_unit`` (each bound the larger in turn, in both orders) and ``test_lpf5_unit_is_set_by_kt_over_c``. For lpf5 the kT/C bound is 0.672 pF at slow_hot and the matching bound 7.5 fF, so the unit is a 23 µm square of 797 fF at typical (``goplas design designs/lpf5.toml``, capacitor note). The plan's 0.34 pF was too small.
+     - ``tests/test_sizing.py::test_larger_bound_sets_the_unit`` (each bound the larger in turn, in both orders) and ``test_lpf5_unit_is_set_by_kt_over_c``. For lpf5 the kT/C bound is 0.672 pF at slow_hot and the matching bound 7.5 fF, so the unit is a 23 µm square of 797 fF at typical (``goplas design designs/lpf5.toml``, Capacitors, The unit capacitor). The plan's 0.34 pF was too small.
    * - R10
      - Trim range and LSB do not close
      - Code 8 nominal reaches 7 LSB up, so a 0.4% LSB gives only +2.8%. A 0.5% LSB is a quarter of a main unit.

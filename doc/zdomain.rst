@@ -250,4 +250,4 @@ The corrected integrators object is the step 2 object with ``ratio_corrected`` o
 Extracted arrays
 ----------------
 
-``goplas/extracted_network.py`` builds the same charge equations from the five extracted integrator arrays: every cap_cmim at its corner's value from the kit's model, every wiring capacitor between the arrays' nets and to ground, with the record's ideal switches and amplifiers. Its figures and comparisons are in the capacitor note.
+``goplas/extracted_network.py`` builds the same charge equations from the five extracted integrator arrays: every cap_cmim at its corner's value from the kit's model, every wiring capacitor between the arrays' nets and to ground, with the record's ideal switches and amplifiers. Its figures and comparisons are in Capacitors, z-domain of the extracted arrays.
