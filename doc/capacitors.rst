@@ -357,7 +357,7 @@ Corners
      - integrator 2, int3 branch
      - 1.284
 
-Every branch that misses has a short cell (2.04 to 3.39 µm), which carries the largest perimeter share. When CJ falls by 10% at bcs and CJSW stays, such a branch loses less than the units, and its ratio rises by 0.96 to 1.06 steps. At wcs it falls by 0.79 to 0.86 of a step. For a cell of about 2 µm the shift at bcs alone is more than one step, so the branches with a 2.04 µm cell miss there. For the others, the shift adds to the rounding of the cell's length at typ, up to half a step either way, and that rounding decides the corner at which they miss. The int3 branch of integrator 2, for example, is 0.44 of a step low at typ and 1.28 steps low at wcs. The effect on the filter is small, because the quantised edge moves by only +0.011% at bcs and −0.015% at wcs from the z-domain edge. Rounding a cell to the other neighbouring grid point moves a ratio by one step at most, so it can't take a 2.04 µm cell's shift of more than one step at bcs back inside the bound.
+Every branch that misses has a short cell (2.04 to 3.39 µm), which carries the largest perimeter share. When CJ falls by 10% at bcs and CJSW stays, such a branch loses less than the units, and its ratio rises by 0.96 to 1.06 steps. At wcs it falls by 0.79 to 0.86 of a step. For a cell of about 2 µm the shift at bcs alone is more than one step, so the branches with a 2.04 µm cell miss there. For the others, the shift adds to the rounding of the cell's length at typ, up to half a step either way, and that rounding decides the corner at which they miss. The int3 branch of integrator 2, for example, is 0.44 of a step low at typ and 1.28 steps low at wcs. The effect on the filter is small, because the quantised edge moves by only +0.011% at bcs and −0.015% at wcs from the z-domain edge.
 
 Quantised design
 ~~~~~~~~~~~~~~~~
