@@ -67,3 +67,22 @@ def write_record(record, path, key="--build"):
 def read_record(path):
     with open(path) as handle:
         return json.load(handle)
+
+
+def held_flags(stored, rows, name, error=ValueError):
+    """Raise error unless every judged row has a pass flag in stored, the record's own list, that agrees with it."""
+    if not isinstance(stored, list):
+        raise error(f"record: {name}.checks is {stored!r}, expected a list")
+    flags = {}
+    for item in stored:
+        if not (isinstance(item, dict) and isinstance(item.get("figure"), str)
+                and isinstance(item.get("pass"), bool)):
+            raise error(f"record: {name}.checks holds {item!r}, expected a figure and a pass flag")
+        flags[item["figure"]] = item["pass"]
+    for row in rows:
+        if row["figure"] not in flags:
+            raise error(f"record: {name}.checks has no flag for {row['figure']}")
+        if flags[row["figure"]] != row["pass"]:
+            raise error(f"record: the flag of {name}.{row['figure']} says "
+                        f"{'pass' if flags[row['figure']] else 'miss'}, and its figure says the opposite")
+    return rows

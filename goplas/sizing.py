@@ -9,6 +9,7 @@ from goplas.cmim_model import CORNERS, MISMATCH, TNOM_C
 from goplas.integrators import clock_frequency
 from goplas.ladder import values_of
 from goplas.layout.rules import GRID, MIM_AREA_MAX, MIM_MAX_SIDE, MIM_MIN_SIDE
+from goplas.record import held_flags
 from goplas.record_network import network_from_integrators
 
 
@@ -562,16 +563,4 @@ def record_checks(record):
     rows = stage_checks(int(parts[3]), ktc_v, share, spread, shift, tolerance)
 
     stored = object_at(sizing, "checks", "sizing.checks", list)
-    flags = {}
-    for item in stored:
-        if not (isinstance(item, dict) and isinstance(item.get("figure"), str)
-                and isinstance(item.get("pass"), bool)):
-            raise SizingError(f"record: sizing.checks holds {item!r}, expected a figure and a pass flag")
-        flags[item["figure"]] = item["pass"]
-    for row in rows:
-        if row["figure"] not in flags:
-            raise SizingError(f"record: sizing.checks has no flag for {row['figure']}")
-        if flags[row["figure"]] != row["pass"]:
-            raise SizingError(f"record: the flag of sizing.{row['figure']} says "
-                              f"{'pass' if flags[row['figure']] else 'miss'}, and its figure says the opposite")
-    return rows
+    return held_flags(stored, rows, "sizing", SizingError)

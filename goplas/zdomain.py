@@ -16,6 +16,7 @@ from goplas.ideal_switch import ideal_switch_comparison
 from goplas.integrators import HALF_POWER_DB, clock_frequency, integrators_stage
 from goplas.ladder import ladder_stage, values_of
 from goplas.netlist_reader import read_netlist, write_netlist
+from goplas.record import held_flags
 from goplas.record_network import network_from_integrators
 from goplas.spec import load_spec
 
@@ -283,22 +284,7 @@ def record_checks(record):
                            f"specification's omega_sb ({stopband_hz:g} Hz)")
     rows = specification_checks(zdomain, a_stop_db, omega_pb / (2 * math.pi))
 
-    flags = {}
-    stored = record_value(record, "zdomain.checks")
-    if not isinstance(stored, list):
-        raise ZdomainError(f"record: zdomain.checks is {stored!r}, expected a list")
-    for item in stored:
-        if not (isinstance(item, dict) and isinstance(item.get("figure"), str)
-                and isinstance(item.get("pass"), bool)):
-            raise ZdomainError(f"record: zdomain.checks holds {item!r}, expected a figure and a pass flag")
-        flags[item["figure"]] = item["pass"]
-    for row in rows:
-        if row["figure"] not in flags:
-            raise ZdomainError(f"record: zdomain.checks has no flag for {row['figure']}")
-        if flags[row["figure"]] != row["pass"]:
-            raise ZdomainError(f"record: the flag of zdomain.{row['figure']} says "
-                               f"{'pass' if flags[row['figure']] else 'miss'}, and its figure says the opposite")
-    return rows
+    return held_flags(record_value(record, "zdomain.checks"), rows, "zdomain", ZdomainError)
 
 
 # Comparisons

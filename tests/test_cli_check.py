@@ -325,3 +325,16 @@ def test_garbled_sizing_figures_fail(clean, tmp_path, capsys, change, message):
     status, output = check(rewritten(record, tmp_path), capsys)
     assert status != 0
     assert message in output
+
+
+# The stored flags against the judged rows
+def test_held_flags_refuse_a_missing_or_disagreeing_flag():
+    from goplas.record import held_flags
+    rows = [{"figure": "a", "pass": True}, {"figure": "b", "pass": False}]
+    assert held_flags([{"figure": "b", "pass": False}, {"figure": "a", "pass": True}], rows, "x") == rows
+    for stored, match in (([{"figure": "a", "pass": True}], "no flag for b"),
+                          ([{"figure": "a", "pass": False}, {"figure": "b", "pass": False}], "says miss"),
+                          ([{"figure": "a", "pass": "yes"}], "expected a figure"),
+                          ("garbled", "expected a list")):
+        with pytest.raises(ValueError, match=match):
+            held_flags(stored, rows, "x")
