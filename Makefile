@@ -96,6 +96,12 @@ extracted: all | kit
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff extract signoff/lpf5.toml $(ARRAYS)
 	$(PYTHON) -m pytest -q -m extracted
 
+# gm/ID tables of the hv devices in goplas/data/gmid, committed; not part of make test
+.PHONY: gmid
+gmid: | $(VENV)/.installed kit
+	$(call require,ngspice)
+	$(PYTHON) -m goplas.gmid generate --jobs 4
+
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'
