@@ -43,9 +43,7 @@ VGS_POINTS = 61
 VGS_V = tuple(round(VGS_FIRST_V + k * VGS_STEP_V, 6) for k in range(VGS_POINTS))
 
 JOBS = 4
-SENSE_OHM = 1e6
 RUN_TIMEOUT_S = 600
-GAIN_TOLERANCE = 1e-3
 SAME = 1e-9
 
 
@@ -128,9 +126,8 @@ def deck_text(job, models):
         "vg g 0 dc 0 ac 1",
         f"vd d 0 dc {device.sign * VDS_V:g}",
         f"xm d g 0 0 {device.name} w={WIDTH_UM:g}u l={job.length_um:g}u ng={FINGERS}",
-        "* The drain current is sensed as a voltage for .noise, through 1 Mohm because ngspice floors the",
-        "* gain at 1e-10 when it refers the noise to the input.",
-        f"hsense out 0 vd {SENSE_OHM:g}",
+        "* drain current as a voltage for .noise",
+        "hsense out 0 vd 1",
         ".control",
     ]
     probes = " ".join(device.probe(quantity) for quantity in OPERATING_POINT)
@@ -194,20 +191,12 @@ def point_row(job, vgs, block, where):
         if not value > 0:
             raise GmidError(f"{where}: {name} {value:g} is not positive")
 
-    # The .noise gain must be the operating point's gm, or the noise is referred to the wrong input.
-    output = one_value(block, "onoise_spectrum", where)
-    referred = one_value(block, "inoise_spectrum", where)
-    if not referred > 0:
-        raise GmidError(f"{where}: inoise_spectrum {referred:g} is not positive")
-    gain = output / referred / SENSE_OHM
-    if abs(gain / gm - 1) > GAIN_TOLERANCE:
-        raise GmidError(f"{where}: .noise gain {gain:.6g} differs from gm {gm:.6g}")
-
+    # The drain noise is referred to the gate through gm. ngspice's own input-referred noise floors the
+    # gain at 1e-10, and at a gm of 1e-13 S its 1 Hz gain holds a few per mille of overlap feed-through.
     # PSP splits the channel thermal noise into a part correlated with the gate (igig) and the rest (idid)
     flicker = sum(value ** 2 for value in all_values(block, device.noise_prefix + "flicker", where))
     thermal = (one_value(block, device.noise_prefix + "idid", where) ** 2
                + one_value(block, device.noise_prefix + "igig", where) ** 2)
-    flicker, thermal = flicker / SENSE_OHM ** 2, thermal / SENSE_OHM ** 2
     if not (flicker > 0 and thermal > 0):
         raise GmidError(f"{where}: no flicker or thermal noise at the drain")
 
@@ -221,8 +210,8 @@ def point_row(job, vgs, block, where):
         "ft_hz": gm / (2 * math.pi * cgg),
         "vdsat_v": abs(point["vdss"]),
         "cgg_f_per_um": cgg / WIDTH_UM,
-        "svg_flicker_1hz_v2_um2_per_hz": flicker / gain ** 2 * WIDTH_UM * job.length_um,
-        "svg_thermal_v2_per_hz_times_gm": thermal / gain ** 2 * gm,
+        "svg_flicker_1hz_v2_um2_per_hz": flicker / gm ** 2 * WIDTH_UM * job.length_um,
+        "svg_thermal_v2_per_hz_times_gm": thermal / gm,
     }
     return [row[column] for column in COLUMNS]
 
