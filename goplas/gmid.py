@@ -66,6 +66,7 @@ DEVICES = {
     "sg13_hv_pmos": Device("sg13_hv_pmos", -1, (0.4, 0.6, 1.0, 2.0, 4.0, 8.0)),
 }
 
+# PSP's cgg is the intrinsic gate capacitance, so the overlaps (cgsol, cgdol, lp_cgbov) are added to it
 OPERATING_POINT = ("ids", "gm", "gds", "vdss", "cgg", "cgsol", "cgdol", "lp_cgbov")
 
 
@@ -403,19 +404,19 @@ def along_length(table, length, gm_id, column):
     if not low <= gm_id <= high:
         raise GmidError(f"{table.device} {table.corner}: gm/ID {gm_id:g} /V is outside {low:.4g} to "
                         f"{high:.4g} /V at L = {length:g} um")
-    return math.exp(np.interp(gm_id, branch.gm_id, np.log(branch.values[column])))
+    return math.exp(np.interp(math.log(gm_id), np.log(branch.gm_id), np.log(branch.values[column])))
 
 
 def lookup(table, l_um, gm_id, column):
-    """A column at (L, gm/ID): log of the value linear in gm/ID along each L, and log-log between two L.
+    """A column at (L, gm/ID), interpolated log-log in gm/ID along each L and then in L between two L.
 
     Only the branch from the gm/ID maximum towards strong inversion is used, so every gm/ID names
     one bias. A point outside the table raises GmidError; nothing is extrapolated.
     """
     if column not in COLUMNS:
         raise GmidError(f"column {column!r}, expected one of {', '.join(COLUMNS)}")
-    if not (math.isfinite(l_um) and math.isfinite(gm_id)):
-        raise GmidError(f"L {l_um!r} um and gm/ID {gm_id!r} /V must be finite")
+    if not (math.isfinite(l_um) and math.isfinite(gm_id) and l_um > 0 and gm_id > 0):
+        raise GmidError(f"L {l_um!r} um and gm/ID {gm_id!r} /V must be finite and positive")
 
     lengths = table.lengths_um
     if not lengths[0] * (1 - SAME) <= l_um <= lengths[-1] * (1 + SAME):
