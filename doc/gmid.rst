@@ -175,4 +175,4 @@ The largest gm/ID of each table sets how far into weak inversion a sizing step c
 Checks
 ------
 
-The tests simulate one row of each device again in ngspice (sg13_hv_nmos at tt and L = 1 µm near gm/ID 15, sg13_hv_pmos at slow_hot and L = 0.4 µm near gm/ID 10) in a deck of their own. There, gm, gds and Cgg come from AC analyses and the noise from the operating point's sfl and sid, and every column agrees within 1% (within a few ppm in the run of commit 0d22be3). They also run the generator for sg13_hv_nmos at tt and L = 1 µm and compare its rows with the committed table, so a table older than the generator fails.
+The tests simulate one row of each device again in ngspice (sg13_hv_nmos at tt and L = 1 µm near gm/ID 15, sg13_hv_pmos at slow_hot and L = 0.4 µm near gm/ID 10) in a deck of their own. There, gm, gds and Cgg come from AC analyses and the noise from the operating point's sfl and sid, and every column agrees within 1% (within a few ppm in the run of commit 0d22be3). They also run the generator for sg13_hv_nmos at tt and L = 1 µm and compare its rows with the committed table, so a table older than the generator fails. A sweep at an L between the table's lengths (1.5 µm for the NMOS, 0.5 µm for the PMOS, at tt) holds the lookup within 5% for current density, fT, gm/gds and flicker at gm/ID 8, 15 and 22 /V.

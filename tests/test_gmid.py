@@ -59,6 +59,20 @@ def test_generator_gives_the_committed_rows(tmp_path):
     assert rows == pytest.approx(committed, rel=1e-5)
 
 
+
+@pytest.mark.parametrize("device, length", [("sg13_hv_nmos", 1.5), ("sg13_hv_pmos", 0.5)])
+def test_lookup_between_lengths_against_a_sweep_at_that_length(tmp_path, device, length):
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set; the sweep needs the kit's models")
+    job = gmid.Job(DEVICES[device], "tt", "tt", 27.0, length)
+    rows = np.array(gmid.run_job(job, Path(os.environ["PDK_ROOT"]) / gmid.MODELS, tmp_path))
+    swept = gmid.table_branches(tmp_path, gmid.Device(device, 1, (length,)), rows)[length]
+    table = load_table(device, "tt")
+    for gm_id in (8.0, 15.0, 22.0):
+        for column in ("id_per_w_a_per_um", "ft_hz", "gm_gds", "svg_flicker_1hz_v2_um2_per_hz"):
+            direct = np.exp(np.interp(np.log(gm_id), np.log(swept.gm_id), np.log(swept.values[column])))
+            assert lookup(table, length, gm_id, column) == pytest.approx(direct, rel=0.05), (gm_id, column)
+
 # One point of each device simulated again with AC analyses and the operating point's own noise figures
 def kit_run(folder, deck_lines):
     root = os.environ.get("PDK_ROOT")
