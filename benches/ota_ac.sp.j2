@@ -2,7 +2,7 @@
 .include {{ header }}
 .include {{ netlist }}
 
-Xdut vdd vss inp inn outp outn vcm ibias phi1 phi2 ota
+Xdut vdd vss inp inn outp outn vcm ibias phi1 phi1b phi2 phi2b ota
 
 * supplies and bias
 Vdd vdd 0 {{ vdd }}
@@ -13,6 +13,8 @@ Vcm vcm 0 {{ vcm }}
 * phi1 held closed so that the refresh capacitors sit between vcm and vbn
 Vphi1 phi1 0 {{ vdd }}
 Vphi2 phi2 0 0
+Vphi1b phi1b 0 0
+Vphi2b phi2b 0 {{ vdd }}
 
 * load
 Cloadp outp 0 {{ cload }}

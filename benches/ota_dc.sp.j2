@@ -2,7 +2,7 @@
 .include {{ header }}
 .include {{ netlist }}
 
-Xdut vdd vss inp inn outp outn vcm ibias phi1 phi2 ota
+Xdut vdd vss inp inn outp outn vcm ibias phi1 phi1b phi2 phi2b ota
 
 * supplies and bias
 Vdd vdd 0 {{ vdd }}
@@ -11,6 +11,8 @@ Ibias ibias 0 {{ ibias }}
 Vcm vcm 0 {{ vcm }}
 Vphi1 phi1 0 {{ vdd }}
 Vphi2 phi2 0 0
+Vphi1b phi1b 0 0
+Vphi2b phi2b 0 {{ vdd }}
 
 * differential input, no servo; each sweep starts at balance
 Vin ind 0 dc 0

@@ -2,7 +2,7 @@
 .include {{ header }}
 .include {{ netlist }}
 
-Xdut vdd vss inp inn outp outn vcm ibias phi1 phi2 ota
+Xdut vdd vss inp inn outp outn vcm ibias phi1 phi1b phi2 phi2b ota
 
 * supplies and bias
 Vdd vdd 0 {{ vdd }}
@@ -10,9 +10,11 @@ Vss vss 0 0
 Ibias ibias 0 {{ ibias }}
 Vcm vcm 0 {{ vcm_cell }}
 
-* non-overlapping clocks, phi1 closed at t = 0
+* non-overlapping clocks and their complements, phi1 closed at t = 0
 Vphi1 phi1 0 pulse({{ vdd }} 0 {{ phi1_fall }} {{ edge }} {{ edge }} {{ phi1_low }} {{ period }})
 Vphi2 phi2 0 pulse(0 {{ vdd }} {{ phi2_rise }} {{ edge }} {{ edge }} {{ phi2_high }} {{ period }})
+Vphi1b phi1b 0 pulse(0 {{ vdd }} {{ phi1_fall }} {{ edge }} {{ edge }} {{ phi1_low }} {{ period }})
+Vphi2b phi2b 0 pulse({{ vdd }} 0 {{ phi2_rise }} {{ edge }} {{ edge }} {{ phi2_high }} {{ period }})
 
 * load
 Cloadp outp 0 {{ cload }}

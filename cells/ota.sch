@@ -13,7 +13,9 @@ C {opin.sym} -400 -200 0 0 {name=p_outn lab=outn}
 C {ipin.sym} -400 -160 0 0 {name=p_vcm lab=vcm}
 C {iopin.sym} -400 -120 0 0 {name=p_ibias lab=ibias}
 C {ipin.sym} -400 -80 0 0 {name=p_phi1 lab=phi1}
-C {ipin.sym} -400 -40 0 0 {name=p_phi2 lab=phi2}
+C {ipin.sym} -400 -40 0 0 {name=p_phi1b lab=phi1b}
+C {ipin.sym} -400 0 0 0 {name=p_phi2 lab=phi2}
+C {ipin.sym} -400 40 0 0 {name=p_phi2b lab=phi2b}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPB
 l=2u
 w=2u
@@ -474,3 +476,35 @@ N 2980 500 2940 500 {}
 C {lab_pin.sym} 2940 500 0 0 {name=l261 lab=phi2}
 N 3020 500 3060 500 {}
 C {lab_pin.sym} 3060 500 0 1 {name=l263 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 300 0 0 {name=MPS3
+l=0.4u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 3220 270 3220 240 {}
+C {lab_pin.sym} 3220 240 0 1 {name=l266 lab=outp}
+N 3220 330 3220 360 {}
+C {lab_pin.sym} 3220 360 0 1 {name=l268 lab=cr_tp}
+N 3180 300 3140 300 {}
+C {lab_pin.sym} 3140 300 0 0 {name=l270 lab=phi2b}
+N 3220 300 3260 300 {}
+C {lab_pin.sym} 3260 300 0 1 {name=l272 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 500 0 0 {name=MPS7
+l=0.4u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 3220 470 3220 440 {}
+C {lab_pin.sym} 3220 440 0 1 {name=l274 lab=outn}
+N 3220 530 3220 560 {}
+C {lab_pin.sym} 3220 560 0 1 {name=l276 lab=cr_tn}
+N 3180 500 3140 500 {}
+C {lab_pin.sym} 3140 500 0 0 {name=l278 lab=phi2b}
+N 3220 500 3260 500 {}
+C {lab_pin.sym} 3260 500 0 1 {name=l280 lab=vdd}

@@ -11,7 +11,7 @@ from goplas.spice import SpiceError
 # Stand-in of the OTA's topology: folded cascode with PMOS input pair and a
 # switched-capacitor CMFB, in xschem's LVS form
 STAND_IN = """** sch_path: stand-in
-.subckt ota vdd vss inp inn outp outn vcm ibias phi1 phi2
+.subckt ota vdd vss inp inn outp outn vcm ibias phi1 phi1b phi2 phi2b
 *.PININFO vdd:B vss:B
 MMPB ibias ibias vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
 MMPBN vbn ibias vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
@@ -40,6 +40,8 @@ MMS5 cr_tn phi1 vcm vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 MMS6 cr_bn phi1 vbn vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 MMS7 cr_tn phi2 outn vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 MMS8 cr_bn phi2 cmfb vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=2
+MMPS3 cr_tp phi2b outp vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
+MMPS7 cr_tn phi2b outn vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
 .ends
 """
 
@@ -57,7 +59,7 @@ def region(cell, name):
 def test_reader_takes_every_device_with_its_sizes(tmp_path):
     subckt = ota.read_subckt(netlist(tmp_path))
     assert subckt.ports == ota.PORTS
-    assert len(subckt.devices) == 26
+    assert len(subckt.devices) == 28
     sink = next(device for device in subckt.devices if device.name == "MMNS1")
     assert sink.nets == ("x1", "cmfb", "vss", "vss")
     assert sink.params == pytest.approx({"w": 6e-6, "l": 4e-6, "ng": 3, "m": 1})
@@ -351,10 +353,33 @@ def test_a_pmos_bulk_off_vdd_is_refused(tmp_path):
         ota.build(ota.read_subckt(netlist(tmp_path, text)))
 
 
-def test_a_missing_port_is_refused(tmp_path):
-    text = STAND_IN.replace(" phi2\n", "\n", 1)
-    with pytest.raises(ValueError, match="phi2"):
+@pytest.mark.parametrize("port", ["phi2", "phi2b", "vcm"])
+def test_a_missing_port_is_refused(tmp_path, port):
+    head, rest = STAND_IN.split("\n.subckt ota ", 1)
+    ports, body = rest.split("\n", 1)
+    text = f"{head}\n.subckt ota {' '.join(name for name in ports.split() if name != port)}\n{body}"
+    with pytest.raises(ValueError, match=f"lacks the ports {port}$"):
         ota.build(ota.read_subckt(netlist(tmp_path, text)))
+
+
+def test_a_port_that_reaches_no_device_is_refused(tmp_path):
+    text = STAND_IN.replace("MMS1 cr_tp phi1 vcm", "MMS1 cr_tp phi1 cr_tp").replace("MMS5 cr_tn phi1 vcm", "MMS5 cr_tn phi1 cr_tn")
+    with pytest.raises(ValueError, match="port vcm reaches no device"):
+        ota.build(ota.read_subckt(netlist(tmp_path, text)))
+
+
+def test_an_unused_clock_complement_keeps_a_labelled_track(built):
+    subckt, layout, top = built
+    assert not any("phi1b" in device.nets for device in subckt.devices)
+    number, _ = rules.LAYERS["Metal3"]
+    labels = {text.text.string: text.text.trans.disp
+              for text in top.shapes(layout.layer(number, rules.TEXT_DATATYPE)).each()}
+    metal3 = region(top, "Metal3").merged()
+    phi1b = [polygon for polygon in metal3.each() if polygon.bbox().contains(labels["phi1b"])]
+    assert len(phi1b) == 1
+    assert not phi1b[0].bbox().contains(labels["phi1"])
+    vias = db.Region(top.shapes(rules.layer(layout, "Via2"))) + db.Region(top.shapes(rules.layer(layout, "Via3")))
+    assert (vias & db.Region(phi1b[0])).is_empty()
 
 
 def test_main_writes_the_gds(tmp_path):

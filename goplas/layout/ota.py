@@ -18,14 +18,15 @@ from goplas.layout.route import STRAP, Channel, label
 from goplas.layout.vias import draw
 
 CELL = "ota"
-PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ibias", "phi1", "phi2")
+PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ibias", "phi1", "phi1b", "phi2", "phi2b")
 SUPPLY = {"sg13_hv_pmos": "vdd", "sg13_hv_nmos": "vss"}
+CLOCK_COMPLEMENTS = ("phi1b", "phi2b")
 TERMINALS = {"sg13_hv_nmos": ("d", "g", "s", "b"), "sg13_hv_pmos": ("d", "g", "s", "b"), "cap_cmim": ("top", "bottom")}
 # Floorplan: rows from the left, a name in brackets is drawn mirrored and
 # NAME:k is the k-th part of a device split in equal parts. Matched pairs sit
 # mirror-symmetric, and the input pair's halves share one centroid (ABBA).
-PMOS_ROW = ["MPB", "MPBN", "MPBN2", "MPBP2", "MPT", "MPL1", "MPC1",
-            "MP1:1", "MP2:1", "[MP2:2]", "[MP1:2]", "[MPC2]", "[MPL2]"]
+PMOS_ROW = ["MPB", "MPBN", "MPBN2", "MPBP2", "MPT", "MPS3", "MPL1", "MPC1",
+            "MP1:1", "MP2:1", "[MP2:2]", "[MP1:2]", "[MPC2]", "[MPL2]", "[MPS7]"]
 NMOS_ROW = ["MNBN", "MNBN2", "MNBP2", "MS1", "MS2", "MS3", "MS4", "MNS1", "MNC1",
             "[MNC2]", "[MNS2]", "[MS8]", "[MS7]", "[MS6]", "[MS5]"]
 CAP_ROW = ["CS1", "CR1", "CR2", "CS2"]
@@ -308,9 +309,14 @@ def build(subckt):
     for device in capacitors:
         for role in ("top", "bottom"):
             reach.setdefault(device.terminal(role), []).append(1)
+    # A clock complement that no switch of this cell uses still gets a piece of track next to the
+    # clocks, so that the cell keeps every port of the clock bus.
+    unused = [port for port in CLOCK_COMPLEMENTS if port in PORTS and port not in reach]
     for port in PORTS:
-        if port not in ("vdd", "vss") and port not in reach:
+        if port not in ("vdd", "vss") and port not in reach and port not in unused:
             raise ValueError(f"port {port} reaches no device")
+    for port in unused:
+        reach[port] = [-1]
     nets = sorted(reach, key=lambda net: sum(reach[net]) / len(reach[net]))
 
     # place: NMOS row at the origin, channel above it, PMOS row above the channel
@@ -345,6 +351,11 @@ def build(subckt):
         vias.via(top, "Metal1", x, y)
         pad = draw(top, "Metal2", db.Box(x - STRAP // 2, y + STRAP // 2 - mos.PAD_LENGTH, x + STRAP // 2, y + STRAP // 2))
         channel.strap(top, "vdd", pad, "Metal4")
+
+    if unused:
+        left = min(min(xs) for net, xs in channel.spans.items() if xs)
+        for port in unused:
+            channel.reserve(port, left)
 
     # capacitors right of the PMOS row, over the channel's far end
     pright = pring.outer.right + well_margin

@@ -95,6 +95,11 @@ class Channel:
         vias.via(cell, "Metal3", x, middle)
         self.spans[net].append(x)
 
+    def reserve(self, net, x):
+        """A piece of the net's track at x for a port that no terminal reaches."""
+        self.center(net)
+        self.spans[net].append(x)
+
     def draw_tracks(self, cell):
         boxes = {}
         for net in self.nets:
