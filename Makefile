@@ -16,9 +16,9 @@ LAYOUT_SOURCES = $(wildcard goplas/layout/*.py)
 # one line naming the missing tool, before any rule runs it
 require = @command -v $(1) >/dev/null 2>&1 || { echo "make: $(1) not found on PATH; install it (README, Tools)" >&2; exit 1; }
 
-.PHONY: all design arrays netlists layouts test pytest extracted check signoff pending clean kit
+.PHONY: all design arrays ota-cell netlists layouts test pytest extracted check signoff pending clean kit
 
-all: design arrays netlists layouts
+all: design arrays ota-cell netlists layouts
 
 # Python environment, made on first use from pyproject.toml
 $(VENV)/.installed: scripts/install.sh pyproject.toml
@@ -61,6 +61,14 @@ arrays: build/arrays/.written
 
 build/arrays/.written: $(ARRAY_DESCRIPTION) cells/write_arrays.py $(LAYOUT_SOURCES) | $(VENV)/.installed
 	$(PYTHON) cells/write_arrays.py $(ARRAY_DESCRIPTION) build/arrays
+	@touch $@
+
+# The OTA's schematic as cells/write_ota.py writes it from the record's ota object; sign-off holds
+# cells/ota.sch and cells/ota.sym equal to these ([[rebuilt]]).
+ota-cell: build/cells/.written
+
+build/cells/.written: $(RECORD) cells/write_ota.py | $(VENV)/.installed
+	$(PYTHON) cells/write_ota.py $(RECORD) build/cells
 	@touch $@
 
 # each stage prints its elapsed time for the CI log

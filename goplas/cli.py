@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 import goplas
-from goplas import approximation, integrators, ladder, sizing, tables, zdomain
+from goplas import approximation, integrators, ladder, ota_sizing, sizing, tables, zdomain
 from goplas.record import RecordError, new_record, read_record, run_stages, write_record
 from goplas.spec import RESPONSES, SpecError, check_limits, load_spec
 
@@ -24,6 +24,7 @@ STAGES = [
     ("integrators", integrators.integrators_stage),
     ("zdomain", zdomain_stage),
     ("sizing", sizing.sizing_stage),
+    ("ota", ota_sizing.ota_stage),
 ]
 
 
@@ -61,13 +62,23 @@ def design(arguments):
           f"DC gain {quantised['dc_gain_db']:+.3f} dB (sign {quantised['dc_gain_sign']:+d})")
 
     # the record is written with its misses, and goplas check is the gate
+    ota = record["ota"]
+    devices = ota["devices"]
+    print(f"ota: tail {devices['MPT']['current_a'] * 1e6:g} uA, {ota['supply_a'] * 1e6:g} uA each, settling "
+          f"{ota['worst']['settling_s'] * 1e6:.2f} us, noise {ota['worst']['noise_v'] * 1e6:.2f} uVrms at "
+          f"{ota['targets']['noise_corner']}, {ota['worst']['dc_gain_db']:.1f} dB, "
+          f"{ota['worst']['phase_margin_deg']:.1f} deg, swing {ota['worst']['swing_low_v']:.2f} to "
+          f"{ota['worst']['swing_high_v']:.2f} V")
+
     lines = [zdomain.miss_line(row) for row in zdomain.misses(result)]
     lines += [sizing.miss_line(row) for row in sizing.misses(sized)]
+    lines += [ota_sizing.miss_line(row) for row in ota_sizing.misses(ota)]
     for line in lines:
         print(f"goplas: miss: {line}", file=sys.stderr)
     print(f"wrote {path}")
     if lines:
-        print(f"goplas: {len(lines)} of {len(result['checks']) + len(sized['checks'])} checks missed; "
+        judged = len(result["checks"]) + len(sized["checks"]) + len(ota_sizing.judged(ota))
+        print(f"goplas: {len(lines)} of {judged} checks missed; "
               f"goplas check {path} fails on this record", file=sys.stderr)
     return 0
 
@@ -79,6 +90,7 @@ def check(arguments):
         record = read_record(path)
         rows = [(row, zdomain.miss_line) for row in zdomain.record_checks(record)]
         rows += [(row, sizing.miss_line) for row in sizing.record_checks(record)]
+        rows += [(row, ota_sizing.miss_line) for row in ota_sizing.record_checks(record)]
     except OSError as error:
         print(f"goplas: error: {path}: can't read the record ({error.strerror})", file=sys.stderr)
         return 1
@@ -212,7 +224,8 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         return arguments.function(arguments)
-    except (SpecError, ladder.LadderError, zdomain.ZdomainError, sizing.SizingError, RecordError) as error:
+    except (SpecError, ladder.LadderError, zdomain.ZdomainError, sizing.SizingError, ota_sizing.OtaSizingError,
+            RecordError) as error:
         print(f"goplas: error: {error}", file=sys.stderr)
         return 1
 
