@@ -9,6 +9,8 @@ import functools
 import math
 
 from goplas import gmid
+from goplas.integrators import IntegratorError, clock_frequency
+from goplas.ladder import values_of
 from goplas.record import held_flags
 
 PHASES = ("phi1", "phi2")
@@ -24,8 +26,14 @@ class OtaSizingError(ValueError):
     """A record or a table that gives no OTA sizing."""
 
 
+class TableError(OtaSizingError):
+    """A gm/ID table that can't be read; no candidate can be judged without it."""
+
+
 # Targets
-SETTLING_WINDOW_S = 3.5e-6       # shortest phase at 40% duty less the largest non-overlap gap
+# Settling window: the shortest phase at 40% duty less the largest non-overlap gap, 3.5 us at 100 kHz
+SHORT_PHASE_DUTY = 0.4
+NON_OVERLAP_GAP_S = 0.5e-6
 SETTLING_ERROR = 5e-4
 STEP_V = 0.5                     # per side; 1 Vpp differential full scale at the filter output
 NOISE_TARGET_V = 7.5e-6          # input-referred, 10 Hz to 1 kHz at slow_hot (design review R18)
@@ -176,7 +184,7 @@ def table(device, corner):
         try:
             _TABLES[device, corner] = gmid.load_table(device, corner)
         except gmid.GmidError as error:
-            raise OtaSizingError(f"gm/ID table: {error}") from None
+            raise TableError(f"gm/ID table: {error}") from None
     return _TABLES[device, corner]
 
 
@@ -484,6 +492,8 @@ def search(loads, window):
             for sink_length in SINK_LENGTHS_UM:
                 try:
                     found = candidate(tail_fingers, input_length, sink_length, loads, window)
+                except TableError:
+                    raise
                 except OtaSizingError:
                     continue
                 missed = sum(not row["pass"] for row in found["checks"] if not row.get("informative"))
@@ -556,9 +566,21 @@ def hand_calculations(found):
     }
 
 
+def settling_window(values):
+    try:
+        period = 1 / clock_frequency(values)
+    except IntegratorError as error:
+        raise OtaSizingError(str(error)) from None
+    window = SHORT_PHASE_DUTY * period - NON_OVERLAP_GAP_S
+    if window <= 0:
+        raise OtaSizingError(f"clock.period: {period:g} s leaves no settling time after the "
+                             f"{NON_OVERLAP_GAP_S:g} s gap")
+    return window
+
+
 def ota_stage(record, spec, window=None):
     """The ota object of the design record, after the sizing stage."""
-    window = SETTLING_WINDOW_S if window is None else window
+    window = settling_window(values_of(spec)) if window is None else window
     loads = integrator_loads(record)
     shared = search(loads, window)
     own = [search([load for load in loads if load["integrator"] == k], window)
@@ -626,15 +648,17 @@ def record_checks(record):
     devices = entry(ota, "devices", "ota.devices")
     values = {key: positive(worst.get(key), f"ota.worst.{key}") for key in
               ("settling_s", "noise_v", "dc_gain_db", "phase_margin_deg", "swing_low_v", "swing_high_v")}
-    if abs(positive(targets.get("settling_window_s"), "ota.targets.settling_window_s") - SETTLING_WINDOW_S) \
-            > 1e-12 * SETTLING_WINDOW_S and targets.get("settling_window_s") > SETTLING_WINDOW_S:
-        raise OtaSizingError(f"record: ota.targets.settling_window_s is {targets.get('settling_window_s')!r}, "
-                             f"longer than the {SETTLING_WINDOW_S:g} s window")
+    window = settling_window(entry(entry(record, "specification", "specification"), "values",
+                                   "specification.values"))
+    recorded = positive(targets.get("settling_window_s"), "ota.targets.settling_window_s")
+    if recorded > window * (1 + 1e-9):
+        raise OtaSizingError(f"record: ota.targets.settling_window_s is {recorded:g} s, longer than the "
+                             f"{window:g} s that the clock allows")
     currents = {name: positive(entry(devices, name, f"ota.devices.{name}").get("current_a"),
                                f"ota.devices.{name}.current_a") for name in ("MPL1", "MPT")}
     stored = entry(ota, "checks", "ota.checks", list)
     ratios = {row.get("figure"): row.get("value") for row in stored if isinstance(row, dict)}
-    rows = stage_checks(values, targets["settling_window_s"], currents["MPL1"], currents["MPT"],
+    rows = stage_checks(values, window, currents["MPL1"], currents["MPT"],
                         positive(ratios.get("sink_gm_ratio"), "ota.checks sink_gm_ratio"),
                         positive(ratios.get("load_gm_ratio"), "ota.checks load_gm_ratio"))
     held_flags(stored, rows, "ota", OtaSizingError)
