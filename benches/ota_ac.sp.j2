@@ -1,4 +1,4 @@
-* OTA open loop: operating point and AC response with an ideal common-mode loop
+* OTA open loop: operating point, AC response and input-referred noise
 .include {{ header }}
 .include {{ netlist }}
 
@@ -10,11 +10,7 @@ Vss vss 0 0
 Ibias ibias 0 {{ ibias }}
 Vcm vcm 0 {{ vcm }}
 
-* phi1 held closed so that the refresh capacitors sit between vcm and vbn
-Vphi1 phi1 0 {{ vdd }}
-Vphi2 phi2 0 0
-Vphi1b phi1b 0 0
-Vphi2b phi2b 0 {{ vdd }}
+{% include "ota_state.j2" %}
 
 * load
 Cloadp outp 0 {{ cload }}
@@ -27,11 +23,8 @@ Vin ind 0 dc 0 ac 1
 Einp inp vcm ind srv 0.5
 Einn inn vcm srv ind 0.5
 Esense sense 0 outp outn 1
-Rservo sense srv 1e12
+Rservo sense srv 1e12 noisy=0
 Cservo srv 0 1
-
-* ideal common-mode loop onto the cell's cmfb net
-Bcmfb xdut.cmfb 0 v = v(xdut.vbn) + {{ cm_gain }}*(0.5*(v(outp)+v(outn)) - v(vcm))
 
 * start the operating point at the balanced state
 .nodeset v(outp)={{ vcm }} v(outn)={{ vcm }}
@@ -39,6 +32,10 @@ Bcmfb xdut.cmfb 0 v = v(xdut.vbn) + {{ cm_gain }}*(0.5*(v(outp)+v(outn)) - v(vcm
 .control
 op
 print v(outp) v(outn) v(xdut.cmfb) v(xdut.vbn) i(vdd) v(srv)
+{% if not ideal_loop %}
+let servo = {{ cm_servo }}*(0.5*(v(outp)+v(outn)) - v(vcm))
+print servo
+{% endif %}
 {% for probe in probes %}
 print {{ probe }}
 {% endfor %}
@@ -47,5 +44,13 @@ let h = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata {{ data }} h
+{% if noise_stop %}
+noise v(outp,outn) Vin dec {{ noise_points }} {{ noise_start }} {{ noise_stop }} 1
+{% if contributions %}
+print all
+{% else %}
+print inoise_total
+{% endif %}
+{% endif %}
 .endc
 .end

@@ -1,4 +1,4 @@
-* OTA DC transfer around the balance point, open loop, ideal common-mode loop
+* OTA DC transfer around the balance point, open loop
 .include {{ header }}
 .include {{ netlist }}
 
@@ -9,17 +9,13 @@ Vdd vdd 0 {{ vdd }}
 Vss vss 0 0
 Ibias ibias 0 {{ ibias }}
 Vcm vcm 0 {{ vcm }}
-Vphi1 phi1 0 {{ vdd }}
-Vphi2 phi2 0 0
-Vphi1b phi1b 0 0
-Vphi2b phi2b 0 {{ vdd }}
+
+{% include "ota_state.j2" %}
 
 * differential input, no servo; each sweep starts at balance
 Vin ind 0 dc 0
 Einp inp vcm ind 0 0.5
 Einn inn vcm 0 ind 0.5
-
-Bcmfb xdut.cmfb 0 v = v(xdut.vbn) + {{ cm_gain }}*(0.5*(v(outp)+v(outn)) - v(vcm))
 
 * start the operating point at the balanced state
 .nodeset v(outp)={{ vcm }} v(outn)={{ vcm }}

@@ -1,4 +1,4 @@
-* OTA output swing: differential output forced along a sweep, input read back
+* OTA output swing with an ideal common-mode source on cmfb (comparison only): differential output forced along a sweep, input read back
 .include {{ header }}
 .include {{ netlist }}
 
@@ -9,10 +9,13 @@ Vdd vdd 0 {{ vdd }}
 Vss vss 0 0
 Ibias ibias 0 {{ ibias }}
 Vcm vcm 0 {{ vcm }}
-Vphi1 phi1 0 {{ vdd }}
-Vphi2 phi2 0 0
-Vphi1b phi1b 0 0
-Vphi2b phi2b 0 {{ vdd }}
+
+{% set ideal_loop = true %}
+{% include "ota_state.j2" %}
+
+* load
+Cloadp outp 0 {{ cload }}
+Cloadn outn 0 {{ cload }}
 
 * Each sweep starts at balance and walks out towards a rail.
 * The loop drives the input so that the differential output follows vtarget.
@@ -21,8 +24,6 @@ Vtarget target 0 dc 0
 Berr err 0 v = {{ loop_gain }}*(v(target) - v(outp) + v(outn))
 Einp inp vcm err 0 {{ 0.5e-6 }}
 Einn inn vcm 0 err {{ 0.5e-6 }}
-
-Bcmfb xdut.cmfb 0 v = v(xdut.vbn) + {{ cm_gain }}*(0.5*(v(outp)+v(outn)) - v(vcm))
 
 * start the operating point at the balanced state
 .nodeset v(outp)={{ vcm }} v(outn)={{ vcm }}

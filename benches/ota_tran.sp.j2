@@ -20,6 +20,18 @@ Vphi2b phi2b 0 pulse({{ vdd }} 0 {{ phi2_rise }} {{ edge }} {{ edge }} {{ phi2_h
 Cloadp outp 0 {{ cload }}
 Cloadn outn 0 {{ cload }}
 
+{% if levels %}
+* The differential output walks a staircase: the loop sets the input so that outp - outn
+* follows target, and node ind holds the differential input in microvolts.
+Vtarget target 0 pwl(
+{% for time, level in levels %}
++ {{ time }} {{ level }}
+{% endfor %}
++ )
+Bloop ind 0 v = {{ loop_gain }}*(v(target) - v(outp) + v(outn))
+Einp inp vcm ind 0 {{ 0.5e-6 }}
+Einn inn vcm 0 ind {{ 0.5e-6 }}
+{% else %}
 * differential input around vcm, DC servo as in the AC bench
 {% if tone_amplitude %}
 Vin ind 0 dc 0 sin(0 {{ tone_amplitude }} {{ tone_frequency }})
@@ -31,8 +43,9 @@ Einn inn vcm srv ind 0.5
 Esense sense 0 outp outn 1
 Rservo sense srv 1e12
 Cservo srv 0 1
+{% endif %}
 
-* cmfb floats at DC, so the operating point starts it where the ideal loop put it
+* cmfb floats at DC, so the operating point starts it at a given value; it is released at t = 0
 .ic v(xdut.cmfb)={{ cmfb_start }}
 .nodeset v(outp)={{ vcm }} v(outn)={{ vcm }}
 
