@@ -84,7 +84,7 @@ The plan of lpf5 went through three reviews (ordinary operation, limits and mode
      - The first cut of the OTA's common-mode loop reaches the outputs through NMOS switches, which stop conducting near 2.43 V. At 2.1 V of differential output the loop senses a clipped plate and pins the other output at 0.87 V, a common-mode error of 132 to 154 mV at all three corners. The swing bench missed it because an ideal source held the common mode.
      - serious
      - Every switch that carries a signal is a transmission gate, inside the OTA as well. The swing is measured in a transient with the OTA's own switched-capacitor loop running.
-     - OTA swing rows from that transient. Do not exist yet (lpf5:spec:ota_swing_low, lpf5:spec:ota_swing_high). The ``ota`` bench still reads the swing from an operating-point sweep with the common mode held at vcm, and the cell's switches are still NMOS.
+     - Rows ``ota_swing_low`` and ``ota_swing_high`` on the extracted OTA, measured by the ``ota`` bench in a transient at the heaviest real load with the switched-capacitor loop running: 0.437 to 2.870 V at tt, 0.519 to 2.779 V at slow_hot and 0.387 to 2.920 V at fast_cold (``signoff run signoff/lpf5.toml -v`` at commit 1d13669). ``tests/test_bench_ota.py::test_nmos_switches_fail_the_swing`` runs the same measurement with the old NMOS-only switches and holds it outside both rows (0.95 to 2.35 V).
    * - R13
      - OTA flicker noise alone is over the noise target
      - The first-cut OTA reads 21 µVrms input-referred at slow_hot. The combined noise gain of 3.97 carries that to about 85 µV at the filter output, where the design target is 60 µV.
