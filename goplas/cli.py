@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 import goplas
-from goplas import approximation, integrators, ladder, sizing, tables, zdomain
+from goplas import approximation, integrators, ladder, sizing, switches, tables, zdomain
 from goplas.record import RecordError, new_record, read_record, run_stages, write_record
 from goplas.spec import RESPONSES, SpecError, check_limits, load_spec
 
@@ -24,6 +24,7 @@ STAGES = [
     ("integrators", integrators.integrators_stage),
     ("zdomain", zdomain_stage),
     ("sizing", sizing.sizing_stage),
+    ("switches", switches.stage),
 ]
 
 
@@ -60,14 +61,22 @@ def design(arguments):
     print(f"quantised edge {quantised['edge_hz']:.3f} Hz, {quantised['atten_stopband_db']:.2f} dB at omega_sb, "
           f"DC gain {quantised['dc_gain_db']:+.3f} dB (sign {quantised['dc_gain_sign']:+d})")
 
+    sized_switches = record["switches"]
+    comparison = sized_switches["injection_comparison"]
+    print(f"switches: {sized_switches['mos_count']} MOS, worst R_on*C {switches.worst_rc(sized_switches)}, "
+          f"worst injection {switches.worst_injection(sized_switches)}, injection step "
+          f"{comparison['ratio']:.3f} times the formula's in ngspice")
+
     # the record is written with its misses, and goplas check is the gate
     lines = [zdomain.miss_line(row) for row in zdomain.misses(result)]
     lines += [sizing.miss_line(row) for row in sizing.misses(sized)]
+    lines += [switches.miss_line(row) for row in switches.misses(sized_switches)]
     for line in lines:
         print(f"goplas: miss: {line}", file=sys.stderr)
     print(f"wrote {path}")
     if lines:
-        print(f"goplas: {len(lines)} of {len(result['checks']) + len(sized['checks'])} checks missed; "
+        total = len(result["checks"]) + len(sized["checks"]) + len(sized_switches["checks"])
+        print(f"goplas: {len(lines)} of {total} checks missed; "
               f"goplas check {path} fails on this record", file=sys.stderr)
     return 0
 
@@ -79,6 +88,7 @@ def check(arguments):
         record = read_record(path)
         rows = [(row, zdomain.miss_line) for row in zdomain.record_checks(record)]
         rows += [(row, sizing.miss_line) for row in sizing.record_checks(record)]
+        rows += [(row, switches.miss_line) for row in switches.record_checks(record)]
     except OSError as error:
         print(f"goplas: error: {path}: can't read the record ({error.strerror})", file=sys.stderr)
         return 1
@@ -212,7 +222,8 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         return arguments.function(arguments)
-    except (SpecError, ladder.LadderError, zdomain.ZdomainError, sizing.SizingError, RecordError) as error:
+    except (SpecError, ladder.LadderError, zdomain.ZdomainError, sizing.SizingError, switches.SwitchError,
+            RecordError) as error:
         print(f"goplas: error: {error}", file=sys.stderr)
         return 1
 

@@ -52,9 +52,10 @@ def test_clean_record_passes(clean, capsys):
     path, record = clean
     assert [row["pass"] for row in record["zdomain"]["checks"]] == [True, True, True]
     assert [row["pass"] for row in record["sizing"]["checks"]] == [True, True, True, True]
+    assert all(row["pass"] for row in record["switches"]["checks"])
     status, output = check(path, capsys)
     assert status == 0
-    assert "7 checks passed" in output
+    assert f"{7 + len(record['switches']['checks'])} checks passed" in output
 
 
 def test_summary_gives_the_loss_at_the_stopband_edge(tmp_path, capsys):

@@ -357,7 +357,10 @@ def test_fast_clock_needs_too_many_units_and_still_builds(tmp_path, capsys):
     assert count["total"] > 600 and count["excess"] == count["total"] - 600
     assert status != 0
     missed = [line for line in checked.splitlines() if "miss:" in line]
-    assert len(missed) == 1 and "sizing.unit_count.total" in missed[0]
+    sized = [line for line in missed if "miss: sizing." in line]
+    assert len(sized) == 1 and "sizing.unit_count.total" in sized[0]
+    # the smaller unit of the faster clock also leaves the switch stage's injection rows short
+    assert all("miss: switches." in line and ".injection_c" in line for line in missed if line not in sized)
 
 
 # Array layout input

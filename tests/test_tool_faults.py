@@ -1,5 +1,6 @@
 import json
 import math
+import os
 import shutil
 import subprocess
 import sys
@@ -34,7 +35,8 @@ print(json.dumps({"package": goplas.__file__, "edge_hz": result["edge_hz"], "dc_
 
 
 def copy_project(target):
-    for folder in ("goplas", "designs", "tests/cases", "tests/fixtures"):
+    # the switch stage reads the OTA schematic and the locked corners
+    for folder in ("goplas", "designs", "cells", "signoff", "tests/cases", "tests/fixtures"):
         shutil.copytree(ROOT / folder, target / folder, ignore=shutil.ignore_patterns("__pycache__"))
 
 
@@ -114,9 +116,14 @@ def test_a_patch_that_does_not_apply_fails(tmp_path):
 
 
 def goplas(target, *arguments):
+    # goplas design runs ngspice in its switch stage, so the kit and ngspice come along
+    ngspice = shutil.which("ngspice")
+    path = ":".join(([os.path.dirname(ngspice)] if ngspice else []) + ["/usr/bin", "/bin"])
+    environment = {"PATH": path, "PYTHONPATH": str(target), "OMP_NUM_THREADS": "1"}
+    if "PDK_ROOT" in os.environ:
+        environment["PDK_ROOT"] = os.environ["PDK_ROOT"]
     return subprocess.run([sys.executable, "-m", "goplas.cli", *arguments], cwd=target, capture_output=True,
-                          text=True, env={"PATH": "/usr/bin:/bin", "PYTHONPATH": str(target),
-                                          "OMP_NUM_THREADS": "1"})
+                          text=True, env=environment)
 
 
 def test_hz_for_rad_builds_and_fails_its_own_check(tmp_path):
