@@ -1,10 +1,4 @@
-"""Switch sizing stage: every switch of the integrators and of the OTA's common-mode loop.
-
-Each switch is a transmission gate where it carries a signal and a single NMOS where it ties a
-plate to vcm or to a bias below vcm. Widths are the least on the grid that keep R_on*C within
-1/20 of the settling window at slow_hot, with R_on from an ngspice sweep; the switches that open
-onto a virtual ground are then held to 0.1% of a full-scale step of injected charge.
-"""
+"""Switch sizing stage: every switch of the integrators and of the OTA's common-mode loop."""
 
 import math
 import os
@@ -39,7 +33,8 @@ LENGTH_NM = {NMOS: HV_NMOS_MIN_L, PMOS: HV_PMOS_MIN_L}
 LARGEST_WIDTH_NM = 200_000
 DEVICES = {"nmos": (NMOS,), "tg": (NMOS, PMOS)}
 
-# Clock (plan, Step 3): 40% duty less the largest non-overlap gap, and the OTA's settling window
+# Phase time. The 3.5 us settling window of the OTA is shorter than the 3.8 us phase (40% duty less
+# the 200 ns gap), so we hold the switches to the window as well.
 DUTY = 0.4
 GAP_S = 200e-9
 WINDOW_S = 3.5e-6
@@ -55,7 +50,7 @@ SWEEP_CORNER = "slow_hot"
 CAPACITOR_CORNER = "wcs"
 CORNER_NAMES = ("tt", "slow_hot", "fast_cold")
 
-# Injection (plan, Step 3) and the full-scale reading
+# Injection and the full-scale reading
 INJECTION_FRACTION = 1e-3
 INPUT_FULL_SCALE_VPP = 2.0
 FULL_SCALE_READING = ("a full-scale input is 2 Vpp differential at the filter input, so 0.5 V peak on each side; "
@@ -71,6 +66,8 @@ COMPARISON_GAIN = 1e4
 COMPARISON_TOLERANCE = 0.3
 COMPARISON_CORNER = "slow_hot"
 
+# Keys to change on a miss. The unit capacitor follows the noise target, and a larger unit lowers
+# the share that a fixed charge takes of a full-scale step.
 RC_KEY = "clock.period"
 INJECTION_KEY = "targets.noise"
 
