@@ -656,6 +656,12 @@ def stage(record, spec):
         "common_mode": common_mode,
         "injection_comparison": comparison,
     }
+    used = sorted({(switch["type"], switch["devices"][0]["w_nm"]) for switch in all_switches(switches)})
+    switches["sweeps"] = []
+    for kind, width in used:
+        voltage, resistance = on_resistance(kind, width, vdd)
+        switches["sweeps"].append({"type": kind, "w_nm": width, "corner": SWEEP_CORNER, "input_v": list(voltage),
+                                   "r_on_ohm": list(resistance)})
     switches["mos_count"] = sum(switch["count"] * len(switch["devices"]) for switch in all_switches(switches))
     switches["checks"] = stage_checks(switches)
     return switches

@@ -381,3 +381,12 @@ def test_record_fields_of_the_earlier_stages_stay(record, lpf5_record):
     assert set(record) == {"approximation", "design", "integrators", "ladder", "sizing", "specification", "tool",
                            "zdomain", "switches"}
     assert all(math.isfinite(switch["r_on_ohm"]) for switch in every_switch(record))
+
+
+def test_recorded_sweeps_hold_each_switch_worst_resistance(record):
+    sweeps = {(sweep["type"], sweep["w_nm"]): sweep for sweep in record["switches"]["sweeps"]}
+    for switch in every_switch(record):
+        sweep = sweeps[switch["type"], switch["devices"][0]["w_nm"]]
+        low, high = switch["voltage_range_v"]
+        inside = [r for v, r in zip(sweep["input_v"], sweep["r_on_ohm"]) if low - 1e-9 <= v <= high + 1e-9]
+        assert switch["r_on_ohm"] == max(inside)
