@@ -390,3 +390,29 @@ def test_recorded_sweeps_hold_each_switch_worst_resistance(record):
         low, high = switch["voltage_range_v"]
         inside = [r for v, r in zip(sweep["input_v"], sweep["r_on_ohm"]) if low - 1e-9 <= v <= high + 1e-9]
         assert switch["r_on_ohm"] == max(inside)
+
+
+@pytest.mark.parametrize("first, second", [("18u", "20u"), ("20u", "18u")])
+def test_largest_refresh_capacitor_in_both_orders(tmp_path, first, second):
+    text = switches.OTA_SCHEMATIC.read_text()
+    blocks = text.split("{name=CR")
+    assert len(blocks) == 3
+    blocks[1] = blocks[1].replace("w=18u", f"w={first}", 1)
+    blocks[2] = blocks[2].replace("w=18u", f"w={second}", 1)
+    schematic = tmp_path / "ota.sch"
+    schematic.write_text("{name=CR".join(blocks))
+    refresh = switches.schematic_capacitors(schematic)["refresh_f"]
+    assert refresh["typ"] == pytest.approx(1.5e-15 * 20 * 18 + 40e-18 * 2 * 38)
+
+
+def test_summary_names_the_worst_switch_in_both_orders(record):
+    result = copy.deepcopy(record["switches"])
+    first, second = result["integrators"][0]["switches"][:2]
+    for low, high in ((first, second), (second, first)):
+        low["rc_s"], high["rc_s"] = 1e-9, 174e-9
+        assert switches.worst_rc(result).endswith(f"({high['name']})")
+    vg, vcm = result["integrators"][1]["switches"][-2:]
+    for low, high in ((vg, vcm), (vcm, vg)):
+        low["injection"] = dict(low["injection"], ratio=1e-4)
+        high["injection"] = dict(high["injection"], ratio=9.99e-4)
+        assert f"({high['name']} at" in switches.worst_injection(result)
