@@ -16,7 +16,6 @@ from jinja2 import Environment, FileSystemLoader, StrictUndefined
 from goplas import spice
 from goplas.benches.ota_loads import LoadError, heaviest, lightest, real_loads
 from goplas.cmim_model import ModelError, kit_model
-from goplas.layout.ota import plain_name, read_subckt
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = ROOT / "benches"
@@ -726,6 +725,9 @@ def hand_noise_uvrms(gate_noise, gm):
 
 def schematic_sizes(names):
     """w, l, ng and model of schematic devices, read from the netlist that xschem writes."""
+    # Imported here because the layout module loads klayout, which goplas design must not need.
+    from goplas.layout.ota import plain_name, read_subckt
+
     try:
         devices = {plain_name(item.name): item for item in read_subckt(SCHEMATIC).devices}
     except ValueError as error:
