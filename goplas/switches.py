@@ -13,6 +13,7 @@ from pathlib import Path
 from goplas import cmim_model
 from goplas.benches.ota import NGSPICE_FATAL, BenchError, read_columns, read_prints, write_spiceinit
 from goplas.integrators import other_phase
+from goplas.record import held_flags
 from goplas.layout.rules import ACTIV_WIDTH, GRID, HV_NMOS_MIN_L, HV_PMOS_MIN_L
 from goplas.spice import spice_number
 
@@ -780,15 +781,4 @@ def record_checks(record):
                                       "tolerance": COMPARISON_TOLERANCE}
     rows = stage_checks(judged)
 
-    flags = {}
-    for item in object_at(switches, "checks", "switches.checks", list):
-        if not (isinstance(item, dict) and isinstance(item.get("figure"), str) and isinstance(item.get("pass"), bool)):
-            raise SwitchError(f"record: switches.checks holds {item!r}, expected a figure and a pass flag")
-        flags[item["figure"]] = item["pass"]
-    for row in rows:
-        if row["figure"] not in flags:
-            raise SwitchError(f"record: switches.checks has no flag for {row['figure']}")
-        if flags[row["figure"]] != row["pass"]:
-            raise SwitchError(f"record: the flag of switches.{row['figure']} says "
-                              f"{'pass' if flags[row['figure']] else 'miss'}, and its figure says the opposite")
-    return rows
+    return held_flags(object_at(switches, "checks", "switches.checks", list), rows, "switches", SwitchError)
