@@ -5,12 +5,18 @@ linear settling at the worst locked corner, gate areas from the OTA's share of t
 the cascode bias from the VDsat sums of the swing.
 """
 
+import argparse
 import functools
+import json
 import math
+import re
+import sys
+from pathlib import Path
 
-from goplas import gmid
+from goplas import gmid, spice
 from goplas.integrators import IntegratorError, clock_frequency
 from goplas.ladder import values_of
+from goplas.layout.rules import MOS_MAX_FINGER_W, MOS_MIN_FINGER_W
 from goplas.record import held_flags
 
 PHASES = ("phi1", "phi2")
@@ -87,15 +93,17 @@ OUT_WIRING_F = 0.35e-12
 VG_WIRING_F = 0.10e-12
 PLATE_WIRING_F = 0.05e-12
 
-# Common-mode loop: sense and refresh capacitors and the switches, as the first cut drew them
+# Common-mode loop: sense and refresh capacitors as the first cut drew them, and each instance of a
+# switch that the switch stage sizes
 LOOP_CAP_UM = 18.0
 LOOP_CAP_F = 0.489e-12
-SWITCH_NMOS = {"w_um": 0.5, "l_um": 0.45}
-SWITCH_PMOS = {"w_um": 0.3, "l_um": 0.4}
+LOOP_SWITCHES = {"cm.cr_tp.vcm": ("MS1",), "cm.cr_bp.vbn": ("MS2",), "cm.cr_tp.outp": ("MS3", "MPS3"),
+                 "cm.cr_bp.cmfb": ("MS4",)}
+MIRRORED = {"MS1": "MS5", "MS2": "MS6", "MS3": "MS7", "MS4": "MS8", "MPS3": "MPS7"}
 
 GRID_UM = 0.01
-FINGER_MAX_UM = 10.0
-FINGER_MIN_UM = 0.3
+FINGER_MAX_UM = MOS_MAX_FINGER_W / 1000
+FINGER_MIN_UM = MOS_MIN_FINGER_W / 1000
 TABLE_NOTE = ("the tables hold the body on the source and |VDS| at 1 V; the largest gm/ID at slow_hot is "
               "about 20.1 to 20.9 /V for sg13_hv_nmos and 17.8 to 18.7 /V for sg13_hv_pmos")
 
@@ -342,6 +350,19 @@ def build(tail_fingers, input_length, sink_length):
     return devices, bias
 
 
+def settle(c_out, beta, gm_in, tail, travel, band):
+    """Slewing until the error is within the pair's linear range, then linear settling into band."""
+    slew_rate = tail / 2 / c_out
+    tau = c_out / (beta * gm_in)
+    linear_v = slew_rate * tau
+    if travel > linear_v:
+        slewing, linear = (travel - linear_v) / slew_rate, tau * math.log(linear_v / band)
+    else:
+        slewing, linear = 0.0, tau * math.log(travel / band)
+    return {"c_out_f": c_out, "beta": beta, "slew_rate_v_per_s": slew_rate, "tau_s": tau,
+            "linear_range_v": linear_v, "slewing_s": slewing, "linear_s": linear, "total_s": slewing + linear}
+
+
 def predict(devices, loads, corner):
     """The predicted figures of one candidate at one corner, with the parts of each hand calculation."""
     named = {device.name: device for device in devices}
@@ -358,17 +379,8 @@ def predict(devices, loads, corner):
         if not load["transfer"]:
             continue
         c_out, beta = output_capacitance(load["corners"][cap], input_f, 2 * LOOP_CAP_F)
-        slew_rate = tail / 2 / c_out
-        tau = c_out / (beta * gm_in)
-        linear_v = slew_rate * tau
-        if STEP_V > linear_v:
-            slewing = (STEP_V - linear_v) / slew_rate
-            linear = tau * math.log(linear_v / (SETTLING_ERROR * STEP_V))
-        else:
-            slewing, linear = 0.0, tau * math.log(1 / SETTLING_ERROR)
-        settling.append({"integrator": load["integrator"], "phase": load["phase"], "c_out_f": c_out,
-                         "beta": beta, "slew_rate_v_per_s": slew_rate, "tau_s": tau, "linear_range_v": linear_v,
-                         "slewing_s": slewing, "linear_s": linear, "total_s": slewing + linear})
+        settling.append({"integrator": load["integrator"], "phase": load["phase"],
+                         **settle(c_out, beta, gm_in, tail, STEP_V, SETTLING_ERROR * STEP_V)})
     worst = max(settling, key=lambda item: item["total_s"])
 
     # open loop at the lightest load (phi1: sense capacitor only)
@@ -511,7 +523,37 @@ def search(loads, window):
 
 
 # Record
-def device_entries(found):
+def loop_switches(switches):
+    """The common-mode loop's switches as the switch stage sized them, each at least one contacted finger wide.
+
+    The switch stage allows the kit's least active width, and the OTA layout draws a contact on every
+    finger, so a narrower switch is drawn at the least contacted width.
+    """
+    sized = {}
+    common_mode = entry(switches, "common_mode", "switches.common_mode")
+    for item in entry(common_mode, "switches", "switches.common_mode.switches", list):
+        if isinstance(item, dict) and isinstance(item.get("name"), str):
+            sized[item["name"]] = item
+    entries = {}
+    for switch, names in LOOP_SWITCHES.items():
+        if switch not in sized:
+            raise OtaSizingError(f"record: no switches.common_mode switch {switch}")
+        devices = sized[switch].get("devices")
+        if not isinstance(devices, list) or len(devices) != len(names):
+            raise OtaSizingError(f"record: switch {switch} has {devices!r}, expected {len(names)} devices")
+        for name, device in zip(names, devices):
+            model = device.get("device") if isinstance(device, dict) else None
+            if model not in (NMOS, PMOS) or (model == PMOS) != name.startswith("MP"):
+                raise OtaSizingError(f"record: switch {switch} device {device!r} does not fit {name}")
+            width = positive(device.get("w_nm"), f"switch {switch} w_nm") / 1000
+            length = positive(device.get("l_nm"), f"switch {switch} l_nm") / 1000
+            entries[name] = entries[MIRRORED[name]] = {
+                "model": model, "role": f"common-mode loop switch {switch}", "w_um": max(width, FINGER_MIN_UM),
+                "l_um": length, "ng": 1, "current_a": 0.0, "sized_w_um": width}
+    return dict(sorted(entries.items()))
+
+
+def device_entries(found, switches):
     points = {corner: found["predictions"][corner]["points"] for corner in CORNERS}
     entries = {}
     for device in found["devices"]:
@@ -521,12 +563,8 @@ def device_entries(found):
         item["vdsat_v"] = {corner: points[corner][device.name]["vdsat_v"] for corner in CORNERS}
         item["vgs_v"] = {corner: points[corner][device.name]["vgs_v"] for corner in CORNERS}
         entries[device.name] = item
-    for name, switch, model in (("MS1", SWITCH_NMOS, NMOS), ("MS2", SWITCH_NMOS, NMOS), ("MS3", SWITCH_NMOS, NMOS),
-                                ("MS4", SWITCH_NMOS, NMOS), ("MS5", SWITCH_NMOS, NMOS), ("MS6", SWITCH_NMOS, NMOS),
-                                ("MS7", SWITCH_NMOS, NMOS), ("MS8", SWITCH_NMOS, NMOS),
-                                ("MPS3", SWITCH_PMOS, PMOS), ("MPS7", SWITCH_PMOS, PMOS)):
-        entries[name] = {"model": model, "role": "common-mode loop switch", "w_um": switch["w_um"],
-                         "l_um": switch["l_um"], "ng": 1, "current_a": 0.0}
+    for name, item in loop_switches(switches).items():
+        entries[name] = item
     return entries
 
 
@@ -613,7 +651,7 @@ def ota_stage(record, spec, window=None):
             "chosen": "shared",
             "reason": "one cell for all five integrators, so that one layout and one sign-off cover every OTA",
         },
-        "devices": device_entries(shared),
+        "devices": device_entries(shared, entry(record, "switches", "switches")),
         "capacitors": {name: {"model": "cap_cmim", "w_um": LOOP_CAP_UM, "l_um": LOOP_CAP_UM, "value_f": LOOP_CAP_F}
                        for name in ("CS1", "CS2", "CR1", "CR2")},
         "bias": shared["bias"],
@@ -663,3 +701,255 @@ def record_checks(record):
                         positive(ratios.get("load_gm_ratio"), "ota.checks load_gm_ratio"))
     held_flags(stored, rows, "ota", OtaSizingError)
     return [row for row in rows if not row.get("informative")]
+
+
+# Comparison with simulation
+COMPARE_DEVICES = ("MP1", "MPT", "MPL1", "MPC1", "MNC1", "MNS1")
+COMPARE_NODES = ("x1", "y1", "tail", "vbn2", "vbp2", "cmfb", "vbn")
+FULL_SCALE_V = 2 * STEP_V
+STEP_AT_S = 1e-6
+SETTLE_SPAN_S = 8e-6
+TRAN_STEP_S = 2e-9
+FEEDBACK_OHM = 1e12
+
+DUT = """\
+Xdut vdd vss inp inn outp outn vcm ibias phi1 phi1b phi2 phi2b ota
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ibias ibias 0 {reference}
+Vcm vcm 0 {vcm}
+* phi1 held closed, an ideal common-mode loop of gain 1 on cmfb (at gain 10 it oscillates in a transient
+* of the extracted cell, which the sense capacitors' divider never asks of the sinks)
+Vphi1 phi1 0 {vdd}
+Vphi2 phi2 0 0
+Vphi1b phi1b 0 0
+Vphi2b phi2b 0 {vdd}
+Bcmfb xdut.cmfb 0 v = v(xdut.vbn) + (0.5*(v(outp)+v(outn)) - v(vcm))
+.nodeset v(outp)={vcm} v(outn)={vcm}
+"""
+
+NOISE_DECK = """\
+* OTA sizing comparison: operating point and input-referred noise, open loop
+.include {header}
+.include {netlist}
+{dut}
+Cloadp outp 0 {load}
+Cloadn outn 0 {load}
+* differential input; the servo closes the loop at DC only
+Vin ind 0 dc 0 ac 1
+Einp inp vcm ind srv 0.5
+Einn inn vcm srv ind 0.5
+Esense sense 0 outp outn 1
+Rservo sense srv 1e12
+Cservo srv 0 1
+.control
+op
+print {probes}
+noise v(outp,outn) vin dec 50 {low} {high}
+print noise2.inoise_total
+.endc
+.end
+"""
+
+SETTLING_DECK = """\
+* OTA sizing comparison: full-scale step of one integrator, switched-capacitor charge transfer as a
+* capacitive amplifier. The megaohm resistors only set the DC points and follow the capacitor ratio.
+.include {header}
+.include {netlist}
+{dut}
+Cip outp inn {integrating}
+Cin outn inp {integrating}
+Rip outp inn {feedback_r}
+Rin outn inp {feedback_r}
+Csp srcp inn {input_c}
+Csn srcn inp {input_c}
+Rsp srcp inn {input_r}
+Rsn srcn inp {input_r}
+Clp outp 0 {load}
+Cln outn 0 {load}
+Vsp srcp 0 pulse({high_v} {low_v} {at} 1n 1n 1 2)
+Vsn srcn 0 pulse({low_v} {high_v} {at} 1n 1n 1 2)
+.control
+tran {step} {stop} 0 {step}
+set wr_singlescale
+set wr_vecnames
+wrdata {data} v(outp) v(outn)
+.endc
+.end
+"""
+
+
+def compare_setting(folder, corner, netlist=None, header=None):
+    from goplas.benches import ota as bench
+    try:
+        setting = bench.standalone_setting(Path(folder).resolve(), corner)
+    except bench.BenchError as error:
+        raise OtaSizingError(str(error)) from None
+    if netlist is not None:
+        text = Path(netlist).read_text()
+        copied = Path(folder).resolve() / "cells.spice"
+        copied.write_text(text)
+        setting = bench.Setting(setting.folder, Path(header).resolve() if header else setting.header, copied,
+                                setting.vdd)
+    return setting
+
+
+def simulate(setting, deck_name, text):
+    from goplas.benches import ota as bench
+    deck = setting.folder / deck_name
+    deck.write_text(text)
+    bench.write_spiceinit(setting.folder)
+    try:
+        return bench.run_ngspice(setting.folder, deck)
+    except bench.BenchError as error:
+        raise OtaSizingError(str(error)) from None
+
+
+def printed(log, name):
+    found = re.search(r"^" + re.escape(name) + r"\s*=\s*(\S+)", log, re.M | re.I)
+    if not found:
+        raise OtaSizingError(f"ngspice printed no {name}")
+    try:
+        value = spice.ngspice_number(found.group(1))
+    except ValueError as error:
+        raise OtaSizingError(f"{name}: {error}") from None
+    if not math.isfinite(value):
+        raise OtaSizingError(f"{name} is {found.group(1)}")
+    return value
+
+
+def settling_time(time, differential, start, final, error):
+    """Time from start after which the differential output stays within error of final."""
+    outside = [t for t, value in zip(time, differential) if t >= start and abs(value - final) > error]
+    if not outside:
+        raise OtaSizingError("the output never left its band around the final value; no step was seen")
+    if outside[-1] >= time[-1]:
+        raise OtaSizingError("the output had not settled when the run ended")
+    return outside[-1] - start
+
+
+def worst_transfer(ota, corner):
+    predicted = ota["predicted"][corner]
+    worst = max(predicted["settling"], key=lambda item: item["total_s"])
+    load = next(item for item in ota["loads"]
+                if item["integrator"] == worst["integrator"] and item["phase"] == worst["phase"])
+    return worst, load["corners"][CAP_CORNER[corner]]
+
+
+def compare(record, folder, corner, netlist=None, header=None):
+    """Operating point, input-referred noise and the worst integrator's settling in ngspice, with the stage's figures."""
+    from goplas.benches import ota as bench
+    ota = entry(record, "ota", "ota")
+    setting = compare_setting(folder, corner, netlist, header)
+    dut = DUT.format(vdd=setting.vdd, reference=REFERENCE_A, vcm=VCM_V)
+    schematic = netlist is None
+    probes = [f"v(xdut.{node})" for node in COMPARE_NODES]
+    if schematic:
+        probes += [bench.device(name, quantity) for name in COMPARE_DEVICES for quantity in ("ids", "gm", "vdss")]
+    predicted = ota["predicted"][corner]
+    log = simulate(setting, "ota_sizing_noise.sp", NOISE_DECK.format(
+        header=setting.header, netlist=setting.netlist, dut=dut, load=predicted["lightest_load_f"],
+        probes=" ".join(probes), low=NOISE_BAND_HZ[0], high=NOISE_BAND_HZ[1]))
+    result = {"corner": corner, "netlist": str(netlist or "schematic"),
+              "noise_v": {"predicted": predicted["noise_v"], "simulated": printed(log, "noise2.inoise_total")},
+              "nodes": {node: printed(log, f"v(xdut.{node})") for node in COMPARE_NODES}}
+    if schematic:
+        result["devices"] = {}
+        for name in COMPARE_DEVICES:
+            ids = abs(printed(log, bench.device(name, "ids")))
+            gm = printed(log, bench.device(name, "gm"))
+            result["devices"][name] = {
+                "gm_id_per_v": {"predicted": ota["devices"][name]["gm_id_per_v"][corner], "simulated": gm / ids},
+                "vdsat_v": {"predicted": ota["devices"][name]["vdsat_v"][corner],
+                            "simulated": abs(printed(log, bench.device(name, "vdss")))},
+                "current_a": {"predicted": ota["devices"][name]["current_a"], "simulated": ids}}
+
+    worst, part = worst_transfer(ota, corner)
+    result["settling_s"] = {"integrator": worst["integrator"], "phase": worst["phase"],
+                            "predicted": worst["total_s"]}
+    for case, plate in (("input_step", STEP_V), ("output_step", STEP_V * part["integrating_f"] / part["virtual_ground_f"])):
+        result[case] = step_run(setting, dut, part, plate, predicted["input_capacitance_f"], predicted["gm_in_s"],
+                                ota["devices"]["MPT"]["current_a"], case)
+    return result
+
+
+def step_run(setting, dut, part, plate, input_f, gm_in, tail, name):
+    """One integrator's charge transfer for a plate step of plate volts a side, simulated and by hand.
+
+    The hand figure adds the feedthrough: at the step the output follows the virtual ground through the
+    integrating capacitor before the OTA answers, so the OTA slews back over that kick as well.
+    """
+    from goplas.benches import ota as bench
+    integrating, ground = part["integrating_f"], part["virtual_ground_f"]
+    load = part["sampling_f"] + part["wiring_f"] + part["output_f"] + LOOP_CAP_F
+    ratio = integrating / ground
+    data = f"ota_sizing_{name}.txt"
+    simulate(setting, f"ota_sizing_{name}.sp", SETTLING_DECK.format(
+        header=setting.header, netlist=setting.netlist, dut=dut, integrating=integrating,
+        feedback_r=FEEDBACK_OHM, input_c=ground, input_r=FEEDBACK_OHM * ratio, load=load - LOOP_CAP_F,
+        high_v=VCM_V + plate / 2, low_v=VCM_V - plate / 2, at=STEP_AT_S, step=TRAN_STEP_S,
+        stop=STEP_AT_S + SETTLE_SPAN_S, data=data))
+    try:
+        columns = bench.read_columns(setting.folder / data, ["time", "v(outp)", "v(outn)"])
+    except bench.BenchError as error:
+        raise OtaSizingError(str(error)) from None
+    time = list(columns[0])
+    differential = list(columns[1] - columns[2])
+    final = differential[-1]
+
+    output = plate / ratio
+    side_ground = ground + input_f
+    kick = integrating ** 2 / ((integrating + load) * side_ground + integrating * load)
+    c_out, beta = output_capacitance(part, input_f, LOOP_CAP_F)
+    hand = settle(c_out, beta, gm_in, tail, output * (1 + kick), SETTLING_ERROR * STEP_V)
+    return {"plate_step_v": plate, "output_step_v": output, "kick": kick, "predicted": hand["total_s"],
+            "simulated": settling_time(time, differential, STEP_AT_S, final, SETTLING_ERROR * FULL_SCALE_V),
+            "step_v": final - differential[0]}
+
+
+def compare_lines(result):
+    lines = [f"corner {result['corner']}, {result['netlist']}"]
+    item = result["noise_v"]
+    lines.append(f"noise: predicted {item['predicted'] * 1e6:.3f} uVrms, simulated {item['simulated'] * 1e6:.3f} uVrms")
+    item = result["settling_s"]
+    lines.append(f"settling of integrator {item['integrator']} on {item['phase']}: stage {item['predicted'] * 1e6:.3f} us "
+                 f"for a {STEP_V:g} V output step a side without feedthrough")
+    for case in ("input_step", "output_step"):
+        item = result[case]
+        lines.append(f"{case}: plate {item['plate_step_v']:.3f} V a side, output {item['output_step_v']:.3f} V a side, "
+                     f"feedthrough {item['kick']:.2f} of it; hand {item['predicted'] * 1e6:.3f} us, simulated "
+                     f"{item['simulated'] * 1e6:.3f} us ({item['step_v']:.4f} V differential)")
+    lines.append("nodes: " + ", ".join(f"{node} {value:.4f} V" for node, value in result["nodes"].items()))
+    for name, item in result.get("devices", {}).items():
+        lines.append(f"{name}: gm/ID {item['gm_id_per_v']['predicted']:.2f} / {item['gm_id_per_v']['simulated']:.2f} /V, "
+                     f"VDsat {item['vdsat_v']['predicted']:.3f} / {item['vdsat_v']['simulated']:.3f} V, "
+                     f"ID {item['current_a']['predicted'] * 1e6:.3f} / {item['current_a']['simulated'] * 1e6:.3f} uA")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m goplas.ota_sizing",
+                                     description="the sized OTA in ngspice against the stage's figures")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("compare", help="operating point, noise and settling at one corner")
+    run.add_argument("record", help="design record, e.g. build/lpf5/design.json")
+    run.add_argument("--corner", choices=CORNERS, default="tt")
+    run.add_argument("--out", default="build/ota_sizing", help="folder of the decks and results")
+    run.add_argument("--netlist", help="netlist of the ota cell (default build/spice/ota.spice)")
+    run.add_argument("--header", help="model header for --netlist (default the locked corner's)")
+    arguments = parser.parse_args(argv)
+    try:
+        record = json.loads(Path(arguments.record).read_text())
+        folder = Path(arguments.out) / arguments.corner
+        result = compare(record, folder, arguments.corner, arguments.netlist, arguments.header)
+    except (OSError, ValueError) as error:
+        print(f"ota_sizing: error: {error}", file=sys.stderr)
+        return 1
+    (folder / "compare.json").write_text(json.dumps(result, indent=2, sort_keys=True) + "\n")
+    for line in compare_lines(result):
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
