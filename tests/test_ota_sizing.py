@@ -66,16 +66,16 @@ def test_shorter_clock_period_raises_the_tail_current_in_the_netlist(tmp_path, b
     faster.mkdir()
     text = LPF5.read_text()
     assert "period = 1e-5" in text
-    (faster / "lpf5.toml").write_text(text.replace("period = 1e-5", "period = 5e-6"))
+    (faster / "lpf5.toml").write_text(text.replace("period = 1e-5", "period = 4e-6"))
     assert cli.main(["design", str(faster / "lpf5.toml"), "--build", str(faster)]) == 0
     record = json.loads((faster / "lpf5" / "design.json").read_text())
-    assert record["ota"]["targets"]["settling_window_s"] == pytest.approx(1.5e-6)
+    assert record["ota"]["targets"]["settling_window_s"] == pytest.approx(1.4e-6)
 
     before = tail_current(generated(built, tmp_path))
     after = tail_current(generated(record, faster))
     assert before == pytest.approx(built["ota"]["devices"]["MPT"]["current_a"])
     assert after > before
-    assert record["ota"]["worst"]["settling_s"] <= 1.5e-6
+    assert record["ota"]["worst"]["settling_s"] <= 1.4e-6
 
 
 def test_tighter_settling_window_needs_more_tail_current(record, spec):
@@ -86,15 +86,23 @@ def test_tighter_settling_window_needs_more_tail_current(record, spec):
     assert tight["worst"]["settling_s"] <= 1.2e-6
 
 
-@pytest.mark.parametrize("period, window", [(1e-5, 3.5e-6), (2e-5, 7.5e-6)])
-def test_window_is_the_short_phase_less_the_gap(period, window):
+@pytest.mark.parametrize("period, window", [(1e-5, 3.5e-6), (2e-5, 3.5e-6), (5e-6, 1.8e-6), (9e-6, 3.4e-6)])
+def test_window_is_the_short_phase_less_the_gap_and_at_most_three_and_a_half_microseconds(period, window):
     assert ota_sizing.settling_window({"clock_period": period}) == pytest.approx(window)
 
 
-def test_clock_that_leaves_no_settling_time_fails():
-    with pytest.raises(OtaSizingError, match="no settling time"):
-        ota_sizing.settling_window({"clock_period": 1.24e-6})
-    assert ota_sizing.settling_window({"clock_period": 1.26e-6}) > 0
+def test_clock_that_leaves_no_settling_time_is_a_settling_miss(record, spec):
+    record["specification"]["values"]["clock_period"] = 4.9e-7
+    del record["ota"]
+    result = ota_sizing.ota_stage(record, spec, window=ota_sizing.settling_window({"clock_period": 4.9e-7}))
+    assert result["targets"]["settling_window_s"] < 0
+    assert [row["figure"] for row in ota_sizing.misses(result)] == ["settling_s"]
+
+
+@pytest.mark.parametrize("period", ["fast", 0, -1e-5, None])
+def test_garbled_clock_gives_no_window(period):
+    with pytest.raises(OtaSizingError, match="clock"):
+        ota_sizing.settling_window({"clock_period": period})
 
 
 # The lpf5 sizing
@@ -374,3 +382,39 @@ def test_writer_refuses_text_that_is_not_json(tmp_path):
     source.write_text("{ota")
     with pytest.raises(SystemExit):
         write_ota.main([str(source), str(tmp_path / "out")])
+
+
+# Comparison with ngspice
+def test_settling_time_is_the_last_exit_from_the_band():
+    time = [0, 1, 2, 3, 4, 5]
+    values = [0, 0.5, 0.9, 1.0006, 0.9999, 1.0]
+    assert ota_sizing.settling_time(time, values, 1, 1.0, 5e-4) == 2
+    assert ota_sizing.settling_time(time, values, 1, 1.0, 6.1e-4) == 1
+
+
+def test_output_still_moving_at_the_end_fails():
+    with pytest.raises(OtaSizingError, match="had not settled"):
+        ota_sizing.settling_time([0, 1, 2], [0, 0.5, 0.9], 0, 1.0, 5e-4)
+    with pytest.raises(OtaSizingError, match="no step"):
+        ota_sizing.settling_time([0, 1, 2], [1.0, 1.0, 1.0], 0, 1.0, 5e-4)
+
+
+@pytest.mark.parametrize("log, match", [("", "printed no noise2.inoise_total"),
+                                         ("noise2.inoise_total = nan\n", "noise2.inoise_total"),
+                                         ("noise2.inoise_total = 3 volts\n", "noise2.inoise_total")])
+def test_garbled_ngspice_print_fails(log, match):
+    with pytest.raises(OtaSizingError, match=match):
+        ota_sizing.printed(log, "noise2.inoise_total")
+
+
+def test_schematic_in_ngspice_against_the_stage_at_tt(built, tmp_path):
+    if not (ROOT / "build" / "spice" / "ota.spice").is_file():
+        pytest.fail("build/spice/ota.spice is missing; make writes it")
+    result = ota_sizing.compare(built, tmp_path, "tt")
+    assert result["noise_v"]["simulated"] == pytest.approx(result["noise_v"]["predicted"], rel=0.1)
+    for case in ("input_step", "output_step"):
+        assert result[case]["simulated"] == pytest.approx(result[case]["predicted"], rel=0.1), case
+    assert result["input_step"]["simulated"] <= result["settling_s"]["predicted"]
+    for name, item in result["devices"].items():
+        assert item["current_a"]["simulated"] == pytest.approx(item["current_a"]["predicted"], rel=0.02), name
+        assert item["gm_id_per_v"]["simulated"] == pytest.approx(item["gm_id_per_v"]["predicted"], rel=0.1), name
