@@ -401,7 +401,7 @@ def test_output_still_moving_at_the_end_fails():
 
 @pytest.mark.parametrize("log, match", [("", "printed no noise2.inoise_total"),
                                          ("noise2.inoise_total = nan\n", "noise2.inoise_total"),
-                                         ("noise2.inoise_total = 3 volts\n", "noise2.inoise_total")])
+                                         ("noise2.inoise_total = x3\n", "noise2.inoise_total")])
 def test_garbled_ngspice_print_fails(log, match):
     with pytest.raises(OtaSizingError, match=match):
         ota_sizing.printed(log, "noise2.inoise_total")
