@@ -30,6 +30,11 @@ PMOS_ROW = ["MPB", "MPBN", "MPBN2", "MPBP2", "MPT", "MPS3", "MPL1", "MPC1",
 NMOS_ROW = ["MNBN", "MNBN2", "MNBP2", "MS1", "MS2", "MS3", "MS4", "MNS1", "MNC1",
             "[MNC2]", "[MNS2]", "[MS8]", "[MS7]", "[MS6]", "[MS5]"]
 CAP_ROW = ["CS1", "CR1", "CR2", "CS2"]
+# Common-mode loop tracks as one block: each refresh top plate sits as far from cmfb and from the
+# other side's bottom plate as its partner does, with a quiet bias track between it and the bottom
+# plates. A top plate carries its output on phi2, so an unequal coupling onto the cmfb side moves
+# the output common mode with the differential output.
+LOOP_TRACKS = ["cr_tp", "vbn", "cr_bp", "cmfb", "cr_bn", "vbn2", "cr_tn"]
 
 # Spacing between neighbours in a row, between a row and its ring, and around the channel
 DEVICE_GAP = 300
@@ -318,6 +323,10 @@ def build(subckt):
     for port in unused:
         reach[port] = [-1]
     nets = sorted(reach, key=lambda net: sum(reach[net]) / len(reach[net]))
+    if all(net in nets for net in LOOP_TRACKS):
+        first = min(nets.index(net) for net in LOOP_TRACKS)
+        rest = [net for net in nets if net not in LOOP_TRACKS]
+        nets = rest[:first] + LOOP_TRACKS + rest[first:]
 
     # place: NMOS row at the origin, channel above it, PMOS row above the channel
     channel_bottom = nring.outer.top + CHANNEL_MARGIN
