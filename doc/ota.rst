@@ -1,11 +1,11 @@
 OTA
 ===
 
-The OTA is a fully differential folded cascode with a PMOS input pair and a switched-capacitor common-mode loop. It draws about 10 µA from 3.3 V and uses only sg13_hv_pmos, sg13_hv_nmos and cap_cmim. The input pair works in weak inversion for gm, and the folding node carries the only non-dominant pole of note, so the phase margin stays near 80° even at the lightest load that an integrator gives it. The schematic is ``cells/ota.sch`` and its symbol ``cells/ota.sym``.
+The OTA is a fully differential folded cascode with a PMOS input pair and a switched-capacitor common-mode loop. It draws 18 µA from 3.3 V and uses only sg13_hv_pmos, sg13_hv_nmos and cap_cmim. The input pair works in weak inversion for gm, and the folding node carries the only non-dominant pole of note, so the phase margin stays near 80° even at the lightest load that an integrator gives it. The schematic is ``cells/ota.sch`` and its symbol ``cells/ota.sym``.
 
-The sizes are the first cut's, chosen by hand. The gm/ID sizing of step 3 will write every size of the OTA through a generated schematic, so changes to the topology here are kept small enough to carry over.
+Every size comes from the ``ota`` stage of ``goplas design``, which sizes the cell by gm/ID for all five integrators (see the OTA sizing note). ``cells/write_ota.py`` writes the schematic and symbol from the record's ``ota`` object, and the first text line of ``cells/ota.sch`` names the command. The sizes below are those of the lpf5 record.
 
-The ``ibias`` pin is a diode-connected PMOS. The bench, and later the filter's bias generator, sinks 1 µA out of it. That current is mirrored 4:1 into the tail, 1:1 into the two PMOS loads, and 1:1 into three bias branches that make ``vbn``, ``vbn2`` and ``vbp2``. The folding sinks take their gate from ``cmfb``, and ``vbn`` is the reference that the common-mode loop compares against. Every NMOS body is on ``vss`` and every PMOS body on ``vdd``, so the layout needs one n-well potential.
+The ``ibias`` pin is a diode-connected PMOS. The bench, and later the filter's bias generator, sinks 1 µA out of it. That current is mirrored 6:1 into the tail, 4:1 into each PMOS load, and 1:1 into three bias branches that make ``vbn``, ``vbn2`` and ``vbp2``. The folding sinks take their gate from ``cmfb``, and ``vbn`` is the reference that the common-mode loop compares against. Every NMOS body is on ``vss`` and every PMOS body on ``vdd``, so the layout needs one n-well potential.
 
 Ports
 -----
@@ -56,57 +56,57 @@ W is the total width and ng the number of gate fingers. Mirror ratios come from 
      - current
    * - MPB
      - hv PMOS
-     - 2/2, 1
+     - 6.5/8, 2
      - ``ibias`` diode
      - 1 µA
    * - MPT
      - hv PMOS
-     - 8/2, 4
+     - 39/8, 12
      - tail
-     - 4 µA
+     - 6 µA
    * - MP1, MP2
      - hv PMOS
-     - 20/1, 4
+     - 156.64/2, 16
      - input pair, drains ``x1``, ``x2``
-     - 2 µA each
+     - 3 µA each
    * - MNS1, MNS2
      - hv NMOS
-     - 6/4, 3
+     - 30.24/8, 14
      - folding sinks, gate ``cmfb``
-     - 3 µA each
+     - 7 µA each
    * - MNC1, MNC2
      - hv NMOS
-     - 8/4, 2
+     - 8.36/1, 1
      - NMOS cascodes, gate ``vbn2``
-     - 1 µA each
+     - 4 µA each
    * - MPC1, MPC2
      - hv PMOS
-     - 4/1, 1
+     - 32.84/1, 4
      - PMOS cascodes, gate ``vbp2``, sources ``y1``, ``y2``
-     - 1 µA each
+     - 4 µA each
    * - MPL1, MPL2
      - hv PMOS
-     - 2/2, 1
+     - 26/8, 8
      - PMOS loads, gate ``ibias``
-     - 1 µA each
+     - 4 µA each
    * - MPBN, MNBN
      - hv PMOS, hv NMOS
-     - 2/2, 2/4
+     - 6.5/8, 2 and 4.32/8, 2
      - ``vbn`` branch, NMOS diode
      - 1 µA
    * - MPBN2, MNBN2
      - hv PMOS, hv NMOS
-     - 2/2, 1/8
+     - 6.5/8, 2 and 0.73/8, 1
      - ``vbn2`` branch, low-W/L NMOS diode
      - 1 µA
    * - MNBP2, MPBP2
      - hv NMOS, hv PMOS
-     - 2/4, 1.5/4
+     - 4.32/8, 2 and 3.09/8, 1
      - ``vbp2`` branch, low-W/L PMOS diode
      - 1 µA
    * - MS1 to MS8
      - hv NMOS
-     - 0.5/0.45, 1
+     - 0.3/0.45, 1
      - common-mode loop switches
      - none
    * - MPS3, MPS7
@@ -125,7 +125,7 @@ W is the total width and ng the number of gate fingers. Mirror ratios come from 
      - refresh capacitors, top ``cr_tp``/``cr_tn``, bottom ``cr_bp``/``cr_bn``
      - 0.49 pF each
 
-The current adds up to 1 µA in the ``ibias`` diode, 4 µA in the tail, 2 µA in the output branches and 3 µA in the bias branches, 10 µA in all. The kit's layout rules document, section 5.8, sets the shortest gate at 0.45 µm for the 3.3 V NFET (Gat.a3) and 0.40 µm for the 3.3 V PFET (Gat.a4). Only the switches are drawn that short. Everything in the signal path is 1 µm or longer for gain. MPS3 and MPS7 are the smallest PMOS that the layout generator draws (one 0.3 µm finger of 0.4 µm), which is enough until the sizing of step 3 sets every switch.
+The current adds up to 1 µA in the ``ibias`` diode, 6 µA in the tail, 8 µA in the output branches and 3 µA in the bias branches, 18 µA in all. The kit's layout rules document, section 5.8, sets the shortest gate at 0.45 µm for the 3.3 V NFET (Gat.a3) and 0.40 µm for the 3.3 V PFET (Gat.a4). Only the switches are drawn that short. Everything in the signal path is 1 µm or longer for gain. The switch stage sizes the loop's switches at 0.15 µm, and the OTA stage draws them at 0.3 µm, the least finger that the layout generator contacts.
 
 Common-mode loop
 ----------------
@@ -136,6 +136,8 @@ The switches that carry an output, MS3 and MS7, are transmission gates with MPS3
 
 Hand calculation
 ----------------
+
+The hand calculation, bench results, comparisons and run time below are those of the first cut at the commits they name (20/1 µm input devices, 10 µA). The sized OTA's hand calculations, its comparison with ngspice and its sign-off results at every corner are in the OTA sizing note.
 
 Device figures
 ~~~~~~~~~~~~~~
