@@ -27,7 +27,7 @@ Targets
      - limit
      - where the stage judges it
    * - settling to 0.05% of a 0.5 V step on each side (1 V differential, the filter's full scale)
-     - the shortest phase at 40% duty less the 200 ns gap, at most 3.5 µs
+     - the shortest phase at 40% duty less the 200 ns gap, at most 35% of the period
      - worst integrator on its transfer phase, worst corner
    * - input-referred noise, 10 Hz to 1 kHz
      - 7.5 µVrms (design review R18)
@@ -45,7 +45,7 @@ Targets
      - at least 1.25 times half the tail
      - sizes
 
-The window comes from the clock period in the specification, 0.4 T − 200 ns, and is never longer than 3.5 µs, the same window that the switch stage holds its switches to. At 100 kHz it is 3.5 µs.
+The window comes from the clock period T in the specification. It is the shorter of 0.4 T − 200 ns and 0.35 T, which is the plan's 3.5 µs at 100 kHz, the same window that the switch stage holds its switches to there.
 
 Tables and their limits
 -----------------------

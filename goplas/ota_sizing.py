@@ -38,10 +38,10 @@ class TableError(OtaSizingError):
 
 # Targets
 # Settling window: the shortest phase at 40% duty less the 200 ns non-overlap gap (design review R11),
-# and at most the 3.5 us that the plan holds the OTA to
+# and at most 35% of the period, the plan's 3.5 us at 100 kHz
 SHORT_PHASE_DUTY = 0.4
 NON_OVERLAP_GAP_S = 200e-9
-LONGEST_WINDOW_S = 3.5e-6
+WINDOW_FRACTION = 0.35
 SETTLING_ERROR = 5e-4
 STEP_V = 0.5                     # per side; 1 Vpp differential full scale at the filter output
 NOISE_TARGET_V = 7.5e-6          # input-referred, 10 Hz to 1 kHz at slow_hot (design review R18)
@@ -612,7 +612,7 @@ def settling_window(values):
         period = 1 / clock_frequency(values)
     except IntegratorError as error:
         raise OtaSizingError(str(error)) from None
-    return min(SHORT_PHASE_DUTY * period - NON_OVERLAP_GAP_S, LONGEST_WINDOW_S)
+    return min(SHORT_PHASE_DUTY * period - NON_OVERLAP_GAP_S, WINDOW_FRACTION * period)
 
 
 def ota_stage(record, spec, window=None):

@@ -86,8 +86,9 @@ def test_tighter_settling_window_needs_more_tail_current(record, spec):
     assert tight["worst"]["settling_s"] <= 1.2e-6
 
 
-@pytest.mark.parametrize("period, window", [(1e-5, 3.5e-6), (2e-5, 3.5e-6), (5e-6, 1.8e-6), (9e-6, 3.4e-6)])
-def test_window_is_the_short_phase_less_the_gap_and_at_most_three_and_a_half_microseconds(period, window):
+@pytest.mark.parametrize("period, window", [(1e-5, 3.5e-6), (2e-5, 7e-6), (5e-6, 1.75e-6), (4e-6, 1.4e-6),
+                                            (3.9e-6, 1.36e-6)])
+def test_window_is_the_short_phase_less_the_gap_and_at_most_35_percent_of_the_period(period, window):
     assert ota_sizing.settling_window({"clock_period": period}) == pytest.approx(window)
 
 
