@@ -24,8 +24,6 @@ CORNERS = ("tt", "slow_hot", "fast_cold")
 CAP_CORNER = {"tt": "typ", "slow_hot": "bcs", "fast_cold": "wcs"}
 TEMPERATURE_C = {"tt": 27.0, "slow_hot": 125.0, "fast_cold": -40.0}
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
-BOLTZMANN = 1.380649e-23
-KELVIN = 273.15
 
 
 class OtaSizingError(ValueError):
@@ -372,7 +370,6 @@ def predict(devices, loads, corner):
     cap = CAP_CORNER[corner]
     gm_in = point["MP1"]["gm_s"]
     tail = named["MPT"].current_a
-    branch = named["MPL1"].current_a
     input_f = point["MP1"]["cgg_f"]
 
     # settling of every integrator in its transfer phase, loop capacitors on the output as on phi2
@@ -412,7 +409,6 @@ def predict(devices, loads, corner):
 
     # input-referred noise of both halves, each device through (gm / gm_in)^2
     low, high = NOISE_BAND_HZ
-    kelvin = TEMPERATURE_C[corner] + KELVIN
     parts = {}
     for name in ("MP1", "MNS1", "MPL1"):
         device, figures = named[name], point[name]
