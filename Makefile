@@ -32,7 +32,7 @@ kit:
 
 design: $(RECORD)
 
-$(RECORD): designs/lpf5.toml $(wildcard goplas/*.py) cells/ota.sch signoff/lpf5.limits.toml | $(VENV)/.installed
+$(RECORD): designs/lpf5.toml $(wildcard goplas/*.py) $(wildcard goplas/data/gmid/*.csv) cells/ota.sch signoff/lpf5.limits.toml | $(VENV)/.installed
 	$(PYTHON) -m goplas.cli design designs/lpf5.toml
 
 netlists: $(NETLISTS)
