@@ -55,7 +55,7 @@ def test_clean_record_passes(clean, capsys):
     assert all(row["pass"] for row in record["switches"]["checks"])
     status, output = check(path, capsys)
     assert status == 0
-    assert f"{7 + len(record['switches']['checks'])} checks passed" in output
+    assert f"{7 + len(record['switches']['checks']) + sum(not row.get('informative') for row in record['ota']['checks'])} checks passed" in output
 
 
 def test_summary_gives_the_loss_at_the_stopband_edge(tmp_path, capsys):
