@@ -78,7 +78,7 @@ The plan of lpf5 went through three reviews (ordinary operation, limits and mode
      - The OTA's gm follows 1/R of the beta-multiplier, so τ is 1.23 times typical at high R and C, not at slow_hot. The shortest phase at 40% duty less a 200 ns gap is 3.8 µs, not 4 µs.
      - moderate
      - Size at R wcs and C wcs for 3.5 µs. The fast_cold corner uses res wcs and cap wcs.
-     - Settling row at every corner. Does not exist yet (lpf5:spec:settling). The locked corners already carry res wcs and cap wcs at fast_cold.
+     - Settling row at every corner. Does not exist yet (lpf5:spec:settling). The locked corners carry res wcs and cap wcs at fast_cold. The OTA stage sizes for a 3.5 µs window at the worst of the three locked corners with an ideal 1 µA bias (``tests/test_ota_sizing.py::test_window_is_the_short_phase_less_the_gap_and_at_most_35_percent_of_the_period``), and the bias generator's own worst corner is still to be found.
    * - R12
      - The common-mode loop clips the output swing
      - The first cut of the OTA's common-mode loop reaches the outputs through NMOS switches, which stop conducting near 2.43 V. At 2.1 V of differential output the loop senses a clipped plate and pins the other output at 0.87 V, a common-mode error of 132 to 154 mV at all three corners. The swing bench missed it because an ideal source held the common mode.
@@ -90,7 +90,7 @@ The plan of lpf5 went through three reviews (ordinary operation, limits and mode
      - The first-cut OTA reads 21 µVrms input-referred at slow_hot. The combined noise gain of 3.97 carries that to about 85 µV at the filter output, where the design target is 60 µV.
      - serious
      - Split the noise target in numbers between kT/C and the OTAs (R18), and choose the input gate area and the sink gm from the OTAs' share.
-     - OTA noise row, and the z-domain noise total in the record. Do not exist yet (lpf5:spec:ota_noise, goplas:sizing). The record already holds the noise transfer from every sampled capacitor and OTA input, checked by ``tests/test_zdomain.py::test_ota_noise_hand_calculation`` and ``tests/test_zdomain.py::test_input_capacitor_noise_at_dc``, but the total in µV waits for the sizing's unit capacitor and OTA noise density.
+     - Row ``ota_noise`` on the extracted OTA as sized by ``goplas/ota_sizing.py``: 5.41 µV at tt, 6.96 µV at slow_hot and 4.24 µV at fast_cold against 7.5 µV (``signoff run signoff/lpf5.toml -v`` at commit 7ae9301, Sizing note). The first cut read 17.6, 21.9 and 14.3 µV on the same bench. The z-domain noise total of the whole filter waits for the noise bench (lpf5:spec:noise, goplas:benches).
    * - R14
      - The signed-off array is not a filter array
      - The 4:32 array that passed sign-off would give integrator 3 a coefficient about 3.1 times too large, because that integrator's ratios are 0.040 and 0.026.
@@ -120,7 +120,7 @@ The plan of lpf5 went through three reviews (ordinary operation, limits and mode
      - 52 µV of kT/C at slow_hot leaves √(60² − 52²) = 30 µV at the output for the five OTAs, which is 7.5 µV input-referred at the combined gain of 3.97. Four times the first cut's input gate area reaches only 10.5 µV, or 66.7 µV in all.
      - moderate
      - About eight times the input gate area, with sinks and loads at long L and at most 0.3 times the input gm, each device's share taken from its own .noise figures.
-     - OTA noise row at slow_hot, and the noise bench. Do not exist yet (lpf5:spec:ota_noise, lpf5:spec:noise, goplas:benches).
+     - ``tests/test_ota_sizing.py::test_lpf5_meets_every_target`` and ``test_input_pair_flicker_from_the_table``, and the ``ota_noise`` row at slow_hot (6.96 µV). The input pair's gate area comes from the gm/ID tables' flicker density. The 0.3 ratio of sink gm to input gm is not met: the sinks carry at least the tail current, and gm/ID of about 2.3 /V would lift the low swing end above 0.75 V, so the sinks run at 1.09 and the loads at 0.44 of the input gm, and noise is met with gate area instead. ``test_gm_ratios_are_recorded_but_do_not_gate`` keeps both ratios in the record.
    * - R19
      - The fractional capacitor does not fit the grid
      - A rectangle with the unit's ratio of perimeter to area exists only for one unit or more, and at two units it measures 3.4 by 0.6 unit sides, which no grid site holds.
