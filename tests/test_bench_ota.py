@@ -820,3 +820,19 @@ def test_nmos_switches_fail_the_swing(tmp_path):
     swing = ota.run_loop_swing(setting, heavy.value, 0.788)
     assert swing["swing_low_v"] > LIMITS["ota_swing_low"]["max"]
     assert swing["swing_high_v"] < LIMITS["ota_swing_high"]["min"]
+
+
+# Design current of the idd comparison, from the record
+def test_design_current_is_read_from_the_record(tmp_path):
+    from goplas.benches.ota import design_current
+    good = tmp_path / "good.json"
+    good.write_text('{"ota": {"supply_a": 1.8e-05}}')
+    assert design_current(good) == 1.8e-05
+    for name, text in (("garbled", "{"), ("nokey", '{"ota": {}}'), ("zero", '{"ota": {"supply_a": 0}}'),
+                       ("text", '{"ota": {"supply_a": "18u"}}')):
+        path = tmp_path / f"{name}.json"
+        path.write_text(text)
+        with pytest.raises(BenchError):
+            design_current(path)
+    with pytest.raises(BenchError):
+        design_current(tmp_path / "missing.json")

@@ -1,6 +1,7 @@
 """Bench of the OTA cell at the integrators' real loads, run by signoff once per corner."""
 
 import argparse
+import json
 import math
 import os
 import re
@@ -27,7 +28,6 @@ SCHEMATIC = ROOT / "build" / "spice" / "ota.spice"
 VCM = 1.65
 IBIAS = 1e-6
 CM_GAIN = 10
-DESIGN_CURRENT = 10e-6
 
 # Static state of the common-mode loop: phi2 at 1.9 V closes the bottom-plate switches (channel
 # near vbn, 0.8 V) and leaves the top-plate gates (channel at vcm, 1.65 V) open at every corner.
@@ -666,6 +666,17 @@ HAND_PROBES = [device(name, quantity)
                for quantity in ("gm", "gds", "vdss")] + HAND_NODES
 
 
+def design_current(path):
+    """Supply current of one OTA as the sizing stage wrote it into the record."""
+    try:
+        value = json.loads(Path(path).read_text())["ota"]["supply_a"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{path}: no ota.supply_a ({error})") from None
+    if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        raise BenchError(f"{path}: ota.supply_a is {value!r}, expected a positive number")
+    return float(value)
+
+
 def hand_estimates(point):
     """DC gain and swing ends from operating-point gm, gds and saturation voltages."""
     def get(name, quantity):
@@ -810,7 +821,7 @@ def compare(setting):
         "swing_low_v": (figures["swing_low_v"], hand["swing_low_v"]),
         "swing_high_v": (figures["swing_high_v"], hand["swing_high_v"]),
         "noise_uvrms": (figures["noise_uvrms"], hand_noise_uvrms(gate_noise, gm)),
-        "idd_ua": (figures["idd_ua"], DESIGN_CURRENT * 1e6),
+        "idd_ua": (figures["idd_ua"], design_current(RECORD) * 1e6),
         "dc_gain_ideal_loop_db": (figures["dc_gain_db"], ideal_figures["dc_gain_db"]),
         "phase_margin_ideal_loop_deg": (figures["phase_margin_deg"], ideal_figures["phase_margin_deg"]),
         "swing_low_ideal_loop_v": (figures["swing_low_v"], ideal_low),
