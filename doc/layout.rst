@@ -134,7 +134,9 @@ At commit 7478b90, with the OTA schematic of commit 0ad228a, ``signoff run signo
    * - ota.area_um2
      - 5956.6
 
-The area figure equals the bounding box that KLayout reads from ``build/gds/ota.gds``, 143.81 µm by 41.42 µm. As a rough second estimate of the wiring figure we took the area and edge capacitance to substrate of all Metal1 to Metal5 in the cell, with the default values of Magic's extraction rules, and got 196 fF. That sum leaves out the coupling between nets and counts the vss metal, so it only shows that Magic's 310.8 fF is of the right size. Antenna and density rules were not run, since sign-off leaves them out for this cell.
+Since then the common-mode loop's switches to the outputs are transmission gates and the OTA is drawn from the schematic that the sizing stage writes (Sizing note), so the cell has 12 ports. The sign-off results of that cell are in the Sizing note. Its only DRC item is MIM.gR, which sign-off reports on every cell because it sums the MIM of all of them (Capacitors, MIM area).
+
+The area figure above equals the bounding box that KLayout reads from ``build/gds/ota.gds``, 143.81 µm by 41.42 µm. As a rough second estimate of the wiring figure we took the area and edge capacitance to substrate of all Metal1 to Metal5 in the cell, with the default values of Magic's extraction rules, and got 196 fF. That sum leaves out the coupling between nets and counts the vss metal, so it only shows that Magic's 310.8 fF is of the right size. Antenna and density rules were not run, since sign-off leaves them out for this cell.
 
 Tests
 -----
