@@ -86,3 +86,14 @@ def held_flags(stored, rows, name, error=ValueError):
             raise error(f"record: the flag of {name}.{row['figure']} says "
                         f"{'pass' if flags[row['figure']] else 'miss'}, and its figure says the opposite")
     return rows
+
+
+def miss_text(name, row, number):
+    """One line of a check row: the figure, its value and limit through number, and the key to change."""
+    if "max" not in row:
+        limit = f"at least {number(row['min'])}"
+    elif "min" not in row:
+        limit = f"at most {number(row['max'])}"
+    else:
+        limit = f"{number(row['min'])} to {number(row['max'])}"
+    return f"{name}.{row['figure']} = {number(row['value'])} ({row['about']}), limit {limit}; key {row['key']}"

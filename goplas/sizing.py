@@ -9,7 +9,7 @@ from goplas.cmim_model import CORNERS, MISMATCH, TNOM_C
 from goplas.integrators import clock_frequency
 from goplas.ladder import values_of
 from goplas.layout.rules import GRID, MIM_AREA_MAX, MIM_MAX_SIDE, MIM_MIN_SIDE
-from goplas.record import held_flags
+from goplas.record import held_flags, miss_text
 from goplas.record_network import network_from_integrators
 
 
@@ -439,13 +439,7 @@ def miss_line(row):
             return f"{value * 1e6:.2f} uV"
         return f"{value:.4%}"
 
-    if "max" not in row:
-        limit = f"at least {number(row['min'])}"
-    elif "min" not in row:
-        limit = f"at most {number(row['max'])}"
-    else:
-        limit = f"{number(row['min'])} to {number(row['max'])}"
-    return f"sizing.{row['figure']} = {number(row['value'])} ({row['about']}), limit {limit}; key {row['key']}"
+    return miss_text("sizing", row, number)
 
 
 # Stage

@@ -13,7 +13,7 @@ from pathlib import Path
 from goplas import cmim_model
 from goplas.benches.ota import NGSPICE_FATAL, BenchError, read_columns, read_prints, write_spiceinit
 from goplas.integrators import other_phase
-from goplas.record import held_flags
+from goplas.record import held_flags, miss_text
 from goplas.layout.rules import ACTIV_WIDTH, GRID, HV_NMOS_MIN_L, HV_PMOS_MIN_L
 from goplas.spice import spice_number
 
@@ -573,13 +573,7 @@ def miss_line(row):
             return f"{value * 1e15:.4f} fC"
         return f"{value:.4f}"
 
-    if "max" not in row:
-        limit = f"at least {number(row['min'])}"
-    elif "min" not in row:
-        limit = f"at most {number(row['max'])}"
-    else:
-        limit = f"{number(row['min'])} to {number(row['max'])}"
-    return f"switches.{row['figure']} = {number(row['value'])} ({row['about']}), limit {limit}; key {row['key']}"
+    return miss_text("switches", row, number)
 
 
 # Stage

@@ -16,7 +16,7 @@ from goplas.ideal_switch import ideal_switch_comparison
 from goplas.integrators import HALF_POWER_DB, clock_frequency, integrators_stage
 from goplas.ladder import ladder_stage, values_of
 from goplas.netlist_reader import read_netlist, write_netlist
-from goplas.record import held_flags
+from goplas.record import held_flags, miss_text
 from goplas.record_network import network_from_integrators
 from goplas.spec import load_spec
 
@@ -241,13 +241,7 @@ def miss_line(row):
     def number(value):
         return f"{value:.4f}" if not row["unit"] else f"{value:.3f} {row['unit']}"
 
-    if "max" not in row:
-        limit = f"at least {number(row['min'])}"
-    elif "min" not in row:
-        limit = f"at most {number(row['max'])}"
-    else:
-        limit = f"{number(row['min'])} to {number(row['max'])}"
-    return f"zdomain.{row['figure']} = {number(row['value'])} ({row['about']}), limit {limit}; key {row['key']}"
+    return miss_text("zdomain", row, number)
 
 
 def record_value(record, path, number=None):

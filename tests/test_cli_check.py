@@ -339,3 +339,11 @@ def test_held_flags_refuse_a_missing_or_disagreeing_flag():
                           ("garbled", "expected a list")):
         with pytest.raises(ValueError, match=match):
             held_flags(stored, rows, "x")
+
+
+def test_miss_text_gives_each_kind_of_limit():
+    from goplas.record import miss_text
+    row = {"figure": "f", "value": 2.0, "about": "a", "key": "k"}
+    assert miss_text("x", dict(row, min=3.0), str) == "x.f = 2.0 (a), limit at least 3.0; key k"
+    assert miss_text("x", dict(row, max=1.0), str) == "x.f = 2.0 (a), limit at most 1.0; key k"
+    assert miss_text("x", dict(row, min=0.0, max=1.0), str) == "x.f = 2.0 (a), limit 0.0 to 1.0; key k"
