@@ -108,4 +108,31 @@ Times printed by ``.ci/run`` on a clean clone with an empty HOME. The 8-core run
      - 84
      - 87
 
-The whole run is far inside the 45 and 60 minute budgets while only two cells are signed off. The figure that matters for the budget is the one above, ngspice time a device and period, because the filter benches will dominate.
+With the five integrator arrays, the sized OTA and its bench at the real loads, ``.ci/run`` on a clean clone at commit 6874a1a printed the times below, on 8 cores and under ``taskset -c 0,1``. The set-up of the virtual environment now runs inside ``make``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - 8 cores (s)
+     - 2 cores (s)
+   * - make (virtual environment, design record, netlists, layouts)
+     - 38
+     - 38
+   * - pytest
+     - 130
+     - 119
+   * - extracted (signoff extract and the tests on the extracted arrays and OTA)
+     - 57
+     - 64
+   * - goplas check
+     - 1
+     - 1
+   * - signoff run
+     - 98
+     - 189
+   * - total
+     - 324
+     - 411
+
+The whole run is still far inside the 45 and 60 minute budgets, because the filter benches do not exist yet. The figure that matters for the budget is the one above, ngspice time a device and period, because the filter benches will dominate.
