@@ -17,6 +17,7 @@ from goplas import gmid, spice
 from goplas.integrators import IntegratorError, clock_frequency
 from goplas.ladder import values_of
 from goplas.layout.rules import MOS_MAX_FINGER_W, MOS_MIN_FINGER_W
+from goplas.record import check_row as record_check_row
 from goplas.record import held_flags
 
 PHASES = ("phi1", "phi2")
@@ -470,12 +471,7 @@ def stage_checks(worst, window, branch_a, tail_a, sink_ratio, load_ratio):
 
 
 def check_row(figure, value, unit, about, low=None, high=None, informative=False):
-    row = {"figure": figure, "value": value, "unit": unit, "about": about,
-           "pass": (low is None or value >= low) and (high is None or value <= high)}
-    if low is not None:
-        row["min"] = low
-    if high is not None:
-        row["max"] = high
+    row = record_check_row(figure, value, unit, about, low=low, high=high)
     if informative:
         row["informative"] = True
     return row

@@ -97,3 +97,16 @@ def miss_text(name, row, number):
     else:
         limit = f"{number(row['min'])} to {number(row['max'])}"
     return f"{name}.{row['figure']} = {number(row['value'])} ({row['about']}), limit {limit}; key {row['key']}"
+
+
+def check_row(figure, value, unit, about, key=None, low=None, high=None):
+    """A check of a stage: the figure, its value and limits, the key to change, and whether it passes."""
+    row = {"figure": figure, "about": about, "value": value, "unit": unit,
+           "pass": (low is None or value >= low) and (high is None or value <= high)}
+    if key is not None:
+        row["key"] = key
+    if low is not None:
+        row["min"] = low
+    if high is not None:
+        row["max"] = high
+    return row

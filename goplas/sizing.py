@@ -9,7 +9,7 @@ from goplas.cmim_model import CORNERS, MISMATCH, TNOM_C
 from goplas.integrators import clock_frequency
 from goplas.ladder import values_of
 from goplas.layout.rules import GRID, MIM_AREA_MAX, MIM_MAX_SIDE, MIM_MIN_SIDE
-from goplas.record import held_flags, miss_text
+from goplas.record import check_row, held_flags, miss_text
 from goplas.record_network import network_from_integrators
 
 
@@ -401,16 +401,6 @@ def arrays_of(design, sized, side_um):
 
 
 # Checks
-def check_row(figure, value, unit, about, key, low=None, high=None):
-    row = {"figure": figure, "about": about, "value": value, "unit": unit, "key": key,
-           "pass": (low is None or value >= low) and (high is None or value <= high)}
-    if low is not None:
-        row["min"] = low
-    if high is not None:
-        row["max"] = high
-    return row
-
-
 def stage_checks(total, ktc_v, ktc_share_v, spread, shift, tolerance):
     excess = max(0, total - UNIT_LIMIT)
     return [

@@ -13,7 +13,7 @@ from pathlib import Path
 from goplas import cmim_model
 from goplas.benches.ota import NGSPICE_FATAL, BenchError, read_columns, read_prints, write_spiceinit
 from goplas.integrators import other_phase
-from goplas.record import held_flags, miss_text
+from goplas.record import check_row, held_flags, miss_text
 from goplas.layout.rules import ACTIV_WIDTH, GRID, HV_NMOS_MIN_L, HV_PMOS_MIN_L
 from goplas.spice import spice_number
 
@@ -514,16 +514,6 @@ def judge_injection(charges, scales):
 
 
 # Checks
-def check_row(figure, value, unit, about, key, low=None, high=None):
-    row = {"figure": figure, "about": about, "value": value, "unit": unit, "key": key,
-           "pass": (low is None or value >= low) and (high is None or value <= high)}
-    if low is not None:
-        row["min"] = low
-    if high is not None:
-        row["max"] = high
-    return row
-
-
 def all_switches(switches):
     for integrator in switches["integrators"]:
         yield from integrator["switches"]

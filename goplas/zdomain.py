@@ -16,6 +16,7 @@ from goplas.ideal_switch import ideal_switch_comparison
 from goplas.integrators import HALF_POWER_DB, clock_frequency, integrators_stage
 from goplas.ladder import ladder_stage, values_of
 from goplas.netlist_reader import read_netlist, write_netlist
+from goplas.record import check_row as record_check_row
 from goplas.record import held_flags, miss_text
 from goplas.record_network import network_from_integrators
 from goplas.spec import load_spec
@@ -205,13 +206,7 @@ def zdomain_stage(record, spec):
 
 # Checks against the specification
 def check_row(figure, value, unit, about, low=None, high=None):
-    row = {"figure": figure, "about": about, "value": value, "unit": unit, "key": CLOCK_KEY,
-           "pass": (low is None or value >= low) and (high is None or value <= high)}
-    if low is not None:
-        row["min"] = low
-    if high is not None:
-        row["max"] = high
-    return row
+    return record_check_row(figure, value, unit, about, CLOCK_KEY, low, high)
 
 
 def correction_check(needed):

@@ -347,3 +347,12 @@ def test_miss_text_gives_each_kind_of_limit():
     assert miss_text("x", dict(row, min=3.0), str) == "x.f = 2.0 (a), limit at least 3.0; key k"
     assert miss_text("x", dict(row, max=1.0), str) == "x.f = 2.0 (a), limit at most 1.0; key k"
     assert miss_text("x", dict(row, min=0.0, max=1.0), str) == "x.f = 2.0 (a), limit 0.0 to 1.0; key k"
+
+
+def test_check_row_at_and_just_past_each_limit():
+    from goplas.record import check_row
+    assert check_row("f", 1.0, "V", "a", low=1.0)["pass"]
+    assert not check_row("f", 0.999, "V", "a", low=1.0)["pass"]
+    assert check_row("f", 2.0, "V", "a", high=2.0)["pass"]
+    assert not check_row("f", 2.001, "V", "a", high=2.0)["pass"]
+    assert "key" not in check_row("f", 1.0, "V", "a") and check_row("f", 1.0, "V", "a", "k")["key"] == "k"
