@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 import goplas
-from goplas import approximation, integrators, ladder, ota_sizing, sizing, switches, tables, zdomain
+from goplas import approximation, devices, integrators, ladder, ota_sizing, sizing, switches, tables, zdomain
 from goplas.record import RecordError, new_record, read_record, run_stages, write_record
 from goplas.spec import RESPONSES, SpecError, check_limits, load_spec
 
@@ -118,6 +118,22 @@ def check(arguments):
     return 0
 
 
+# goplas devices
+def device_count(arguments):
+    folder = Path(arguments.netlists)
+    cells = sorted(path.stem for path in folder.glob("*.spice"))
+    if not cells:
+        print(f"goplas: error: {folder}: no schematic netlists", file=sys.stderr)
+        return 1
+    try:
+        text, _ = devices.report(arguments.record, folder, cells)
+    except devices.DeviceCountError as error:
+        print(f"goplas: error: {error}", file=sys.stderr)
+        return 1
+    print(text)
+    return 0
+
+
 # goplas table
 def table(arguments):
     print(tables.integrator_error_table())
@@ -223,6 +239,11 @@ def parser():
     orders_command.add_argument("--example", choices=sorted(approximation.EXAMPLES),
                                 help="use the arguments of a reference text example and show its readings")
     orders_command.set_defaults(function=orders)
+
+    devices_command = commands.add_parser("devices", help="MOS count of every cell and the filter's estimate")
+    devices_command.add_argument("record", help="design record, e.g. build/lpf5/design.json")
+    devices_command.add_argument("netlists", help="folder of the cells' schematic netlists, e.g. build/spice")
+    devices_command.set_defaults(function=device_count)
 
     table_command = commands.add_parser("table", help="recomputed tables of the reference text")
     table_command.add_argument("name", choices=["integrator-errors"], help="integrator-errors: Table 8.5-1")
