@@ -4,21 +4,22 @@ VENV ?= .venv
 PYTHON = $(VENV)/bin/python
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 ARRAYS = lpf5_caps1 lpf5_caps2 lpf5_caps3 lpf5_caps4 lpf5_caps5
-CELLS = ota $(ARRAYS)
+CELLS = ota lpf5_bias $(ARRAYS)
 RECORD = build/lpf5/design.json
 # Integrator arrays: the sizing stage writes their description into the record (sizing.arrays)
 ARRAY_DESCRIPTION = $(RECORD)
 
 NETLISTS = $(CELLS:%=build/spice/%.spice)
-LAYOUTS = $(CELLS:%=build/gds/%.gds)
+# lpf5_bias has a schematic and no layout generator yet
+LAYOUTS = $(filter-out build/gds/lpf5_bias.gds,$(CELLS:%=build/gds/%.gds))
 LAYOUT_SOURCES = $(wildcard goplas/layout/*.py)
 
 # one line naming the missing tool, before any rule runs it
 require = @command -v $(1) >/dev/null 2>&1 || { echo "make: $(1) not found on PATH; install it (README, Tools)" >&2; exit 1; }
 
-.PHONY: all design arrays ota-cell netlists layouts test pytest extracted check signoff pending clean kit
+.PHONY: all design arrays ota-cell bias-cell netlists layouts test pytest extracted check signoff pending clean kit
 
-all: design arrays ota-cell netlists layouts
+all: design arrays ota-cell bias-cell netlists layouts
 
 # Python environment, made on first use from pyproject.toml
 $(VENV)/.installed: scripts/install.sh pyproject.toml
@@ -70,6 +71,13 @@ ota-cell: build/cells/.written
 build/cells/.written: $(RECORD) cells/write_ota.py | $(VENV)/.installed
 	$(PYTHON) cells/write_ota.py $(RECORD) build/cells
 	@touch $@
+
+# The bias generator's schematic as cells/write_bias.py writes it from the record's bias object; sign-off
+# holds cells/lpf5_bias.sch and cells/lpf5_bias.sym equal to these ([[rebuilt]]).
+bias-cell: build/cells/lpf5_bias.sch
+
+build/cells/lpf5_bias.sch: $(RECORD) cells/write_bias.py | $(VENV)/.installed
+	$(PYTHON) cells/write_bias.py $(RECORD) build/cells
 
 # each stage prints its elapsed time for the CI log
 test:

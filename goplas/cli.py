@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 import goplas
-from goplas import approximation, integrators, ladder, ota_sizing, sizing, switches, tables, zdomain
+from goplas import approximation, bias_sizing, integrators, ladder, ota_sizing, sizing, switches, tables, zdomain
 from goplas.record import RecordError, new_record, read_record, run_stages, write_record
 from goplas.spec import RESPONSES, SpecError, check_limits, load_spec
 
@@ -25,6 +25,7 @@ STAGES = [
     ("zdomain", zdomain_stage),
     ("sizing", sizing.sizing_stage),
     ("switches", switches.stage),
+    ("bias", bias_sizing.bias_stage),
     ("ota", ota_sizing.ota_stage),
 ]
 
@@ -68,6 +69,12 @@ def design(arguments):
           f"worst injection {switches.worst_injection(sized_switches)}, injection step "
           f"{comparison['ratio']:.3f} times the formula's in ngspice")
 
+    bias = record["bias"]
+    print(f"bias: {bias['output_a'] * 1e6:g} uA into each of {len(bias['outputs'])} outputs, rppd "
+          f"{bias['resistor']['value_ohm']['tt'] * 1e-3:.1f} kOhm in {bias['resistor']['segments']} segments, "
+          + ", ".join(f"{corner} {item['output_a'] * 1e6:.3f} uA" for corner, item in bias["predicted"].items())
+          + f", band {bias['band']['low_pct']:+g}% to {bias['band']['high_pct']:+g}%")
+
     # the record is written with its misses, and goplas check is the gate
     ota = record["ota"]
     devices = ota["devices"]
@@ -80,13 +87,14 @@ def design(arguments):
     lines = [zdomain.miss_line(row) for row in zdomain.misses(result)]
     lines += [sizing.miss_line(row) for row in sizing.misses(sized)]
     lines += [switches.miss_line(row) for row in switches.misses(sized_switches)]
+    lines += [bias_sizing.miss_line(row) for row in bias_sizing.misses(bias)]
     lines += [ota_sizing.miss_line(row) for row in ota_sizing.misses(ota)]
     for line in lines:
         print(f"goplas: miss: {line}", file=sys.stderr)
     print(f"wrote {path}")
     if lines:
         total = (len(result["checks"]) + len(sized["checks"]) + len(sized_switches["checks"])
-                 + len(ota_sizing.judged(ota)))
+                 + len(bias_sizing.judged(bias)) + len(ota_sizing.judged(ota)))
         print(f"goplas: {len(lines)} of {total} checks missed; "
               f"goplas check {path} fails on this record", file=sys.stderr)
     return 0
@@ -100,6 +108,7 @@ def check(arguments):
         rows = [(row, zdomain.miss_line) for row in zdomain.record_checks(record)]
         rows += [(row, sizing.miss_line) for row in sizing.record_checks(record)]
         rows += [(row, switches.miss_line) for row in switches.record_checks(record)]
+        rows += [(row, bias_sizing.miss_line) for row in bias_sizing.record_checks(record)]
         rows += [(row, ota_sizing.miss_line) for row in ota_sizing.record_checks(record)]
     except OSError as error:
         print(f"goplas: error: {path}: can't read the record ({error.strerror})", file=sys.stderr)
@@ -235,7 +244,7 @@ def main(argv=None):
     try:
         return arguments.function(arguments)
     except (SpecError, ladder.LadderError, zdomain.ZdomainError, sizing.SizingError, switches.SwitchError,
-            ota_sizing.OtaSizingError, RecordError) as error:
+            bias_sizing.BiasSizingError, ota_sizing.OtaSizingError, RecordError) as error:
         print(f"goplas: error: {error}", file=sys.stderr)
         return 1
 
