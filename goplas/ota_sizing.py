@@ -271,15 +271,16 @@ class Device:
     def w_um(self):
         return round(self.finger_w_um * self.ng, 6)
 
-    def point(self, corner):
-        """gm/ID, gm and the table's figures at this device's density at a corner."""
-        density = self.current_a / self.w_um
+    def point(self, corner, scale=1.0):
+        """gm/ID, gm and the table's figures at a corner, with the device's current times scale."""
+        current = self.current_a * scale
+        density = current / self.w_um
         gm_id = bias_at_density(self.model, corner, self.l_um, density)
         figures = {column: look(self.model, corner, self.l_um, gm_id, column)
                    for column in ("vgs_v", "vdsat_v", "gm_gds", "cgg_f_per_um",
                                   "svg_flicker_1hz_v2_um2_per_hz", "svg_thermal_v2_per_hz_times_gm")}
         figures["gm_id_per_v"] = gm_id
-        figures["gm_s"] = gm_id * self.current_a
+        figures["gm_s"] = gm_id * current
         figures["cgg_f"] = figures["cgg_f_per_um"] * self.w_um
         return figures
 
@@ -364,13 +365,17 @@ def settle(c_out, beta, gm_in, tail, travel, band):
             "linear_range_v": linear_v, "slewing_s": slewing, "linear_s": linear, "total_s": slewing + linear}
 
 
-def predict(devices, loads, corner):
-    """The predicted figures of one candidate at one corner, with the parts of each hand calculation."""
+def predict(devices, loads, corner, bias_ratio=1.0):
+    """The predicted figures of one candidate at one corner, with the parts of each hand calculation.
+
+    Every device current is the sized one times bias_ratio, the bias generator's output at this corner
+    over its design current.
+    """
     named = {device.name: device for device in devices}
-    point = {device.name: device.point(corner) for device in devices}
+    point = {device.name: device.point(corner, bias_ratio) for device in devices}
     cap = CAP_CORNER[corner]
     gm_in = point["MP1"]["gm_s"]
-    tail = named["MPT"].current_a
+    tail = named["MPT"].current_a * bias_ratio
     input_f = point["MP1"]["cgg_f"]
 
     # settling of every integrator in its transfer phase, loop capacitors on the output as on phi2
@@ -421,9 +426,11 @@ def predict(devices, loads, corner):
         parts[name] = {"gm_ratio": figures["gm_s"] / gm_in, "flicker_v2": 2 * flicker, "thermal_v2": 2 * thermal}
     noise = math.sqrt(sum(part["flicker_v2"] + part["thermal_v2"] for part in parts.values()))
 
-    supply = sum(named[name].current_a for name in ("MPB", "MPT", "MPL1", "MPL2", "MPBN", "MPBN2")) + REFERENCE_A
+    supply = (sum(named[name].current_a for name in ("MPB", "MPT", "MPL1", "MPL2", "MPBN", "MPBN2"))
+              + REFERENCE_A) * bias_ratio
     return {
         "corner": corner, "cap": cap, "temperature_c": TEMPERATURE_C[corner],
+        "bias_ratio": bias_ratio, "tail_a": tail,
         "gm_in_s": gm_in, "input_capacitance_f": input_f,
         "settling": settling, "settling_s": worst["total_s"], "settling_worst": f"integrator {worst['integrator']}",
         "lightest_load_f": lightest[0], "lightest_load": f"integrator {lightest[1]} on {lightest[2]}",
@@ -477,9 +484,9 @@ def check_row(figure, value, unit, about, low=None, high=None, informative=False
     return row
 
 
-def candidate(tail_fingers, input_length, sink_length, loads, window):
+def candidate(tail_fingers, input_length, sink_length, loads, window, bias_ratios):
     devices, bias = build(tail_fingers, input_length, sink_length)
-    predictions = {corner: predict(devices, loads, corner) for corner in CORNERS}
+    predictions = {corner: predict(devices, loads, corner, bias_ratios[corner]) for corner in CORNERS}
     worst = judge(predictions)
     named = {device.name: device for device in devices}
     noise_point = predictions[NOISE_CORNER]["noise_parts"]
@@ -490,14 +497,14 @@ def candidate(tail_fingers, input_length, sink_length, loads, window):
             "gate_area_um2": sum(d.w_um * d.l_um for d in devices)}
 
 
-def search(loads, window):
+def search(loads, window, bias_ratios):
     """The candidate of least supply current (then least gate area) that meets every target, else the nearest."""
     best, nearest = None, None
     for tail_fingers in TAIL_FINGERS:
         for input_length in INPUT_LENGTHS_UM:
             for sink_length in SINK_LENGTHS_UM:
                 try:
-                    found = candidate(tail_fingers, input_length, sink_length, loads, window)
+                    found = candidate(tail_fingers, input_length, sink_length, loads, window, bias_ratios)
                 except TableError:
                     raise
                 except OtaSizingError:
@@ -599,6 +606,15 @@ def hand_calculations(found):
     }
 
 
+def bias_ratios(record):
+    """The bias stage's predicted output current at each corner over its design current."""
+    bias = entry(record, "bias", "bias")
+    design = positive(bias.get("output_a"), "bias.output_a")
+    predicted = entry(bias, "predicted", "bias.predicted")
+    return {corner: positive(entry(predicted, corner, f"bias.predicted.{corner}").get("output_a"),
+                             f"bias.predicted.{corner}.output_a") / design for corner in CORNERS}
+
+
 def settling_window(values):
     try:
         period = 1 / clock_frequency(values)
@@ -611,8 +627,9 @@ def ota_stage(record, spec, window=None):
     """The ota object of the design record, after the sizing stage."""
     window = settling_window(values_of(spec)) if window is None else window
     loads = integrator_loads(record)
-    shared = search(loads, window)
-    own = [search([load for load in loads if load["integrator"] == k], window)
+    ratios = bias_ratios(record)
+    shared = search(loads, window, ratios)
+    own = [search([load for load in loads if load["integrator"] == k], window, ratios)
            for k in sorted({load["integrator"] for load in loads})]
 
     worst = shared["worst"]
@@ -622,8 +639,9 @@ def ota_stage(record, spec, window=None):
         "tables": {f"{device}_{corner}": table(device, corner).first_line for device in (NMOS, PMOS)
                    for corner in CORNERS},
         "table_limits": TABLE_NOTE,
-        "settling_corner": ("worst of the three locked corners, each with its own capacitor corner; the "
-                            "beta-multiplier bias is still to come, so the bias current is the ideal 1 uA at every corner"),
+        "settling_corner": ("worst of the three locked corners, each with its own capacitor corner and with every "
+                            "device current scaled by the bias generator's predicted output at that corner"),
+        "bias_ratio": ratios,
         "targets": {"settling_window_s": window, "settling_error": SETTLING_ERROR, "step_v": STEP_V,
                     "noise_v": NOISE_TARGET_V, "noise_corner": NOISE_CORNER, "noise_band_hz": list(NOISE_BAND_HZ),
                     "dc_gain_db": GAIN_DB, "phase_margin_deg": PHASE_MARGIN_DEG,
@@ -832,7 +850,8 @@ def compare(record, folder, corner, netlist=None, header=None):
     from goplas.benches import ota as bench
     ota = entry(record, "ota", "ota")
     setting = compare_setting(folder, corner, netlist, header)
-    dut = DUT.format(vdd=setting.vdd, reference=REFERENCE_A, vcm=VCM_V)
+    ratio = ota["predicted"][corner].get("bias_ratio", 1.0)
+    dut = DUT.format(vdd=setting.vdd, reference=REFERENCE_A * ratio, vcm=VCM_V)
     schematic = netlist is None
     probes = [f"v(xdut.{node})" for node in COMPARE_NODES]
     if schematic:
@@ -853,14 +872,14 @@ def compare(record, folder, corner, netlist=None, header=None):
                 "gm_id_per_v": {"predicted": ota["devices"][name]["gm_id_per_v"][corner], "simulated": gm / ids},
                 "vdsat_v": {"predicted": ota["devices"][name]["vdsat_v"][corner],
                             "simulated": abs(printed(log, bench.device(name, "vdss")))},
-                "current_a": {"predicted": ota["devices"][name]["current_a"], "simulated": ids}}
+                "current_a": {"predicted": ota["devices"][name]["current_a"] * ratio, "simulated": ids}}
 
     worst, part = worst_transfer(ota, corner)
     result["settling_s"] = {"integrator": worst["integrator"], "phase": worst["phase"],
                             "predicted": worst["total_s"]}
     for case, plate in (("input_step", STEP_V), ("output_step", STEP_V * part["integrating_f"] / part["virtual_ground_f"])):
         result[case] = step_run(setting, dut, part, plate, predicted["input_capacitance_f"], predicted["gm_in_s"],
-                                ota["devices"]["MPT"]["current_a"], case)
+                                ota["devices"]["MPT"]["current_a"] * ratio, case)
     return result
 
 

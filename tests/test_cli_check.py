@@ -53,9 +53,12 @@ def test_clean_record_passes(clean, capsys):
     assert [row["pass"] for row in record["zdomain"]["checks"]] == [True, True, True]
     assert [row["pass"] for row in record["sizing"]["checks"]] == [True, True, True, True]
     assert all(row["pass"] for row in record["switches"]["checks"])
+    assert all(row["pass"] for row in record["bias"]["checks"])
     status, output = check(path, capsys)
     assert status == 0
-    assert f"{7 + len(record['switches']['checks']) + sum(not row.get('informative') for row in record['ota']['checks'])} checks passed" in output
+    total = (7 + len(record['switches']['checks']) + len(record['bias']['checks'])
+             + sum(not row.get('informative') for row in record['ota']['checks']))
+    assert f"{total} checks passed" in output
 
 
 def test_summary_gives_the_loss_at_the_stopband_edge(tmp_path, capsys):
