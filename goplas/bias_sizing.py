@@ -238,8 +238,8 @@ def design_resistor(devices, design_a):
     mpa, mpr = devices["MPA"], devices["MPR"]
     _, vsg_a, _ = density_at(PMOS, DESIGN_CORNER, REFERENCE_LENGTH_UM, design_a / mpa["w_um"])
     _, vsg_r, _ = density_at(PMOS, DESIGN_CORNER, REFERENCE_LENGTH_UM, design_a / mpr["w_um"])
-    hand = (vsg_a - vsg_r) / design_a
-    value = hand
+    hand = {"vsg_a_v": vsg_a, "vsg_r_v": vsg_r, "ohm": (vsg_a - vsg_r) / design_a}
+    value = hand["ohm"]
     for _ in range(20):
         output = solve(devices, DESIGN_CORNER, value, design_a)["output_a"]
         if abs(output / design_a - 1) < 1e-5:
@@ -305,7 +305,7 @@ def miss_line(row):
     return miss_text("bias", {"key": "bias", **row}, lambda value: f"{value:.4g} {row['unit']}".rstrip())
 
 
-def hand_calculations(devices, hand_ohm, resistor, predicted, startup_figures, band_pct):
+def hand_calculations(devices, hand, resistor, predicted, startup_figures, band_pct):
     tt = predicted[DESIGN_CORNER]
     mpa, mpr = devices["MPA"], devices["MPR"]
     slow, fast = predicted["slow_hot"], predicted["fast_cold"]
@@ -313,16 +313,16 @@ def hand_calculations(devices, hand_ohm, resistor, predicted, startup_figures, b
     return {
         "reference": (f"MPA at gm/ID {REFERENCE_GM_ID:g} /V and L = {REFERENCE_LENGTH_UM:g} um carries "
                       f"{ota_sizing.REFERENCE_A * 1e6:g} uA in {mpa['w_um']:g} um; MPR is {MULTIPLIER_K} times "
-                      f"as wide ({mpr['w_um']:g} um). At tt VSG_A = {tt['vsg_a_v']:.4f} V and VSG_R = "
-                      f"{tt['vsg_r_v']:.4f} V, so R = (VSG_A - VSG_R)/I = {hand_ohm / 1e3:.2f} kOhm by the "
-                      f"table at |VDS| 1 V; with each device's own VDS and the mirror's gds the loop gives the "
-                      f"design current at {resistor['target_ohm'] / 1e3:.2f} kOhm"),
+                      f"as wide ({mpr['w_um']:g} um). By the table at |VDS| 1 V, VSG_A = {hand['vsg_a_v']:.4f} V "
+                      f"and VSG_R = {hand['vsg_r_v']:.4f} V at 1 uA, so R = (VSG_A - VSG_R)/I = "
+                      f"{hand['ohm'] / 1e3:.2f} kOhm; with each device's own VDS and the mirror's gds the loop "
+                      f"gives the design current at {resistor['target_ohm'] / 1e3:.2f} kOhm"),
         "resistor": (f"{resistor['target_ohm'] / 1e3:.2f} kOhm / {SHEET_OHM['typ']:g} ohm/sq is "
                      f"{resistor['target_ohm'] / SHEET_OHM['typ']:.1f} squares of rppd; at w = "
                      f"{resistor['w_um']:g} um (drawn {RPPD_WIDENING_UM:g} um wider by the model) and "
                      f"{2 * HEAD_OHM_UM / resistor['w_um']:g} ohm of heads a segment, {resistor['segments']} "
                      f"segments of {resistor['l_um']:g} um"),
-        "corners": (f"I R follows the VSG difference, which grows with temperature and with 1/mu: slow_hot "
+        "corners": (f"the loop solved with each corner's tables and R: slow_hot "
                     f"R = {slow['resistor_ohm'] / 1e3:.2f} kOhm, MPA at gm/ID {slow['reference_gm_id_per_v']:.2f} /V, "
                     f"{slow['output_a'] * 1e6:.3f} uA; fast_cold R = {fast['resistor_ohm'] / 1e3:.2f} kOhm, "
                     f"gm/ID {fast['reference_gm_id_per_v']:.2f} /V, {fast['output_a'] * 1e6:.3f} uA; band "
@@ -339,7 +339,7 @@ def bias_stage(record, spec):
     """The bias object of the design record; it reads nothing but the OTA's reference current."""
     design_a = ota_sizing.REFERENCE_A
     devices = sizes()
-    hand_ohm, value_ohm = design_resistor(devices, design_a)
+    hand, value_ohm = design_resistor(devices, design_a)
     resistor = resistor_for(value_ohm)
     points = {corner: solve(devices, corner, resistor["value_ohm"][corner], design_a) for corner in CORNERS}
     predicted = {corner: {"output_a": point["output_a"],
@@ -367,7 +367,7 @@ def bias_stage(record, spec):
                     "mirror_length_um": MIRROR_LENGTH_UM, "design_corner": DESIGN_CORNER,
                     "ota_diode_w_um": ota_diode_width(), "ota_diode_l_um": ota_sizing.LOAD_LENGTH_UM},
         "devices": devices,
-        "resistor": {**resistor, "hand_ohm": hand_ohm},
+        "resistor": {**resistor, "hand_ohm": hand["ohm"]},
         "startup": {
             "injector": "MNI pulls the PMOS gates (vbp) to vss while its gate (su) is high",
             "sense": (f"{PULLUP_COUNT} PMOS diodes from vdd pull su up; MNK, a copy of the mirror at "
@@ -376,11 +376,13 @@ def bias_stage(record, spec):
             "release_loop_a": {corner: startup_figures[corner]["release_loop_a"] for corner in CORNERS},
             "release_point": ("the loop current at which MNK sinks the whole pull-up current, MNB's width over "
                               "MNK's times the stack's current; above it su falls to a few mV and MNI is off"),
+            "table_note": ("the tables are drawn at W = 10 um; the 0.3 um diodes of the stack carry 1.4 to 1.7 "
+                           "times the table's current in ngspice, which the limit of a tenth leaves room for"),
             "release_choice": (f"one finger of the mirror's {MIRROR_FINGERS} puts the release near a tenth of "
                                f"the design current, where the loop already drives its own current up, and leaves "
                                f"su pulled low by several times the stack's current at the operating point"),
         },
-        "hand": hand_calculations(devices, hand_ohm, resistor, predicted, startup_figures, band_pct),
+        "hand": hand_calculations(devices, hand, resistor, predicted, startup_figures, band_pct),
         "checks": checks,
     }
 

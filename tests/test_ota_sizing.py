@@ -174,7 +174,8 @@ def test_settling_of_the_worst_integrator_from_its_parts(built):
     ota = built["ota"]
     corner = max(ota["predicted"], key=lambda name: ota["predicted"][name]["settling_s"])
     worst = max(ota["predicted"][corner]["settling"], key=lambda item: item["total_s"])
-    tail = ota["devices"]["MPT"]["current_a"]
+    # the corner's tail follows the bias generator's current there
+    tail = ota["devices"]["MPT"]["current_a"] * ota["bias_ratio"][corner]
     gm = ota["predicted"][corner]["gm_in_s"]
     rate = tail / 2 / worst["c_out_f"]
     tau = worst["c_out_f"] / (worst["beta"] * gm)
