@@ -15,7 +15,7 @@ The stage works in four steps.
 3. **Figures at every corner.** The fixed sizes and currents are looked up again at tt, slow_hot and fast_cold by inverting the tables' current density, which gives each device's gm/ID, VDsat, gm/gds, Cgg and noise densities at that corner. Settling, gain, phase margin, swing and noise follow from the hand calculations below.
 4. **Search.** The tail runs from 2 µA to 20 µA in 1 µA steps, the input pair over L = 1, 2, 4 and 8 µm and the sinks over 2, 4 and 8 µm. The stage keeps the candidate of least supply current, then least gate area, that meets every target at its worst corner. If none does, it keeps the one with the fewest misses, and ``goplas check`` fails on the record.
 
-The bias generator is still to come (design review R11), so the bias is the ideal 1 µA at every corner and settling is judged at the worst of the three locked corners, each with its own capacitor corner (typ, bcs and wcs).
+Settling is judged at the worst of the three locked corners, each with its own capacitor corner (typ, bcs and wcs). At each corner every device current is the sized one times the bias generator's predicted output there over its 1 µA design current (``ota.bias_ratio``), which is 1.000 at tt, 1.208 at slow_hot and 0.675 at fast_cold (see the bias generator note). The sizes themselves are chosen at the design current.
 
 Targets
 -------
@@ -150,15 +150,15 @@ Hand calculations
 
 Every figure below is in ``ota.hand`` and ``ota.predicted``.
 
-**Settling.** Integrator 5 on phi2 at slow_hot is the worst. Its output carries 1.853 pF of sampling capacitors, 0.35 pF of wiring, the 2 pF load, both loop capacitors (0.978 pF) and the 17.25 pF integrating capacitor in series with 3.79 pF of branch capacitors and wiring plus the input pair's 0.68 pF, 7.864 pF in all, with β = 0.788. With gm\ :sub:`in` = 45.0 µS and I\ :sub:`tail`/2 = 3 µA, the slew rate is 0.381 V/µs and τ = C/(β gm) = 221.9 ns. The pair leaves slewing when the error is SR·τ = 84.6 mV, so slewing takes (0.5 − 0.0846)/0.381 = 1.089 µs and linear settling τ ln(84.6 mV/0.25 mV) = 1.292 µs, 2.381 µs in all against 3.5 µs. At tt it is 2.184 µs and at fast_cold 2.096 µs.
+**Settling.** Integrator 5 on phi2 at fast_cold is the worst, because the bias generator gives only 0.675 times its design current there and the capacitors are at wcs. Its output carries 8.743 pF in all (sampling capacitors, wiring, the 2 pF load, both loop capacitors and the integrating capacitor in series with the virtual ground), with β = 0.794. The tail carries 6 µA × 0.675 = 4.05 µA, so with gm\ :sub:`in` = 54.8 µS the slew rate is 2.03 µA/8.743 pF = 0.232 V/µs and τ = C/(β gm) = 200.9 ns. The pair leaves slewing when the error is SR·τ = 46.6 mV, so slewing takes (0.5 − 0.0466)/0.232 = 1.957 µs and linear settling τ ln(46.6 mV/0.25 mV) = 1.050 µs, 3.007 µs in all against 3.5 µs. At tt it is 2.184 µs and at slow_hot 2.008 µs. With the ideal 1 µA at every corner, slow_hot was the worst at 2.381 µs, so the bias generator's fall at fast_cold (design review R11) moves the worst corner and takes most of the margin. The sizes did not change.
 
-**Noise.** Each device's gate-referred density is the table's flicker figure over W·L, integrated over the band with the models' exponent (1 for the NMOS, 1.15 for the PMOS), plus the thermal figure over gm, and it reaches the input through (gm/gm\ :sub:`in`)². Both halves add. At slow_hot the input pair gives 3.23 µV of flicker and 0.92 µV thermal, the sinks 5.78 µV and 0.94 µV, and the loads 2.75 µV and 0.65 µV, 7.32 µVrms in all. The cascodes are left out, because their noise current circulates within their own branch.
+**Noise.** Each device's gate-referred density is the table's flicker figure over W·L, integrated over the band with the models' exponent (1 for the NMOS, 1.15 for the PMOS), plus the thermal figure over gm, and it reaches the input through (gm/gm\ :sub:`in`)². Both halves add. At slow_hot, where the bias gives 1.208 µA, the input pair gives 3.27 µV of flicker and 0.85 µV thermal, the sinks 5.58 µV and 0.85 µV, and the loads 2.72 µV and 0.59 µV, 7.14 µVrms in all. The cascodes are left out, because their noise current circulates within their own branch.
 
-**DC gain.** At tt, R\ :sub:`n` = (gm/gds)\ :sub:`MNC1`/(gds\ :sub:`MNS1` + gds\ :sub:`MP1`) = 272 MΩ and R\ :sub:`p` = (gm/gds)\ :sub:`MPC1`/gds\ :sub:`MPL1` = 18.9 GΩ, so A\ :sub:`0` = gm\ :sub:`in` (R\ :sub:`n` ‖ R\ :sub:`p`) = 84.1 dB. The least corner is slow_hot with 83.5 dB.
+**DC gain.** At tt, R\ :sub:`n` = (gm/gds)\ :sub:`MNC1`/(gds\ :sub:`MNS1` + gds\ :sub:`MP1`) = 272 MΩ and R\ :sub:`p` = (gm/gds)\ :sub:`MPC1`/gds\ :sub:`MPL1` = 18.9 GΩ, so A\ :sub:`0` = gm\ :sub:`in` (R\ :sub:`n` ‖ R\ :sub:`p`) = 84.1 dB. The least corner is slow_hot with 83.3 dB.
 
-**Phase margin.** The lightest real load is integrator 3 on phi1, 1.627 pF at tt with the sense capacitor. The UGF is gm\ :sub:`in`/(2π C) = 5.85 MHz. The folding node holds MNC1's gate capacitance and about 1 fF/µm of junction and wiring on the sink, input and cascode widths, 221 fF, so its pole is at 43.3 MHz, and the PMOS cascode node (151 fF) puts one at 65.1 MHz. PM = 90° − atan(5.85/43.3) − atan(5.85/65.1) = 77.2°, and the least corner is fast_cold with 76.4°.
+**Phase margin.** The lightest real load is integrator 3 on phi1, 1.627 pF at tt with the sense capacitor. The UGF is gm\ :sub:`in`/(2π C) = 5.85 MHz. The folding node holds MNC1's gate capacitance and about 1 fF/µm of junction and wiring on the sink, input and cascode widths, 221 fF, so its pole is at 43.3 MHz, and the PMOS cascode node (151 fF) puts one at 65.1 MHz. PM = 90° − atan(5.85/43.3) − atan(5.85/65.1) = 77.2°, and the least corner is fast_cold with 76.9°.
 
-**Swing.** The low end is VDsat\ :sub:`MNS1` + 0.1 V + VDsat\ :sub:`MNC1` and the high end 3.3 V − (VDsat\ :sub:`MPL1` + 0.1 V + VDsat\ :sub:`MPC1`): 0.438 V to 2.850 V at tt, 0.512 V to 2.765 V at slow_hot and 0.392 V to 2.908 V at fast_cold.
+**Swing.** The low end is VDsat\ :sub:`MNS1` + 0.1 V + VDsat\ :sub:`MNC1` and the high end 3.3 V − (VDsat\ :sub:`MPL1` + 0.1 V + VDsat\ :sub:`MPC1`): 0.438 V to 2.850 V at tt, 0.532 V to 2.743 V at slow_hot and 0.363 V to 2.939 V at fast_cold.
 
 Hand calculations against simulation
 ------------------------------------
