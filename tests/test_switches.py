@@ -377,9 +377,9 @@ def test_ngspice_error_fails(monkeypatch):
 
 
 def test_record_fields_of_the_earlier_stages_stay(record, lpf5_record):
-    # the switch and OTA stages add their own objects only
+    # the switch, bias and OTA stages add their own objects only
     assert set(record) == {"approximation", "design", "integrators", "ladder", "sizing", "specification", "tool",
-                           "zdomain", "switches", "ota"}
+                           "zdomain", "switches", "bias", "ota"}
     assert all(math.isfinite(switch["r_on_ohm"]) for switch in every_switch(record))
 
 
