@@ -91,9 +91,10 @@ test:
 pytest: | $(VENV)/.installed
 	$(PYTHON) -m pytest -q
 
-# the design record against its own specification
-check: $(RECORD)
+# the design record against its own specification, and the MOS count against the budget of 250
+check: $(RECORD) netlists
 	$(PYTHON) -m goplas.cli check $(RECORD)
+	$(PYTHON) -m goplas.cli devices $(RECORD) build/spice
 
 signoff: all | kit
 	$(call require,signoff)
