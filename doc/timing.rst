@@ -136,3 +136,35 @@ With the five integrator arrays, the sized OTA and its bench at the real loads, 
      - 411
 
 The whole run is still far inside the 45 and 60 minute budgets, because the filter benches do not exist yet. The figure that matters for the budget is the one above, ngspice time a device and period, because the filter benches will dominate.
+
+Device count
+------------
+
+The plan keeps ngspice's cost in device-periods, so the filter's MOS count is a budget of its own, 250 devices (design review finding R17). ``goplas devices build/lpf5/design.json build/spice`` counts the MOS instances in the schematic netlist of every cell, expanding our own subcircuits and counting ``m``, and estimates the filter's total from the record. ``make check`` prints it in CI. At commit 3de4771 it printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - MOS
+     - counted from
+   * - OTAs with their common-mode loops
+     - 140
+     - 5 integrators times the 28 MOS of the ota netlist
+   * - integrator switches
+     - 98
+     - the switch stage's devices in the record, both sides
+   * - bias generator
+     - 15
+     - the lpf5_bias netlist
+   * - trim banks and their inverters
+     - 56
+     - not drawn yet, the plan's minimal count
+   * - clock generator
+     - 30
+     - not drawn yet, the plan's minimal count
+   * - total
+     - 339
+     -
+
+The estimate is 89 devices over the budget. The common-mode loops alone hold 50 of them (ten switches in each OTA), and no switch is shared between integrators yet. At 1.6 ms a device and period, 339 devices cost 0.54 s a period against the 0.25 s budget. The row stays on the pending list until the count or the cost a period closes.
