@@ -19,18 +19,21 @@ LAYERS = {
     "Metal1": (8, 0),
     "Metal2": (10, 0),
     "pSD": (14, 0),
+    "SalBlock": (28, 0),
     "Via1": (19, 0),
     "Via2": (29, 0),
     "Metal3": (30, 0),
     "NWell": (31, 0),
     "MIM": (36, 0),
     "ThickGateOx": (44, 0),
+    "EXTBlock": (111, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
     "Via4": (66, 0),
     "Metal5": (67, 0),
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
+    "PolyRes": (128, 0),
     "Vmim": (129, 0),
     "prBoundary": (189, 0),
 }
@@ -91,6 +94,18 @@ PSD_ENCLOSE_PGATE_HV = 400        # pSD.i1
 PSD_SPACE_NGATE_HV = 400          # pSD.j1
 PSD_AREA = 250_000                # pSD.k, nm2
 
+# EXTBlock, section 5.12
+EXTB_WIDTH = 310                  # EXTB.a
+EXTB_SPACE = 310                  # EXTB.b
+EXTB_SPACE_PSD = 310              # EXTB.c
+
+# SalBlock, section 5.13
+SAL_WIDTH = 420                   # Sal.a
+SAL_SPACE = 420                   # Sal.b
+SAL_EXTENSION = 200               # Sal.c
+SAL_SPACE_UNRELATED = 200         # Sal.d
+SAL_SPACE_CONT = 200              # Sal.e
+
 # Cont, section 5.14
 CONT_SIZE = 160                   # Cnt.a
 CONT_SPACE = 180                  # Cnt.b
@@ -142,6 +157,13 @@ M5_ENCLOSE_MIM = 600              # MIM.c
 MIM_ENCLOSE_TOPVIA1 = 360         # MIM.d
 TM1_SPACE_MIM = 600               # MIM.e
 
+# Rppd, section 6.3
+RPPD_MIN_W = 500                  # Rppd.a
+RPPD_PSD_ENCLOSE_POLY = 180       # Rppd.b
+RPPD_SAL_SPACE_CONT = 200         # Rppd.c, both least and greatest
+RPPD_EXTB_ENCLOSE_POLY = 180      # Rppd.d
+RPPD_MIN_L = 500                  # Rppd.e
+
 # Latch-up, section 7.2
 TIE_REACH = 20_000                # LU.a, LU.b
 TIE_ACTIV_BEYOND_CONT = 6_000     # LU.d, LU.d1
@@ -156,6 +178,11 @@ MOS_MIN_FINGER_W = CONT_SIZE + 2 * ACTIV_ENCLOSE_CONT
 MOS_MAX_FINGER_W = 10_000
 MOS_MAX_L = 10_000
 MOS_MAX_FINGERS = 100
+
+# rppd sizes that the resistor primitive accepts. The kit's rppd generator states no upper
+# limit, so we take that of its other poly resistor generators (rsil and rpnd), 1 mm.
+RPPD_MAX_W = 1_000_000
+RPPD_MAX_L = 1_000_000
 
 # A cap_cmim's top plate stays at least this far inside the MIM so that no TopMetal1 edge
 # lies near a MIM edge from outside (MIM.e); only the plate's leads cross it.
