@@ -155,3 +155,72 @@ def test_grid_snapping():
     assert rules.snap_up(1001) == 1005
     assert rules.snap_up(1000) == 1000
     assert rules.nanometres("0.45") == 450
+
+
+def test_pmos_at_vdd_draws_no_tie_of_its_own():
+    device = drawn("sg13_hv_pmos", 4000, 400, 2)
+    activ = region(device.cell, "Activ").merged()
+    assert activ.count() == 1
+    assert device.well == region(device.cell, "NWell").bbox()
+
+
+def test_pmos_in_its_own_well_ties_the_well_to_its_source():
+    layout = rules.new_layout()
+    LAYOUTS.append(layout)
+    device = mos.draw_mos(layout, "dut", "sg13_hv_pmos", 4000, 400, 2, own_well=True)
+    activ = region(device.cell, "Activ").merged()
+    implant = region(device.cell, "pSD")
+    ties = activ.not_interacting(implant)
+    assert ties.count() == 1
+    tie = ties.bbox()
+    assert tie.top < 0
+    # the tie's Metal1 is one piece with the source bar
+    metal = region(device.cell, "Metal1").merged()
+    joined = [polygon for polygon in metal.each() if polygon.bbox().contains(tie.center())]
+    assert len(joined) == 1 and joined[0].bbox().contains(device.source_bar.center())
+    assert (region(device.cell, "Cont") & db.Region(tie)).count() > 0
+    # one well round the device and its tie, the tie outside the oxide and the implant
+    well = region(device.cell, "NWell")
+    assert well.count() == 1 and device.well == well.bbox()
+    assert (db.Region(tie).sized(rules.NWELL_ENCLOSE_NTIE) - well).is_empty()
+    assert (activ.interacting(implant).sized(rules.NWELL_ENCLOSE_PACTIV_HV) - well).is_empty()
+    assert db.Region(tie).separation_check(region(device.cell, "ThickGateOx"), rules.TGO_SPACE_ACTIV).is_empty()
+    assert (db.Region(tie) & implant).is_empty()
+
+
+def test_nmos_has_no_well_of_its_own():
+    with pytest.raises(ValueError, match="only sg13_hv_pmos takes own_well"):
+        mos.draw_mos(rules.new_layout(), "dut", "sg13_hv_nmos", 2000, 450, 1, own_well=True)
+
+
+def test_n_ring_keeps_its_well_off_a_box_inside_it():
+    layout = rules.new_layout()
+    cell = layout.create_cell("ring")
+    inner = db.Box(0, 0, 20000, 10000)
+    hole = db.Box(5000, 2000, 12000, 8000)
+    taps.guard_ring(cell, inner, "n", keep_out=[hole])
+    well = region(cell, "NWell").merged()
+    assert well.count() == 1 and well.holes().count() == 1
+    assert (well & db.Region(hole)).is_empty()
+    ring_activ = region(cell, "Activ")
+    assert (ring_activ.sized(rules.NWELL_ENCLOSE_NTIE) - well).is_empty()
+
+
+@pytest.mark.parametrize("hole, passes", [
+    (db.Box(240, 240, 19760, 9760), True), (db.Box(235, 240, 19760, 9760), False),
+    (db.Box(240, 240, 19765, 9760), False), (db.Box(240, 240, 19760, 9765), False),
+])
+def test_a_keep_out_within_nw_e_of_the_ties_is_refused(hole, passes):
+    layout = rules.new_layout()
+    inner = db.Box(0, 0, 20000, 10000)
+    if passes:
+        taps.guard_ring(layout.create_cell("ring"), inner, "n", keep_out=[hole])
+    else:
+        with pytest.raises(ValueError, match="within NW.e"):
+            taps.guard_ring(layout.create_cell("ring"), inner, "n", keep_out=[hole])
+
+
+def test_only_a_filled_n_ring_takes_a_keep_out():
+    layout = rules.new_layout()
+    with pytest.raises(ValueError, match="keeps boxes out"):
+        taps.guard_ring(layout.create_cell("ring"), db.Box(0, 0, 9000, 9000), "p", keep_out=[db.Box(2000, 2000, 3000, 3000)])

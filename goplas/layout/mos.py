@@ -16,7 +16,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from goplas.layout import rules, vias
+from goplas.layout import rules, taps, vias
 from goplas.layout.vias import draw
 
 MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
@@ -59,6 +59,7 @@ class Mos:
     pads: dict = field(default_factory=dict)
     source_bar: db.Box = None
     contacts_per_strip: int = 0
+    well: db.Box = None
 
     @property
     def is_pmos(self):
@@ -99,13 +100,18 @@ def activ_length(l, ng):
     return 2 * END_STRIP + ng * l + (ng - 1) * INNER_STRIP
 
 
-def draw_mos(layout, name, model, w, l, ng, source_pad=True):
+def draw_mos(layout, name, model, w, l, ng, source_pad=True, own_well=False):
     """Draw one transistor into a new cell; sizes in nm, w the total over all fingers.
 
     Without source_pad the source bar stays within the device, for a source
-    that a router ties straight to a rail.
+    that a router ties straight to a rail. A PMOS with own_well has its body
+    on its own source: an n+ tie under the source bar joins it on Metal1, and
+    the NWell covers the device and the tie only, so that a neighbour's well
+    must keep NW.b1 from it.
     """
     check_size(model, w, l, ng)
+    if own_well and model != "sg13_hv_pmos":
+        raise ValueError(f"{model} has no well of its own; only sg13_hv_pmos takes own_well")
     cell = layout.create_cell(name)
     wf = finger_width(w, ng)
     length = activ_length(l, ng)
@@ -162,13 +168,19 @@ def draw_mos(layout, name, model, w, l, ng, source_pad=True):
 
     # oxide, implant and well
     draw(cell, "ThickGateOx", activ.enlarged(rules.TGO_ENCLOSE_GATE, rules.TGO_ENCLOSE_GATE))
+    well = None
     if model == "sg13_hv_pmos":
         draw(cell, "pSD", activ.enlarged(rules.PSD_ENCLOSE_PGATE_HV, rules.PSD_ENCLOSE_PGATE_HV))
-        draw(cell, "NWell", activ.enlarged(rules.NWELL_ENCLOSE_PACTIV_HV, rules.NWELL_ENCLOSE_PACTIV_HV))
+        well = activ.enlarged(rules.NWELL_ENCLOSE_PACTIV_HV, rules.NWELL_ENCLOSE_PACTIV_HV)
+        if own_well:
+            tie = db.Box(0, SOURCE_BAR_BOTTOM - taps.TIE_WIDTH, length, SOURCE_BAR_BOTTOM)
+            taps.tie(cell, tie, "n")
+            well += tie.enlarged(rules.NWELL_ENCLOSE_NTIE, rules.NWELL_ENCLOSE_NTIE)
+        draw(cell, "NWell", well)
 
     if min(counts) != max(counts):
         raise AssertionError(f"{name}: strips hold {counts} contacts")
-    return Mos(cell, model, w, l, ng, wf, pads, source_bar, counts[0])
+    return Mos(cell, model, w, l, ng, wf, pads, source_bar, counts[0], well)
 
 
 def footprint(cell):

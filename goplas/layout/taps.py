@@ -53,11 +53,12 @@ def nwell_tie(cell, box):
     return contacts
 
 
-def guard_ring(cell, inner, kind, width=TIE_WIDTH, well=True):
+def guard_ring(cell, inner, kind, width=TIE_WIDTH, well=True, keep_out=()):
     """A rectangular ring of ties around the box `inner`.
 
     A p ring goes to vss. An n ring goes to vdd; with well set, NWell fills the
-    ring and everything inside it.
+    ring and everything inside it except the boxes in keep_out, which hold
+    wells of other nets.
     """
     outer = inner.enlarged(width, width)
     sides = {
@@ -70,6 +71,14 @@ def guard_ring(cell, inner, kind, width=TIE_WIDTH, well=True):
     for name, box in sides.items():
         margin = rules.ACTIV_ENCLOSE_CONT if name in ("bottom", "top") else RING_CORNER_MARGIN
         ring.contacts += len(tie(cell, box, kind, margin))
+    if keep_out and not (kind == "n" and well):
+        raise ValueError("only an n ring that fills its well keeps boxes out of it")
     if kind == "n" and well:
-        draw(cell, "NWell", outer.enlarged(rules.NWELL_ENCLOSE_NTIE, rules.NWELL_ENCLOSE_NTIE))
+        fill = db.Region(outer.enlarged(rules.NWELL_ENCLOSE_NTIE, rules.NWELL_ENCLOSE_NTIE))
+        allowed = inner.enlarged(-rules.NWELL_ENCLOSE_NTIE, -rules.NWELL_ENCLOSE_NTIE)
+        for box in keep_out:
+            if not box.inside(allowed):
+                raise ValueError(f"keep-out {box} comes within NW.e of the ring's ties")
+            fill -= db.Region(box)
+        cell.shapes(rules.layer(cell.layout(), "NWell")).insert(fill)
     return ring
