@@ -110,8 +110,11 @@ def parse_device(where, line):
     return Device(name, model, nets, params, where)
 
 
-def read_subckt(path, name=CELL):
-    """The devices of one subcircuit of a SPICE netlist; a line that can't be read raises SpiceError."""
+def read_subckt(path, name=CELL, parse=parse_device):
+    """The devices of one subcircuit of a SPICE netlist; a line that can't be read raises SpiceError.
+
+    parse reads one device line; a cell with other primitives passes its own.
+    """
     found = None
     for number, line in joined_lines(read_netlist_text(path), path):
         words = line.split()
@@ -126,7 +129,7 @@ def read_subckt(path, name=CELL):
             return found
         if keyword.startswith("."):
             raise SpiceError(f"{path}:{number}: {words[0]} inside {name} is not read")
-        device = parse_device(f"{path}:{number}", line)
+        device = parse(f"{path}:{number}", line)
         if any(plain_name(other.name) == plain_name(device.name) for other in found.devices):
             raise SpiceError(f"{path}:{number}: {device.name}: {plain_name(device.name)} given twice")
         found.devices.append(device)
