@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from goplas.layout import resistor, rules
+from goplas.layout import resistor, route, rules
 from goplas.spice import SpiceError
 
 
@@ -79,7 +79,10 @@ def test_implant_and_halo_block_enclose_the_poly():
 
 def test_one_segment_has_its_second_pad_above():
     device = drawn(500, 5000)
-    assert device.pads["p"].top < 0 < 5000 < device.pads["m"].bottom
+    lower, upper = device.pads["p"], device.pads["m"]
+    assert lower.top < 0 < 5000 < upper.bottom
+    # straps from both pads run down side by side, so they keep a track space apart
+    assert upper.left - lower.right >= route.TRACK_SPACE
 
 
 @pytest.mark.parametrize("w, l, passes", [

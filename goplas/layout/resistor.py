@@ -197,7 +197,9 @@ def draw_rppd(layout, name, w, l, longest=MAX_SEGMENT):
             stub = db.Box(x - STRAP // 2, head.top - STUB - head.height(), x + STRAP // 2, head.top)
             pad = db.Box(x - STRAP // 2, stub.bottom, x + STRAP // 2, stub.bottom + PAD_LENGTH)
         else:
-            stub = db.Box(x - STRAP // 2, head.bottom, x + STRAP // 2, head.bottom + STUB + head.height())
+            # The upper pad of a lone segment steps aside, so that a strap from it clears the lower one
+            x = head.right + STRAP
+            stub = db.Box(head.left, head.bottom, x + STRAP // 2, head.bottom + STUB + head.height())
             pad = db.Box(x - STRAP // 2, stub.top - PAD_LENGTH, x + STRAP // 2, stub.top)
         draw(cell, "Metal1", stub)
         vias.via(cell, "Metal1", x, pad.center().y)
