@@ -1,0 +1,287 @@
+"""Layout of the lpf5_bias cell, drawn from the netlist that xschem writes for it.
+
+    python -m goplas.layout.lpf5_bias build/spice/lpf5_bias.spice build/gds/lpf5_bias.gds
+
+Every device takes its sizes from the netlist. The floorplan names the devices
+of each row; a device that it does not name goes to the end of its row.
+"""
+
+import sys
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from goplas.layout import mos, resistor, rules, taps, vias
+from goplas.layout.ota import Placed, copies, ordered, parse_device, plain_name, read_subckt
+from goplas.layout.route import STRAP, Channel, label
+from goplas.layout.vias import draw
+
+CELL = "lpf5_bias"
+PORTS = ("vdd", "vss", "ib1", "ib2", "ib3", "ib4", "ib5")
+SUPPLY = {"sg13_hv_pmos": "vdd", "sg13_hv_nmos": "vss"}
+# Floorplan: rows from the left, a name in brackets is drawn mirrored and NAME:k is the k-th
+# part of a device split in equal parts. The degenerated PMOS of the reference pair sits in
+# the middle of the PMOS row in its own well, between the halves of its diode partner. The
+# NMOS mirror pair sits symmetrically about the middle output, with the other outputs in
+# mirrored pairs outside it, and the start-up devices go to the ends.
+PMOS_ROW = ["MPS", "MP1:1", "MP2", "[MP1:2]"]
+NMOS_ROW = ["MNS1", "MNS2", "MNO1", "MNO2", "MN1", "MNO3", "[MN2]", "[MNO4]", "[MNO5]"]
+
+# Spacing between neighbours in a row, between a row and its ring, and around the channel
+DEVICE_GAP = 300
+RING_CLEARANCE = 300
+CHANNEL_MARGIN = 600
+RESISTOR_GAP = 3000
+# Between the resistor's implant and halo block and its ring: EXTB.c and pSD.b with room to spare
+RESISTOR_RING_CLEARANCE = 1000
+
+
+def parse_line(where, line):
+    if resistor.is_rppd(line):
+        return resistor.parse_line(where, line)
+    return parse_device(where, line)
+
+
+def read_bias(path):
+    return read_subckt(path, CELL, parse_line)
+
+
+# Rows of transistors
+
+def own_well(device):
+    """Whether a PMOS has its body on its own source; raises for a body that this floorplan can't tie."""
+    body, source = device.terminal("b"), device.terminal("s")
+    supply = SUPPLY[device.model]
+    if body == supply:
+        return False
+    if device.model == "sg13_hv_pmos" and body == source:
+        return True
+    raise ValueError(f"{device.where}: {device.name}: bulk on {body}; this floorplan ties every "
+                     f"{device.model} bulk to {supply}" + " or to its own source" * (device.model == "sg13_hv_pmos"))
+
+
+def slot(drawn, orientation):
+    """The device's footprint widened to be symmetric about its Activ.
+
+    A device's pads make its footprint lopsided, so rows placed on bare
+    footprints would put a mirrored neighbour at another distance than an
+    unmirrored one. Equal slots keep equal devices at equal pitches.
+    """
+    footprint = db.Trans(orientation) * mos.footprint(drawn.cell)
+    activ = db.Trans(orientation) * drawn.cell.bbox(rules.layer(drawn.cell.layout(), "Activ"))
+    overhang = max(activ.left - footprint.left, footprint.right - activ.right)
+    return db.Box(activ.left - overhang, footprint.bottom, activ.right + overhang, footprint.top)
+
+
+def draw_row(layout, devices, plan, kind):
+    """One row of transistors in its own cell, inside a guard ring.
+
+    The NMOS row has its pads upwards and its sources towards the vss side of
+    the ring below; the PMOS row is mirrored top to bottom, so its pads point
+    down and its sources up towards vdd. A PMOS with its body on its source
+    keeps NW.b1 of p substrate between its well and the ring's well.
+    """
+    supply = "vss" if kind == "n" else "vdd"
+    row = layout.create_cell(f"{CELL}_{kind}row")
+    placed, islands, wells = [], [], []
+    cursor = None
+    for device, mirrored, part, parts in ordered(devices, plan):
+        apart = own_well(device)
+        to_rail = device.terminal("s") == supply
+        w = rules.nanometres(device.params["w"] / parts * 1e6)
+        l = rules.nanometres(device.params["l"] * 1e6)
+        for copy in range(copies(device)):
+            name = f"{CELL}_{device.name}" + f"_{part}" * (parts > 1) + f"_{copy + 1}" * (copies(device) > 1)
+            drawn = mos.draw_mos(layout, name, device.model, w, l, int(device.params["ng"]) // parts,
+                                 source_pad=not to_rail, own_well=apart)
+            if kind == "n":
+                orientation = db.Trans.M90 if mirrored else db.Trans.R0
+            else:
+                orientation = db.Trans.R180 if mirrored else db.Trans.M0
+            footprint = slot(drawn, orientation)
+            x = 0 if cursor is None else cursor - footprint.left
+
+            # wells of other nets keep NW.b1 apart
+            if drawn.well is not None:
+                well = db.Trans(orientation) * drawn.well
+                if apart:
+                    reach = well.enlarged(rules.NWELL_SPACE_OTHER_NET, rules.NWELL_SPACE_OTHER_NET)
+                    x = max([x] + [other.right - reach.left for other in wells + islands])
+                else:
+                    x = max([x] + [island.right - well.left for island in islands])
+            trans = db.Trans(orientation, x, 0)
+            row.insert(db.CellInstArray(drawn.cell.cell_index(), trans))
+            placed.append(Placed(device, drawn, trans))
+            if drawn.well is not None:
+                well = trans * drawn.well
+                if apart:
+                    islands.append(well.enlarged(rules.NWELL_SPACE_OTHER_NET, rules.NWELL_SPACE_OTHER_NET))
+                else:
+                    wells.append(well)
+            cursor = x + footprint.right + DEVICE_GAP
+
+    # oxide and implant over the whole row
+    oxide = db.Box()
+    for one in placed:
+        oxide += one.trans * one.mos.cell.bbox(rules.layer(layout, "ThickGateOx"))
+    draw(row, "ThickGateOx", oxide)
+    if kind == "p":
+        implant = db.Box()
+        for one in placed:
+            implant += one.trans * one.mos.cell.bbox(rules.layer(layout, "pSD"))
+        draw(row, "pSD", implant)
+
+    # ring, and sources tied to the rail side
+    inner = oxide.enlarged(rules.TGO_SPACE_ACTIV, rules.TGO_SPACE_ACTIV)
+    for one in placed:
+        inner += one.trans * mos.footprint(one.mos.cell)
+    inner = inner.enlarged(RING_CLEARANCE, RING_CLEARANCE)
+    for island in islands:
+        inner += island.enlarged(rules.NWELL_ENCLOSE_NTIE, rules.NWELL_ENCLOSE_NTIE)
+    ring = taps.guard_ring(row, inner, "p" if kind == "n" else "n", keep_out=islands)
+    for one in placed:
+        if one.device.terminal("s") != supply:
+            continue
+        bar = one.trans * one.mos.source_bar
+        if kind == "n":
+            draw(row, "Metal1", db.Box(bar.left, inner.bottom, bar.right, bar.bottom))
+        else:
+            draw(row, "Metal1", db.Box(bar.left, bar.top, bar.right, inner.top))
+    return row, placed, ring
+
+
+# Resistor
+
+@dataclass
+class ResistorPad:
+    net: str
+    box: db.Box
+
+
+def draw_resistors(layout, devices):
+    """Every rppd copy side by side in one cell inside a p+ ring; returns the cell, its pads and its ring."""
+    cell = layout.create_cell(f"{CELL}_res")
+    pads = []
+    x = 0
+    for device in devices:
+        if device.terminal("b") != "vss":
+            raise ValueError(f"{device.where}: {device.name}: body on {device.terminal('b')}; this floorplan "
+                             f"places every rppd over the substrate, which is vss")
+        for copy in range(device.m):
+            name = f"{CELL}_{device.name}" + f"_{copy + 1}" * (device.m > 1)
+            drawn = resistor.draw_rppd(layout, name, device.w, device.l)
+            extent = drawn.cell.bbox()
+            trans = db.Trans(x - extent.left, 0)
+            cell.insert(db.CellInstArray(drawn.cell.cell_index(), trans))
+            for role in ("p", "m"):
+                pads.append(ResistorPad(device.terminal(role), trans * drawn.pads[role]))
+            x += extent.width() + RESISTOR_RING_CLEARANCE
+    inner = cell.bbox().enlarged(RESISTOR_RING_CLEARANCE, RESISTOR_RING_CLEARANCE)
+    ring = taps.guard_ring(cell, inner, "p")
+    return cell, pads, ring
+
+
+# The cell
+
+def build(subckt):
+    """The lpf5_bias layout from its subcircuit; returns (layout, top cell)."""
+    missing = set(PORTS) - set(subckt.ports)
+    if missing:
+        raise ValueError(f"subcircuit {subckt.name} lacks the ports {', '.join(sorted(missing))}")
+    transistors = [device for device in subckt.devices if device.model in mos.MODELS]
+    resistors = [device for device in subckt.devices if device.model == resistor.MODEL]
+    others = [device.name for device in subckt.devices if device not in transistors + resistors]
+    if others:
+        raise ValueError(f"{', '.join(others)}: this floorplan places only MOS devices and rppd")
+    if not resistors:
+        raise ValueError(f"subcircuit {subckt.name} holds no rppd")
+    layout = rules.new_layout()
+    top = layout.create_cell(CELL)
+
+    # rows and the resistor
+    nrow, nplaced, nring = draw_row(layout, [d for d in transistors if d.model == "sg13_hv_nmos"], NMOS_ROW, "n")
+    prow, pplaced, pring = draw_row(layout, [d for d in transistors if d.model == "sg13_hv_pmos"], PMOS_ROW, "p")
+    rcell, rpads, rring = draw_resistors(layout, resistors)
+
+    # tracks: every net that a strap reaches, those reached mostly from below low in the channel
+    reach = {}
+    for one in nplaced + pplaced:
+        for role in one.mos.pads:
+            reach.setdefault(one.device.terminal(role), []).append(1 if one.mos.is_pmos else -1)
+    for pad in rpads:
+        reach.setdefault(pad.net, []).append(1)
+    reach.setdefault("vss", []).append(1)
+    for port in PORTS:
+        if port not in ("vdd", "vss") and port not in reach:
+            raise ValueError(f"port {port} reaches no device")
+    nets = sorted(reach, key=lambda net: sum(reach[net]) / len(reach[net]))
+
+    # place: NMOS row at the origin, channel above it, PMOS row and resistor above the channel
+    channel = Channel(nring.outer.top + CHANNEL_MARGIN, nets)
+    well_margin = rules.NWELL_ENCLOSE_NTIE
+    upper = channel.top + CHANNEL_MARGIN + well_margin
+    poffset = db.Trans(0, upper - pring.outer.bottom)
+    roffset = db.Trans(pring.outer.right + well_margin + RESISTOR_GAP - rring.outer.left, upper - rring.outer.bottom)
+    top.insert(db.CellInstArray(nrow.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(prow.cell_index(), poffset))
+    top.insert(db.CellInstArray(rcell.cell_index(), roffset))
+    for one in pplaced:
+        one.trans = poffset * one.trans
+
+    # straps: Metal2 up from the NMOS row, Metal4 down from the PMOS row and the resistor
+    for one in nplaced:
+        for role in one.mos.pads:
+            channel.strap(top, one.device.terminal(role), one.pad(role))
+    for one in pplaced:
+        for role in one.mos.pads:
+            channel.strap(top, one.device.terminal(role), one.pad(role), "Metal4")
+    for pad in rpads:
+        channel.strap(top, pad.net, roffset * pad.box, "Metal4")
+
+    # supply tracks, fed from the ring sides along the channel
+    side = nring.sides["top"]
+    x, y = side.left + taps.TIE_WIDTH // 2, side.center().y
+    vias.via(top, "Metal1", x, y)
+    pad = draw(top, "Metal2", db.Box(x - STRAP // 2, y - STRAP // 2, x + STRAP // 2, y - STRAP // 2 + mos.PAD_LENGTH))
+    channel.strap(top, "vss", pad)
+    side = roffset * rring.sides["bottom"]
+    x, y = side.right - taps.TIE_WIDTH // 2, side.center().y
+    vias.via(top, "Metal1", x, y)
+    pad = draw(top, "Metal2", db.Box(x - STRAP // 2, y + STRAP // 2 - mos.PAD_LENGTH, x + STRAP // 2, y + STRAP // 2))
+    channel.strap(top, "vss", pad, "Metal4")
+    if "vdd" in reach:
+        side = poffset * pring.sides["bottom"]
+        x, y = side.left + taps.TIE_WIDTH // 2, side.center().y
+        vias.via(top, "Metal1", x, y)
+        pad = draw(top, "Metal2", db.Box(x - STRAP // 2, y + STRAP // 2 - mos.PAD_LENGTH, x + STRAP // 2, y + STRAP // 2))
+        channel.strap(top, "vdd", pad, "Metal4")
+
+    # ports
+    tracks = channel.draw_tracks(top)
+    for port in PORTS:
+        if port not in ("vdd", "vss"):
+            box = tracks[port]
+            label(top, "Metal3", db.Box(box.left, box.bottom, box.left + box.height(), box.top), port)
+    vdd_side = poffset * pring.sides["top"]
+    vss_side = nring.sides["bottom"]
+    label(top, "Metal1", db.Box(vdd_side.left, vdd_side.bottom, vdd_side.left + vdd_side.height(), vdd_side.top), "vdd")
+    label(top, "Metal1", db.Box(vss_side.left, vss_side.bottom, vss_side.left + vss_side.height(), vss_side.top), "vss")
+    return layout, top
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python -m goplas.layout.lpf5_bias NETLIST GDS", file=sys.stderr)
+        return 2
+    try:
+        layout, _ = build(read_bias(argv[0]))
+        rules.write_gds(layout, argv[1])
+    except ValueError as error:
+        print(f"lpf5_bias layout: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
