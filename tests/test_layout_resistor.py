@@ -15,7 +15,7 @@ LAYOUTS = []
 
 def drawn(w, l, longest=resistor.MAX_SEGMENT):
     LAYOUTS.append(rules.new_layout())
-    return resistor.draw_rppd(LAYOUTS[-1], "dut", w, l, longest)
+    return resistor.draw_rppd(LAYOUTS[-1], "dut", w, resistor.segment_lengths(l, longest))
 
 
 def body(cell):
@@ -146,3 +146,18 @@ def test_a_garbled_or_out_of_range_line_fails_in_one_line(line, message):
     assert str(error.value).startswith("x.spice:7: ")
     assert message in str(error.value)
     assert "\n" not in str(error.value)
+
+
+def test_a_chain_takes_one_segment_for_each_length_in_order():
+    LAYOUTS.append(rules.new_layout())
+    device = resistor.draw_rppd(LAYOUTS[-1], "chain", 500, [18_790] * 9 + [10_000])
+    assert [body.height() for body in device.bodies] == [18_790] * 9 + [10_000]
+    assert device.l == 9 * 18_790 + 10_000
+    # an even count ends on the side where it starts
+    assert device.pads["p"].top < 0 and device.pads["m"].top < 0
+
+
+@pytest.mark.parametrize("lengths, message", [([], "no segment"), ([20_000, 495], "l=0.495 um is outside")])
+def test_a_chain_with_no_or_a_short_segment_is_refused(lengths, message):
+    with pytest.raises(ValueError, match=message):
+        resistor.draw_rppd(rules.new_layout(), "chain", 500, lengths)

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from goplas.layout import mos, resistor, rules, taps, vias
-from goplas.layout.ota import Placed, copies, ordered, parse_device, plain_name, read_subckt
+from goplas.layout.ota import Placed, copies, ordered, parse_device, read_subckt
 from goplas.layout.route import STRAP, Channel, label
 from goplas.layout.vias import draw
 
@@ -20,12 +20,13 @@ CELL = "lpf5_bias"
 PORTS = ("vdd", "vss", "ib1", "ib2", "ib3", "ib4", "ib5")
 SUPPLY = {"sg13_hv_pmos": "vdd", "sg13_hv_nmos": "vss"}
 # Floorplan: rows from the left, a name in brackets is drawn mirrored and NAME:k is the k-th
-# part of a device split in equal parts. The degenerated PMOS of the reference pair sits in
-# the middle of the PMOS row in its own well, between the halves of its diode partner. The
-# NMOS mirror pair sits symmetrically about the middle output, with the other outputs in
-# mirrored pairs outside it, and the start-up devices go to the ends.
-PMOS_ROW = ["MPS", "MP1:1", "MP2", "[MP1:2]"]
-NMOS_ROW = ["MNS1", "MNS2", "MNO1", "MNO2", "MN1", "MNO3", "[MN2]", "[MNO4]", "[MNO5]"]
+# part of a device split in equal parts. The degenerated PMOS of the reference pair (MPR) sits
+# in the middle of the PMOS row in its own well, between the halves of its diode partner (MPA).
+# The NMOS mirror pair (MNA, MNB) shares one centroid in the middle of the NMOS row, with the
+# outputs in mirrored pairs about it. The start-up devices go to the left ends.
+PMOS_ROW = ["MPU1", "MPU2", "MPU3", "MPU4", "MPA:1", "MPR", "[MPA:2]"]
+NMOS_ROW = ["MNK", "MNI", "MNO1", "MNO2", "MNO3:1", "MNA:1", "MNB:1", "[MNB:2]", "[MNA:2]", "[MNO3:2]",
+            "[MNO4]", "[MNO5]"]
 
 # Spacing between neighbours in a row, between a row and its ring, and around the channel
 DEVICE_GAP = 300
@@ -158,24 +159,80 @@ class ResistorPad:
     box: db.Box
 
 
-def draw_resistors(layout, devices):
-    """Every rppd copy side by side in one cell inside a p+ ring; returns the cell, its pads and its ring."""
+def chains(resistors, transistors, ports):
+    """The rppd as chains in series: lists of (instance, reversed) from one free end to the other.
+
+    Two rppd of equal width and one copy each form a chain where they share a
+    net that nothing else reaches. Every other rppd copy is a chain of its own.
+    """
+    reached = {}
+    for device in transistors:
+        for net in device.nets:
+            reached[net] = reached.get(net, 0) + 1
+    for port in ports:
+        reached[port] = reached.get(port, 0) + 1
+    ends = {}
+    for device in resistors:
+        for role in ("p", "m"):
+            ends.setdefault(device.terminal(role), []).append(device)
+
+    def joins(net):
+        pair = ends.get(net, [])
+        return (net not in reached and len(pair) == 2 and pair[0] is not pair[1]
+                and all(device.m == 1 for device in pair) and pair[0].w == pair[1].w)
+
+    found, used = [], set()
+    for device in resistors:
+        if device.name in used or device.m > 1:
+            continue
+        free = [role for role in ("p", "m") if not joins(device.terminal(role))]
+        if len(free) == 2 or not free:
+            continue
+        chain, current, reverse = [], device, free[0] == "m"
+        while True:
+            chain.append((current, reverse))
+            used.add(current.name)
+            far = current.terminal("p" if reverse else "m")
+            if not joins(far):
+                break
+            current = next(other for other in ends[far] if other is not current)
+            reverse = current.terminal("m") == far
+        found.append(chain)
+    for device in resistors:
+        if device.name in used:
+            continue
+        if device.m == 1 and all(joins(device.terminal(role)) for role in ("p", "m")):
+            raise ValueError(f"{device.where}: {device.name}: rppd in a loop that reaches nothing else")
+        found += [[(device, False)] for _ in range(device.m)]
+    return found
+
+
+def draw_resistors(layout, resistors, transistors, ports):
+    """Every chain of rppd side by side in one cell inside a p+ ring; returns the cell, its pads and its ring."""
     cell = layout.create_cell(f"{CELL}_res")
     pads = []
     x = 0
-    for device in devices:
+    for device in resistors:
         if device.terminal("b") != "vss":
             raise ValueError(f"{device.where}: {device.name}: body on {device.terminal('b')}; this floorplan "
                              f"places every rppd over the substrate, which is vss")
-        for copy in range(device.m):
-            name = f"{CELL}_{device.name}" + f"_{copy + 1}" * (device.m > 1)
-            drawn = resistor.draw_rppd(layout, name, device.w, device.l)
-            extent = drawn.cell.bbox()
-            trans = db.Trans(x - extent.left, 0)
-            cell.insert(db.CellInstArray(drawn.cell.cell_index(), trans))
-            for role in ("p", "m"):
-                pads.append(ResistorPad(device.terminal(role), trans * drawn.pads[role]))
-            x += extent.width() + RESISTOR_RING_CLEARANCE
+    for index, chain in enumerate(chains(resistors, transistors, ports)):
+        first, reverse_first = chain[0]
+        last, reverse_last = chain[-1]
+        if len(chain) == 1:
+            lengths = resistor.segment_lengths(first.l)
+        else:
+            lengths = [device.l for device, _ in chain]
+        name = f"{CELL}_" + "_".join(device.name for device, _ in chain)
+        if any(other.name == name for other in layout.each_cell()):
+            name += f"_{index + 1}"
+        drawn = resistor.draw_rppd(layout, name, first.w, lengths)
+        extent = drawn.cell.bbox()
+        trans = db.Trans(x - extent.left, 0)
+        cell.insert(db.CellInstArray(drawn.cell.cell_index(), trans))
+        pads.append(ResistorPad(first.terminal("m" if reverse_first else "p"), trans * drawn.pads["p"]))
+        pads.append(ResistorPad(last.terminal("p" if reverse_last else "m"), trans * drawn.pads["m"]))
+        x += extent.width() + RESISTOR_RING_CLEARANCE
     inner = cell.bbox().enlarged(RESISTOR_RING_CLEARANCE, RESISTOR_RING_CLEARANCE)
     ring = taps.guard_ring(cell, inner, "p")
     return cell, pads, ring
@@ -201,7 +258,7 @@ def build(subckt):
     # rows and the resistor
     nrow, nplaced, nring = draw_row(layout, [d for d in transistors if d.model == "sg13_hv_nmos"], NMOS_ROW, "n")
     prow, pplaced, pring = draw_row(layout, [d for d in transistors if d.model == "sg13_hv_pmos"], PMOS_ROW, "p")
-    rcell, rpads, rring = draw_resistors(layout, resistors)
+    rcell, rpads, rring = draw_resistors(layout, resistors, transistors, subckt.ports)
 
     # tracks: every net that a strap reaches, those reached mostly from below low in the channel
     reach = {}

@@ -146,17 +146,20 @@ def segment_lengths(l, longest=MAX_SEGMENT):
     return [(steps + (index < rest)) * rules.GRID for index in range(count)]
 
 
-def draw_rppd(layout, name, w, l, longest=MAX_SEGMENT):
-    """Draw one rppd of body width w and total body length l (nm) into a new cell.
+def draw_rppd(layout, name, w, lengths):
+    """Draw segments of body width w and the given body lengths (nm) in series into a new cell.
 
-    Segments stand upright from y = 0, the first at x = 0. Pads "p" and "m"
-    are the ends of the first and last segment, in the order of the netlist's
-    terminals.
+    A lone rppd takes its lengths from segment_lengths; a chain of rppd in
+    series in the netlist takes one segment for each. Segments stand upright
+    from y = 0, the first at x = 0. Pads "p" and "m" are the free ends of the
+    first and last segment.
     """
-    check_size(w, l)
+    if not lengths:
+        raise ValueError(f"{name}: no segment to draw")
+    for length in lengths:
+        check_size(w, length)
     cell = layout.create_cell(name)
-    lengths = segment_lengths(l, longest)
-    resistor = Rppd(cell, w, l)
+    resistor = Rppd(cell, w, sum(lengths))
     pitch = w + SEGMENT_SPACE
     heads = []
 
