@@ -10,8 +10,7 @@ RECORD = build/lpf5/design.json
 ARRAY_DESCRIPTION = $(RECORD)
 
 NETLISTS = $(CELLS:%=build/spice/%.spice)
-# lpf5_bias has a schematic and no layout generator yet
-LAYOUTS = $(filter-out build/gds/lpf5_bias.gds,$(CELLS:%=build/gds/%.gds))
+LAYOUTS = $(CELLS:%=build/gds/%.gds)
 LAYOUT_SOURCES = $(wildcard goplas/layout/*.py)
 
 # one line naming the missing tool, before any rule runs it
@@ -109,7 +108,7 @@ extracted: all | kit
 	$(call require,signoff)
 	$(call require,magic)
 	$(call require,ngspice)
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff extract signoff/lpf5.toml $(ARRAYS)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff extract signoff/lpf5.toml $(ARRAYS) lpf5_bias
 	$(PYTHON) -m pytest -q -m extracted
 
 # gm/ID tables of the hv devices in goplas/data/gmid, committed; not part of make test
