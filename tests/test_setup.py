@@ -46,7 +46,7 @@ def test_make_test_runs_the_extracted_tests_after_the_build_and_before_signoff()
     assert done.returncode == 0, done.stderr
     lines = [line for line in done.stdout.splitlines() if "signoff extract" in line or "pytest" in line]
     assert len(lines) == 2 and lines[0].endswith(
-        "signoff extract signoff/lpf5.toml lpf5_caps1 lpf5_caps2 lpf5_caps3 lpf5_caps4 lpf5_caps5")
+        "signoff extract signoff/lpf5.toml lpf5_caps1 lpf5_caps2 lpf5_caps3 lpf5_caps4 lpf5_caps5 lpf5_bias")
     assert lines[1].endswith("-m pytest -q -m extracted")
 
 
