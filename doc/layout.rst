@@ -138,7 +138,113 @@ Since then the common-mode loop's switches to the outputs are transmission gates
 
 The area figure above equals the bounding box that KLayout reads from ``build/gds/ota.gds``, 143.81 µm by 41.42 µm. As a rough second estimate of the wiring figure we took the area and edge capacitance to substrate of all Metal1 to Metal5 in the cell, with the default values of Magic's extraction rules, and got 196 fF. That sum leaves out the coupling between nets and counts the vss metal, so it only shows that Magic's 310.8 fF is of the right size. Antenna and density rules were not run, since sign-off leaves them out for this cell.
 
+The bias generator
+------------------
+
+``goplas/layout/lpf5_bias.py`` draws ``lpf5_bias`` from the netlist that xschem writes for it, in the same way as the OTA::
+
+    python -m goplas.layout.lpf5_bias build/spice/lpf5_bias.spice build/gds/lpf5_bias.gds
+
+The generic rule of the Makefile calls it for ``build/gds/lpf5_bias.gds``. Every transistor and resistor takes its sizes from the netlist, and the row lists at the top of the module only name the devices and their order.
+
+The cell has three groups, each in its own guard ring. The NMOS row lies at the bottom in a p+ ring, the PMOS row above the routing channel in an n+ ring, and the resistor to the right of the PMOS row, above the far end of the channel, in a p+ ring of its own. The channel works as in the OTA, with one Metal3 track a net, Metal2 straps up from the NMOS row and Metal4 straps down from the PMOS row and the resistor. The resistor's ring reaches the vss track on a strap of its own, so it does not rely on the substrate to find vss.
+
+The NMOS mirror pair MNA and MNB shares one centroid in the middle of the NMOS row (halves in the order A B B A), MNO3 is split in halves on either side of them, and the other outputs stand in mirrored pairs further out (MNO2 with MNO4, MNO1 with MNO5). In the PMOS row MPR sits in the middle with the two halves of MPA on either side. The start-up devices take the left ends of both rows. Because a device's pads make its footprint lopsided, each device is placed in a slot that is symmetric about its Activ, so that a mirrored device lands at the same distance from the axis as its unmirrored partner.
+
+The cell is 258.4 µm by 35.5 µm. Its length comes from the NMOS row, where the nine NMOS devices, most of them four fingers at L = 8 µm, stand side by side.
+
+Wells of other nets
+-------------------
+
+MPR has its body on its source ``vr``, and in the start-up stack MPU2 to MPU4 have theirs on their own sources too. Such a PMOS is drawn with ``own_well`` (``mos.py``). It gets an n+ tie under its source bar, joined to the source bar on Metal1, and an NWell that covers only the device and the tie. Every other PMOS keeps its body on vdd through the well of its row.
+
+The n+ ring of the PMOS row still fills its row with NWell, except for a keep-out box around each of these wells. A keep-out is the device's well grown by 1.8 µm, the least p-well width between NWell regions of different nets (NW.b1). Devices are placed so that no other well enters a keep-out, and the ring grows so that every keep-out stays 0.24 µm inside its ties (NW.e). ``taps.guard_ring`` takes the keep-out boxes and refuses one that comes closer to the ties than that.
+
+The rppd primitive
+------------------
+
+``resistor.py`` draws rppd as straight poly segments in series. The kit recognises an rppd where GatPoly lies under pSD, SalBlock and EXTBlock (Magic's technology file), and the kit's KLayout LVS deck also asks for PolyRes (128/0) over the body, so we draw all five layers. The body of a segment is the poly under SalBlock and PolyRes, so its width is the poly width and its length the SalBlock length. PolyRes covers exactly the body, because the LVS deck takes the width from the PolyRes edges and cuts the poly's connection wherever PolyRes lies. A poly head with one row of contacts closes each end, and neighbouring segments join head to head on Metal1, alternately at the top and at the bottom.
+
+Several rppd of one width that the netlist joins in series, at nets that nothing else reaches, form one chain, and each of them becomes one segment. The bias schematic's resistor is ten rppd of 0.5 µm by 18.79 µm from vdd to ``vr``, so the cell holds ten segments in one ring, and both ends come out at the bottom. A lone rppd longer than 40 µm is folded into an even number of equal segments (within one 5 nm grid step). Note that every extra segment adds the resistance of two heads, which the kit's model puts at 35 Ω·µm over the width for each head, so a fold costs about 0.27 µm over the length in relative resistance (0.3% for each extra segment at 100 µm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - value (µm)
+     - section
+     - used for
+   * - Rppd.a, Rppd.e
+     - 0.50
+     - 6.3
+     - least width and least SalBlock length of the body
+   * - Rppd.b, Rppd.d
+     - 0.18
+     - 6.3
+     - pSD and EXTBlock around all of the poly
+   * - Rppd.c
+     - 0.20
+     - 6.3
+     - SalBlock to the contacts, both least and greatest, so each head holds one row of contacts
+   * - Sal.b, Sal.c
+     - 0.42, 0.20
+     - 5.13
+     - SalBlock past the poly's sides, and between segments, which keeps 0.82 µm of poly space
+   * - EXTB.c
+     - 0.31
+     - 5.12
+     - EXTBlock to other pSD; the ring stands 1 µm clear of the resistor's EXTBlock
+
+The primitive accepts w and l from 0.5 µm to 1 mm on the 5 nm grid. The kit's rppd generator states no upper limit, so we took that of its rsil and rpnd generators. A bent body (b other than 0) is refused, since the primitive draws only straight segments. The reader takes an rppd line in xschem's LVS form (``RR1 p m VALUE $SUB=body $[rppd] w= l= b= m=``, whose value expression it does not read) or as a subcircuit call (``XR1 p m body rppd w= l= b= m=``). The body must be vss, because the resistor lies over the substrate.
+
+Bias generator ports
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - place
+   * - vdd
+     - Metal1 (8/2, 8/25)
+     - upper side of the n+ ring
+   * - vss
+     - Metal1 (8/2, 8/25)
+     - lower side of the NMOS row's p+ ring
+   * - ib1 to ib5
+     - Metal3 (30/2, 30/25)
+     - left end of the net's track
+
+Bias generator results
+----------------------
+
+At commit 5a348dc, with the bias schematic of commit d156fbb, ``PATH=$PWD/.venv/bin:$PATH signoff run signoff/lpf5.toml --only drc,lvs,pex -v`` gave these results for lpf5_bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - result
+   * - drc
+     - pass, no violation of the kit's main and extra rules (the cell holds no MIM, so MIM.gR does not appear)
+   * - lvs
+     - pass, 25 devices and 7 ports match, ports in the configuration's order
+   * - pex
+     - pass, 297.6 fF of wiring capacitance
+   * - lpf5_bias.area_um2
+     - 9176.1
+
+``signoff extract signoff/lpf5.toml lpf5_bias`` writes ``build/extracted/lpf5_bias.spice`` with the ten rppd segments at w = 0.5 µm and l = 18.79 µm, and ``make extracted`` runs it with the arrays. As a second opinion on the resistor we ran the kit's KLayout LVS deck on the same layout and the xschem netlist::
+
+    python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/gds/lpf5_bias.gds \
+        --netlist=build/spice/lpf5_bias.spice --run_dir=build/klvs --topcell=lpf5_bias
+
+It reported the netlists as matching, with the ten segments merged into one rppd of w = 0.5 µm and l = 187.9 µm.
+
 Tests
 -----
 
 ``tests/test_layout_primitives.py``, ``tests/test_layout_route.py`` and ``tests/test_layout_ota.py`` build the primitives and an OTA from a stand-in netlist of the same topology, with no call to sign-off. They check one gate per finger and the contact count against a hand calculation, ThickGateOx around every gate, the implants and wells, closed and contacted guard rings, via enclosures, the channel's refusal of straps that would touch, gate area per device against w times l of the netlist, the common centroid of the input pair and a label for every port. A missing netlist and each kind of garbled device line make the reader raise.
+
+``tests/test_layout_resistor.py`` holds the drawn rppd body to the netlist's w and l, checks the five recognition layers, the contacts exactly 0.2 µm from SalBlock, the series joins and the size limits one grid step either side. ``tests/test_layout_lpf5_bias.py`` builds the bias cell from a stand-in netlist of the same topology (``tests/cases/lpf5_bias_stand_in.spice``) and checks the gate areas, the resistor body, a ring around each group, the wells of other nets at NW.b1, the symmetric placement, a label on metal for every port, where chains of rppd form and break, and the one-line refusal of a netlist that the floorplan can't draw.
