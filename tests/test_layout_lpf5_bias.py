@@ -271,3 +271,33 @@ def test_reader_refuses_a_duplicate_name(tmp_path):
     text = replaced(".ends", "MMNA x vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 m=1\n.ends")
     with pytest.raises(SpiceError, match="MNA given twice"):
         lpf5_bias.read_bias(netlist(tmp_path, text))
+
+
+@pytest.mark.parametrize("gap, count", [(rules.NWELL_WIDTH - 5, 1), (rules.NWELL_WIDTH, 2)])
+def test_keep_outs_closer_than_nw_a_merge(gap, count):
+    grown = rules.NWELL_SPACE_OTHER_NET
+    first = db.Box(0, 0, 1000, 3000)
+    second = db.Box(1000 + 2 * grown + gap, 500, 3000 + 2 * grown + gap, 1500)
+    for islands in ([first, second], [second, first]):
+        boxes = lpf5_bias.keep_outs(islands)
+        assert len(boxes) == count
+        for island in islands:
+            assert any(island.enlarged(grown, grown).inside(box) for box in boxes)
+
+
+def test_wells_of_two_stacked_start_up_devices_keep_nw_b1_and_no_more(tmp_path):
+    text = replaced("MMPU2 su su u1 u1 sg13_hv_pmos w=0.3u l=8u ng=1 m=1",
+                    "MMPU2 u2 u2 u1 u1 sg13_hv_pmos w=0.3u l=8u ng=1 m=1\n"
+                    "MMPU3 su su u2 u2 sg13_hv_pmos w=0.3u l=8u ng=1 m=1")
+    layout, top = lpf5_bias.build(lpf5_bias.read_bias(netlist(tmp_path, text)))
+    cells = placed_cells(layout, top)
+    wells = region(top, "NWell").merged()
+    stacked = [wells.interacting(db.Region(cells[name])) for name in ("MMPU2", "MMPU3")]
+    assert all(well.count() == 1 for well in stacked)
+    space = stacked[1].bbox().left - stacked[0].bbox().right
+    assert rules.NWELL_SPACE_OTHER_NET <= space < 2 * rules.NWELL_SPACE_OTHER_NET
+    islands = stacked[0] + stacked[1] + wells.interacting(db.Region(cells["MMPR"]))
+    vdd_well = wells - islands
+    assert vdd_well.count() == 1
+    assert islands.separation_check(vdd_well, rules.NWELL_SPACE_OTHER_NET).is_empty()
+    assert vdd_well.width_check(rules.NWELL_WIDTH).is_empty() and vdd_well.space_check(rules.NWELL_SPACE).is_empty()

@@ -74,6 +74,27 @@ def slot(drawn, orientation):
     return db.Box(activ.left - overhang, footprint.bottom, activ.right + overhang, footprint.top)
 
 
+def keep_outs(islands):
+    """Boxes that the row's well must leave free: each well of another net grown by NW.b1.
+
+    Neighbouring boxes closer than NW.a merge into their bounding box, so that
+    the row's well leaves no sliver between them.
+    """
+    boxes = [island.enlarged(rules.NWELL_SPACE_OTHER_NET, rules.NWELL_SPACE_OTHER_NET) for island in islands]
+    merged = True
+    while merged:
+        merged = False
+        for first in range(len(boxes)):
+            for second in range(first + 1, len(boxes)):
+                if boxes[first].enlarged(rules.NWELL_WIDTH - 1, rules.NWELL_WIDTH - 1).overlaps(boxes[second]):
+                    boxes[first] += boxes.pop(second)
+                    merged = True
+                    break
+            if merged:
+                break
+    return boxes
+
+
 def draw_row(layout, devices, plan, kind):
     """One row of transistors in its own cell, inside a guard ring.
 
@@ -105,20 +126,13 @@ def draw_row(layout, devices, plan, kind):
             # wells of other nets keep NW.b1 apart
             if drawn.well is not None:
                 well = db.Trans(orientation) * drawn.well
-                if apart:
-                    reach = well.enlarged(rules.NWELL_SPACE_OTHER_NET, rules.NWELL_SPACE_OTHER_NET)
-                    x = max([x] + [other.right - reach.left for other in wells + islands])
-                else:
-                    x = max([x] + [island.right - well.left for island in islands])
+                others = wells + islands if apart else islands
+                x = max([x] + [other.right + rules.NWELL_SPACE_OTHER_NET - well.left for other in others])
             trans = db.Trans(orientation, x, 0)
             row.insert(db.CellInstArray(drawn.cell.cell_index(), trans))
             placed.append(Placed(device, drawn, trans))
             if drawn.well is not None:
-                well = trans * drawn.well
-                if apart:
-                    islands.append(well.enlarged(rules.NWELL_SPACE_OTHER_NET, rules.NWELL_SPACE_OTHER_NET))
-                else:
-                    wells.append(well)
+                (islands if apart else wells).append(trans * drawn.well)
             cursor = x + footprint.right + DEVICE_GAP
 
     # oxide and implant over the whole row
@@ -137,9 +151,10 @@ def draw_row(layout, devices, plan, kind):
     for one in placed:
         inner += one.trans * mos.footprint(one.mos.cell)
     inner = inner.enlarged(RING_CLEARANCE, RING_CLEARANCE)
-    for island in islands:
-        inner += island.enlarged(rules.NWELL_ENCLOSE_NTIE, rules.NWELL_ENCLOSE_NTIE)
-    ring = taps.guard_ring(row, inner, "p" if kind == "n" else "n", keep_out=islands)
+    keep_out = keep_outs(islands)
+    for box in keep_out:
+        inner += box.enlarged(rules.NWELL_ENCLOSE_NTIE, rules.NWELL_ENCLOSE_NTIE)
+    ring = taps.guard_ring(row, inner, "p" if kind == "n" else "n", keep_out=keep_out)
     for one in placed:
         if one.device.terminal("s") != supply:
             continue
