@@ -158,7 +158,7 @@ Wells of other nets
 
 MPR has its body on its source ``vr``, and in the start-up stack MPU2 to MPU4 have theirs on their own sources too. Such a PMOS is drawn with ``own_well`` (``mos.py``). It gets an n+ tie under its source bar, joined to the source bar on Metal1, and an NWell that covers only the device and the tie. Every other PMOS keeps its body on vdd through the well of its row.
 
-The n+ ring of the PMOS row still fills its row with NWell, except for a keep-out box around each of these wells. A keep-out is the device's well grown by 1.8 µm, the least p-well width between NWell regions of different nets (NW.b1). Devices are placed so that no other well enters a keep-out, and the ring grows so that every keep-out stays 0.24 µm inside its ties (NW.e). ``taps.guard_ring`` takes the keep-out boxes and refuses one that comes closer to the ties than that.
+The n+ ring of the PMOS row still fills its row with NWell, except for a keep-out box around each of these wells. A keep-out is the device's well grown by 1.8 µm, the least p-well width between NWell regions of different nets (NW.b1). Devices are placed so that no other well enters a keep-out, and the ring grows so that every keep-out stays 0.24 µm inside its ties (NW.e). Keep-outs that come closer than 0.62 µm (NW.a) merge into one box, so that the row's well leaves no sliver between them. In the start-up stack the three wells stand exactly 1.8 µm apart. ``taps.guard_ring`` takes the keep-out boxes and refuses one that comes closer to the ties than that.
 
 The rppd primitive
 ------------------
@@ -219,7 +219,7 @@ Bias generator ports
 Bias generator results
 ----------------------
 
-At commit 5a348dc, with the bias schematic of commit d156fbb, ``PATH=$PWD/.venv/bin:$PATH signoff run signoff/lpf5.toml --only drc,lvs,pex -v`` gave these results for lpf5_bias.
+At commit df06f25, with the bias schematic of commit d156fbb, ``PATH=$PWD/.venv/bin:$PATH signoff run signoff/lpf5.toml --only drc,lvs,pex -v`` gave these results for lpf5_bias.
 
 .. list-table::
    :header-rows: 1
@@ -231,7 +231,7 @@ At commit 5a348dc, with the bias schematic of commit d156fbb, ``PATH=$PWD/.venv/
    * - lvs
      - pass, 25 devices and 7 ports match, ports in the configuration's order
    * - pex
-     - pass, 297.6 fF of wiring capacitance
+     - pass, 294.7 fF of wiring capacitance
    * - lpf5_bias.area_um2
      - 9176.1
 
