@@ -1,6 +1,8 @@
 import json
 import math
 import os
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,8 +10,9 @@ import pytest
 from goplas.benches import bias
 from goplas.benches.ota import BenchError, Setting
 
+CONFIG = Path(__file__).parents[1] / "signoff" / "lpf5.toml"
 DESIGN = 1e-6
-LOW, HIGH = 20.0, 25.0
+LOW, HIGH = -20.0, 25.0
 RAMP = bias.RAMP_S
 STOP = RAMP + 300e-6
 TIME = np.concatenate(([0.0], np.linspace(RAMP, STOP, 3001)))
@@ -32,7 +35,7 @@ def settling(tau, final=DESIGN, start=0.0):
 
 def crossing(tau, error_pct, final=DESIGN):
     """When settling(tau) comes within error_pct below DESIGN."""
-    return tau * math.log(final / (final - DESIGN * (1 - error_pct / 100)))
+    return tau * math.log(final / (final - DESIGN * (1 + error_pct / 100)))
 
 
 def startup(currents):
@@ -54,8 +57,11 @@ def test_contract_reads_the_record(tmp_path):
     ({"output_a": float("nan")}, "output_a"),
     ({"output_a": True}, "output_a"),
     ({"band": {"low_pct": 20.0}}, "high_pct"),
-    ({"band": {"low_pct": -1.0, "high_pct": 25.0}}, "low_pct"),
-    ({"band": {"low_pct": 100.0, "high_pct": 25.0}}, "dead output"),
+    ({"band": {"low_pct": "-20", "high_pct": 25.0}}, "low_pct"),
+    ({"band": {"low_pct": -20.0, "high_pct": float("inf")}}, "high_pct"),
+    ({"band": {"low_pct": 1.0, "high_pct": 25.0}}, "at most 0"),
+    ({"band": {"low_pct": -20.0, "high_pct": -1.0}}, "at least 0"),
+    ({"band": {"low_pct": -100.0, "high_pct": 25.0}}, "dead output"),
     ({"outputs": ["ib1", "ib2"]}, "outputs"),
     ({"outputs": "ib1"}, "outputs"),
     ({"startup_limit_s": None}, "startup_limit_s"),
@@ -142,7 +148,7 @@ def test_bias_that_leaves_the_band_for_good_gives_the_run_length():
     assert startup({"ib1": current}) == pytest.approx(STOP - RAMP)
 
 
-@pytest.mark.parametrize("error, settled", [(-LOW + 0.01, True), (-LOW - 0.01, False),
+@pytest.mark.parametrize("error, settled", [(LOW + 0.01, True), (LOW - 0.01, False),
                                             (HIGH - 0.01, True), (HIGH + 0.01, False)])
 def test_band_ends(error, settled):
     current = settling(2e-6, final=DESIGN * (1 + error / 100))
@@ -240,3 +246,12 @@ def test_main_exits_non_zero_without_a_record(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(bias, "RECORD", tmp_path / "absent.json")
     assert bias.main([]) == 1
     assert "no bias contract" in capsys.readouterr().err
+
+
+def test_rows_hold_the_record_band(lpf5_record):
+    rows = {row["name"]: row for row in tomllib.loads(CONFIG.read_text())["spec"]}
+    terms = bias.contract(lpf5_record)
+    assert (rows["bias_current"]["min"], rows["bias_current"]["max"]) == (terms.low_pct, terms.high_pct)
+    assert rows["bias_startup"]["max"] == pytest.approx(terms.startup_limit_s * 1e6, rel=1e-12)
+    assert rows["bias_startup"]["unit"] == "us" and rows["bias_current"]["unit"] == "%"
+    assert terms.run_s >= 3 * terms.startup_limit_s

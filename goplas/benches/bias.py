@@ -43,6 +43,12 @@ class Contract:
         return RUN_LIMITS * self.startup_limit_s
 
 
+def band_end(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"record: {where} is {value!r}, expected a number")
+    return float(value)
+
+
 def positive_number(value, where):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise BenchError(f"record: {where} is {value!r}, expected a positive number")
@@ -50,20 +56,25 @@ def positive_number(value, where):
 
 
 def contract(path):
-    """The design current, outputs, band and start-up limit that the sizing stage wrote into the record."""
+    """The design current, outputs, band and start-up limit that the sizing stage wrote into the record.
+
+    The band's ends are signed percentages of the design current, low_pct at or below 0 and
+    high_pct at or above it.
+    """
     try:
         bias = json.loads(Path(path).read_text())["bias"]
         band = bias["band"]
         found = Contract(positive_number(bias["output_a"], "bias.output_a"), tuple(bias["outputs"]),
-                         positive_number(band["low_pct"], "bias.band.low_pct"),
-                         positive_number(band["high_pct"], "bias.band.high_pct"),
+                         band_end(band["low_pct"], "bias.band.low_pct"),
+                         band_end(band["high_pct"], "bias.band.high_pct"),
                          positive_number(bias["startup_limit_s"], "bias.startup_limit_s"))
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise BenchError(f"{path}: no bias contract ({type(error).__name__}: {error})") from None
     if found.outputs != OUTPUTS:
         raise BenchError(f"record: bias.outputs is {list(found.outputs)}, expected {list(OUTPUTS)}")
-    if found.low_pct >= 100:
-        raise BenchError(f"record: bias.band.low_pct is {found.low_pct:g}, so a dead output would be in the band")
+    if not -100 < found.low_pct <= 0 <= found.high_pct:
+        raise BenchError(f"record: bias.band is {found.low_pct:+g}% to {found.high_pct:+g}%, expected a low end "
+                         f"above -100% (a dead output) and at most 0, and a high end of at least 0")
     return found
 
 
@@ -92,7 +103,7 @@ def final_errors(time, currents, design_a, window=FINAL_WINDOW_S):
 def entry_time(time, errors, low_pct, high_pct, k):
     """When an error outside the band at sample k comes inside it by sample k + 1, by interpolation."""
     before, after = errors[k], errors[k + 1]
-    edge = high_pct if before > high_pct else -low_pct
+    edge = high_pct if before > high_pct else low_pct
     fraction = (before - edge) / (before - after)
     return time[k] + fraction * (time[k + 1] - time[k])
 
@@ -116,7 +127,7 @@ def startup_time(time, currents, design_a, low_pct, high_pct, ramp_end):
     if not all(np.all(np.isfinite(values)) for values in errors.values()):
         raise BenchError("output current not finite")
 
-    inside = {name: (values >= -low_pct) & (values <= high_pct) for name, values in errors.items()}
+    inside = {name: (values >= low_pct) & (values <= high_pct) for name, values in errors.items()}
     every = np.logical_and.reduce(list(inside.values()))
     if not every[-1]:
         return float(time[-1] - ramp_end)
@@ -160,7 +171,7 @@ def run_bench(setting, terms):
     notes.update({
         "farthest output": name,
         "design current (uA)": terms.output_a * 1e6,
-        "band (%)": f"-{terms.low_pct:g} to +{terms.high_pct:g}",
+        "band (%)": f"{terms.low_pct:+g} to {terms.high_pct:+g}",
         "supply ramp (us)": RAMP_S * 1e6,
         "run past the ramp (us)": terms.run_s * 1e6,
         "supply at the end (V)": float(supply[-1]),
