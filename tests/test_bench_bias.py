@@ -255,3 +255,20 @@ def test_rows_hold_the_record_band(lpf5_record):
     assert rows["bias_startup"]["max"] == pytest.approx(terms.startup_limit_s * 1e6, rel=1e-12)
     assert rows["bias_startup"]["unit"] == "us" and rows["bias_current"]["unit"] == "%"
     assert terms.run_s >= 3 * terms.startup_limit_s
+
+
+def test_schematic_cells_call_the_kit_devices(tmp_path):
+    spice = tmp_path / "spice"
+    spice.mkdir()
+    (spice / "lpf5_bias.spice").write_text(
+        ".subckt lpf5_bias vdd vss ib1 ib2 ib3 ib4 ib5\n"
+        "MMNI vbp su vss vss sg13_hv_nmos w=0.5u l=2u ng=1 m=1\n"
+        "RR1 vdd r1 9681.8 $SUB=vss $[rppd] w=0.5e-6 l=18.79e-6 b=0 m=1\n.ends\n")
+    (spice / "ota.spice").write_text(".subckt ota vdd\nCCS1 outp cmfb cap_cmim w=18u l=18u m=1\n.ends\n")
+    text = bias.schematic_cells(tmp_path, spice).read_text()
+    assert "XMMNI vbp su vss vss sg13_hv_nmos w=0.5u l=2u ng=1 m=1" in text
+    assert "XRR1 vdd r1 vss rppd w=0.5e-6 l=18.79e-6 b=0 m=1" in text
+    assert "XCCS1 outp cmfb cap_cmim" in text
+    (spice / "ota.spice").unlink()
+    with pytest.raises(BenchError, match="ota.spice: no such file"):
+        bias.schematic_cells(tmp_path, spice)

@@ -50,10 +50,12 @@ def test_scaled_devices_carry_the_ratio(lpf5_record):
     devices = {device.name: device for device in bias_study.scaled_devices(record, 0.5)}
     assert devices["MPT"].current_a == pytest.approx(0.5 * record["ota"]["devices"]["MPT"]["current_a"])
     assert devices["MP1"].w_um == pytest.approx(record["ota"]["devices"]["MP1"]["w_um"])
-    half = bias_study.predicted(record, "tt", 0.5, ota_sizing.integrator_loads(record))
-    full = bias_study.predicted(record, "tt", 1.0, ota_sizing.integrator_loads(record))
-    assert half["settling_s"] > full["settling_s"]
-    assert full["settling_s"] == pytest.approx(record["ota"]["predicted"]["tt"]["settling_s"], rel=1e-9)
+    loads = ota_sizing.integrator_loads(record)
+    for corner in ("tt", "slow_hot", "fast_cold"):
+        ratio = record["bias"]["predicted"][corner]["output_a"] / record["bias"]["output_a"]
+        found = bias_study.predicted(record, corner, ratio, loads)
+        assert found["settling_s"] == pytest.approx(record["ota"]["predicted"][corner]["settling_s"], rel=1e-9)
+        assert bias_study.predicted(record, corner, 0.5 * ratio, loads)["settling_s"] > found["settling_s"]
 
 
 @pytest.mark.parametrize("record", [{}, {"ota": {"devices": {"MPB": {}, "MPT": {}}}}, {"ota": None}])

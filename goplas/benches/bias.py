@@ -26,6 +26,10 @@ STEP_S = 0.1e-6
 FINAL_WINDOW_S = 10e-6
 TRAN_TIME = "Transient analysis time"
 
+# xschem's LVS form of a kit resistor (RR1 a b 9681.8 $SUB=vss $[rppd] w=... l=...), which ngspice
+# needs as a call of the kit's subcircuit
+KIT_RESISTOR = re.compile(r"^R(\S+) (\S+) (\S+) \S+ \$SUB=(\S+) \$\[(\w+)\] (.*)$", re.M)
+
 
 # Record
 
@@ -197,7 +201,8 @@ def schematic_cells(folder, spice=SPICE):
         path = spice / f"{cell}.spice"
         if not path.is_file():
             raise BenchError(f"{path}: no such file (make {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path})")
-        text.append(re.sub(r"^([MCR])", r"X\1", path.read_text(), flags=re.M))
+        cells = re.sub(r"^([MC])", r"X\1", path.read_text(), flags=re.M)
+        text.append(KIT_RESISTOR.sub(r"XR\1 \2 \3 \4 \5 \6", cells))
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join(text))
     return netlist
