@@ -78,7 +78,7 @@ The plan of lpf5 went through three reviews (ordinary operation, limits and mode
      - The OTA's gm follows 1/R of the beta-multiplier, so τ is 1.23 times typical at high R and C, not at slow_hot. The shortest phase at 40% duty less a 200 ns gap is 3.8 µs, not 4 µs.
      - moderate
      - Size at R wcs and C wcs for 3.5 µs. The fast_cold corner uses res wcs and cap wcs.
-     - Settling row at every corner. Does not exist yet (lpf5:spec:settling). The locked corners carry res wcs and cap wcs at fast_cold. The OTA stage sizes for a 3.5 µs window at the worst of the three locked corners (``tests/test_ota_sizing.py::test_window_is_the_short_phase_less_the_gap_and_at_most_35_percent_of_the_period``), with every current scaled by the bias generator's predicted output at that corner (``tests/test_bias_sizing.py::test_ota_tail_at_each_corner_is_the_sized_tail_times_the_bias_ratio``). The bias stage predicts 1.208 µA at slow_hot and 0.675 µA at fast_cold with its reference pair in moderate inversion, and the schematic in ngspice agrees within 0.1% at all three corners (``tests/test_bias_sizing.py::test_schematic_in_ngspice_against_the_predicted_current``). The OTA's worst settling corner is now fast_cold, 3.01 µs. The bias generator's worst corner over the MOS, RES and CAP corners and −40 to 125 °C is still to be found by simulation.
+     - Settling row at every corner. Does not exist yet (lpf5:spec:settling). The locked corners carry res wcs and cap wcs at fast_cold. The OTA stage sizes for a 3.5 µs window at the worst of the three locked corners (``tests/test_ota_sizing.py::test_window_is_the_short_phase_less_the_gap_and_at_most_35_percent_of_the_period``), with every current scaled by the bias generator's predicted output at that corner (``tests/test_bias_sizing.py::test_ota_tail_at_each_corner_is_the_sized_tail_times_the_bias_ratio``). The bias stage predicts 1.208 µA at slow_hot and 0.675 µA at fast_cold with its reference pair in moderate inversion, and the schematic in ngspice agrees within 0.1% at all three corners (``tests/test_bias_sizing.py::test_schematic_in_ngspice_against_the_predicted_current``). The OTA's worst settling corner is now fast_cold, 3.01 µs. The corner study of the bias note (``python -m goplas.benches.bias_study``) simulates the bias over the five MOS corners, the three RES and CAP corners and −40, 27 and 125 °C, and finds the slowest settling, 2.95 µs, at ff, res wcs, cap wcs and −40 °C, which is the locked fast_cold corner. The ``bias_current`` and ``bias_startup`` rows hold at all three corners on the extracted bias generator.
    * - R12
      - The common-mode loop clips the output swing
      - The first cut of the OTA's common-mode loop reaches the outputs through NMOS switches, which stop conducting near 2.43 V. At 2.1 V of differential output the loop senses a clipped plate and pins the other output at 0.87 V, a common-mode error of 132 to 154 mV at all three corners. The swing bench missed it because an ideal source held the common mode.
@@ -138,4 +138,4 @@ The plan of lpf5 went through three reviews (ordinary operation, limits and mode
      - If "settled" is judged against each signal's own final value, a beta-multiplier stuck at zero current is flat at once, and the neighbours' sampling capacitors, reset to vcm, pull the output common mode to vcm each period. startup_us then reads short and idd_ua near zero, and both rows pass while the chip never starts.
      - serious
      - Settled means every OTA bias current within a stated band of its nonzero design value and the output common mode within a band of vcm, both holding until the end of the run. Otherwise the figure fails. The power bench is tested with a dead bias.
-     - Power bench with a dead-bias case. Does not exist yet (goplas:benches).
+     - The bias bench judges its ``bias_startup`` row against the nonzero design current, and ``tests/test_bias_dead.py`` takes the start-up injector out of a copy (``tests/faults/no_startup.patch``). The row then fails at every corner. The outputs stay dead at tt and fast_cold, and at slow_hot the loop starts late by leakage (a strict xfail). The power bench and its dead-bias case for the filter's ``startup`` row do not exist yet (goplas:benches).
