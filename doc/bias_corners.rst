@@ -43,19 +43,19 @@ At every corner the loop starts during the ramp, so the start-up figure is small
      - +0.04
      - 0.12
      - +0.04
-     - 0.16
+     - 0.15
    * - slow_hot
      - +20.77
      - 0.13
      - +20.77
-     - 0.22
+     - 0
    * - fast_cold
      - −32.51
      - 0.08
      - −32.51
      - 0
 
-The schematic figures were made by ``signoff sim signoff/lpf5.toml bias --corner tt,slow_hot,fast_cold --schematic -j 2`` and the extracted ones by the same command without ``--schematic``, both at commit b5a90e3 after ``make``. One extracted run takes about 26 s of ngspice time.
+The schematic figures were made by ``signoff sim signoff/lpf5.toml bias --corner tt,slow_hot,fast_cold --schematic -j 2`` and the extracted ones by the same command without ``--schematic``, both at commit af0dd21 after ``make``. One extracted run takes about 26 s of ngspice time.
 
 We read no figure for the injector's current after release. On the extracted cell the devices are renumbered, and a zero-volt source can't be put inside the cell, so its current can't be read directly. The supply current can't resolve it either, because the injector carries picoamperes beside several microamperes of other branches. The nets ``su`` and ``vbp`` do keep their names through extraction, so a later row could apply their voltages to a kit device of MNI's size in a second operating point. Until then the sizing's own figure (at most 0.002 nA) is the only one.
 
@@ -80,7 +80,7 @@ Review case S2 asks whether a start-up row can pass with a bias that never start
      - −100.0
      - 300
 
-The row fails at every corner. At tt and fast_cold the outputs stay near zero current for the whole run, so the clean circuit really needs its start-up there. At slow_hot (ss, 125 °C) the loop starts by leakage alone and enters the band 167 µs after the ramp, which is later than the limit but not dead. The test keeps that case as a strict xfail with its reason. Note that a bias generator that starts only by leakage at the hot corner would pass a longer limit, so the injector must stay however the limit moves.
+The figures are those of ``signoff sim signoff/lpf5.toml bias --schematic --corner tt,slow_hot,fast_cold -j 2`` in such a copy, made as the test makes it, at commit af0dd21. The row fails at every corner. At tt and fast_cold the outputs stay near zero current for the whole run, so the clean circuit really needs its start-up there. At slow_hot (ss, 125 °C) the loop starts by leakage alone and enters the band 167 µs after the ramp, which is later than the limit but not dead. The test keeps that case as a strict xfail with its reason. Note that a bias generator that starts only by leakage at the hot corner would pass a longer limit, so the injector must stay however the limit moves.
 
 Corner study
 ------------
@@ -117,7 +117,7 @@ The settling of each integrator in its transfer phase then comes from ``ota_sizi
      - 54.81
      - 3.009
 
-Each cell of the table below gives the bias current in µA and the worst integrator's settling in µs at CAP typ, bcs and wcs, against the 3.5 µs window. The table was made by ``.venv/bin/python -m goplas.benches.bias_study --json build/bias_study.json`` at commit b5a90e3, after ``make``.
+Each cell of the table below gives the bias current in µA and the worst integrator's settling in µs at CAP typ, bcs and wcs, against the 3.5 µs window. The table was made by ``.venv/bin/python -m goplas.benches.bias_study --json build/bias_study.json`` at commit af0dd21, after ``make``.
 
 .. list-table::
    :header-rows: 1
