@@ -123,7 +123,7 @@ def worst(rows):
     return max(((row["settling_s"][cap], row, cap) for row in rows for cap in CAP), key=lambda item: item[0])
 
 
-def rst_table(rows, window):
+def rst_table(rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     header = ["MOS", "T (°C)"] + [f"RES {res}: µA, settling µs (CAP typ/bcs/wcs)" for res in RES]
     lines.append("   * - " + header[0])
@@ -157,7 +157,7 @@ def main(argv=None):
     window = record["ota"]["targets"]["settling_window_s"]
     if arguments.json:
         Path(arguments.json).write_text(json.dumps(rows, indent=1) + "\n")
-    print(rst_table(rows, window))
+    print(rst_table(rows))
 
     time, row, cap = worst(rows)
     locked = LOCKED.get((row["mos"], row["res"], cap, row["temp"]))
