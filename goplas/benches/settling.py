@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from goplas import ota_sizing
+from goplas import bias_sizing, ota_sizing
 from goplas.benches import ota as bench
 from goplas.benches.ota import BenchError, read_columns, read_prints, render, run_ngspice, write_spiceinit
 from goplas.benches.ota_loads import LoadError, read_json
@@ -587,8 +587,12 @@ def standalone_setting(folder, corner, extracted=False):
             raise BenchError(f"{bias}: no such file (make build/spice/{BIAS_CELL}.spice)")
         cells = base.folder / "schematics"
         cells.mkdir(exist_ok=True)
-        for path in [bias] + sorted(SCHEMATICS.glob("lpf5_caps*.spice")):
-            (cells / path.name).write_text(re.sub(r"^([MCR])", r"X\1", path.read_text(), flags=re.M))
+        try:
+            (cells / bias.name).write_text(bias_sizing.simulation_netlist(bias.read_text()))
+        except bias_sizing.BiasSizingError as error:
+            raise BenchError(f"{bias}: {error}") from None
+        for path in sorted(SCHEMATICS.glob("lpf5_caps*.spice")):
+            (cells / path.name).write_text(re.sub(r"^C", "XC", path.read_text(), flags=re.M))
         return Setting(base.folder, base.header, base.netlist, cells / bias.name, cells, base.vdd, corner)
     netlist = base.folder / "ota_extracted.spice"
     source = EXTRACTED / "ota.spice"
