@@ -1,7 +1,10 @@
 import copy
 import json
 import math
-import re
+import os
+import shutil
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -351,3 +354,26 @@ def test_schematic_run_reads_a_live_bias_and_a_balanced_pair(schematic_run):
     assert result["ibias_a"] == pytest.approx(1e-6, rel=0.3)
     assert result["gm_inp_s"] == pytest.approx(result["gm_inn_s"], rel=0.01)
     assert result["tail_a"] == pytest.approx(6e-6, rel=0.3)
+
+
+# Planted fault
+def test_half_tail_patch_halves_the_tail_and_passes_the_record_check(built, tmp_path):
+    patch = ROOT / "tests" / "faults" / "half_tail.patch"
+    assert patch.read_text().startswith("Deliberate test bug: half_tail.")
+    for folder in ("goplas", "designs", "cells", "signoff", "tests/cases", "tests/fixtures"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    done = subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(patch)], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    environment = {**os.environ, "PYTHONPATH": str(tmp_path), "OMP_NUM_THREADS": "1"}
+    for command in (["design", "designs/lpf5.toml", "--build", "out"], ["check", "out/lpf5/design.json"]):
+        done = subprocess.run([sys.executable, "-m", "goplas.cli", *command], cwd=tmp_path, capture_output=True,
+                              text=True, env=environment)
+        assert done.returncode == 0, done.stdout + done.stderr
+    faulty = json.loads((tmp_path / "out" / "lpf5" / "design.json").read_text())["ota"]
+    clean = built["ota"]
+    assert faulty["devices"]["MPT"]["ng"] * 2 == clean["devices"]["MPT"]["ng"]
+    assert faulty["devices"]["MPT"]["current_a"] * 2 == pytest.approx(clean["devices"]["MPT"]["current_a"])
+    assert faulty["devices"]["MPB"] == clean["devices"]["MPB"]
+    assert faulty["predicted"] == clean["predicted"]
