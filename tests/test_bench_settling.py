@@ -377,3 +377,17 @@ def test_half_tail_patch_halves_the_tail_and_passes_the_record_check(built, tmp_
     assert faulty["devices"]["MPT"]["current_a"] * 2 == pytest.approx(clean["devices"]["MPT"]["current_a"])
     assert faulty["devices"]["MPB"] == clean["devices"]["MPB"]
     assert faulty["predicted"] == clean["predicted"]
+
+
+@pytest.mark.parametrize("error", [0.3, 0.01, 2.5e-4])
+def test_hand_time_inverts_the_hand_error(error):
+    parts = ota_sizing.settle(8e-12, 0.8, 60e-6, 6e-6, 0.5, 0.5)
+    time = settling.hand_time(parts, 0.5, error)
+    assert settling.hand_error(8e-12, 0.8, 60e-6, 6e-6, 0.5, time, 0.5)[0] * 0.5 == pytest.approx(error, rel=1e-9)
+
+
+@pytest.mark.parametrize("error", [0.0, 0.5, -0.1])
+def test_hand_time_outside_the_travel_fails(error):
+    parts = ota_sizing.settle(8e-12, 0.8, 60e-6, 6e-6, 0.5, 0.5)
+    with pytest.raises(BenchError, match="not inside"):
+        settling.hand_time(parts, 0.5, error)

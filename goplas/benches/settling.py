@@ -34,7 +34,7 @@ LEVEL_RAMP_S = 100e-9
 # Run: the common-mode loop settles for WARMUP_PERIODS before the step period, whose transfer phase
 # is then held for HOLD_S so that the same run gives the settled value.
 WARMUP_PERIODS = 6
-HOLD_S = 20e-6
+HOLD_S = 30e-6
 POINTS_PER_PERIOD = 80
 RELTOL = 1e-5
 
@@ -131,6 +131,16 @@ def hand_error(c_out, beta, gm_in, tail, travel, time, step):
     else:
         error = min(travel, parts["linear_range_v"]) * math.exp(-(time - parts["slewing_s"]) / parts["tau_s"])
     return error / step, parts
+
+
+def hand_time(parts, travel, error):
+    """Time at which the hand calculation's output is within error (V, one side) of its final value."""
+    if not 0 < error < travel:
+        raise BenchError(f"hand calculation: error {error!r} V is not inside a travel of {travel:g} V")
+    if error >= parts["linear_range_v"]:
+        return (travel - error) / parts["slew_rate_v_per_s"]
+    linear = min(travel, parts["linear_range_v"])
+    return parts["slewing_s"] + parts["tau_s"] * math.log(linear / error)
 
 
 def kick(integrating, ground, load):
@@ -569,12 +579,10 @@ def hand(result, record):
     side = circuit.step_v / 2
     time = circuit.window_s - DELAY_S
     error, parts = hand_error(c_out, beta, result["gm_in_s"], result["tail_a"], side * (1 + fraction), time, side)
-    total = ota_sizing.settle(c_out, beta, result["gm_in_s"], result["tail_a"], side * (1 + fraction),
-                              ota_sizing.SETTLING_ERROR * side)
-    matched = ota_sizing.settle(c_out, beta, result["gm_in_s"], result["tail_a"], side * (1 + fraction),
-                                result["figures"]["error_pct"] / 100 * side)
-    return {"error_pct": error * 100, "kick": fraction, "time_s": time, "settling_time_s": total["total_s"],
-            "time_to_bench_error_s": matched["total_s"], **parts}
+    travel = side * (1 + fraction)
+    return {"error_pct": error * 100, "kick": fraction, "time_s": time,
+            "settling_time_s": hand_time(parts, travel, ota_sizing.SETTLING_ERROR * side),
+            "time_to_bench_error_s": hand_time(parts, travel, result["figures"]["error_pct"] / 100 * side), **parts}
 
 
 def standalone_setting(folder, corner, extracted=False):
