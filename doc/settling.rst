@@ -66,7 +66,7 @@ The run fails, and gives no figure, when any of these holds:
    * - simulation
      - any ngspice error, a missing or garbled column or print
 
-The deck runs with reltol 10\ :sup:`−4` and a time step of an 80th of the period (125 ns). Before the bias generator landed, the deck at tt on the extracted OTA with ideal 1 µA sinks in place of the bias read 3.058% at these settings and 3.018% at a 2 ns step and reltol 10\ :sup:`−5`.
+The deck runs with reltol 10\ :sup:`−5` and a time step of an 80th of the period (125 ns). Before the bias generator landed, the deck at tt on the extracted OTA with ideal 1 µA sinks in place of the bias read 3.061% at these settings, 3.058% at reltol 10\ :sup:`−4`, 3.138% at reltol 10\ :sup:`−3` and 3.018% at a 2 ns step.
 
 Results
 -------
@@ -222,4 +222,4 @@ The same sign-off runs give ngspice's own transient time (``rusage trantime``) a
      - 7.7
      - 2.3
 
-These runs shared the machine with other simulations, two of them ours, so the times vary by about 40%. At 6.1 to 8.7 ms a MOS device and period the bench is 4 to 5 times over the 1.6 ms budget. Per device of every kind it is 1.9 to 2.6 ms, still over.
+These runs shared the machine with other simulations, two of them ours, so the times vary by about 40%. At 6.1 to 8.7 ms a MOS device and period the bench is 4 to 5 times over the 1.6 ms budget. Per device of every kind it is 1.9 to 2.6 ms, still over. In the runs with ideal bias sinks, reltol 10\ :sup:`−4` took 5.6 s against 8.8 s at 10\ :sup:`−5` for the same figure within 0.1%, so it is the first lever if the figure holds its accuracy near the row.

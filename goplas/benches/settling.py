@@ -349,22 +349,22 @@ def plan(record, corner):
 
 # Clocks and levels
 
-def clock_waves(plan_, vdd, periods=WARMUP_PERIODS, hold=HOLD_S):
+def clock_waves(circuit, vdd, periods=WARMUP_PERIODS, hold=HOLD_S):
     """PWL points of every clock and complement, and the instants of the step period.
 
     In each period the other phase closes first and the transfer phase lasts the settling window;
     the delayed phases follow each by DELAY_S. The other phase is closed at t = 0. The step
     period's transfer phase (period number `periods`) stays closed until the run ends.
     """
-    period, window, gap = plan_.period_s, plan_.window_s, plan_.gap_s
+    period, window, gap = circuit.period_s, circuit.window_s, circuit.gap_s
     other_length = period - window - 2 * (gap + EDGE_S)
     waves = {}
-    for phase, delay in ((plan_.other, 0.0), (f"{plan_.other}d", DELAY_S),
-                         (plan_.transfer, 0.0), (f"{plan_.transfer}d", DELAY_S)):
+    for phase, delay in ((circuit.other, 0.0), (f"{circuit.other}d", DELAY_S),
+                         (circuit.transfer, 0.0), (f"{circuit.transfer}d", DELAY_S)):
         points = []
         for i in range(periods + 1):
             start = i * period + delay
-            if phase.startswith(plan_.other):
+            if phase.startswith(circuit.other):
                 rise, fall = start, start + other_length
                 if i == 0:
                     points.append((0.0, 1))
@@ -392,14 +392,14 @@ def clock_waves(plan_, vdd, periods=WARMUP_PERIODS, hold=HOLD_S):
     return clocks, instants
 
 
-def plate_levels(plan_, instants, vcm=VCM):
+def plate_levels(circuit, instants, vcm=VCM):
     """Each half's plate level on the other phase (before) and on the transfer phase (after).
 
     Both sit at vcm until the step period; the before level moves during the transfer phase of the
     period ahead and the after level during the step period's other phase, each while its gate is open.
     The p plates fall by plate_v, so outp rises.
     """
-    half = plan_.plate_v / 2
+    half = circuit.plate_v / 2
     levels = []
     for name, sign, moment in (("before_p", 1, "previous_transfer_middle"), ("before_n", -1, "previous_transfer_middle"),
                                ("after_p", -1, "other_middle"), ("after_n", 1, "other_middle")):
