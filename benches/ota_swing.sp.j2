@@ -7,7 +7,7 @@ Xdut vdd vss inp inn outp outn vcm ibias phi1 phi1b phi2 phi2b ota
 * supplies and bias
 Vdd vdd 0 {{ vdd }}
 Vss vss 0 0
-Ibias ibias 0 {{ ibias }}
+{% include "ota_bias.j2" %}
 Vcm vcm 0 {{ vcm }}
 
 {% set ideal_loop = true %}

@@ -7,7 +7,7 @@ Xdut vdd vss inp inn outp outn vcm ibias phi1 phi1b phi2 phi2b ota
 * supplies and bias
 Vdd vdd 0 {{ vdd }}
 Vss vss 0 0
-Ibias ibias 0 {{ ibias }}
+{% include "ota_bias.j2" %}
 Vcm vcm 0 {{ vcm_cell }}
 
 * non-overlapping clocks and their complements, phi1 closed at t = 0
@@ -53,6 +53,8 @@ Cservo srv 0 1
 tran {{ step }} {{ stop }}
 set wr_singlescale
 set wr_vecnames
+* times to 13 digits, so that steps near a breakpoint stay apart in the file
+set numdgt=12
 rusage trantime tranpoints
 wrdata {{ data }} v(outp) v(outn) v(xdut.cmfb) i(vdd) v(ind)
 .endc

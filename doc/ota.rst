@@ -5,7 +5,7 @@ The OTA is a fully differential folded cascode with a PMOS input pair and a swit
 
 Every size comes from the ``ota`` stage of ``goplas design``, which sizes the cell by gm/ID for all five integrators (see the OTA sizing note). ``cells/write_ota.py`` writes the schematic and symbol from the record's ``ota`` object, and the first text line of ``cells/ota.sch`` names the command. The sizes below are those of the lpf5 record.
 
-The ``ibias`` pin is a diode-connected PMOS. The bench, and later the filter's bias generator, sinks 1 µA out of it. That current is mirrored 6:1 into the tail, 4:1 into each PMOS load, and 1:1 into three bias branches that make ``vbn``, ``vbn2`` and ``vbp2``. The folding sinks take their gate from ``cmfb``, and ``vbn`` is the reference that the common-mode loop compares against. Every NMOS body is on ``vss`` and every PMOS body on ``vdd``, so the layout needs one n-well potential.
+The ``ibias`` pin is a diode-connected PMOS. The filter's bias generator sinks 1 µA out of it at tt. That current is mirrored 6:1 into the tail, 4:1 into each PMOS load, and 1:1 into three bias branches that make ``vbn``, ``vbn2`` and ``vbp2``. The folding sinks take their gate from ``cmfb``, and ``vbn`` is the reference that the common-mode loop compares against. Every NMOS body is on ``vss`` and every PMOS body on ``vdd``, so the layout needs one n-well potential.
 
 Ports
 -----
@@ -272,7 +272,7 @@ Clock coupling onto the refresh bottom plates does not cancel. A capacitance C\ 
 Bench
 -----
 
-``python3 -m goplas.benches.ota`` is the command bench of ``signoff/lpf5.toml``. It runs once per corner with signoff's header and netlist and works in ``$SIGNOFF_DIR``. It writes its own ``.spiceinit`` there with the kit's OSDI models and one ngspice thread. The sources are ideal and drive only the cell's ports. A 1 µA sink pulls on ``ibias`` and ``vcm`` is 1.65 V.
+``python3 -m goplas.benches.ota`` is the command bench of ``signoff/lpf5.toml``. It runs once per corner with signoff's header and netlist and works in ``$SIGNOFF_DIR``. It writes its own ``.spiceinit`` there with the kit's OSDI models and one ngspice thread. The sources are ideal and drive only the cell's ports, with ``vcm`` at 1.65 V. The filter's own bias generator feeds ``ibias``: the extracted ``lpf5_bias`` (its schematic netlist in the comparison runs) sinks the pin's current from its output ``ib1``. It has a supply source of its own, so that the bench's supply current is the OTA's alone, and its four other outputs sink their current from that source. The OTA therefore runs at the bias generator's current at each corner, 1.000 µA at tt, 1.208 µA at slow_hot and 0.675 µA at fast_cold (see the bias generator note).
 
 Loads
 ~~~~~

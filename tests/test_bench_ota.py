@@ -119,7 +119,7 @@ def fake_ngspice(folder, prints):
 
 def test_ac_run_reads_the_printed_point(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, AC_PRINTS))
-    point, frequency, _ = ota.run_ac(ota.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 3.3),
+    point, frequency, _ = ota.run_ac(ota.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 3.3, bias=tmp_path / "lpf5_bias.spice"),
                                      1e-12)
     assert point["i(vdd)"] == -1e-5
     assert point["inoise_total"] == 1.755474e-05
@@ -130,13 +130,13 @@ def test_ac_run_refuses_a_value_on_the_next_line(tmp_path, monkeypatch):
     prints = [line.replace("i(vdd) = ", "i(vdd) =\n") for line in AC_PRINTS]
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, prints))
     with pytest.raises(BenchError, match=r"i\(vdd\)"):
-        ota.run_ac(ota.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 3.3), 1e-12)
+        ota.run_ac(ota.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 3.3, bias=tmp_path / "lpf5_bias.spice"), 1e-12)
 
 
 def test_ac_run_fails_without_the_noise_figure(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, AC_PRINTS[:-1]))
     with pytest.raises(BenchError, match="inoise_total"):
-        ota.run_ac(ota.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 3.3), 1e-12)
+        ota.run_ac(ota.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 3.3, bias=tmp_path / "lpf5_bias.spice"), 1e-12)
 
 
 # Open-loop response
@@ -790,7 +790,7 @@ def test_real_loads_fail_on_missing_or_garbled_files(tmp_path):
 def test_bench_fails_without_the_loads(tmp_path, monkeypatch):
     monkeypatch.setattr(ota, "RECORD", tmp_path / "design.json")
     with pytest.raises(BenchError, match="integrator loads: .*no such record"):
-        ota.bench_loads(ota.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 3.3))
+        ota.bench_loads(ota.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 3.3, bias=tmp_path / "lpf5_bias.spice"))
 
 
 @pytest.mark.extracted

@@ -26,7 +26,8 @@ EXTRACTED = ROOT / "build" / "extracted"
 SCHEMATIC = ROOT / "build" / "spice" / "ota.spice"
 
 VCM = 1.65
-IBIAS = 1e-6
+BIAS_CELL = "lpf5_bias"
+BIAS_SCHEMATIC = ROOT / "build" / "spice" / f"{BIAS_CELL}.spice"
 CM_GAIN = 10
 
 # Static state of the common-mode loop: phi2 at 1.9 V closes the bottom-plate switches (channel
@@ -387,6 +388,7 @@ class Setting:
     netlist: Path
     vdd: float
     cap: str = "typ"
+    bias: Path = None
 
 
 def corner_entry(name):
@@ -415,10 +417,11 @@ def setting_from_environment():
         raise BenchError(f"SIGNOFF_VDD: {error}") from None
     if vdd <= 0:
         raise BenchError(f"SIGNOFF_VDD is {vdd_text}, not a positive supply")
-    for path in (header, netlist):
+    bias = EXTRACTED / f"{BIAS_CELL}.spice"
+    for path in (header, netlist, bias):
         if not path.is_file():
             raise BenchError(f"{path}: no such file")
-    return Setting(folder, header, netlist, vdd, corner_entry(corner).get("cap", "typ"))
+    return Setting(folder, header, netlist, vdd, corner_entry(corner).get("cap", "typ"), bias)
 
 
 def write_spiceinit(folder):
@@ -450,8 +453,10 @@ def run_ngspice(folder, deck):
 
 
 def common_values(setting, cload):
-    return {"header": setting.header, "netlist": setting.netlist, "vdd": setting.vdd,
-            "ibias": IBIAS, "vcm": VCM, "cload": cload, "cm_gain": CM_GAIN,
+    if setting.bias is None:
+        raise BenchError("no netlist of the bias generator to feed the OTA")
+    return {"header": setting.header, "netlist": setting.netlist, "bias": setting.bias, "vdd": setting.vdd,
+            "vcm": VCM, "cload": cload, "cm_gain": CM_GAIN,
             "static_phi2": STATIC_PHI2, "cm_servo": CM_SERVO}
 
 
@@ -650,7 +655,17 @@ def standalone_setting(folder, corner="tt"):
     cells = re.sub(r"^([MC])", r"X\1", SCHEMATIC.read_text(), flags=re.M)
     netlist = folder / "cells.spice"
     netlist.write_text(cells)
-    return Setting(folder, header, netlist, float(entry["vdd"]), cap)
+    # imported here because the bias stage reaches this module through the gm/ID tables
+    from goplas.bias_sizing import BiasSizingError, simulation_netlist
+
+    if not BIAS_SCHEMATIC.is_file():
+        raise BenchError(f"{BIAS_SCHEMATIC}: no such file (make {BIAS_SCHEMATIC.relative_to(ROOT)})")
+    bias = folder / f"{BIAS_CELL}.spice"
+    try:
+        bias.write_text(simulation_netlist(BIAS_SCHEMATIC.read_text()))
+    except BiasSizingError as error:
+        raise BenchError(f"{BIAS_SCHEMATIC}: {error}") from None
+    return Setting(folder, header, netlist, float(entry["vdd"]), cap, bias)
 
 
 def device(name, quantity):
