@@ -107,6 +107,22 @@ AC_PRINTS = ["v(outp) = 1.650000e+00", "v(outn) = 1.650000e+00", "v(xdut.cmfb) =
              "servo = 4.400000e-08", "inoise_total = 1.755474e-05"]
 
 
+def fake_setting(folder):
+    """A setting whose bias generator netlist exists, for runs of a fake ngspice."""
+    bias = folder / "lpf5_bias.spice"
+    bias.write_text(".subckt lpf5_bias vdd vss ib1 ib2 ib3 ib4 ib5\n.ends\n")
+    return ota.Setting(folder, folder / "header.spice", folder / "cells.spice", 3.3, bias=bias)
+
+
+@pytest.mark.parametrize("bias, says", [(None, "no netlist of the bias generator"), ("none.spice", "no such file")])
+def test_run_without_the_bias_generator_fails(tmp_path, monkeypatch, bias, says):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, AC_PRINTS))
+    setting = ota.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 3.3,
+                          bias=None if bias is None else tmp_path / bias)
+    with pytest.raises(BenchError, match=says):
+        ota.run_ac(setting, 1e-12)
+
+
 def fake_ngspice(folder, prints):
     """An ngspice on PATH that prints the given lines and writes the AC data file."""
     (folder / "ota_ac.txt").write_text(GOOD_AC)
@@ -119,7 +135,7 @@ def fake_ngspice(folder, prints):
 
 def test_ac_run_reads_the_printed_point(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, AC_PRINTS))
-    point, frequency, _ = ota.run_ac(ota.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 3.3, bias=tmp_path / "lpf5_bias.spice"),
+    point, frequency, _ = ota.run_ac(fake_setting(tmp_path),
                                      1e-12)
     assert point["i(vdd)"] == -1e-5
     assert point["inoise_total"] == 1.755474e-05
@@ -130,13 +146,13 @@ def test_ac_run_refuses_a_value_on_the_next_line(tmp_path, monkeypatch):
     prints = [line.replace("i(vdd) = ", "i(vdd) =\n") for line in AC_PRINTS]
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, prints))
     with pytest.raises(BenchError, match=r"i\(vdd\)"):
-        ota.run_ac(ota.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 3.3, bias=tmp_path / "lpf5_bias.spice"), 1e-12)
+        ota.run_ac(fake_setting(tmp_path), 1e-12)
 
 
 def test_ac_run_fails_without_the_noise_figure(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, AC_PRINTS[:-1]))
     with pytest.raises(BenchError, match="inoise_total"):
-        ota.run_ac(ota.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 3.3, bias=tmp_path / "lpf5_bias.spice"), 1e-12)
+        ota.run_ac(fake_setting(tmp_path), 1e-12)
 
 
 # Open-loop response
@@ -790,7 +806,7 @@ def test_real_loads_fail_on_missing_or_garbled_files(tmp_path):
 def test_bench_fails_without_the_loads(tmp_path, monkeypatch):
     monkeypatch.setattr(ota, "RECORD", tmp_path / "design.json")
     with pytest.raises(BenchError, match="integrator loads: .*no such record"):
-        ota.bench_loads(ota.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 3.3, bias=tmp_path / "lpf5_bias.spice"))
+        ota.bench_loads(fake_setting(tmp_path))
 
 
 @pytest.mark.extracted

@@ -417,11 +417,10 @@ def setting_from_environment():
         raise BenchError(f"SIGNOFF_VDD: {error}") from None
     if vdd <= 0:
         raise BenchError(f"SIGNOFF_VDD is {vdd_text}, not a positive supply")
-    bias = EXTRACTED / f"{BIAS_CELL}.spice"
-    for path in (header, netlist, bias):
+    for path in (header, netlist):
         if not path.is_file():
             raise BenchError(f"{path}: no such file")
-    return Setting(folder, header, netlist, vdd, corner_entry(corner).get("cap", "typ"), bias)
+    return Setting(folder, header, netlist, vdd, corner_entry(corner).get("cap", "typ"), EXTRACTED / f"{BIAS_CELL}.spice")
 
 
 def write_spiceinit(folder):
@@ -455,6 +454,8 @@ def run_ngspice(folder, deck):
 def common_values(setting, cload):
     if setting.bias is None:
         raise BenchError("no netlist of the bias generator to feed the OTA")
+    if not Path(setting.bias).is_file():
+        raise BenchError(f"{setting.bias}: no such file (signoff extract signoff/lpf5.toml {BIAS_CELL})")
     return {"header": setting.header, "netlist": setting.netlist, "bias": setting.bias, "vdd": setting.vdd,
             "vcm": VCM, "cload": cload, "cm_gain": CM_GAIN,
             "static_phi2": STATIC_PHI2, "cm_servo": CM_SERVO}
