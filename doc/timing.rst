@@ -167,4 +167,4 @@ The plan keeps ngspice's cost in device-periods, so the filter's MOS count is a 
      - 339
      -
 
-The estimate is 89 devices over the budget. The common-mode loops alone hold 50 of them (ten switches in each OTA), and no switch is shared between integrators yet. At 1.6 ms a device and period, 339 devices cost 0.54 s a period against the 0.25 s budget. The row stays on the pending list until the count or the cost a period closes.
+The estimate is 89 devices over the budget. The common-mode loops alone hold 50 of them (ten switches in each OTA), and no switch is shared between integrators yet. At 1.6 ms a device and period, 339 devices cost 0.54 s a period against the 0.25 s budget. The miss is written on the pending list, in the row of the filter's schematics, until the count or the cost a period closes.
