@@ -13,7 +13,7 @@ import re
 import sys
 from pathlib import Path
 
-from goplas import gmid, spice
+from goplas import gmid, spice, switches
 from goplas.integrators import IntegratorError, clock_frequency
 from goplas.ladder import values_of
 from goplas.layout.rules import MOS_MAX_FINGER_W, MOS_MIN_FINGER_W
@@ -42,7 +42,6 @@ SHORT_PHASE_DUTY = 0.4
 NON_OVERLAP_GAP_S = 200e-9
 WINDOW_FRACTION = 0.35
 SETTLING_ERROR = 5e-4
-STEP_V = 0.5                     # per side; 1 Vpp differential full scale at the filter output
 NOISE_TARGET_V = 7.5e-6          # input-referred, 10 Hz to 1 kHz at slow_hot (design review R18)
 NOISE_CORNER = "slow_hot"
 NOISE_BAND_HZ = (10.0, 1000.0)
@@ -147,6 +146,7 @@ def integrator_loads(record):
                                         f"integrator {k} {b.get('name')} value_f.{corner}") for b in branches])
                      for corner in CAP_CORNER.values()}
 
+    steps = full_scale_steps(record)
     loads = []
     for k, integrator in enumerate(integrators, start=1):
         transfer = integrator.get("transfer_phase")
@@ -168,11 +168,39 @@ def integrator_loads(record):
                 ground = VG_WIRING_F + (sum(own) + PLATE_WIRING_F if phase == transfer else 0.0)
                 by_corner[corner] = {"integrating_f": integrating, "virtual_ground_f": ground,
                                      "sampling_f": sampling, "wiring_f": OUT_WIRING_F,
-                                     "output_f": output_load if k == len(integrators) else 0.0}
+                                     "output_f": output_load if k == len(integrators) else 0.0,
+                                     "step_v": steps[k][corner]}
             loads.append({"integrator": k, "phase": phase, "transfer": phase == transfer,
                           "samplers": [f"integrator {j} branch {m + 1}" for j, m in samplers],
                           "corners": by_corner})
     return loads
+
+
+def full_scale_steps(record):
+    """Per integrator and capacitor corner, the output change of one side in the largest transfer of
+    the filter: every branch at its source's full-scale peak, all signs aligned."""
+    try:
+        peaks = switches.source_peaks(record)
+        plates = switches.integrator_plates(record)
+    except switches.SwitchError as error:
+        raise OtaSizingError(str(error)) from None
+    steps = {}
+    for integrator in plates:
+        k = integrator["integrator"]
+        for branch in integrator["branches"]:
+            if branch["source"] not in peaks:
+                raise OtaSizingError(f"record: integrator {k} {branch['name']} source {branch['source']!r} has no "
+                                     f"full-scale peak")
+        steps[k] = {corner: sum(branch["value_f"][corner] * peaks[branch["source"]] for branch in integrator["branches"])
+                    / integrator["integrating_f"][corner] for corner in CAP_CORNER.values()}
+    return steps
+
+
+def kick(integrating, ground, load):
+    """Output change through the integrating capacitor when the plates step, before the OTA answers, as
+    a fraction of the final output change and in the other direction. ground is every capacitance on
+    the virtual ground but the integrating capacitor, load every one on the output."""
+    return integrating ** 2 / ((integrating + load) * ground + integrating * load)
 
 
 def output_capacitance(part, input_f, loop_f):
@@ -365,6 +393,17 @@ def settle(c_out, beta, gm_in, tail, travel, band):
             "linear_range_v": linear_v, "slewing_s": slewing, "linear_s": linear, "total_s": slewing + linear}
 
 
+def transfer_settling(part, input_f, gm_in, tail, loop_f=2 * LOOP_CAP_F):
+    """Settling of one integrator's full-scale transfer: the OTA slews back over the kick as well as the
+    step, into a band of 0.05% of the step."""
+    c_out, beta = output_capacitance(part, input_f, loop_f)
+    load = part["sampling_f"] + part["wiring_f"] + part["output_f"] + loop_f
+    fraction = kick(part["integrating_f"], part["virtual_ground_f"] + input_f, load)
+    step = part["step_v"]
+    return {"step_v": step, "kick": fraction,
+            **settle(c_out, beta, gm_in, tail, step * (1 + fraction), SETTLING_ERROR * step)}
+
+
 def predict(devices, loads, corner, bias_ratio=1.0):
     """The predicted figures of one candidate at one corner, with the parts of each hand calculation.
 
@@ -378,14 +417,13 @@ def predict(devices, loads, corner, bias_ratio=1.0):
     tail = named["MPT"].current_a * bias_ratio
     input_f = point["MP1"]["cgg_f"]
 
-    # settling of every integrator in its transfer phase, loop capacitors on the output as on phi2
+    # full-scale transfer of every integrator, loop capacitors on the output as on phi2
     settling = []
     for load in loads:
         if not load["transfer"]:
             continue
-        c_out, beta = output_capacitance(load["corners"][cap], input_f, 2 * LOOP_CAP_F)
         settling.append({"integrator": load["integrator"], "phase": load["phase"],
-                         **settle(c_out, beta, gm_in, tail, STEP_V, SETTLING_ERROR * STEP_V)})
+                         **transfer_settling(load["corners"][cap], input_f, gm_in, tail)})
     worst = max(settling, key=lambda item: item["total_s"])
 
     # open loop at the lightest load (phi1: sense capacitor only)
@@ -460,8 +498,9 @@ def judge(predictions):
 
 def stage_checks(worst, window, branch_a, tail_a, sink_ratio, load_ratio):
     return [
-        check_row("settling_s", worst["settling_s"], "s", "slewing and linear settling to 0.05% of a full-scale "
-                  "step, worst integrator and corner", high=window),
+        check_row("settling_s", worst["settling_s"], "s", "slewing over the kick and the step, then linear "
+                  "settling to 0.05% of the step, in each integrator's full-scale transfer, worst integrator and "
+                  "corner", high=window),
         check_row("noise_v", worst["noise_v"], "V", f"input-referred noise, 10 Hz to 1 kHz at {NOISE_CORNER}",
                   high=NOISE_TARGET_V),
         check_row("dc_gain_db", worst["dc_gain_db"], "dB", "differential DC gain, least corner", low=GAIN_DB),
@@ -582,9 +621,11 @@ def hand_calculations(found):
                      f"beta {s['beta']:.3f}, gm_in {p[worst_corner]['gm_in_s'] * 1e6:.2f} uS; "
                      f"SR = (I_tail/2)/C_out = {s['slew_rate_v_per_s'] * 1e-6:.3f} V/us, "
                      f"tau = C_out/(beta gm_in) = {s['tau_s'] * 1e9:.1f} ns, linear range SR tau = "
-                     f"{s['linear_range_v'] * 1e3:.1f} mV; slewing ({STEP_V:g} V - SR tau)/SR = "
-                     f"{s['slewing_s'] * 1e6:.3f} us, linear tau ln(SR tau/({SETTLING_ERROR:g} x {STEP_V:g} V)) = "
-                     f"{s['linear_s'] * 1e6:.3f} us, total {s['total_s'] * 1e6:.3f} us"),
+                     f"{s['linear_range_v'] * 1e3:.1f} mV; step {s['step_v'] * 1e3:.2f} mV a side and kick "
+                     f"{s['kick']:.3f} of it, so the output travels {s['step_v'] * (1 + s['kick']) * 1e3:.2f} mV; "
+                     f"slewing (travel - SR tau)/SR = {s['slewing_s'] * 1e6:.3f} us, linear "
+                     f"tau ln(min(travel, SR tau)/({SETTLING_ERROR:g} x step)) = {s['linear_s'] * 1e6:.3f} us, "
+                     f"total {s['total_s'] * 1e6:.3f} us"),
         "noise": (f"{NOISE_CORNER}: " + ", ".join(
             f"{name} (gm ratio {part['gm_ratio']:.3f}) flicker {math.sqrt(part['flicker_v2']) * 1e6:.2f} uV, "
             f"thermal {math.sqrt(part['thermal_v2']) * 1e6:.2f} uV" for name, part in n["noise_parts"].items())
@@ -642,7 +683,9 @@ def ota_stage(record, spec, window=None):
         "settling_corner": ("worst of the three locked corners, each with its own capacitor corner and with every "
                             "device current scaled by the bias generator's predicted output at that corner"),
         "bias_ratio": ratios,
-        "targets": {"settling_window_s": window, "settling_error": SETTLING_ERROR, "step_v": STEP_V,
+        "targets": {"settling_window_s": window, "settling_error": SETTLING_ERROR,
+                    "step": ("every branch at its source's full-scale peak with the signs aligned, "
+                             "sum of C_branch V_peak over C_int, at each corner's capacitors (ota.loads step_v)"),
                     "noise_v": NOISE_TARGET_V, "noise_corner": NOISE_CORNER, "noise_band_hz": list(NOISE_BAND_HZ),
                     "dc_gain_db": GAIN_DB, "phase_margin_deg": PHASE_MARGIN_DEG,
                     "swing_low_v": SWING_LOW_V, "swing_high_v": SWING_HIGH_V, "sink_gm_ratio": SINK_GM_RATIO},
@@ -715,7 +758,6 @@ def record_checks(record):
 # Comparison with simulation
 COMPARE_DEVICES = ("MP1", "MPT", "MPL1", "MPC1", "MNC1", "MNS1")
 COMPARE_NODES = ("x1", "y1", "tail", "vbn2", "vbp2", "cmfb", "vbn")
-FULL_SCALE_V = 2 * STEP_V
 STEP_AT_S = 1e-6
 SETTLE_SPAN_S = 8e-6
 TRAN_STEP_S = 2e-9
@@ -877,26 +919,26 @@ def compare(record, folder, corner, netlist=None, header=None):
     worst, part = worst_transfer(ota, corner)
     result["settling_s"] = {"integrator": worst["integrator"], "phase": worst["phase"],
                             "predicted": worst["total_s"]}
-    for case, plate in (("input_step", STEP_V), ("output_step", STEP_V * part["integrating_f"] / part["virtual_ground_f"])):
-        result[case] = step_run(setting, dut, part, plate, predicted["input_capacitance_f"], predicted["gm_in_s"],
-                                ota["devices"]["MPT"]["current_a"] * ratio, case)
+    result["full_scale_step"] = step_run(setting, dut, part, predicted["input_capacitance_f"], predicted["gm_in_s"],
+                                         ota["devices"]["MPT"]["current_a"] * ratio, "full_scale_step")
     return result
 
 
-def step_run(setting, dut, part, plate, input_f, gm_in, tail, name):
-    """One integrator's charge transfer for a plate step of plate volts a side, simulated and by hand.
+def step_run(setting, dut, part, input_f, gm_in, tail, name):
+    """One integrator's full-scale transfer, simulated and by hand.
 
-    The hand figure adds the feedthrough: at the step the output follows the virtual ground through the
-    integrating capacitor before the OTA answers, so the OTA slews back over that kick as well.
+    The deck has no loop capacitor on the output and an ideal common-mode loop, so the hand figure
+    counts the cell's sense capacitor only.
     """
     from goplas.benches import ota as bench
     integrating, ground = part["integrating_f"], part["virtual_ground_f"]
-    load = part["sampling_f"] + part["wiring_f"] + part["output_f"] + LOOP_CAP_F
-    ratio = integrating / ground
+    load = part["sampling_f"] + part["wiring_f"] + part["output_f"]
+    output = part["step_v"]
+    plate = output * integrating / ground
     data = f"ota_sizing_{name}.txt"
     simulate(setting, f"ota_sizing_{name}.sp", SETTLING_DECK.format(
         header=setting.header, netlist=setting.netlist, dut=dut, integrating=integrating,
-        feedback_r=FEEDBACK_OHM, input_c=ground, input_r=FEEDBACK_OHM * ratio, load=load - LOOP_CAP_F,
+        feedback_r=FEEDBACK_OHM, input_c=ground, input_r=FEEDBACK_OHM * integrating / ground, load=load,
         high_v=VCM_V + plate / 2, low_v=VCM_V - plate / 2, at=STEP_AT_S, step=TRAN_STEP_S,
         stop=STEP_AT_S + SETTLE_SPAN_S, data=data))
     try:
@@ -907,13 +949,9 @@ def step_run(setting, dut, part, plate, input_f, gm_in, tail, name):
     differential = list(columns[1] - columns[2])
     final = differential[-1]
 
-    output = plate / ratio
-    side_ground = ground + input_f
-    kick = integrating ** 2 / ((integrating + load) * side_ground + integrating * load)
-    c_out, beta = output_capacitance(part, input_f, LOOP_CAP_F)
-    hand = settle(c_out, beta, gm_in, tail, output * (1 + kick), SETTLING_ERROR * STEP_V)
-    return {"plate_step_v": plate, "output_step_v": output, "kick": kick, "predicted": hand["total_s"],
-            "simulated": settling_time(time, differential, STEP_AT_S, final, SETTLING_ERROR * FULL_SCALE_V),
+    hand = transfer_settling(part, input_f, gm_in, tail, LOOP_CAP_F)
+    return {"plate_step_v": plate, "output_step_v": output, "kick": hand["kick"], "predicted": hand["total_s"],
+            "simulated": settling_time(time, differential, STEP_AT_S, final, SETTLING_ERROR * 2 * output),
             "step_v": final - differential[0]}
 
 
@@ -923,12 +961,12 @@ def compare_lines(result):
     lines.append(f"noise: predicted {item['predicted'] * 1e6:.3f} uVrms, simulated {item['simulated'] * 1e6:.3f} uVrms")
     item = result["settling_s"]
     lines.append(f"settling of integrator {item['integrator']} on {item['phase']}: stage {item['predicted'] * 1e6:.3f} us "
-                 f"for a {STEP_V:g} V output step a side without feedthrough")
-    for case in ("input_step", "output_step"):
-        item = result[case]
-        lines.append(f"{case}: plate {item['plate_step_v']:.3f} V a side, output {item['output_step_v']:.3f} V a side, "
-                     f"feedthrough {item['kick']:.2f} of it; hand {item['predicted'] * 1e6:.3f} us, simulated "
-                     f"{item['simulated'] * 1e6:.3f} us ({item['step_v']:.4f} V differential)")
+                 f"for its full-scale transfer with the kick")
+    item = result["full_scale_step"]
+    lines.append(f"full-scale step: plate {item['plate_step_v'] * 1e3:.2f} mV a side, output "
+                 f"{item['output_step_v'] * 1e3:.2f} mV a side, kick {item['kick']:.3f} of it; hand "
+                 f"{item['predicted'] * 1e6:.3f} us, simulated {item['simulated'] * 1e6:.3f} us "
+                 f"({item['step_v'] * 1e3:.3f} mV differential)")
     lines.append("nodes: " + ", ".join(f"{node} {value:.4f} V" for node, value in result["nodes"].items()))
     for name, item in result.get("devices", {}).items():
         lines.append(f"{name}: gm/ID {item['gm_id_per_v']['predicted']:.2f} / {item['gm_id_per_v']['simulated']:.2f} /V, "

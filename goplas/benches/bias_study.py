@@ -63,15 +63,13 @@ def simulate(folder, mos, res, temp, record):
 
 
 def settling(point, cap, loads):
-    """Worst integrator's settling (slewing and linear, ota_sizing.settle) at the point's simulated tail and gm."""
+    """Worst integrator's full-scale transfer (ota_sizing.transfer_settling) at the point's simulated tail and gm."""
     found = []
     for load in loads:
         if not load["transfer"]:
             continue
-        c_out, beta = ota_sizing.output_capacitance(load["corners"][cap], point.input_f, 2 * ota_sizing.LOOP_CAP_F)
-        found.append((ota_sizing.settle(c_out, beta, point.gm_in_s, point.tail_a, ota_sizing.STEP_V,
-                                        ota_sizing.SETTLING_ERROR * ota_sizing.STEP_V)["total_s"],
-                       load["integrator"]))
+        found.append((ota_sizing.transfer_settling(load["corners"][cap], point.input_f, point.gm_in_s,
+                                                   point.tail_a)["total_s"], load["integrator"]))
     return max(found)
 
 
