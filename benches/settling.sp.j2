@@ -44,7 +44,7 @@ V{{ name }} {{ name }} 0 pwl(
 + )
 {% endfor %}
 
-* plate levels of each phase, vcm until the step period
+* source levels of the branches, vcm until the step period
 {% for name, points in levels %}
 V{{ name }} {{ name }} 0 pwl(
 {% for time, level in points %}

@@ -20,6 +20,8 @@ LIMIT_PCT = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "lpf5
     "settling"]["max"]
 
 START, END, STOP = 10e-6, 13.5e-6, 33.5e-6
+# integrator 5's full-scale transfer, 52.7 mV a side
+STEP = 0.1054
 
 
 def step_wave(step, error_pct, drift=0.0, tau=0.2e-6, points=4001):
@@ -37,13 +39,13 @@ def step_wave(step, error_pct, drift=0.0, tau=0.2e-6, points=4001):
 # The figure
 @pytest.mark.parametrize("error_pct", [0.0499, 0.0501])
 def test_error_just_either_side_of_the_row(error_pct):
-    time, wave = step_wave(1.0, error_pct)
-    figures = settling.error_figures(time, wave, START, END, STOP, 1.0)
+    time, wave = step_wave(STEP, error_pct)
+    figures = settling.error_figures(time, wave, START, END, STOP, STEP)
     assert figures["error_pct"] == pytest.approx(error_pct, rel=1e-3)
     assert (figures["error_pct"] <= LIMIT_PCT) == (error_pct < LIMIT_PCT)
 
 
-@pytest.mark.parametrize("step", [1.0, -1.0])
+@pytest.mark.parametrize("step", [STEP, -STEP])
 def test_step_of_either_sign(step):
     time, wave = step_wave(step, 0.3)
     figures = settling.error_figures(time, wave, START, END, STOP, step)
@@ -52,31 +54,40 @@ def test_step_of_either_sign(step):
 
 
 def test_step_of_the_wrong_sign_fails():
-    time, wave = step_wave(-1.0, 0.3)
+    time, wave = step_wave(-STEP, 0.3)
     with pytest.raises(BenchError, match="not the full-scale step"):
-        settling.error_figures(time, wave, START, END, STOP, 1.0)
+        settling.error_figures(time, wave, START, END, STOP, STEP)
 
 
-def test_step_short_of_full_scale_fails():
-    time, wave = step_wave(0.9, 0.3)
-    with pytest.raises(BenchError, match="not the full-scale step"):
-        settling.error_figures(time, wave, START, END, STOP, 1.0)
+@pytest.mark.parametrize("moved, fails", [(0.951, False), (0.949, True), (1.049, False), (1.051, True)])
+def test_step_away_from_full_scale_fails(moved, fails):
+    time, wave = step_wave(moved * STEP, 0.3)
+    wave = wave - (moved - 1) * STEP / 2
+    if fails:
+        with pytest.raises(BenchError, match="not the full-scale step"):
+            settling.error_figures(time, wave, START, END, STOP, STEP)
+    else:
+        settling.error_figures(time, wave, START, END, STOP, STEP)
 
 
-def test_start_away_from_the_step_fails():
-    time, wave = step_wave(1.0, 0.3)
-    with pytest.raises(BenchError, match="started at"):
-        settling.error_figures(time, wave + 0.06, START, END, STOP, 1.0)
+@pytest.mark.parametrize("offset, fails", [(0.049, False), (0.051, True), (-0.051, True)])
+def test_start_away_from_the_step_fails(offset, fails):
+    time, wave = step_wave(STEP, 0.3)
+    if fails:
+        with pytest.raises(BenchError, match="started at"):
+            settling.error_figures(time, wave + offset * STEP, START, END, STOP, STEP)
+    else:
+        settling.error_figures(time, wave + offset * STEP, START, END, STOP, STEP)
 
 
 @pytest.mark.parametrize("drift, fails", [(0.9e-5, False), (1.1e-5, True), (-1.1e-5, True)])
 def test_unsettled_reference_fails(drift, fails):
-    time, wave = step_wave(1.0, 0.3, drift=drift)
+    time, wave = step_wave(STEP, 0.3, drift=drift * STEP)
     if fails:
         with pytest.raises(BenchError, match="reference not settled"):
-            settling.error_figures(time, wave, START, END, STOP, 1.0)
+            settling.error_figures(time, wave, START, END, STOP, STEP)
     else:
-        settling.error_figures(time, wave, START, END, STOP, 1.0)
+        settling.error_figures(time, wave, START, END, STOP, STEP)
 
 
 @pytest.mark.parametrize("start, end, stop, match", [
@@ -84,29 +95,29 @@ def test_unsettled_reference_fails(drift, fails):
     (END, START, STOP, "out of order"),
 ])
 def test_instants_outside_or_out_of_order_fail(start, end, stop, match):
-    time, wave = step_wave(1.0, 0.3)
+    time, wave = step_wave(STEP, 0.3)
     with pytest.raises(BenchError, match=match):
-        settling.error_figures(time, wave, start, end, stop, 1.0)
+        settling.error_figures(time, wave, start, end, stop, STEP)
 
 
 def test_nan_in_the_wave_fails():
-    time, wave = step_wave(1.0, 0.3)
+    time, wave = step_wave(STEP, 0.3)
     wave[100] = math.nan
     with pytest.raises(BenchError, match="NaN"):
-        settling.error_figures(time, wave, START, END, STOP, 1.0)
+        settling.error_figures(time, wave, START, END, STOP, STEP)
 
 
 def test_settling_time_is_the_interpolated_last_exit():
-    time, wave = step_wave(1.0, 0.3, points=20001)
+    time, wave = step_wave(STEP, 0.3, points=20001)
     rate = math.log(100 / 0.3) / (END - START)
     expected = math.log(1 / 5e-4) / rate
-    assert settling.settling_time(time, wave, START, 0.5, 5e-4) == pytest.approx(expected, rel=1e-3)
+    assert settling.settling_time(time, wave, START, STEP / 2, 5e-4 * STEP) == pytest.approx(expected, rel=1e-3)
 
 
 def test_settling_time_of_an_output_still_outside_fails():
-    time, wave = step_wave(1.0, 0.3)
+    time, wave = step_wave(STEP, 0.3)
     with pytest.raises(BenchError, match="had not settled"):
-        settling.settling_time(time, wave, START, 0.6, 5e-4)
+        settling.settling_time(time, wave, START, 0.6 * STEP, 5e-4 * STEP)
 
 
 # Output file
@@ -151,11 +162,6 @@ def test_hand_error_refuses_a_missing_part(name):
         settling.hand_error(**values)
 
 
-def test_kick_of_a_bare_integrator():
-    # no load: the output follows the virtual ground through ci alone
-    assert settling.kick(10e-12, 2e-12, 0.0) == pytest.approx(10 / 2)
-
-
 # Record
 @pytest.fixture(scope="module")
 def built(lpf5_record):
@@ -181,10 +187,20 @@ def test_lpf5_plan_at_each_corner(built, corner):
     assert f"integrator {circuit.integrator}" == predicted["settling_worst"]
     assert circuit.array_cell == f"lpf5_caps{circuit.integrator}"
     assert circuit.window_s == pytest.approx(3.5e-6)
-    assert circuit.step_v == pytest.approx(1.0)
-    assert circuit.plate_v * sum(circuit.branches_f) / circuit.integrating_f == pytest.approx(0.5)
-    assert 2.1 < circuit.plate_v < 2.4
+    load = next(item for item in built["ota"]["loads"] if item["integrator"] == circuit.integrator and item["transfer"])
+    assert circuit.step_v == pytest.approx(2 * load["corners"][circuit.cap]["step_v"], rel=1e-9)
+    charge = sum(c * plate["peak_v"] for c, plate in zip(circuit.branches_f, circuit.plates))
+    assert circuit.step_v == pytest.approx(2 * charge / circuit.integrating_f)
+    for plate in circuit.plates:
+        assert plate["peak_v"] == pytest.approx(0.5 if plate["source"] == "vin" else 0.25, rel=1e-3), plate
     assert "m=" not in json.dumps(circuit.switches + circuit.capacitors)
+
+
+def test_lpf5_worst_integrators_by_the_full_scale_transfer(built):
+    found = {corner: settling.plan(built, corner) for corner in ("tt", "slow_hot", "fast_cold")}
+    assert [found[corner].integrator for corner in ("tt", "slow_hot", "fast_cold")] == [5, 5, 1]
+    assert found["tt"].step_v == pytest.approx(0.1054, abs=1e-4)
+    assert found["fast_cold"].step_v == pytest.approx(0.1463, abs=1e-4)
 
 
 def test_lpf5_plan_loads_the_output_as_the_filter_does(built):
@@ -203,8 +219,14 @@ def test_lpf5_plan_switches_are_the_switch_stage_sizes(built):
     sizes = {(item["model"], item["w"], item["l"]) for item in circuit.switches}
     assert sizes == {(ota_sizing.NMOS, "0.15u", "0.45u"), (ota_sizing.PMOS, "0.15u", "0.4u")}
     gates = {item["name"]: item["gate"] for item in circuit.switches}
-    assert gates["a1_after_p_n"] == "phi2d" and gates["a1_after_p_p"] == "phi2db"
-    assert gates["a1_before_p_n"] == "phi1d" and gates["sh_vg_p_n"] == "phi2" and gates["sh_vcm_p_n"] == "phi1"
+    nodes = {item["name"]: (item["drain"], item["source"]) for item in circuit.switches}
+    # integrator 5: a1 and a2 sample on phi2, a3 on phi1, each reset to vcm on the other phase
+    assert gates["a1_source_p_n"] == "phi2d" and gates["a1_source_p_p"] == "phi2db"
+    assert gates["a1_vcm_p_n"] == "phi1d" and "a1_vcm_p_p" not in gates
+    assert gates["a3_source_n_n"] == "phi1d" and gates["a3_vcm_n_n"] == "phi2d"
+    assert nodes["a3_source_n_n"] == ("a3n", "src3n") and nodes["a3_vcm_n_n"] == ("a3n", "vcm")
+    assert gates["sh_vg_p_n"] == "phi2" and gates["sh_vcm_p_n"] == "phi1"
+    assert not any("before" in name or "after" in name for name in gates)
 
 
 @pytest.mark.parametrize("change, match", [
@@ -215,6 +237,10 @@ def test_lpf5_plan_switches_are_the_switch_stage_sizes(built):
     (lambda r: r["ota"]["targets"].update(settling_window_s=0), "settling_window_s"),
     (lambda r: r["switches"]["clock"].update(period_s=3.9e-6), "leave no other phase"),
     (lambda r: r["ota"]["devices"].pop("MNBN"), "MNBN"),
+    (lambda r: r["ota"]["loads"][9]["corners"]["typ"].update(step_v=0.5), "step_v"),
+    (lambda r: r["ota"]["loads"][9]["corners"]["typ"].pop("step_v"), "step_v"),
+    (lambda r: r["integrators"]["response"].pop("peak_gains_scaled"), "peak_gains_scaled"),
+    (lambda r: r["switches"]["integrators"][4]["switches"][0].update(phase="phi1d"), "i5.a1.source closes on phi1d"),
 ])
 def test_garbled_record_gives_no_plan(record, change, match):
     change(record)
@@ -270,17 +296,35 @@ def test_clocks_transfer_phase_is_the_window_and_never_overlaps(built):
             assert all(v + w == pytest.approx(3.3) for (_, v), (_, w) in zip(points, complement))
 
 
-def test_plate_levels_move_only_while_their_gates_are_open(built):
-    circuit = settling.plan(built, "tt")
+@pytest.mark.parametrize("corner", ["tt", "fast_cold"])
+def test_source_levels_move_only_while_their_switches_are_open(built, corner):
+    circuit = settling.plan(built, corner)
     clocks, instants = settling.clock_waves(circuit, 3.3)
     levels = dict(settling.plate_levels(circuit, instants))
     waves = dict(clocks)
-    for name, gate in (("before_p", "phi1d"), ("after_p", "phi2d")):
-        moving = [t for t, _ in levels[name][1:]]
-        for span_start, span_end in high_spans(waves[gate], 3.3):
-            assert all(not (span_start - 50e-9 <= t <= span_end + 50e-9) for t in moving), name
-    assert levels["before_p"][-1][1] - levels["after_p"][-1][1] == pytest.approx(circuit.plate_v)
-    assert levels["after_n"][-1][1] - levels["before_n"][-1][1] == pytest.approx(circuit.plate_v)
+    assert len(levels) == 2 * len(circuit.plates)
+    for plate in circuit.plates:
+        for half in ("p", "n"):
+            moving = [t for t, _ in levels[f"src{plate['branch']}{half}"][1:]]
+            for span_start, span_end in high_spans(waves[f"{plate['sample_phase']}d"], 3.3):
+                assert all(not (span_start - 50e-9 <= t <= span_end + 50e-9) for t in moving), plate
+
+
+@pytest.mark.parametrize("corner", ["tt", "fast_cold"])
+def test_every_plate_moves_the_output_the_same_way(built, corner):
+    # the charge of each plate from its other phase to its transfer phase, all of one sign on each half
+    circuit = settling.plan(built, corner)
+    _, instants = settling.clock_waves(circuit, 3.3)
+    levels = dict(settling.plate_levels(circuit, instants))
+    for half, sign in (("p", -1), ("n", 1)):
+        charges = []
+        for c, plate in zip(circuit.branches_f, circuit.plates):
+            level = levels[f"src{plate['branch']}{half}"][-1][1]
+            on_transfer, on_other = (level, settling.VCM) if plate["sample_phase"] == circuit.transfer else \
+                (settling.VCM, level)
+            charges.append(c * (on_transfer - on_other))
+        assert all(sign * charge > 0 for charge in charges), half
+        assert sum(charges) == pytest.approx(sign * circuit.step_v / 2 * circuit.integrating_f)
 
 
 # Netlists
@@ -353,7 +397,9 @@ def test_schematic_run_reads_a_live_bias_and_a_balanced_pair(schematic_run):
     _, result, _ = schematic_run
     assert result["ibias_a"] == pytest.approx(1e-6, rel=0.3)
     assert result["gm_inp_s"] == pytest.approx(result["gm_inn_s"], rel=0.01)
-    assert result["tail_a"] == pytest.approx(6e-6, rel=0.3)
+    record = json.loads(settling.RECORD.read_text())
+    assert result["tail_a"] == pytest.approx(record["ota"]["devices"]["MPT"]["current_a"], rel=0.3)
+    assert result["figures"]["step_v"] == pytest.approx(result["plan"].step_v, rel=0.05)
 
 
 # Planted fault

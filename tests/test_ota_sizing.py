@@ -60,6 +60,25 @@ def tail_current(text):
     return tail / reference * 1e-6
 
 
+def drop(*path):
+    def change(record):
+        holder = record
+        for name in path[:-1]:
+            holder = holder[name]
+        del holder[path[-1]]
+    return change
+
+
+def put(value, *path):
+    def change(record):
+        holder = record
+        for name in path[:-1]:
+            holder = holder[name]
+        holder[path[-1]] = value
+    return change
+
+
+
 # Settling target
 def test_shorter_clock_period_raises_the_tail_current_in_the_netlist(tmp_path, built):
     faster = tmp_path / "faster"
@@ -174,14 +193,84 @@ def test_settling_of_the_worst_integrator_from_its_parts(built):
     ota = built["ota"]
     corner = max(ota["predicted"], key=lambda name: ota["predicted"][name]["settling_s"])
     worst = max(ota["predicted"][corner]["settling"], key=lambda item: item["total_s"])
+    load = next(item for item in ota["loads"] if item["integrator"] == worst["integrator"] and item["transfer"])
+    part = load["corners"][ota_sizing.CAP_CORNER[corner]]
     # the corner's tail follows the bias generator's current there
     tail = ota["devices"]["MPT"]["current_a"] * ota["bias_ratio"][corner]
     gm = ota["predicted"][corner]["gm_in_s"]
+    ground = part["virtual_ground_f"] + ota["predicted"][corner]["input_capacitance_f"]
+    output = part["sampling_f"] + part["wiring_f"] + part["output_f"] + 2 * ota_sizing.LOOP_CAP_F
+    ci = part["integrating_f"]
+    kick = ci ** 2 / ((ci + output) * ground + ci * output)
+    travel = part["step_v"] * (1 + kick)
     rate = tail / 2 / worst["c_out_f"]
     tau = worst["c_out_f"] / (worst["beta"] * gm)
-    total = (0.5 - rate * tau) / rate + tau * math.log(rate * tau / (5e-4 * 0.5))
+    assert travel > rate * tau
+    total = (travel - rate * tau) / rate + tau * math.log(rate * tau / (5e-4 * part["step_v"]))
+    assert worst["kick"] == pytest.approx(kick, rel=1e-12)
     assert worst["total_s"] == pytest.approx(total, rel=1e-9)
     assert ota["worst"]["settling_s"] == pytest.approx(total, rel=1e-9)
+
+
+# Full-scale transfer
+def test_lpf5_full_scale_step_of_every_integrator(record):
+    # every branch at its source's peak (0.5 V from vin, 0.25 V from an integrator output), signs aligned
+    steps = ota_sizing.full_scale_steps(record)
+    for corner in ("typ", "wcs", "bcs"):
+        assert [steps[k][corner] * 1e3 for k in range(1, 6)] == pytest.approx([73.15, 19.02, 16.64, 20.61, 52.71],
+                                                                             abs=0.02), corner
+    sized = record["sizing"]["integrators"][4]["capacitors"]
+    values = {item["name"]: item["value_f"]["typ"] for item in sized}
+    peak = 0.5 * record["integrators"]["response"]["peak_gains_scaled"][3]
+    assert steps[5]["typ"] == pytest.approx((values["c1"] + values["c2"] + values["c3"]) * peak / values["ci"],
+                                            rel=1e-6)
+    loads = ota_sizing.integrator_loads(record)
+    assert all(item["corners"]["wcs"]["step_v"] == steps[item["integrator"]]["wcs"] for item in loads)
+
+
+def test_full_scale_step_sums_the_branches(record):
+    before = ota_sizing.full_scale_steps(record)[1]["typ"]
+    capacitors = record["sizing"]["integrators"][0]["capacitors"]
+    added = 0.1e-12
+    capacitors[4]["value_f"]["typ"] += added
+    after = ota_sizing.full_scale_steps(record)[1]["typ"]
+    # c4 samples integrator 2's output, 0.25 V peak
+    assert after - before == pytest.approx(added * 0.25 / capacitors[0]["value_f"]["typ"], rel=1e-4)
+
+
+@pytest.mark.parametrize("change, match", [
+    (drop("integrators", "response", "peak_gains_scaled"), "peak_gains_scaled"),
+    (put("x", "integrators", "response", "peak_gains_scaled", 3), "peak_gains_scaled"),
+    (put("int9", "integrators", "integrators", 4, "branches", 0, "source"), "source"),
+    (drop("sizing", "arrays"), "sizing.arrays"),
+])
+def test_garbled_record_gives_no_full_scale_step(record, change, match):
+    change(record)
+    with pytest.raises(OtaSizingError, match=match):
+        ota_sizing.full_scale_steps(record)
+
+
+def test_kick_hand_values():
+    # no load: the output follows the virtual ground through ci alone
+    assert ota_sizing.kick(10e-12, 2e-12, 0.0) == pytest.approx(10 / 2)
+    # ci 16 pF, 4 pF on the virtual ground, 6 pF on the output
+    assert ota_sizing.kick(16e-12, 4e-12, 6e-12) == pytest.approx(256 / (22 * 4 + 96))
+
+
+def test_transfer_settling_slews_over_the_kick_into_a_band_of_the_step():
+    part = {"integrating_f": 16e-12, "virtual_ground_f": 3.5e-12, "sampling_f": 3e-12, "wiring_f": 0.35e-12,
+            "output_f": 2e-12, "step_v": 0.05}
+    found = ota_sizing.transfer_settling(part, 0.5e-12, 50e-6, 5e-6)
+    kick = ota_sizing.kick(16e-12, 4e-12, 5.35e-12 + 2 * ota_sizing.LOOP_CAP_F)
+    c_out, beta = ota_sizing.output_capacitance(part, 0.5e-12, 2 * ota_sizing.LOOP_CAP_F)
+    assert found["kick"] == pytest.approx(kick)
+    assert found == ota_sizing.settle(c_out, beta, 50e-6, 5e-6, 0.05 * (1 + kick), 2.5e-5) | {"step_v": 0.05,
+                                                                                          "kick": kick}
+    # twice the step slews twice as far and settles linearly into twice the band
+    larger = ota_sizing.transfer_settling(dict(part, step_v=0.1), 0.5e-12, 50e-6, 5e-6)
+    assert found["slewing_s"] > 0
+    assert larger["slewing_s"] - found["slewing_s"] == pytest.approx(0.05 * (1 + kick) / found["slew_rate_v_per_s"])
+    assert larger["linear_s"] == pytest.approx(found["linear_s"] - found["tau_s"] * math.log(2))
 
 
 def test_input_pair_flicker_from_the_table(built):
@@ -293,24 +382,6 @@ def test_missed_figure_fails_goplas_check(record, tmp_path, capsys):
     assert "ota.swing_low_v = 0.65 V" in capsys.readouterr().err
 
 
-def drop(*path):
-    def change(record):
-        holder = record
-        for name in path[:-1]:
-            holder = holder[name]
-        del holder[path[-1]]
-    return change
-
-
-def put(value, *path):
-    def change(record):
-        holder = record
-        for name in path[:-1]:
-            holder = holder[name]
-        holder[path[-1]] = value
-    return change
-
-
 @pytest.mark.parametrize("change, match", [
     (drop("ota"), "no ota"),
     (drop("ota", "worst", "settling_s"), "settling_s"),
@@ -330,7 +401,7 @@ def test_garbled_record_fails_the_check(record, change, match):
 @pytest.mark.parametrize("change, match", [
     (drop("sizing"), "sizing"),
     (drop("integrators"), "integrators"),
-    (put("phi3", "integrators", "integrators", 2, "transfer_phase"), "transfer phase"),
+    (put("phi3", "integrators", "integrators", 2, "transfer_phase"), "transfer.phase"),
     (put(-1.0, "sizing", "integrators", 0, "capacitors", 0, "value_f", "wcs"), "value_f.wcs"),
     (drop("specification", "values", "load_capacitance"), "load_capacitance"),
 ])
@@ -414,9 +485,9 @@ def test_schematic_in_ngspice_against_the_stage_at_tt(built, tmp_path):
         pytest.fail("build/spice/ota.spice is missing; make writes it")
     result = ota_sizing.compare(built, tmp_path, "tt")
     assert result["noise_v"]["simulated"] == pytest.approx(result["noise_v"]["predicted"], rel=0.1)
-    for case in ("input_step", "output_step"):
-        assert result[case]["simulated"] == pytest.approx(result[case]["predicted"], rel=0.1), case
-    assert result["input_step"]["simulated"] <= result["settling_s"]["predicted"]
+    step = result["full_scale_step"]
+    assert step["simulated"] == pytest.approx(step["predicted"], rel=0.1)
+    assert step["step_v"] == pytest.approx(2 * step["output_step_v"], rel=0.05)
     for name, item in result["devices"].items():
         assert item["current_a"]["simulated"] == pytest.approx(item["current_a"]["predicted"], rel=0.02), name
         assert item["gm_id_per_v"]["simulated"] == pytest.approx(item["gm_id_per_v"]["predicted"], rel=0.1), name

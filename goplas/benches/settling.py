@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from goplas import bias_sizing, ota_sizing
+from goplas import bias_sizing, ota_sizing, switches
 from goplas.benches import ota as bench
 from goplas.benches.ota import BenchError, read_columns, read_prints, render, run_ngspice, write_spiceinit
 from goplas.benches.ota_loads import LoadError, read_json
@@ -143,12 +143,6 @@ def hand_time(parts, travel, error):
     return parts["slewing_s"] + parts["tau_s"] * math.log(linear / error)
 
 
-def kick(integrating, ground, load):
-    """Output change through the integrating capacitor before the OTA answers, as a fraction of the
-    final output change (the sizing comparison's feedthrough)."""
-    return integrating ** 2 / ((integrating + load) * ground + integrating * load)
-
-
 # Record
 
 def number(value, where):
@@ -227,7 +221,7 @@ class Plan:
     array_cell: str
     integrating_f: float
     branches_f: list
-    plate_v: float
+    plates: list
     step_v: float
     window_s: float
     period_s: float
@@ -281,17 +275,36 @@ def plan(record, corner):
     if get(record, f"integrators.integrators.{k - 1}.transfer_phase") != transfer:
         raise BenchError(f"record: integrator {k} does not transfer on {transfer}")
 
-    capacitors = get(record, f"sizing.integrators.{k - 1}.capacitors")
-    integrating = [c for c in capacitors if isinstance(c, dict) and c.get("role") == "integrating"]
-    branches = [c for c in capacitors if isinstance(c, dict) and c.get("role") == "branch"]
-    if len(integrating) != 1 or not branches:
-        raise BenchError(f"record: integrator {k} has {len(integrating)} integrating and {len(branches)} branch capacitors")
-    integrating_f = number(get(integrating[0], f"value_f.{cap}"), f"integrator {k} ci value_f.{cap}")
-    branches_f = [number(get(c, f"value_f.{cap}"), f"integrator {k} {c.get('name')} value_f.{cap}") for c in branches]
+    # every branch at its source's full-scale peak, as the sizing stage steps it
+    try:
+        peaks = switches.source_peaks(record)
+        drawn = switches.integrator_plates(record)[k - 1]
+    except switches.SwitchError as error:
+        raise BenchError(str(error)) from None
+    branches = drawn["branches"]
+    integrating_f = drawn["integrating_f"][cap]
+    branches_f = [branch["value_f"][cap] for branch in branches]
+    plates = []
+    for m, branch in enumerate(branches, start=1):
+        if branch["source"] not in peaks:
+            raise BenchError(f"record: integrator {k} {branch['name']} source {branch['source']!r} has no full-scale peak")
+        plates.append({"branch": m, "source": branch["source"], "peak_v": peaks[branch["source"]],
+                       "sample_phase": branch["sample_phase"]})
+    step_side = sum(c * plate["peak_v"] for c, plate in zip(branches_f, plates)) / integrating_f
 
-    targets = get(record, "ota.targets")
-    step_side = number(targets.get("step_v"), "ota.targets.step_v")
-    window = number(targets.get("settling_window_s"), "ota.targets.settling_window_s")
+    loads = [item for item in get(record, "ota.loads")
+             if isinstance(item, dict) and item.get("integrator") == k and item.get("phase") == transfer]
+    if len(loads) != 1:
+        raise BenchError(f"record: {len(loads)} ota.loads entries for integrator {k} on {transfer}")
+    recorded = number(get(loads[0], f"corners.{cap}.step_v"), f"ota.loads step_v of integrator {k} at {cap}")
+    if abs(recorded - step_side) > 1e-6 * step_side:
+        raise BenchError(f"record: ota.loads step_v of integrator {k} at {cap} is {recorded:.6g} V, but its branches "
+                         f"at their full-scale peaks move the output {step_side:.6g} V")
+    output_load = get(loads[0], f"corners.{cap}.output_f")
+    if isinstance(output_load, bool) or not isinstance(output_load, (int, float)) or output_load < 0:
+        raise BenchError(f"record: output load {output_load!r}")
+
+    window = number(get(record, "ota.targets").get("settling_window_s"), "ota.targets.settling_window_s")
     clock = get(record, "switches.clock")
     period = number(clock.get("period_s"), "switches.clock.period_s")
     gap = number(clock.get("gap_s"), "switches.clock.gap_s")
@@ -299,18 +312,9 @@ def plan(record, corner):
         raise BenchError(f"a {window * 1e6:g} us transfer phase and {gap * 1e9:g} ns gaps leave no other phase "
                          f"in a {period * 1e6:g} us period")
 
-    loads = [item for item in get(record, "ota.loads")
-             if isinstance(item, dict) and item.get("integrator") == k and item.get("phase") == transfer]
-    if len(loads) != 1:
-        raise BenchError(f"record: {len(loads)} ota.loads entries for integrator {k} on {transfer}")
-    output_load = get(loads[0], f"corners.{cap}.output_f")
-    if isinstance(output_load, bool) or not isinstance(output_load, (int, float)) or output_load < 0:
-        raise BenchError(f"record: output load {output_load!r}")
-
     result = Plan(corner=corner, cap=cap, integrator=k, transfer=transfer,
                   array_cell=get(record, f"switches.integrators.{k - 1}.cell"),
-                  integrating_f=integrating_f, branches_f=branches_f,
-                  plate_v=step_side * integrating_f / sum(branches_f), step_v=2 * step_side,
+                  integrating_f=integrating_f, branches_f=branches_f, plates=plates, step_v=2 * step_side,
                   window_s=window, period_s=period, gap_s=gap, output_load_f=float(output_load),
                   cmfb_start=number(get(record, f"ota.devices.MNBN.vgs_v.{corner}"), "ota.devices.MNBN.vgs_v"))
 
@@ -323,12 +327,17 @@ def plan(record, corner):
             result.switches += switch(f"sh_{target}_{half}", f"sh{half}", node if node == "vcm" else f"vg{half}",
                                       phase, devices)
 
-    # input side: every plate to its level of each phase through a transmission gate on the delayed phase
-    for m in range(1, len(branches) + 1):
-        _, devices = switch_devices(record, k, f"i{k}.a{m}.source")
-        for half in HALVES:
-            result.switches += switch(f"a{m}_before_{half}", f"a{m}{half}", f"before_{half}", f"{result.other}d", devices)
-            result.switches += switch(f"a{m}_after_{half}", f"a{m}{half}", f"after_{half}", f"{transfer}d", devices)
+    # input side: every plate to its source on its sampling phase and to vcm on the other, as in the filter
+    for plate in plates:
+        m = plate["branch"]
+        other = PHASES[1 - PHASES.index(plate["sample_phase"])]
+        for target, level, expected in (("source", "src", plate["sample_phase"]), ("vcm", "vcm", other)):
+            phase, devices = switch_devices(record, k, f"i{k}.a{m}.{target}")
+            if phase != f"{expected}d":
+                raise BenchError(f"record: switch i{k}.a{m}.{target} closes on {phase}, not {expected}d")
+            for half in HALVES:
+                result.switches += switch(f"a{m}_{target}_{half}", f"a{m}{half}",
+                                          f"src{m}{half}" if level == "src" else "vcm", phase, devices)
 
     # output side: every branch of the filter that samples this output, on its own phase
     for j, other in enumerate(integrators, start=1):
@@ -340,10 +349,10 @@ def plan(record, corner):
             item = capacitor(record, j, f"c{m}")
             result.samplers.append(f"integrator {j} branch {m} on {source_phase}")
             for half in HALVES:
-                plate = f"s{j}_{m}{half}"
-                result.switches += switch(f"s{j}_{m}_source_{half}", f"out{half}", plate, source_phase, source_devices)
-                result.switches += switch(f"s{j}_{m}_vcm_{half}", plate, "vcm", reset_phase, reset_devices)
-                result.capacitors += unit_cells(record, item, f"c{j}_{m}{half}", "vcm", plate)
+                node = f"s{j}_{m}{half}"
+                result.switches += switch(f"s{j}_{m}_source_{half}", f"out{half}", node, source_phase, source_devices)
+                result.switches += switch(f"s{j}_{m}_vcm_{half}", node, "vcm", reset_phase, reset_devices)
+                result.capacitors += unit_cells(record, item, f"c{j}_{m}{half}", "vcm", node)
     return result
 
 
@@ -393,18 +402,21 @@ def clock_waves(circuit, vdd, periods=WARMUP_PERIODS, hold=HOLD_S):
 
 
 def plate_levels(circuit, instants, vcm=VCM):
-    """Each half's plate level on the other phase (before) and on the transfer phase (after).
+    """Each branch's source level of each half: vcm until the step period, then vcm plus or minus the
+    source's peak.
 
-    Both sit at vcm until the step period; the before level moves during the transfer phase of the
-    period ahead and the after level during the step period's other phase, each while its gate is open.
-    The p plates fall by plate_v, so outp rises.
+    A branch sampled on the transfer phase gets its level during the step period's other phase, and
+    one sampled on the other phase during the transfer phase of the period ahead, each while its own
+    source switch is open. The signs make every p plate give charge that raises outp.
     """
-    half = circuit.plate_v / 2
     levels = []
-    for name, sign, moment in (("before_p", 1, "previous_transfer_middle"), ("before_n", -1, "previous_transfer_middle"),
-                               ("after_p", -1, "other_middle"), ("after_n", 1, "other_middle")):
-        at = instants[moment]
-        levels.append((name, [(0.0, vcm), (round(at, 12), vcm), (round(at + LEVEL_RAMP_S, 12), vcm + sign * half)]))
+    for plate in circuit.plates:
+        sampled_on_transfer = plate["sample_phase"] == circuit.transfer
+        moment = instants["other_middle" if sampled_on_transfer else "previous_transfer_middle"]
+        for half, sign in (("p", -1), ("n", 1)):
+            level = vcm + (sign if sampled_on_transfer else -sign) * plate["peak_v"]
+            levels.append((f"src{plate['branch']}{half}", [(0.0, vcm), (round(moment, 12), vcm),
+                                                            (round(moment + LEVEL_RAMP_S, 12), level)]))
     return levels
 
 
@@ -572,15 +584,12 @@ def hand(result, record):
     load = [item for item in get(record, "ota.loads")
             if item.get("integrator") == circuit.integrator and item.get("phase") == circuit.transfer][0]
     part = get(load, f"corners.{circuit.cap}")
-    c_out, beta = ota_sizing.output_capacitance(part, result["input_f"], 2 * ota_sizing.LOOP_CAP_F)
-    ground = part["virtual_ground_f"] + result["input_f"]
-    rest = c_out - part["integrating_f"] * ground / (part["integrating_f"] + ground)
-    fraction = kick(part["integrating_f"], ground, rest)
-    side = circuit.step_v / 2
+    parts = ota_sizing.transfer_settling(part, result["input_f"], result["gm_in_s"], result["tail_a"])
+    side = parts["step_v"]
+    travel = side * (1 + parts["kick"])
     time = circuit.window_s - DELAY_S
-    error, parts = hand_error(c_out, beta, result["gm_in_s"], result["tail_a"], side * (1 + fraction), time, side)
-    travel = side * (1 + fraction)
-    return {"error_pct": error * 100, "kick": fraction, "time_s": time,
+    error, _ = hand_error(parts["c_out_f"], parts["beta"], result["gm_in_s"], result["tail_a"], travel, time, side)
+    return {"error_pct": error * 100, "time_s": time,
             "settling_time_s": hand_time(parts, travel, ota_sizing.SETTLING_ERROR * side),
             "time_to_bench_error_s": hand_time(parts, travel, result["figures"]["error_pct"] / 100 * side), **parts}
 
@@ -621,7 +630,9 @@ def report(setting, result, by_hand):
     return {
         "integrator": f"{circuit.integrator} on {circuit.transfer}, array {circuit.array_cell}, cap {circuit.cap}",
         "samplers": ", ".join(circuit.samplers) or "none",
-        "plate step a side (V)": circuit.plate_v,
+        "plates": ", ".join(f"a{plate['branch']} from {plate['source']} on {plate['sample_phase']}, "
+                            f"{plate['peak_v']:.4g} V" for plate in circuit.plates),
+        "full-scale step a side (mV)": circuit.step_v / 2 * 1e3,
         "v_start (V)": figures["v_start"], "v_end (V)": figures["v_end"], "v_settled (V)": figures["v_settled"],
         "held drift (uV)": figures["drift_v"] * 1e6,
         "settling time to 0.05% (us)": figures["settling_time_s"] * 1e6,
