@@ -35,11 +35,14 @@ def test_settling_is_the_worst_transfer_integrator_and_follows_the_bias(lpf5_rec
     each = []
     for load in loads:
         if load["transfer"]:
-            c_out, beta = ota_sizing.output_capacitance(load["corners"]["wcs"], nominal.input_f,
-                                                        2 * ota_sizing.LOOP_CAP_F)
-            each.append(ota_sizing.settle(c_out, beta, 60e-6, 6e-6, ota_sizing.STEP_V,
-                                          ota_sizing.SETTLING_ERROR * ota_sizing.STEP_V)["total_s"])
-    assert time == max(each)
+            part = load["corners"]["wcs"]
+            c_out, beta = ota_sizing.output_capacitance(part, nominal.input_f, 2 * ota_sizing.LOOP_CAP_F)
+            kick = ota_sizing.kick(part["integrating_f"], part["virtual_ground_f"] + nominal.input_f,
+                                   c_out - part["integrating_f"] * (part["virtual_ground_f"] + nominal.input_f)
+                                   / (part["integrating_f"] + part["virtual_ground_f"] + nominal.input_f))
+            each.append(ota_sizing.settle(c_out, beta, 60e-6, 6e-6, part["step_v"] * (1 + kick),
+                                          ota_sizing.SETTLING_ERROR * part["step_v"])["total_s"])
+    assert time == pytest.approx(max(each), rel=1e-12)
     assert integrator in {load["integrator"] for load in loads}
     assert bias_study.settling(point(30e-6, 3e-6), "wcs", loads)[0] > time
     assert bias_study.settling(nominal, "wcs", loads)[0] > bias_study.settling(nominal, "bcs", loads)[0]
