@@ -87,7 +87,7 @@ Corner study
 
 The reference pair is in moderate inversion, so the bias current follows neither 1/R nor 1/(µR²) exactly, and the slowest OTA settling can't be assumed from the locked corners (review finding R11). ``python -m goplas.benches.bias_study`` runs an operating point of the schematic at every MOS corner (tt, ss, ff, sf, fs of the hv models), every RES corner (typ, bcs, wcs) and −40, 27 and 125 °C, 45 runs at two at a time. Each output sinks a bias diode of the OTA's MPB size, and ``ib1`` also feeds the OTA's tail MPT and input pair (MP1, MP2) at the record's sizes, with the inputs at ``vcm`` and the drains held at the folding node's design voltage. The tail current, the input pair's gm and its gate capacitance are read from that run.
 
-The settling of each integrator in its transfer phase then comes from ``ota_sizing.settle()`` with these values and the integrator's load at each CAP corner (typ, bcs, wcs), as the sizing computes it. The capacitors do not move the bias, so the CAP corner enters only here. At the three locked corners the study also runs ``ota_sizing.predict()`` with every OTA current scaled by the simulated bias over 1 µA. The two agree within 5%, and the simulated gm is 4 to 7% above the tables':
+The settling of each integrator's full-scale transfer then comes from ``ota_sizing.transfer_settling()`` with these values and the integrator's load at each CAP corner (typ, bcs, wcs), as the sizing computes it. The capacitors do not move the bias, so the CAP corner enters only here. At the three locked corners the study also runs ``ota_sizing.predict()`` with every OTA current scaled by the simulated bias over 1 µA. The two agree within 10%, and the simulated gm is 4 to 7% above the tables':
 
 .. list-table::
    :header-rows: 1
@@ -95,29 +95,29 @@ The settling of each integrator in its transfer phase then comes from ``ota_sizi
    * - corner
      - bias (µA)
      - gm simulated (µS)
-     - settling from settle() (µs)
+     - settling from transfer_settling() (µs)
      - gm from the tables (µS)
      - settling from predict() (µs)
    * - tt
      - 1.000
-     - 62.73
-     - 2.122
-     - 59.82
-     - 2.183
+     - 52.19
+     - 2.065
+     - 49.89
+     - 2.189
    * - slow_hot
      - 1.208
-     - 56.42
-     - 1.917
-     - 52.77
-     - 2.008
+     - 46.98
+     - 2.138
+     - 43.96
+     - 2.334
    * - fast_cold
      - 0.675
-     - 56.77
-     - 2.952
-     - 54.81
-     - 3.009
+     - 47.47
+     - 2.555
+     - 45.61
+     - 2.663
 
-Each cell of the table below gives the bias current in µA and the worst integrator's settling in µs at CAP typ, bcs and wcs, against the 3.5 µs window. The table was made by ``.venv/bin/python -m goplas.benches.bias_study --json build/bias_study.json`` at commit af0dd21, after ``make``.
+Each cell of the table below gives the bias current in µA and the worst integrator's settling in µs at CAP typ, bcs and wcs, against the 3.5 µs window. The table was made by ``.venv/bin/python -m goplas.benches.bias_study --jobs 1 --json build/bias_study.json`` at commit 93ffd60, after ``make``.
 
 .. list-table::
    :header-rows: 1
@@ -128,81 +128,81 @@ Each cell of the table below gives the bias current in µA and the worst integra
      - RES bcs: µA, settling µs (CAP typ/bcs/wcs)
      - RES wcs: µA, settling µs (CAP typ/bcs/wcs)
    * - tt
-     - −40
-     - 0.782, 2.46/2.34/2.59
-     - 0.905, 2.16/2.05/2.26
-     - 0.687, 2.77/2.63/2.92
+     - -40
+     - 0.782, 2.14/2.02/2.29
+     - 0.905, 1.90/1.80/2.03
+     - 0.687, 2.38/2.24/2.54
    * - tt
      - 27
-     - 1.000, 2.12/2.01/2.23
-     - 1.157, 1.86/1.77/1.96
-     - 0.879, 2.39/2.27/2.51
+     - 1.000, 2.06/1.97/2.16
+     - 1.157, 1.84/1.76/1.93
+     - 0.879, 2.29/2.18/2.40
    * - tt
      - 125
-     - 1.347, 1.82/1.73/1.91
-     - 1.560, 1.60/1.52/1.68
-     - 1.183, 2.04/1.94/2.14
+     - 1.347, 2.03/1.94/2.12
+     - 1.560, 1.82/1.74/1.90
+     - 1.183, 2.24/2.14/2.34
    * - ss
-     - −40
-     - 0.799, 2.43/2.30/2.55
-     - 0.925, 2.13/2.02/2.23
-     - 0.701, 2.74/2.60/2.88
+     - -40
+     - 0.799, 2.12/2.01/2.27
+     - 0.925, 1.88/1.79/2.01
+     - 0.701, 2.36/2.22/2.53
    * - ss
      - 27
-     - 1.022, 2.10/1.99/2.20
-     - 1.184, 1.84/1.75/1.93
-     - 0.897, 2.36/2.24/2.48
+     - 1.022, 2.05/1.96/2.15
+     - 1.184, 1.84/1.75/1.92
+     - 0.897, 2.27/2.17/2.39
    * - ss
      - 125
-     - 1.377, 1.80/1.71/1.89
-     - 1.596, 1.58/1.50/1.66
-     - 1.208, 2.02/1.92/2.12
+     - 1.377, 2.02/1.94/2.11
+     - 1.596, 1.81/1.73/1.89
+     - 1.208, 2.24/2.14/2.34
    * - ff
-     - −40
-     - 0.768, 2.49/2.37/2.62
-     - 0.887, 2.19/2.07/2.30
-     - 0.675, 2.81/2.67/2.95
+     - -40
+     - 0.768, 2.15/2.03/2.30
+     - 0.887, 1.91/1.81/2.04
+     - 0.675, 2.39/2.24/2.55
    * - ff
      - 27
-     - 0.981, 2.15/2.04/2.26
-     - 1.134, 1.89/1.79/1.98
-     - 0.863, 2.41/2.29/2.54
+     - 0.981, 2.07/1.98/2.18
+     - 1.134, 1.85/1.77/1.94
+     - 0.863, 2.29/2.19/2.42
    * - ff
      - 125
-     - 1.320, 1.84/1.74/1.93
-     - 1.527, 1.62/1.54/1.70
-     - 1.160, 2.06/1.96/2.16
+     - 1.320, 2.04/1.95/2.13
+     - 1.527, 1.83/1.75/1.90
+     - 1.160, 2.25/2.15/2.35
    * - sf
-     - −40
-     - 0.772, 2.49/2.36/2.61
-     - 0.893, 2.18/2.07/2.29
-     - 0.678, 2.80/2.66/2.94
+     - -40
+     - 0.772, 2.15/2.03/2.30
+     - 0.893, 1.91/1.81/2.04
+     - 0.678, 2.39/2.25/2.56
    * - sf
      - 27
-     - 0.987, 2.14/2.03/2.25
-     - 1.142, 1.88/1.79/1.98
-     - 0.868, 2.41/2.29/2.53
+     - 0.987, 2.07/1.98/2.18
+     - 1.142, 1.86/1.77/1.94
+     - 0.868, 2.30/2.19/2.42
    * - sf
      - 125
-     - 1.330, 1.83/1.74/1.92
-     - 1.539, 1.61/1.53/1.69
-     - 1.168, 2.05/1.95/2.16
+     - 1.330, 2.04/1.95/2.13
+     - 1.539, 1.83/1.75/1.90
+     - 1.168, 2.25/2.15/2.35
    * - fs
-     - −40
-     - 0.794, 2.44/2.31/2.56
-     - 0.918, 2.13/2.03/2.24
-     - 0.697, 2.75/2.61/2.89
+     - -40
+     - 0.794, 2.12/2.01/2.27
+     - 0.918, 1.89/1.79/2.02
+     - 0.697, 2.36/2.22/2.53
    * - fs
      - 27
-     - 1.014, 2.10/2.00/2.21
-     - 1.174, 1.85/1.75/1.94
-     - 0.891, 2.37/2.25/2.49
+     - 1.014, 2.06/1.96/2.15
+     - 1.174, 1.84/1.75/1.92
+     - 0.891, 2.27/2.17/2.39
    * - fs
      - 125
-     - 1.366, 1.80/1.71/1.90
-     - 1.582, 1.59/1.51/1.67
-     - 1.199, 2.02/1.92/2.13
+     - 1.366, 2.02/1.93/2.11
+     - 1.582, 1.81/1.73/1.89
+     - 1.199, 2.23/2.14/2.33
 
-The bias current is set mostly by the temperature and the resistor. It is lowest cold with high resistors and highest hot with low ones, and the MOS corner moves it by only a few percent. The slowest settling is 2.95 µs at ff, res wcs, cap wcs and −40 °C (integrator 5, 0.675 µA), which is the locked corner fast_cold, with 0.55 µs to spare. The next four are the other MOS corners at the same RES, CAP and temperature, all within 0.08 µs of it. So the locked corners hold the worst settling combination.
+The bias current is set mostly by the temperature and the resistor. It is lowest cold with high resistors and highest hot with low ones, and the MOS corner moves it by only a few percent. The slowest settling is 2.559 µs at sf, res wcs, cap wcs and −40 °C (integrator 1, 0.678 µA), with 0.94 µs to spare. The locked corner fast_cold (ff at the same RES, CAP and temperature, 0.675 µA) reads 2.555 µs, 4 ns less, and the other three MOS corners there lie within 0.04 µs. The locked corners therefore hold the worst settling combination to within 0.2%, which is far inside the margin to the window.
 
-The largest bias current is 1.596 µA (+59.6%) at ss, res bcs and 125 °C. That is outside the +30% end of the ``bias_current`` band, which covers only the locked corners. It costs supply current rather than settling (each OTA draws about 1.6 times its 18 µA), and the supply current row has about three times margin. A characterisation run of ``bias_current`` over all corners would miss there, though.
+The largest bias current is 1.596 µA (+59.6%) at ss, res bcs and 125 °C. That is outside the +30% end of the ``bias_current`` band, which covers only the locked corners. It costs supply current rather than settling (each OTA draws about 1.6 times its 16 µA), and the supply current row has about three times margin. A characterisation run of ``bias_current`` over all corners would miss there, though.

@@ -30,7 +30,7 @@ The plan of lpf5 went through three reviews (ordinary operation, limits and mode
      - A 200 Hz tone moves an integrator output only 3 to 6 mV a period, so a halved tail current leaves THD, DC gain and edge inside their rows.
      - serious
      - The settling row on the ota cell (0.05% at the end of the shortest phase). The OTA is sized to that target and not far past it.
-     - half_tail fault against spec:settling. Does not exist yet (goplas:faults:half-tail, lpf5:spec:settling).
+     - The ``settling`` bench steps the worst integrator by its full-scale transfer (every branch at its source's peak) and holds the row on the extracted OTA, bias generator and array at every corner: 0.00109% at tt, 0.00292% at slow_hot and 0.00608% at fast_cold (``signoff sim signoff/lpf5.toml settling --corner <corner>`` at commit 93ffd60). The OTA stage sizes for the same transfer, 2.66 µs of the 3.5 µs window at its worst corner, and noise sets the tail one step above what settling needs. On the schematic, ``tests/faults/half_tail.patch`` misses the row at every corner, 0.125%, 0.172% and 0.973% against 0.00058%, 0.00219% and 0.00475% clean (settling note, Half-tail fault). The ``half_tail`` ``[[fault]]`` entry and the pending items (goplas:faults:half-tail, lpf5:spec:settling) stand until sign-off runs them.
    * - R4
      - The dropped-unit fault may stay inside edge_untrimmed
      - Dropping one of four units moves the edge −1.5% in integrator 2's array, inside the window, but −7% in integrator 3's.
@@ -78,7 +78,7 @@ The plan of lpf5 went through three reviews (ordinary operation, limits and mode
      - The OTA's gm follows 1/R of the beta-multiplier, so τ is 1.23 times typical at high R and C, not at slow_hot. The shortest phase at 40% duty less a 200 ns gap is 3.8 µs, not 4 µs.
      - moderate
      - Size at R wcs and C wcs for 3.5 µs. The fast_cold corner uses res wcs and cap wcs.
-     - Settling row at every corner. Does not exist yet (lpf5:spec:settling). The locked corners carry res wcs and cap wcs at fast_cold. The OTA stage sizes for a 3.5 µs window at the worst of the three locked corners (``tests/test_ota_sizing.py::test_window_is_the_short_phase_less_the_gap_and_at_most_35_percent_of_the_period``), with every current scaled by the bias generator's predicted output at that corner (``tests/test_bias_sizing.py::test_ota_tail_at_each_corner_is_the_sized_tail_times_the_bias_ratio``). The bias stage predicts 1.208 µA at slow_hot and 0.675 µA at fast_cold with its reference pair in moderate inversion, and the schematic in ngspice agrees within 0.1% at all three corners (``tests/test_bias_sizing.py::test_schematic_in_ngspice_against_the_predicted_current``). The OTA's worst settling corner is now fast_cold, 3.01 µs. The corner study of the bias note (``python -m goplas.benches.bias_study``) simulates the bias over the five MOS corners, the three RES and CAP corners and −40, 27 and 125 °C, and finds the slowest settling, 2.95 µs, at ff, res wcs, cap wcs and −40 °C, which is the locked fast_cold corner. The ``bias_current`` and ``bias_startup`` rows hold at all three corners on the extracted bias generator.
+     - Settling row at every corner on the extracted netlists, met with 0.60 µs to spare at fast_cold, the corner with the least margin (settling note). The locked corners carry res wcs and cap wcs at fast_cold. The OTA stage sizes for a 3.5 µs window at the worst of the three locked corners (``tests/test_ota_sizing.py::test_window_is_the_short_phase_less_the_gap_and_at_most_35_percent_of_the_period``), with every current scaled by the bias generator's predicted output at that corner (``tests/test_bias_sizing.py::test_ota_tail_at_each_corner_is_the_sized_tail_times_the_bias_ratio``). The bias stage predicts 1.208 µA at slow_hot and 0.675 µA at fast_cold with its reference pair in moderate inversion, and the schematic in ngspice agrees within 0.1% at all three corners (``tests/test_bias_sizing.py::test_schematic_in_ngspice_against_the_predicted_current``). The OTA's worst settling corner is fast_cold, 2.66 µs for integrator 1's full-scale transfer. The corner study of the bias note (``python -m goplas.benches.bias_study``) simulates the bias over the five MOS corners, the three RES and CAP corners and −40, 27 and 125 °C, and finds the slowest settling, 2.559 µs, at sf, res wcs, cap wcs and −40 °C, 4 ns more than at the locked fast_cold corner (ff at the same RES, CAP and temperature), at commit 93ffd60. The ``bias_current`` and ``bias_startup`` rows hold at all three corners on the extracted bias generator.
    * - R12
      - The common-mode loop clips the output swing
      - The first cut of the OTA's common-mode loop reaches the outputs through NMOS switches, which stop conducting near 2.43 V. At 2.1 V of differential output the loop senses a clipped plate and pins the other output at 0.87 V, a common-mode error of 132 to 154 mV at all three corners. The swing bench missed it because an ideal source held the common mode.

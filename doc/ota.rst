@@ -1,11 +1,11 @@
 OTA
 ===
 
-The OTA is a fully differential folded cascode with a PMOS input pair and a switched-capacitor common-mode loop. It draws 18 µA from 3.3 V and uses only sg13_hv_pmos, sg13_hv_nmos and cap_cmim. The input pair works in weak inversion for gm, and the folding node carries the only non-dominant pole of note, so the phase margin stays near 80° even at the lightest load that an integrator gives it. The schematic is ``cells/ota.sch`` and its symbol ``cells/ota.sym``.
+The OTA is a fully differential folded cascode with a PMOS input pair and a switched-capacitor common-mode loop. It draws 16 µA from 3.3 V and uses only sg13_hv_pmos, sg13_hv_nmos and cap_cmim. The input pair works in weak inversion for gm, and the folding node carries the only non-dominant pole of note, so the phase margin stays above 60° even at the lightest load that an integrator gives it. The schematic is ``cells/ota.sch`` and its symbol ``cells/ota.sym``.
 
 Every size comes from the ``ota`` stage of ``goplas design``, which sizes the cell by gm/ID for all five integrators (see the OTA sizing note). ``cells/write_ota.py`` writes the schematic and symbol from the record's ``ota`` object, and the first text line of ``cells/ota.sch`` names the command. The sizes below are those of the lpf5 record.
 
-The ``ibias`` pin is a diode-connected PMOS. The bench, and later the filter's bias generator, sinks 1 µA out of it. That current is mirrored 6:1 into the tail, 4:1 into each PMOS load, and 1:1 into three bias branches that make ``vbn``, ``vbn2`` and ``vbp2``. The folding sinks take their gate from ``cmfb``, and ``vbn`` is the reference that the common-mode loop compares against. Every NMOS body is on ``vss`` and every PMOS body on ``vdd``, so the layout needs one n-well potential.
+The ``ibias`` pin is a diode-connected PMOS. The bench, and later the filter's bias generator, sinks 1 µA out of it. That current is mirrored 5:1 into the tail, 3.5:1 into each PMOS load, and 1:1 into three bias branches that make ``vbn``, ``vbn2`` and ``vbp2``. The folding sinks take their gate from ``cmfb``, and ``vbn`` is the reference that the common-mode loop compares against. Every NMOS body is on ``vss`` and every PMOS body on ``vdd``, so the layout needs one n-well potential.
 
 Ports
 -----
@@ -61,34 +61,34 @@ W is the total width and ng the number of gate fingers. Mirror ratios come from 
      - 1 µA
    * - MPT
      - hv PMOS
-     - 39/8, 12
+     - 32.5/8, 10
      - tail
-     - 6 µA
+     - 5 µA
    * - MP1, MP2
      - hv PMOS
-     - 156.64/2, 16
+     - 271.88/4, 28
      - input pair, drains ``x1``, ``x2``
-     - 3 µA each
+     - 2.5 µA each
    * - MNS1, MNS2
      - hv NMOS
-     - 30.24/8, 14
+     - 25.92/8, 12
      - folding sinks, gate ``cmfb``
-     - 7 µA each
+     - 6 µA each
    * - MNC1, MNC2
      - hv NMOS
-     - 8.36/1, 1
+     - 7.31/1, 1
      - NMOS cascodes, gate ``vbn2``
-     - 4 µA each
+     - 3.5 µA each
    * - MPC1, MPC2
      - hv PMOS
-     - 32.84/1, 4
+     - 28.74/1, 3
      - PMOS cascodes, gate ``vbp2``, sources ``y1``, ``y2``
-     - 4 µA each
+     - 3.5 µA each
    * - MPL1, MPL2
      - hv PMOS
-     - 26/8, 8
+     - 22.75/8, 7
      - PMOS loads, gate ``ibias``
-     - 4 µA each
+     - 3.5 µA each
    * - MPBN, MNBN
      - hv PMOS, hv NMOS
      - 6.5/8, 2 and 4.32/8, 2
@@ -125,7 +125,7 @@ W is the total width and ng the number of gate fingers. Mirror ratios come from 
      - refresh capacitors, top ``cr_tp``/``cr_tn``, bottom ``cr_bp``/``cr_bn``
      - 0.49 pF each
 
-The current adds up to 1 µA in the ``ibias`` diode, 6 µA in the tail, 8 µA in the output branches and 3 µA in the bias branches, 18 µA in all. The kit's layout rules document, section 5.8, sets the shortest gate at 0.45 µm for the 3.3 V NFET (Gat.a3) and 0.40 µm for the 3.3 V PFET (Gat.a4). Only the switches are drawn that short. Everything in the signal path is 1 µm or longer for gain. The switch stage sizes the loop's switches at 0.15 µm, and the OTA stage draws them at 0.3 µm, the least finger that the layout generator contacts.
+The current adds up to 1 µA in the ``ibias`` diode, 5 µA in the tail, 7 µA in the output branches and 3 µA in the bias branches, 16 µA in all. The kit's layout rules document, section 5.8, sets the shortest gate at 0.45 µm for the 3.3 V NFET (Gat.a3) and 0.40 µm for the 3.3 V PFET (Gat.a4). Only the switches are drawn that short. Everything in the signal path is 1 µm or longer for gain. The switch stage sizes the loop's switches at 0.15 µm, and the OTA stage draws them at 0.3 µm, the least finger that the layout generator contacts.
 
 Common-mode loop
 ----------------

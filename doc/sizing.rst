@@ -3,14 +3,14 @@ OTA sizing
 
 The OTA of every integrator is the folded cascode of the OTA note, a PMOS input pair with NMOS folding sinks, NMOS and PMOS cascodes, PMOS loads and a switched-capacitor common-mode loop. The ``ota`` stage of ``goplas design`` (``goplas.ota_sizing``) sizes it by gm/ID from the committed tables of the gm/ID note and writes every device into ``ota`` in the design record. ``cells/write_ota.py`` types the schematic and symbol out of that object, so ``cells/ota.sch`` carries no size that the stage did not write, and the layout generator draws from the netlist that xschem makes of it.
 
-Unless a line says otherwise, figures of the record come from ``.venv/bin/python -m goplas.cli design designs/lpf5.toml`` at commit 5086de5, and figures of simulations name their command with that commit.
+Unless a line says otherwise, figures of the record come from ``.venv/bin/python -m goplas.cli design designs/lpf5.toml`` at commit 93ffd60, and figures of simulations name their command and commit.
 
 Method
 ------
 
 The stage works in four steps.
 
-1. **Loads.** For each integrator and each phase it collects, at each capacitor corner, the branch capacitors of every integrator that samples this output on that phase, the 2 pF filter load on integrator 5, the integrating capacitor in series with everything on the virtual ground (the integrator's own branch capacitors on its transfer phase), and the wiring of the arrays. The wiring is taken as the largest of each kind in the extracted arrays of the capacitor note (Parasitic coupling): 0.35 pF on each output, 0.1 pF on each virtual ground and 0.05 pF on each switched plate. The feedback factor is β = C\ :sub:`I`/(C\ :sub:`I` + C\ :sub:`vg`), where C\ :sub:`vg` includes the input pair's own gate capacitance. Both loop capacitors of the common-mode loop sit on each output for settling (phi2), and only the sense capacitor for the open-loop figures.
+1. **Loads.** For each integrator and each phase it collects, at each capacitor corner, the branch capacitors of every integrator that samples this output on that phase, the 2 pF filter load on integrator 5, the integrating capacitor in series with everything on the virtual ground (the integrator's own branch capacitors on its transfer phase), and the wiring of the arrays. The wiring is taken as the largest of each kind in the extracted arrays of the capacitor note (Parasitic coupling): 0.35 pF on each output, 0.1 pF on each virtual ground and 0.05 pF on each switched plate. Each integrator's full-scale step is the largest charge transfer it makes, every branch at its source's full-scale peak with the signs aligned (see Settling below). The feedback factor is β = C\ :sub:`I`/(C\ :sub:`I` + C\ :sub:`vg`), where C\ :sub:`vg` includes the input pair's own gate capacitance. Both loop capacitors of the common-mode loop sit on each output for settling (phi2), and only the sense capacitor for the open-loop figures.
 2. **Devices.** Every device is chosen by its L and its gm/ID at slow_hot, and its width follows from the tables' current density at that point. Mirror ratios are whole fingers of one unit: the ``ibias`` diode MPB has two fingers, so a PMOS finger carries 0.5 µA, and the ``vbn`` diode MNBN has two fingers of the sink's finger, so the sinks sit at the reference's current density and ``cmfb`` stays near ``vbn``. The cascode bias diodes MNBN2 and MPBP2 are sized at tt from the tables' V\ :sub:`GS` so that the folding node and the load's drain sit 0.1 V above their VDsat, with 80 mV added for the cascodes' body effect.
 3. **Figures at every corner.** The fixed sizes and currents are looked up again at tt, slow_hot and fast_cold by inverting the tables' current density, which gives each device's gm/ID, VDsat, gm/gds, Cgg and noise densities at that corner. Settling, gain, phase margin, swing and noise follow from the hand calculations below.
 4. **Search.** The tail runs from 2 µA to 20 µA in 1 µA steps, the input pair over L = 1, 2, 4 and 8 µm and the sinks over 2, 4 and 8 µm. The stage keeps the candidate of least supply current, then least gate area, that meets every target at its worst corner. If none does, it keeps the one with the fewest misses, and ``goplas check`` fails on the record.
@@ -26,7 +26,7 @@ Targets
    * - target
      - limit
      - where the stage judges it
-   * - settling to 0.05% of a 0.5 V step on each side (1 V differential, the filter's full scale)
+   * - settling of each integrator's full-scale transfer, with the kick, to 0.05% of its step
      - the shortest phase at 40% duty less the 200 ns gap, at most 35% of the period
      - worst integrator on its transfer phase, worst corner
    * - input-referred noise, 10 Hz to 1 kHz
@@ -70,63 +70,63 @@ Chosen sizes
      - reason
    * - MP1, MP2
      - input pair
-     - 156.64/2, 16
-     - 3 µA each
-     - 19.9, 15.0, 25.1
-     - near weak inversion for gm per current; L = 2 µm is the shortest whose gate area (313 µm²) meets the noise target with the sinks below
+     - 271.88/4, 28
+     - 2.5 µA each
+     - 20.0, 14.6, 27.0
+     - near weak inversion for gm per current; L = 4 µm is the shortest whose gate area (1088 µm²) meets the noise target with the sinks below
    * - MPT
      - tail
-     - 39/8, 12
-     - 6 µA
-     - 6.2, 5.0, 7.4
-     - the least tail that meets noise with the areas that the search allows; settling alone needs less
+     - 32.5/8, 10
+     - 5 µA
+     - 6.2, 4.6, 8.8
+     - the least tail that meets noise with the areas that the search allows; settling alone needs 4 µA
    * - MPL1, MPL2
      - PMOS loads
-     - 26/8, 8
-     - 4 µA each
-     - 6.2, 5.0, 7.4
+     - 22.75/8, 7
+     - 3.5 µA each
+     - 6.2, 4.6, 8.8
      - 1.25 times half the tail, so that each output both sources and sinks the slew current; long L and low gm/ID for flicker noise and output resistance
    * - MPC1, MPC2
      - PMOS cascodes
-     - 32.84/1, 4
-     - 4 µA each
-     - 15.4, 12.0, 18.7
+     - 28.74/1, 3
+     - 3.5 µA each
+     - 15.4, 11.4, 21.0
      - low VDsat for swing at L = 1 µm, so the cascode node stays above 60 MHz
    * - MNC1, MNC2
      - NMOS cascodes
-     - 8.36/1, 1
-     - 4 µA each
-     - 15.0, 12.0, 17.5
+     - 7.31/1, 1
+     - 3.5 µA each
+     - 15.0, 11.3, 19.9
      - low VDsat for swing and a small folding-node capacitance for phase margin
    * - MNS1, MNS2
      - folding sinks
-     - 30.24/8, 14
-     - 7 µA each
-     - 8.6, 7.0, 9.8
-     - carry half the tail plus the output branch; gm/ID 7 keeps VDsat at 0.24 V at slow_hot for the low swing end, L = 8 µm gives the largest gate area for flicker noise
+     - 25.92/8, 12
+     - 6 µA each
+     - 8.6, 6.5, 11.3
+     - carry half the tail plus the output branch; gm/ID 7 at the design current keeps VDsat at 0.26 V at slow_hot for the low swing end, L = 8 µm gives the largest gate area for flicker noise
    * - MPB, MPBN, MPBN2
      - ``ibias`` diode and bias branches
      - 6.5/8, 2
      - 1 µA each
-     - 6.2, 5.0, 7.4
+     - 6.2, 4.6, 8.8
      - two fingers of the PMOS unit
    * - MNBN, MNBP2
      - ``vbn`` diode, ``vbp2`` branch
      - 4.32/8, 2
      - 1 µA each
-     - 8.6, 7.0, 9.8
+     - 8.6, 6.5, 11.3
      - two fingers of the sink's finger, the sinks' current density
    * - MNBN2
      - ``vbn2`` diode
      - 0.73/8, 1
      - 1 µA
-     - 4.2, 3.4, 4.9
+     - 4.2, 3.1, 5.8
      - V\ :sub:`GS` of 1.066 V at tt, which puts the folding node at 0.30 V
    * - MPBP2
      - ``vbp2`` diode
      - 3.09/8, 1
      - 1 µA
-     - 4.4, 3.6, 5.2
+     - 4.4, 3.3, 6.3
      - ``vbp2`` at 2.205 V at tt, which puts the load's drain 0.33 V below ``vdd``
    * - MS1 to MS8, MPS3, MPS7
      - common-mode loop switches
@@ -141,29 +141,33 @@ Chosen sizes
      - 
      - the first cut's loop, which the switch stage reads for its loads
 
-The supply current is 1 µA in MPB, 6 µA in the tail, 2 × 4 µA in the output branches and 3 × 1 µA in the bias branches, 18 µA an OTA and 90 µA for the five. Sized each for its own integrator, the five OTAs take 18, 18, 18, 16 and 18 µA, 88 µA in all, because the noise target and not the load sets the current. The stage keeps one OTA for all five (``ota.options``), so that one layout and one sign-off cover every integrator.
+The supply current is 1 µA in MPB, 5 µA in the tail, 2 × 3.5 µA in the output branches and 3 × 1 µA in the bias branches, 16 µA an OTA and 80 µA for the five. Sized each for its own integrator, the five OTAs also take 16 µA each, because the noise target and not the load sets the current. The stage keeps one OTA for all five (``ota.options``), so that one layout and one sign-off cover every integrator.
 
-The design review R18 asks for sinks and loads at no more than 0.3 times the input gm. At slow_hot the sinks run at 1.09 and the loads at 0.44 times the input gm, and the record keeps both ratios as informative rows that do not gate. The two aims can't both hold in this topology. The sinks carry at least the tail current, so their gm is at least 2 (gm/ID)\ :sub:`sink`/(gm/ID)\ :sub:`in` times the input gm, and 0.3 would need a sink gm/ID of 0.15 × 15 = 2.3 /V. There the sinks' VDsat is above 0.5 V, and the low swing end would be above 0.75 V against 0.6 V. The stage meets the noise target by gate area instead: 242 µm² for each sink, 208 µm² for each load and 313 µm² for each input device.
+The design review R18 asks for sinks and loads at no more than 0.3 times the input gm. At slow_hot the sinks run at 1.07 and the loads at 0.44 times the input gm, and the record keeps both ratios as informative rows that do not gate. The two aims can't both hold in this topology. The sinks carry at least the tail current, so their gm is at least 2 (gm/ID)\ :sub:`sink`/(gm/ID)\ :sub:`in` times the input gm, and 0.3 would need a sink gm/ID of 0.15 × 15 = 2.3 /V. There the sinks' VDsat is above 0.5 V, and the low swing end would be above 0.75 V against 0.6 V. The stage meets the noise target by gate area instead: 207 µm² for each sink, 182 µm² for each load and 1088 µm² for each input device.
 
 Hand calculations
 -----------------
 
 Every figure below is in ``ota.hand`` and ``ota.predicted``.
 
-**Settling.** Integrator 5 on phi2 at fast_cold is the worst, because the bias generator gives only 0.675 times its design current there and the capacitors are at wcs. Its output carries 8.743 pF in all (sampling capacitors, wiring, the 2 pF load, both loop capacitors and the integrating capacitor in series with the virtual ground), with β = 0.794. The tail carries 6 µA × 0.675 = 4.05 µA, so with gm\ :sub:`in` = 54.8 µS the slew rate is 2.03 µA/8.743 pF = 0.232 V/µs and τ = C/(β gm) = 200.9 ns. The pair leaves slewing when the error is SR·τ = 46.6 mV, so slewing takes (0.5 − 0.0466)/0.232 = 1.957 µs and linear settling τ ln(46.6 mV/0.25 mV) = 1.050 µs, 3.007 µs in all against 3.5 µs. At tt it is 2.184 µs and at slow_hot 2.008 µs. With the ideal 1 µA at every corner, slow_hot was the worst at 2.381 µs, so the bias generator's fall at fast_cold (design review R11) moves the worst corner and takes most of the margin. The sizes did not change.
+**Settling.** The step of an integrator is the largest charge transfer that the filter makes through it. Every branch carries its source's full-scale peak, 0.5 V a side from the filter input and 0.25 V a side from an integrator output (dynamic-range scaling, switch stage's ``source_peaks``), with the signs aligned, so one side's output moves Σ C\ :sub:`b` V\ :sub:`peak,b`/C\ :sub:`I`. That is 73.15, 19.02, 16.64, 20.61 and 52.71 mV for integrators 1 to 5, at every capacitor corner because the ratios hold. When the plates step, the virtual ground jumps, and before the OTA answers the output follows it through C\ :sub:`I` by C\ :sub:`I`\ :sup:`2`/((C\ :sub:`I` + C\ :sub:`L`) C\ :sub:`vg` + C\ :sub:`I` C\ :sub:`L`) of the step in the wrong direction, where C\ :sub:`vg` holds everything on the virtual ground but C\ :sub:`I` and C\ :sub:`L` everything on the output. The OTA slews back over this kick as well, so the distance slewed is the step times (1 + kick), and the error band stays 0.05% of the step.
 
-**Noise.** Each device's gate-referred density is the table's flicker figure over W·L, integrated over the band with the models' exponent (1 for the NMOS, 1.15 for the PMOS), plus the thermal figure over gm, and it reaches the input through (gm/gm\ :sub:`in`)². Both halves add. At slow_hot, where the bias gives 1.208 µA, the input pair gives 3.27 µV of flicker and 0.85 µV thermal, the sinks 5.58 µV and 0.85 µV, and the loads 2.72 µV and 0.59 µV, 7.14 µVrms in all. The cascodes are left out, because their noise current circulates within their own branch.
+Integrator 1 on phi2 at fast_cold is the worst, because the bias generator gives only 0.675 times its design current there and the capacitors are at wcs. Its output carries 8.949 pF in all (sampling capacitors, wiring, both loop capacitors and the integrating capacitor in series with the virtual ground), with β = 0.728, which the input pair's 2.36 pF of gate capacitance lowers. The tail carries 5 µA × 0.675 = 3.38 µA, so with gm\ :sub:`in` = 45.6 µS the slew rate is 1.69 µA/8.949 pF = 0.189 V/µs and τ = C/(β gm) = 269.4 ns. The kick is 1.531, so the output travels 73.14 mV × 2.531 = 185.1 mV. The pair leaves slewing when the error is SR·τ = 50.8 mV, so slewing takes (185.1 − 50.8) mV/0.189 V/µs = 0.712 µs and linear settling τ ln(50.8 mV/36.6 µV) = 1.950 µs, 2.662 µs in all against 3.5 µs. Integrator 5 follows with 2.592 µs. At tt the worst is integrator 5 with 2.190 µs and at slow_hot integrator 5 with 2.335 µs.
 
-**DC gain.** At tt, R\ :sub:`n` = (gm/gds)\ :sub:`MNC1`/(gds\ :sub:`MNS1` + gds\ :sub:`MP1`) = 272 MΩ and R\ :sub:`p` = (gm/gds)\ :sub:`MPC1`/gds\ :sub:`MPL1` = 18.9 GΩ, so A\ :sub:`0` = gm\ :sub:`in` (R\ :sub:`n` ‖ R\ :sub:`p`) = 84.1 dB. The least corner is slow_hot with 83.3 dB.
+With these steps linear settling takes most of the time, and the least tail that settles within the window at every corner is 4 µA (2.87 µs). The noise target needs 5 µA (Chosen sizes), so the settling target does not bind the search.
 
-**Phase margin.** The lightest real load is integrator 3 on phi1, 1.627 pF at tt with the sense capacitor. The UGF is gm\ :sub:`in`/(2π C) = 5.85 MHz. The folding node holds MNC1's gate capacitance and about 1 fF/µm of junction and wiring on the sink, input and cascode widths, 221 fF, so its pole is at 43.3 MHz, and the PMOS cascode node (151 fF) puts one at 65.1 MHz. PM = 90° − atan(5.85/43.3) − atan(5.85/65.1) = 77.2°, and the least corner is fast_cold with 76.9°.
+**Noise.** Each device's gate-referred density is the table's flicker figure over W·L, integrated over the band with the models' exponent (1 for the NMOS, 1.15 for the PMOS), plus the thermal figure over gm, and it reaches the input through (gm/gm\ :sub:`in`)². Both halves add. At slow_hot, where the bias gives 1.208 µA, the input pair gives 1.72 µV of flicker and 0.93 µV thermal, the sinks 6.20 µV and 0.95 µV, and the loads 3.06 µV and 0.66 µV, 7.27 µVrms in all. The cascodes are left out, because their noise current circulates within their own branch.
+
+**DC gain.** At tt, R\ :sub:`n` = (gm/gds)\ :sub:`MNC1`/(gds\ :sub:`MNS1` + gds\ :sub:`MP1`) = 324 MΩ and R\ :sub:`p` = (gm/gds)\ :sub:`MPC1`/gds\ :sub:`MPL1` = 21.6 GΩ, so A\ :sub:`0` = gm\ :sub:`in` (R\ :sub:`n` ‖ R\ :sub:`p`) = 84.0 dB. The least corner is slow_hot with 83.3 dB.
+
+**Phase margin.** The lightest real load is integrator 3 on phi1, 3.149 pF at tt with the sense capacitor, most of it the integrating capacitor in series with the virtual ground and the input pair's gate capacitance. The UGF is gm\ :sub:`in`/(2π C) = 2.52 MHz. The folding node holds MNC1's gate capacitance and about 1 fF/µm of junction and wiring on the sink, input and cascode widths, 328 fF, so its pole is at 25.5 MHz, and the PMOS cascode node (132 fF) puts one at 65.1 MHz. PM = 90° − atan(2.52/25.5) − atan(2.52/65.1) = 82.1°, and the least corner is fast_cold with 82.0°.
 
 **Swing.** The low end is VDsat\ :sub:`MNS1` + 0.1 V + VDsat\ :sub:`MNC1` and the high end 3.3 V − (VDsat\ :sub:`MPL1` + 0.1 V + VDsat\ :sub:`MPC1`): 0.438 V to 2.850 V at tt, 0.532 V to 2.743 V at slow_hot and 0.363 V to 2.939 V at fast_cold.
 
 Hand calculations against simulation
 ------------------------------------
 
-``.venv/bin/python -m goplas.ota_sizing compare build/lpf5/design.json --corner CORNER`` runs the schematic (``build/spice/ota.spice``) in ngspice with the locked corner's models, and ``--netlist build/extracted/ota.spice`` runs the netlist that ``signoff extract signoff/lpf5.toml ota`` writes. It solves the operating point and a ``.noise`` run from the differential input, with phi1 held closed and an ideal common-mode loop on ``cmfb``, and it runs the worst integrator's charge transfer as a capacitive amplifier, its integrating and branch capacitors around the cell and its sampling capacitors and load on the outputs. The figures below were made at commit 5086de5.
+``.venv/bin/python -m goplas.ota_sizing compare build/lpf5/design.json --corner CORNER`` runs the schematic (``build/spice/ota.spice``) in ngspice with the locked corner's models, and ``--netlist build/extracted/ota.spice`` runs the netlist that ``signoff extract signoff/lpf5.toml ota`` writes. It solves the operating point and a ``.noise`` run from the differential input, with phi1 held closed and an ideal common-mode loop on ``cmfb``, and it runs the worst integrator's full-scale transfer as a capacitive amplifier, its integrating and branch capacitors around the cell and its sampling capacitors and load on the outputs. The figures below were made at commit 93ffd60, the operating points and noise with the bias generator's predicted current at each corner in the ``ibias`` source.
 
 .. list-table:: Operating points at slow_hot, schematic (stage, ngspice)
    :header-rows: 1
@@ -173,31 +177,31 @@ Hand calculations against simulation
      - VDsat (V)
      - I\ :sub:`D` (µA)
    * - MP1
-     - 15.00, 16.15
-     - 0.143, 0.145
-     - 3.000, 2.999
+     - 14.56, 15.57
+     - 0.145, 0.147
+     - 3.019, 3.017
    * - MPT
-     - 5.00, 5.03
-     - 0.277, 0.275
-     - 6.000, 5.996
+     - 4.60, 4.64
+     - 0.296, 0.294
+     - 6.038, 6.033
    * - MPL1
-     - 5.00, 5.01
-     - 0.277, 0.275
-     - 4.000, 3.982
+     - 4.60, 4.61
+     - 0.296, 0.294
+     - 4.227, 4.208
    * - MPC1
-     - 12.00, 12.39
-     - 0.157, 0.159
-     - 4.000, 3.982
+     - 11.41, 11.76
+     - 0.161, 0.163
+     - 4.227, 4.208
    * - MNC1
-     - 12.00, 12.42
-     - 0.171, 0.172
-     - 4.000, 3.982
+     - 11.31, 11.71
+     - 0.176, 0.178
+     - 4.227, 4.208
    * - MNS1
-     - 7.00, 6.82
-     - 0.242, 0.247
-     - 7.000, 6.982
+     - 6.51, 6.35
+     - 0.256, 0.261
+     - 7.246, 7.227
 
-The input pair reads 7.7% more gm/ID than the table at the same current density, which is the body effect that the table leaves out. The folding node sits at 0.386 V at slow_hot and 0.329 V at tt against the 0.30 V that the bias aims at.
+The input pair reads 7% more gm/ID than the table at the same current density, which is the body effect that the table leaves out. The folding node sits at 0.422 V at slow_hot and 0.329 V at tt against the 0.30 V that the bias aims at.
 
 The noise agrees within 6%, and the stage is on the safe side at every corner.
 
@@ -209,66 +213,62 @@ The noise agrees within 6%, and the stage is on the safe side at every corner.
      - schematic
      - extracted
    * - tt
-     - 5.57
-     - 5.38
-     - 5.38
+     - 5.62
+     - 5.40
+     - 5.40
    * - slow_hot
-     - 7.32
-     - 6.91
-     - 6.91
+     - 7.27
+     - 6.85
+     - 6.85
    * - fast_cold
-     - 4.32
-     - 4.23
-     - 4.23
+     - 4.53
+     - 4.39
+     - 4.39
 
-Settling has one effect that the stage's figure leaves out. When the branch capacitors switch, the virtual ground jumps, and before the OTA answers the output follows it through the integrating capacitor, 1.51 to 1.65 times the final output change and in the wrong direction. The OTA then slews back over that kick as well. The comparison runs two steps. The input step moves every branch plate by 0.5 V on each side, the largest change of the filter's full-scale signal, which moves the output by 0.11 V. The output step moves the output by the stage's 0.5 V, which needs 2.26 V on the plates, outside any signal of the filter. The hand column adds the kick to the slewing distance.
+The settling run drives the worst integrator's branch capacitors as one capacitor from an ideal step, so it has no switch in the loop. Its hand column is the stage's own calculation with the kick (``transfer_settling()``), with the cell's sense capacitor as the only loop capacitor on the output, as in the deck. The stage column is the record's figure, with both loop capacitors.
 
-.. list-table:: Settling of integrator 5 on phi2 to 0.5 mV differential (µs)
+.. list-table:: Full-scale transfer of the worst integrator, to 0.05% of the step (µs)
    :header-rows: 1
 
    * - corner
-     - stage, 0.5 V output, no kick
-     - input step, hand
-     - input step, schematic
-     - input step, extracted
-     - output step, hand
-     - output step, schematic
-     - output step, extracted
+     - integrator, step a side
+     - kick
+     - stage
+     - hand
+     - schematic
+     - extracted
    * - tt
-     - 2.184
-     - 1.494
-     - 1.481
-     - 1.496
-     - 4.122
-     - 4.124
-     - 4.154
+     - 5, 52.71 mV
+     - 1.301
+     - 2.190
+     - 2.088
+     - 1.981
+     - 2.034
    * - slow_hot
-     - 2.381
-     - 1.687
-     - 1.627
-     - 1.646
-     - 4.088
-     - 4.033
-     - 4.069
+     - 5, 52.71 mV
+     - 1.222
+     - 2.335
+     - 2.215
+     - 2.023
+     - 2.083
    * - fast_cold
-     - 2.096
-     - 1.402
-     - 1.410
-     - 1.422
-     - 4.256
-     - 4.284
-     - 4.313
+     - 1, 73.14 mV
+     - 1.619
+     - 2.662
+     - 2.549
+     - 2.484
+     - 2.540
 
-With the kick, the hand figures agree with ngspice within 4%. The largest charge transfer of the filter settles in 1.65 µs or less, under the stage's 2.38 µs and the 3.5 µs window. A 0.5 V step at the output through the integrator itself takes 4.0 to 4.3 µs, which is over the window, but the filter never makes one. The settling bench of the plan is not built yet, and its step should be defined as the input step above or the window will need about twice the tail current.
+The hand figures agree with ngspice within 10%, and on the safe side. In the settling bench, where the switches are in the loop, the same transfer takes 2.43 to 2.88 µs on the extracted netlists (settling note), 8 to 13% over the stage's figure and still 0.6 µs inside the window.
 
-``tests/test_ota_sizing.py`` holds, at tt on the schematic, the noise and both steps within 10% of the hand figures and every device's current within 2% and gm/ID within 10%.
+``tests/test_ota_sizing.py`` holds, at tt on the schematic, the noise and the full-scale transfer within 10% of the hand figures and every device's current within 2% and gm/ID within 10%.
 
 Sign-off results
 ----------------
 
 ``signoff run signoff/lpf5.toml --only drc,lvs,pex,spec,rebuilt -v`` runs the OTA bench of the OTA note on the extracted cell at every locked corner. Its open-loop figures are at the lightest real load and its swing and common-mode error at the heaviest, both read from the extracted arrays, so ``signoff extract signoff/lpf5.toml lpf5_caps1 lpf5_caps2 lpf5_caps3 lpf5_caps4 lpf5_caps5`` runs first.
 
-The figures below are from that command at commit 5086de5, on ``build/gds/ota.gds`` as ``make`` draws it. DRC passes except the kit's MIM.gR rule, which sums the MIM of all cells in one GDS and is on the pending list as a tool row. LVS matches 32 devices and 12 ports, PEX extracts 1306 fF of wiring, and the ``[[rebuilt]]`` entries hold ``cells/ota.sch`` and ``cells/ota.sym`` equal to what the script writes from the record.
+The figures below are from that command's parts at commit 93ffd60, on ``build/gds/ota.gds`` as ``make`` draws it: ``signoff run signoff/lpf5.toml --only drc,lvs,pex,rebuilt -v``, then ``signoff extract signoff/lpf5.toml ota`` and ``signoff sim signoff/lpf5.toml ota --corner <corner>`` at each corner. DRC passes except the kit's MIM.gR rule, which sums the MIM of all cells in one GDS and is on the pending list as a tool row. LVS matches 32 devices and 12 ports, PEX extracts 1797 fF of wiring, and the ``[[rebuilt]]`` entries hold ``cells/ota.sch`` and ``cells/ota.sym`` equal to what the script writes from the record.
 
 .. list-table::
    :header-rows: 1
@@ -283,30 +283,30 @@ The figures below are from that command at commit 5086de5, on ``build/gds/ota.gd
      - I\ :sub:`DD` (µA)
    * - tt
      - 87.7
-     - 7.52
-     - 79.8
-     - 5.41
-     - 0.481 to 2.835
-     - 11.7
-     - 17.98
+     - 6.19
+     - 65.7
+     - 5.42
+     - 0.490 to 2.825
+     - 11.0
+     - 15.99
    * - slow_hot
      - 87.2
-     - 6.03
-     - 80.6
-     - 6.96
+     - 4.90
+     - 68.2
+     - 7.08
      - 0.560 to 2.755
-     - 10.4
-     - 17.98
+     - 9.8
+     - 15.99
    * - fast_cold
      - 88.1
-     - 8.99
-     - 78.8
-     - 4.24
-     - 0.441 to 2.875
-     - 12.6
-     - 17.98
+     - 7.52
+     - 62.6
+     - 4.17
+     - 0.440 to 2.875
+     - 11.7
+     - 15.99
 
-Every OTA row is met at every corner: ``ota_dc_gain`` (at least 70 dB), ``ota_phase_margin`` (at least 60°), ``ota_cm_error`` (at most 20 mV), ``ota_swing_low`` (at most 0.6 V), ``ota_swing_high`` (at least 2.7 V) and ``ota_noise`` (at most 7.5 µV). The bench's lightest load is 0.677 pF, lighter than the stage's 1.63 pF, because the bench counts the cell's own sense capacitor as part of the cell and reads the wiring from the extracted arrays, and so its UGF is higher and its phase margin still above the stage's 76 to 78°. The bench's gain is 3 to 4 dB above the hand value, which takes the sinks' and loads' gds at five times the table's. The swing ends lie within 0.05 V of the VDsat sums at every corner (0.512 V and 2.765 V at slow_hot). The signoff command still reports ``pending/ota_noise``, because the pending list holds the first cut's noise miss, which this OTA no longer has.
+Every OTA row is met at every corner: ``ota_dc_gain`` (at least 70 dB), ``ota_phase_margin`` (at least 60°), ``ota_cm_error`` (at most 20 mV), ``ota_swing_low`` (at most 0.6 V), ``ota_swing_high`` (at least 2.7 V) and ``ota_noise`` (at most 7.5 µV). The phase margin has the least room, 2.6° at fast_cold. The bench's lightest load is 0.677 pF, because the bench counts the cell's own sense capacitor as part of the cell and reads the wiring from the extracted arrays, while the stage's lightest load of 3.15 pF carries the integrating capacitor in series with the input pair's 2.4 pF of gate capacitance. The bench's UGF is therefore 2.0 to 3.3 times the stage's, and its phase margin of 62.6 to 68.2° lies well below the stage's 82°. The bench's gain is 3 to 4 dB above the hand value, which takes the sinks' and loads' gds at five times the table's. The swing ends lie within 0.05 V of the VDsat sums at every corner.
 
 Attempts
 --------
@@ -331,11 +331,15 @@ Each attempt is a run of the stage, ``make`` and the sign-off command above. No 
    * - 3
      - 5086de5
      - no size changed; the layout generator places the loop tracks as one block
-     - every row met (table above)
+     - every row met: gain 87.2 to 88.1 dB, phase margin 78.8° to 80.6°, CM error 10.4 to 12.6 mV, noise 4.24 to 6.96 µV, swing 0.44 to 0.56 V and 2.76 to 2.88 V
+   * - 4
+     - 93ffd60
+     - the settling target is each integrator's full-scale transfer with the kick in place of a 0.5 V step without it; the tail falls from 6 µA to 5 µA and the input pair moves from L = 2 µm to 4 µm for noise
+     - every row met (table above), phase margin 62.6° to 68.2°
 
 In attempt 2 the schematic met both swing rows in the same bench (0.560 V and 2.740 V at slow_hot, from ``python3 -m goplas.benches.ota`` with the ``SIGNOFF_*`` variables set to the schematic netlist), so the miss came from the layout. With the loop running, the output common mode at the end of phi2 fell by about 12 mV for every volt of differential output and left the 20 mV band near ±0.4 V a side. The extracted cell had 14.7 fF from ``cr_tp`` to ``cmfb`` and 26.3 fF from ``cr_tp`` to ``cr_bn``, against 2.4 fF and 0.1 fF for ``cr_tn``, because the channel had placed ``cr_tp`` next to the bottom plates and ``cr_tn`` three tracks away. A top plate carries its output on phi2, so each phi2 put a charge proportional to the output of one side only onto the ``cmfb`` side. The larger devices of the sizing made the channel longer than in the first cut, which turned a small difference into tens of femtofarads. Attempt 3 places ``cr_tp``, ``vbn``, ``cr_bp``, ``cmfb``, ``cr_bn``, ``vbn2`` and ``cr_tn`` as one block, which leaves 2.33 fF and 2.48 fF from the two top plates to ``cmfb``. The common-mode error at balance rose from about 3.5 mV to 10 to 13 mV, because ``cr_tp`` now lies two tracks from ``phi2`` (13.4 fF). It is within its 20 mV row, and a layout that also keeps the top plates equally far from the clocks would win back most of it.
 
 Tests
 -----
 
-``tests/test_ota_sizing.py`` runs the stage on the lpf5 record and on a copy of the specification with a 4 µs clock period, whose 1.4 µs window raises the tail current in the schematic that ``cells/write_ota.py`` writes from 6 µA to 8 µA. It gives each target a case just past its limit and just inside it, the output branch a case just short of 1.25 times half the tail, and the worst-corner choice unequal figures in both orders. A missing or garbled record, table, clock period or ngspice print fails with a one-line message, and so does a record that the schematic writer can't use. A record whose stored flag disagrees with its figure fails ``goplas check``. The committed schematic and symbol must equal what the script writes from the record, as the ``[[rebuilt]]`` entries of ``signoff/lpf5.toml`` also hold.
+``tests/test_ota_sizing.py`` runs the stage on the lpf5 record and on a copy of the specification with a 4 µs clock period, whose 1.4 µs window raises the tail current in the schematic that ``cells/write_ota.py`` writes from 5 µA to 6 µA. It gives each target a case just past its limit and just inside it, the output branch a case just short of 1.25 times half the tail, and the worst-corner choice unequal figures in both orders. A missing or garbled record, table, clock period or ngspice print fails with a one-line message, and so does a record that the schematic writer can't use. A record whose stored flag disagrees with its figure fails ``goplas check``. The committed schematic and symbol must equal what the script writes from the record, as the ``[[rebuilt]]`` entries of ``signoff/lpf5.toml`` also hold.
