@@ -348,9 +348,6 @@ def test_unit_count_just_past_the_limit_and_at_it(record, tmp_path, capsys, monk
             assert "key clock.period" in line
 
 
-@pytest.mark.xfail(strict=True, reason="with the bias generator's 0.675 times its current at fast_cold, the OTA "
-                   "search holds no candidate for a 500 kHz clock up to its 20 uA tail, and the nearest one misses "
-                   "ota.phase_margin_deg (54.6 deg), a miss besides the sizing and injection rows")
 def test_fast_clock_needs_too_many_units_and_still_builds(tmp_path, capsys):
     # a 500 kHz clock makes every ratio five times smaller, so the integrating capacitors take five times the units
     spec_path = tmp_path / "fast.toml"

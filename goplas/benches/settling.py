@@ -43,8 +43,11 @@ RELTOL = 1e-5
 SETTLED_FRACTION = 1e-5
 
 # Before the step the differential output must sit at the start of the full-scale step, and after
-# it at the end, each within this fraction of the step; the common mode within CM_LIMIT_V of vcm.
+# it at the end, each within this fraction of the step
 LEVEL_FRACTION = 0.05
+
+# The common mode limit does not follow the step. It tells a running common-mode loop from a stuck
+# one, and at the start of the transfer phase the refresh capacitors have just moved it by 35 mV.
 CM_LIMIT_V = 0.1
 
 # Bias current into the OTA's ibias pin, a wide band that only tells a live bias from a dead one
