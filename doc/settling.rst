@@ -178,7 +178,7 @@ of the step, in the wrong direction. C\ :sub:`vg` is everything on the virtual g
      - 0.0061
      - 2.66
 
-The bench takes 13 to 24% longer than the hand figure and 8 to 13% longer than the sizing's prediction. With this step the pair slews for at most 0.73 µs, and most of the time is linear settling, so the parts that the hand figure leaves out count in full. The switches in the loop are the largest of them. The virtual-ground switch alone has an R\ :sub:`on`·C of about 100 ns in the switch stage's record, against τ of 240 to 250 ns, and the OTA's second pole gives only 62.6 to 68.2° of phase margin in the OTA bench. Without the switches, the sizing comparison of the OTA sizing note (the same transfer as a capacitive amplifier) agrees with the hand figure within 10%. A 10% shorter time is a factor of 2 to 3 in the error, which is why the errors differ by a factor of 5 to 12.
+The bench takes 13 to 24% longer than the hand figure and 8 to 13% longer than the sizing's prediction. With this step the pair slews for at most 0.73 µs, and most of the time is linear settling, so the parts that the hand figure leaves out count in full. The switches in the loop are the largest of them. The virtual-ground switch alone has an R\ :sub:`on`·C of about 100 ns in the switch stage's record, against τ of 240 to 250 ns, and the OTA's second pole gives only 65.7 to 67.0° of phase margin in the OTA bench. Without the switches, the sizing comparison of the OTA sizing note (the same transfer as a capacitive amplifier) agrees with the hand figure within 10%. A 10% shorter time is a factor of 2 to 3 in the error, which is why the errors differ by a factor of 5 to 12.
 
 ``tests/test_bench_settling.py`` runs the bench at tt on the schematic netlists (``python3 -m goplas.benches.settling --compare FOLDER --corner tt`` does the same outside the test) and holds the time to 0.05% within 8% of the hand time, and the hand time to the bench's error within 8% of the phase. At commit 93ffd60 the run reads 0.00058% and 2.37 µs against 0.00013% and 2.06 µs by hand, 15% apart, so the test stays as a strict xfail with that reason.
 

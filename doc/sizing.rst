@@ -268,7 +268,7 @@ Sign-off results
 
 ``signoff run signoff/lpf5.toml --only drc,lvs,pex,spec,rebuilt -v`` runs the OTA bench of the OTA note on the extracted cell at every locked corner. Its open-loop figures are at the lightest real load and its swing and common-mode error at the heaviest, both read from the extracted arrays, so ``signoff extract signoff/lpf5.toml lpf5_caps1 lpf5_caps2 lpf5_caps3 lpf5_caps4 lpf5_caps5`` runs first.
 
-The figures below are from that command's parts at commit 93ffd60, on ``build/gds/ota.gds`` as ``make`` draws it: ``signoff run signoff/lpf5.toml --only drc,lvs,pex,rebuilt -v``, then ``signoff extract signoff/lpf5.toml ota`` and ``signoff sim signoff/lpf5.toml ota --corner <corner>`` at each corner. DRC passes except the kit's MIM.gR rule, which sums the MIM of all cells in one GDS and is on the pending list as a tool row. LVS matches 32 devices and 12 ports, PEX extracts 1797 fF of wiring, and the ``[[rebuilt]]`` entries hold ``cells/ota.sch`` and ``cells/ota.sym`` equal to what the script writes from the record.
+The figures below are from that command's parts, on ``build/gds/ota.gds`` as ``make`` draws it: ``signoff run signoff/lpf5.toml --only drc,lvs,pex,rebuilt -v`` at commit 93ffd60, then ``signoff extract signoff/lpf5.toml ota`` and ``signoff sim signoff/lpf5.toml ota --corner <corner>`` at each corner at commit 06f8ee3, where the bias generator feeds the OTA bench's ``ibias``. DRC passes except the kit's MIM.gR rule, which sums the MIM of all cells in one GDS and is on the pending list as a tool row. LVS matches 32 devices and 12 ports, PEX extracts 1797 fF of wiring, and the ``[[rebuilt]]`` entries hold ``cells/ota.sch`` and ``cells/ota.sym`` equal to what the script writes from the record.
 
 .. list-table::
    :header-rows: 1
@@ -290,23 +290,23 @@ The figures below are from that command's parts at commit 93ffd60, on ``build/gd
      - 11.0
      - 15.99
    * - slow_hot
-     - 87.2
-     - 4.90
-     - 68.2
-     - 7.08
-     - 0.560 to 2.755
-     - 9.8
-     - 15.99
+     - 87.9
+     - 5.76
+     - 66.2
+     - 6.89
+     - 0.590 to 2.725
+     - 9.4
+     - 19.31
    * - fast_cold
-     - 88.1
-     - 7.52
-     - 62.6
-     - 4.17
-     - 0.440 to 2.875
-     - 11.7
-     - 15.99
+     - 87.2
+     - 5.39
+     - 67.0
+     - 4.40
+     - 0.431 to 2.885
+     - 12.2
+     - 10.79
 
-Every OTA row is met at every corner: ``ota_dc_gain`` (at least 70 dB), ``ota_phase_margin`` (at least 60°), ``ota_cm_error`` (at most 20 mV), ``ota_swing_low`` (at most 0.6 V), ``ota_swing_high`` (at least 2.7 V) and ``ota_noise`` (at most 7.5 µV). The phase margin has the least room, 2.6° at fast_cold. The bench's lightest load is 0.677 pF, because the bench counts the cell's own sense capacitor as part of the cell and reads the wiring from the extracted arrays, while the stage's lightest load of 3.15 pF carries the integrating capacitor in series with the input pair's 2.4 pF of gate capacitance. The bench's UGF is therefore 2.0 to 3.3 times the stage's, and its phase margin of 62.6 to 68.2° lies well below the stage's 82°. The bench's gain is 3 to 4 dB above the hand value, which takes the sinks' and loads' gds at five times the table's. The swing ends lie within 0.05 V of the VDsat sums at every corner.
+Every OTA row is met at every corner: ``ota_dc_gain`` (at least 70 dB), ``ota_phase_margin`` (at least 60°), ``ota_cm_error`` (at most 20 mV), ``ota_swing_low`` (at most 0.6 V), ``ota_swing_high`` (at least 2.7 V) and ``ota_noise`` (at most 7.5 µV). The least room is in the swing at slow_hot, where the bias generator's 1.208 µA raises every VDsat: 10 mV at the low end and 25 mV at the high end. The bench's lightest load is 0.677 pF, because the bench counts the cell's own sense capacitor as part of the cell and reads the wiring from the extracted arrays, while the stage's lightest load of 3.15 pF carries the integrating capacitor in series with the input pair's 2.4 pF of gate capacitance. The bench's UGF is therefore 2.3 to 2.6 times the stage's, and its phase margin of 65.7 to 67.0° lies well below the stage's 82°. The bench's gain is 3 to 4 dB above the hand value, which takes the sinks' and loads' gds at five times the table's. The swing ends lie within 0.05 V of the VDsat sums at every corner.
 
 Attempts
 --------
@@ -335,7 +335,7 @@ Each attempt is a run of the stage, ``make`` and the sign-off command above. No 
    * - 4
      - 93ffd60
      - the settling target is each integrator's full-scale transfer with the kick in place of a 0.5 V step without it; the tail falls from 6 µA to 5 µA and the input pair moves from L = 2 µm to 4 µm for noise
-     - every row met (table above), phase margin 62.6° to 68.2°
+     - every row met (table above), phase margin 65.7° to 67.0°
 
 In attempt 2 the schematic met both swing rows in the same bench (0.560 V and 2.740 V at slow_hot, from ``python3 -m goplas.benches.ota`` with the ``SIGNOFF_*`` variables set to the schematic netlist), so the miss came from the layout. With the loop running, the output common mode at the end of phi2 fell by about 12 mV for every volt of differential output and left the 20 mV band near ±0.4 V a side. The extracted cell had 14.7 fF from ``cr_tp`` to ``cmfb`` and 26.3 fF from ``cr_tp`` to ``cr_bn``, against 2.4 fF and 0.1 fF for ``cr_tn``, because the channel had placed ``cr_tp`` next to the bottom plates and ``cr_tn`` three tracks away. A top plate carries its output on phi2, so each phi2 put a charge proportional to the output of one side only onto the ``cmfb`` side. The larger devices of the sizing made the channel longer than in the first cut, which turned a small difference into tens of femtofarads. Attempt 3 places ``cr_tp``, ``vbn``, ``cr_bp``, ``cmfb``, ``cr_bn``, ``vbn2`` and ``cr_tn`` as one block, which leaves 2.33 fF and 2.48 fF from the two top plates to ``cmfb``. The common-mode error at balance rose from about 3.5 mV to 10 to 13 mV, because ``cr_tp`` now lies two tracks from ``phi2`` (13.4 fF). It is within its 20 mV row, and a layout that also keeps the top plates equally far from the clocks would win back most of it.
 
