@@ -168,3 +168,34 @@ The plan keeps ngspice's cost in device-periods, so the filter's MOS count is a 
      -
 
 The estimate is 89 devices over the budget. The common-mode loops alone hold 50 of them (ten switches in each OTA), and no switch is shared between integrators yet. At 1.6 ms a device and period, 339 devices cost 0.54 s a period against the 0.25 s budget. The miss is written on the pending list, in the row of the filter's schematics, until the count or the cost a period closes.
+
+Settling bench
+--------------
+
+The settling bench is the first bench of an OTA, its bias generator and its switches after extraction, so it gives the cost a period closer to the filter's than the OTA bench does. Its deck holds 218 MOS instances for integrator 5 (134 in the extracted OTA, 44 in the extracted bias generator and 40 switches) and 224 for integrator 1, with about 470 to 490 capacitors and 22 resistors. The time step is capped at 125 ns, 80 points a clock period. The figures are ngspice's own transient time at one thread from ``signoff sim signoff/lpf5.toml settling --corner <corner>`` at commit 93ffd60, over 9.98 clock periods (the settling note has the full table).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transient time (s)
+     - points a period
+     - ms per MOS and period
+     - ms per device of every kind and period
+   * - tt
+     - 11.77
+     - 354
+     - 5.4
+     - 1.7
+   * - slow_hot
+     - 10.54
+     - 334
+     - 4.8
+     - 1.5
+   * - fast_cold
+     - 17.83
+     - 378
+     - 8.0
+     - 2.4
+
+At 4.8 to 8.0 ms a MOS device and period the bench is 3 to 5 times over the 1.6 ms of the budget. The step cap is not what sets the cost. ngspice takes 330 to 380 points a period, four to five times the 80 of the cap, because eight clock edges a period and the switches' charge steps need short steps, while the OTA bench at the same cap took 80. So the filter benches need fewer edges a period (shared phases and breakpoints) as much as fewer devices, and the budget is not closed.
