@@ -198,4 +198,4 @@ The settling bench is the first bench of an OTA, its bias generator and its swit
      - 8.0
      - 2.4
 
-At 4.8 to 8.0 ms a MOS device and period the bench is 3 to 5 times over the 1.6 ms of the budget. The step cap is not what sets the cost. ngspice takes 330 to 380 points a period, four to five times the 80 of the cap, because eight clock edges a period and the switches' charge steps need short steps, while the OTA bench at the same cap took 80. So the filter benches need fewer edges a period (shared phases and breakpoints) as much as fewer devices, and the budget is not closed.
+At 4.8 to 8.0 ms a MOS device and period the bench is 3 to 5 times over the 1.6 ms of the budget. The step cap is not what sets the cost. ngspice takes 330 to 380 points a period, four to five times the 80 of the cap, because eight clock edges a period and the switches' charge steps need short steps. The OTA bench took 80 points a period only with its print step at 1 µs. So the filter benches need fewer edges a period (shared phases and breakpoints) as much as fewer devices, and the budget is not closed.
