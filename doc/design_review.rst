@@ -30,7 +30,7 @@ The plan of lpf5 went through three reviews (ordinary operation, limits and mode
      - A 200 Hz tone moves an integrator output only 3 to 6 mV a period, so a halved tail current leaves THD, DC gain and edge inside their rows.
      - serious
      - The settling row on the ota cell (0.05% at the end of the shortest phase). The OTA is sized to that target and not far past it.
-     - The ``settling`` bench steps the worst integrator by its full-scale transfer (every branch at its source's peak) and holds the row on the extracted OTA, bias generator and array at every corner: 0.00109% at tt, 0.00292% at slow_hot and 0.00608% at fast_cold (``signoff sim signoff/lpf5.toml settling --corner <corner>`` at commit 93ffd60). The OTA stage sizes for the same transfer, 2.66 µs of the 3.5 µs window at its worst corner, and noise sets the tail one step above what settling needs. On the schematic, ``tests/faults/half_tail.patch`` misses the row at every corner, 0.125%, 0.172% and 0.973% against 0.00058%, 0.00219% and 0.00475% clean (settling note, Half-tail fault). The ``half_tail`` ``[[fault]]`` entry and the pending items (goplas:faults:half-tail, lpf5:spec:settling) stand until sign-off runs them.
+     - The ``settling`` bench steps the worst integrator by its full-scale transfer (every branch at its source's peak) and holds the row on the extracted OTA, bias generator and array at every corner: 0.00109% at tt, 0.00292% at slow_hot and 0.00608% at fast_cold (``signoff sim signoff/lpf5.toml settling --corner <corner>`` at commit 93ffd60). The OTA stage sizes for the same transfer, 2.66 µs of the 3.5 µs window at its worst corner, and noise sets the tail one step above what settling needs. On the schematic, ``tests/faults/half_tail.patch`` misses the row at every corner, 0.125%, 0.172% and 0.973% against 0.00058%, 0.00219% and 0.00475% clean (settling note, Half-tail fault). ``signoff run signoff/lpf5.toml -v`` under ``.ci/run`` at commit bf1569d holds the settling row at every corner (0.00608% at fast_cold) and catches the ``half_tail`` ``[[fault]]`` (1.17% at fast_cold), so both pending items were dropped.
    * - R4
      - The dropped-unit fault may stay inside edge_untrimmed
      - Dropping one of four units moves the edge −1.5% in integrator 2's array, inside the window, but −7% in integrator 3's.
