@@ -443,17 +443,18 @@ def header_text(corner, models):
 
 
 def simulation_netlist(text):
-    """The xschem netlist for ngspice: MOS and rppd instances as subcircuit calls."""
+    """The xschem netlist for ngspice: MOS, cap_cmim and rppd instances as calls of the kit's subcircuits."""
     lines = []
     for line in text.splitlines():
-        if line.startswith("M"):
+        if line.startswith(("M", "C")):
             line = "X" + line
         elif line.startswith("R"):
-            found = re.match(r"R(\S+) (\S+) (\S+) \S+ \$SUB=(\S+) \$\[rppd\] (w=\S+ l=\S+)(?: b=(\S+))?", line)
+            found = re.fullmatch(r"R(\S+) (\S+) (\S+) \S+ \$SUB=(\S+) \$\[rppd\] (w=\S+ l=\S+)(?: b=(\S+))?((?: m=\S+)?)\s*",
+                                 line)
             if not found:
                 raise BiasSizingError(f"netlist line {line!r} is not an rppd instance")
-            name, first, second, body, size, bends = found.groups()
-            line = f"X{name} {first} {second} {body} rppd {size} b={bends or 0}"
+            name, first, second, body, size, bends, multiplier = found.groups()
+            line = f"XR{name} {first} {second} {body} rppd {size} b={bends or 0}{multiplier}"
         lines.append(line)
     return "\n".join(lines) + "\n"
 

@@ -306,9 +306,16 @@ def test_writer_refuses_a_bad_record(tmp_path, record, change, match):
     assert not (tmp_path / "out").exists()
 
 
-def test_simulation_netlist_refuses_a_resistor_it_cannot_read():
+@pytest.mark.parametrize("line", ["RR1 a b 100", "RR1 a b 9681.8 $SUB=vss $[rppd] w=0.5e-6 l=18.79e-6 b=0 m=1 x=2"])
+def test_simulation_netlist_refuses_a_resistor_it_cannot_read(line):
     with pytest.raises(BiasSizingError, match="not an rppd"):
-        bias_sizing.simulation_netlist("RR1 a b 100\n")
+        bias_sizing.simulation_netlist(line + "\n")
+
+
+def test_simulation_netlist_keeps_the_multiplier():
+    text = bias_sizing.simulation_netlist("RR1 a b 9681.8 $SUB=vss $[rppd] w=0.5e-6 l=18.79e-6 b=0 m=2\n"
+                                          "CC1 a b cap_cmim w=5e-6 l=5e-6 m=1\n")
+    assert text == "XRR1 a b vss rppd w=0.5e-6 l=18.79e-6 b=0 m=2\nXCC1 a b cap_cmim w=5e-6 l=5e-6 m=1\n"
 
 
 # ngspice

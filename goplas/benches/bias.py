@@ -4,13 +4,13 @@ import argparse
 import json
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from goplas.bias_sizing import BiasSizingError, simulation_netlist
 from goplas.benches.ota import (VCM, BenchError, Setting, corner_entry, read_columns, read_prints, render,
                                 run_ngspice, setting_from_environment, window_average, write_spiceinit)
 
@@ -26,9 +26,6 @@ STEP_S = 0.1e-6
 FINAL_WINDOW_S = 10e-6
 TRAN_TIME = "Transient analysis time"
 
-# xschem's LVS form of a kit resistor (RR1 a b 9681.8 $SUB=vss $[rppd] w=... l=...), which ngspice
-# needs as a call of the kit's subcircuit
-KIT_RESISTOR = re.compile(r"^R(\S+) (\S+) (\S+) \S+ \$SUB=(\S+) \$\[(\w+)\] (.*)$", re.M)
 
 
 # Record
@@ -201,8 +198,10 @@ def schematic_cells(folder, spice=SPICE):
         path = spice / f"{cell}.spice"
         if not path.is_file():
             raise BenchError(f"{path}: no such file (make {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path})")
-        cells = re.sub(r"^([MC])", r"X\1", path.read_text(), flags=re.M)
-        text.append(KIT_RESISTOR.sub(r"XR\1 \2 \3 \4 \5 \6", cells))
+        try:
+            text.append(simulation_netlist(path.read_text()))
+        except BiasSizingError as error:
+            raise BenchError(f"{path}: {error}") from None
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join(text))
     return netlist
