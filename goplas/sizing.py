@@ -1,16 +1,18 @@
 """Sizing stage: the unit capacitor from kT/C noise and matching, and every capacitor in units."""
 
 import copy
+import functools
 import math
 
 from goplas import cmim_model
+from goplas.calibration import CODES, LSB_RANGE, NOMINAL_CODE
 from goplas.charge_equations import Analysis, ZdomainError, dc_gain, loss_db, loss_frequency
 from goplas.cmim_model import CORNERS, MISMATCH, TNOM_C
 from goplas.integrators import clock_frequency
 from goplas.ladder import values_of
 from goplas.layout.rules import GRID, MIM_AREA_MAX, MIM_MAX_SIDE, MIM_MIN_SIDE
 from goplas.record import check_row, held_flags, miss_text
-from goplas.record_network import network_from_integrators
+from goplas.record_network import network_from_integrators, trimmed_network
 
 
 class SizingError(ValueError):
@@ -54,6 +56,14 @@ LARGEST_SIDE_UM = math.floor(min(MIM_MAX_SIDE / 1000, math.sqrt(MIM_AREA_MAX / 1
 SCALE_STEPS = 100_000
 SCALE_LIMIT = 4.0
 SCALE_MARGIN = 1e-12
+
+# Trim banks (design review R10): the code step aims at the middle of LSB_RANGE
+TRIM_BITS = 4
+TRIMMED = 2
+TRIM_RANGE = 0.03
+LSB_TARGET = sum(LSB_RANGE) / 2
+LSB_PASSES = 3
+TIE = 1e-6
 
 HALVES = ("p", "n")
 COUNT_KEY = "clock.period"
@@ -304,6 +314,32 @@ def core_grid(sites):
     return (size - 1, size) if (size - 1) * size >= sites else (size, size)
 
 
+def trim_name(k, bit, half):
+    return f"ct{k}_{bit}{half}"
+
+
+def sets_bit(code, bit):
+    return bool(code >> bit & 1)
+
+
+def with_bank(integrator, lsb):
+    """Capacitors of an integrator with a trim bank of TRIM_BITS bits, lsb a fraction of the integrating capacitor.
+
+    The main integrating capacitor gives up NOMINAL_CODE LSB, so at the nominal code the
+    integrator holds its untrimmed value.
+    """
+    k = integrator["integrator"]
+    main, *branches = integrator["capacitors"]
+    main = dict(main, multiplier=1 - NOMINAL_CODE * lsb)
+    bits = [{"name": f"ct{bit}", "role": "trim", "bit": bit, "multiplier": 2 ** bit * lsb,
+             "network": [trim_name(k, bit, half) for half in HALVES]} for bit in range(TRIM_BITS)]
+    return dict(integrator, capacitors=[main, *branches, *bits])
+
+
+def at_nominal(entry):
+    return entry["role"] == "integrating" or (entry["role"] == "trim" and sets_bit(NOMINAL_CODE, entry["bit"]))
+
+
 def size_integrator(integrator, side_um):
     multipliers = [item["multiplier"] for item in integrator["capacitors"]]
     scale = least_scale(multipliers, integrator["least_scale"], side_um)
@@ -311,6 +347,9 @@ def size_integrator(integrator, side_um):
     capacitors = []
     for item in integrator["capacitors"]:
         units, length = decompose(scale * item["multiplier"], side_um)
+        if not (units or length):
+            raise SizingError(f"integrator {integrator['integrator']} {item['name']}: "
+                              f"{scale * item['multiplier']:.5f} units round to no capacitor")
         values = {corner: capacitor_value(units, length, side_um, corner) for corner in CORNERS}
         fraction = capacitance(side_um, length / 1000) / unit if length else 0.0
         entry = {"name": item["name"], "role": item["role"], "network": item["network"],
@@ -319,10 +358,16 @@ def size_integrator(integrator, side_um):
         if item["role"] == "branch":
             entry["source"] = item["source"]
             entry["ratio_corrected"] = item["multiplier"]
+        if item["role"] == "trim":
+            entry["bit"] = item["bit"]
         capacitors.append(entry)
-    integrating = capacitors[0]["value_f"]
-    for entry in capacitors[1:]:
-        entry["ratio_quantised"] = {corner: entry["value_f"][corner] / integrating[corner] for corner in CORNERS}
+
+    # branch ratios against the integrating capacitor at the nominal code
+    integrating = {corner: sum(entry["value_f"][corner] for entry in capacitors if at_nominal(entry))
+                   for corner in CORNERS}
+    for entry in capacitors:
+        if entry["role"] == "branch":
+            entry["ratio_quantised"] = {corner: entry["value_f"][corner] / integrating[corner] for corner in CORNERS}
 
     units = 2 * sum(entry["units"] for entry in capacitors)
     cells = 2 * sum(1 for entry in capacitors if entry["fraction_l_nm"])
@@ -353,8 +398,20 @@ def ktc_noise(sized, integrals, clock_period, corner, temperature_c, side_um):
 
 
 def edge_spread(sized, sensitivities, side_um):
-    variance = sum(sensitivities[name] ** 2 * relative_variance(entry["units"], entry["fraction_l_nm"], side_um)
-                   for integrator in sized for entry in integrator["capacitors"] for name in entry["network"])
+    """3 sigma of the edge at the nominal code; the integrating capacitor there is the main one and its set bits."""
+    variance = 0.0
+    for integrator in sized:
+        capacitors = integrator["capacitors"]
+        for entry in capacitors:
+            if entry["role"] == "branch":
+                variance += sum(sensitivities[name] ** 2 for name in entry["network"]) * relative_variance(
+                    entry["units"], entry["fraction_l_nm"], side_um)
+        nominal = [entry for entry in capacitors if at_nominal(entry)]
+        values = [capacitor_value(entry["units"], entry["fraction_l_nm"], side_um) for entry in nominal]
+        absolute = sum(value ** 2 * relative_variance(entry["units"], entry["fraction_l_nm"], side_um)
+                       for entry, value in zip(nominal, values))
+        names = capacitors[0]["network"]
+        variance += sum(sensitivities[name] ** 2 for name in names) * absolute / sum(values) ** 2
     return MATCHING_SIGMAS * math.sqrt(variance)
 
 
@@ -390,6 +447,9 @@ def arrays_of(design, sized, side_um):
         for m, entry in enumerate(integrator["capacitors"]):
             if entry["role"] == "integrating":
                 item = {"name": "ci", "role": "integrating", "top": "vg", "bottom": "out"}
+            elif entry["role"] == "trim":
+                item = {"name": entry["name"], "role": "trim", "top": "vg", "bottom": f"t{entry['bit']}",
+                        "bit": entry["bit"]}
             else:
                 item = {"name": entry["name"], "role": "branch", "source": entry["source"], "top": "sh",
                         "bottom": f"a{m}"}
@@ -398,6 +458,130 @@ def arrays_of(design, sized, side_um):
         arrays.append({"integrator": integrator["integrator"], "cell": f"{design}_caps{integrator['integrator']}",
                        "unit": {"w_nm": side_nm, "l_nm": side_nm}, "capacitors": capacitors})
     return arrays
+
+
+# Trim banks
+def rank_integrators(sensitivities, count):
+    """Integrator numbers by the magnitude of the edge's sensitivity, largest first; a tie takes the lower number.
+
+    Integrators 2 and 4 of a symmetric ladder differ only by rounding (about 1e-11), so magnitudes
+    within TIE of each other count as equal.
+    """
+    if not isinstance(sensitivities, list) or len(sensitivities) != count:
+        raise SizingError(f"record: zdomain.sensitivities is {sensitivities!r}, expected {count} numbers")
+    magnitudes = [abs(number_at(sensitivities, k, f"zdomain.sensitivities[{k}]")) for k in range(count)]
+
+    def order(a, b):
+        first, second = magnitudes[a - 1], magnitudes[b - 1]
+        if abs(first - second) <= TIE * max(first, second):
+            return a - b
+        return -1 if first > second else 1
+
+    return sorted(range(1, count + 1), key=functools.cmp_to_key(order))
+
+
+def values_at(sized, corner="typ"):
+    return [{entry["name"]: entry["value_f"][corner] for entry in integrator["capacitors"]} for integrator in sized]
+
+
+def trim_table(integrators, sized, clock_period, loss, near_hz):
+    """Edge, 2 kHz loss and DC gain of the quantised network at every code."""
+    values = values_at(sized)
+    table = []
+    try:
+        for code in range(CODES):
+            analysis = Analysis(trimmed_network(integrators, values, code), clock_period)
+            dc = dc_gain(analysis)
+            table.append({"code": code, "edge_hz": loss_frequency(analysis, loss, near_hz),
+                          "atten_2k_db": float(loss_db(analysis, [ATTENUATION_HZ], dc)[0]),
+                          "dc_gain_db": 20 * math.log10(abs(dc))})
+    except ZdomainError as error:
+        raise SizingError(f"trim table: {error}") from None
+    return table
+
+
+def table_edges(table):
+    """Edges of a trim table, code 0 upwards; a missing, garbled or misnumbered row raises."""
+    if not isinstance(table, list) or len(table) != CODES:
+        raise SizingError(f"record: sizing.trim.table is {table!r:.80}, expected {CODES} rows")
+    edges = []
+    for code, row in enumerate(table):
+        if not isinstance(row, dict) or row.get("code") != code:
+            raise SizingError(f"record: sizing.trim.table[{code}] is {row!r}, expected the row of code {code}")
+        edges.append(number_at(row, "edge_hz", f"sizing.trim.table[{code}].edge_hz", 0.0))
+        for key in ("atten_2k_db", "dc_gain_db"):
+            number_at(row, key, f"sizing.trim.table[{code}].{key}")
+    if min(edges) <= 0:
+        raise SizingError(f"record: sizing.trim.table holds an edge of {min(edges)!r} Hz")
+    return edges
+
+
+def trim_figures(edges):
+    """Code steps as fractions of the lower edge, and the range at the end codes against the nominal one."""
+    steps = [first / second - 1 for first, second in zip(edges, edges[1:])]
+    return {"steps": steps, "least_step": min(steps), "greatest_step": max(steps),
+            "mean_step": (edges[0] / edges[-1]) ** (1 / (len(edges) - 1)) - 1,
+            "rising_steps": sum(1 for step in steps if step <= 0),
+            "range_low": edges[0] / edges[NOMINAL_CODE] - 1, "range_high": edges[-1] / edges[NOMINAL_CODE] - 1}
+
+
+def trim_checks(figures):
+    low, high = LSB_RANGE
+    return [
+        check_row("trim.least_step", figures["least_step"], "fraction",
+                  "least edge change of a code step, of the lower edge", COUNT_KEY, low=low),
+        check_row("trim.greatest_step", figures["greatest_step"], "fraction",
+                  "greatest edge change of a code step, of the lower edge", COUNT_KEY, high=high),
+        check_row("trim.range_low", figures["range_low"], "fraction",
+                  f"edge at code 0 against code {NOMINAL_CODE}", COUNT_KEY, low=TRIM_RANGE),
+        check_row("trim.range_high", figures["range_high"], "fraction",
+                  f"edge at code {CODES - 1} against code {NOMINAL_CODE}", COUNT_KEY, high=-TRIM_RANGE),
+        check_row("trim.rising_steps", figures["rising_steps"], "steps",
+                  "code steps that do not lower the edge", COUNT_KEY, high=0),
+    ]
+
+
+def bank_entry(integrator):
+    capacitors = integrator["capacitors"]
+    main = capacitors[0]
+    bits = [entry for entry in capacitors if entry["role"] == "trim"]
+    return {"integrator": integrator["integrator"],
+            "lsb_units": bits[0]["units_exact"],
+            "main": {"units": main["units"], "fraction_l_nm": main["fraction_l_nm"], "value_f": main["value_f"]},
+            "bits": [{"bit": entry["bit"], "name": entry["name"], "units": entry["units"],
+                      "fraction_l_nm": entry["fraction_l_nm"], "value_f": entry["value_f"]} for entry in bits]}
+
+
+def size_trim(integrators, capacitors, sensitivities, side_um, clock_period, loss, near_hz):
+    """Sized integrators with the two banks, the trim object, and the untrimmed sizing beside them.
+
+    The first LSB comes from the summed sensitivities, and each later pass scales it by the
+    target step over the mean step of the quantised table.
+    """
+    ranking = rank_integrators(sensitivities, len(capacitors))
+    trimmed = ranking[:TRIMMED]
+    lsb = LSB_TARGET / sum(abs(sensitivities[k - 1]) for k in trimmed)
+    for index in range(LSB_PASSES):
+        if index:
+            lsb *= LSB_TARGET / figures["mean_step"]
+        sized = [size_integrator(with_bank(item, lsb) if item["integrator"] in trimmed else item, side_um)
+                 for item in capacitors]
+        table = trim_table(integrators, sized, clock_period, loss, near_hz)
+        figures = trim_figures([row["edge_hz"] for row in table])
+
+    untrimmed = [size_integrator(item, side_um) for item in capacitors]
+    trim = {
+        "integrators": trimmed, "ranking": ranking,
+        "sensitivities": {str(k): value for k, value in enumerate(sensitivities, start=1)},
+        "bits": TRIM_BITS, "codes": CODES, "nominal_code": NOMINAL_CODE,
+        "lsb_fraction": lsb, "lsb_edge_pct": 100 * figures["mean_step"],
+        "least_step_pct": 100 * figures["least_step"], "greatest_step_pct": 100 * figures["greatest_step"],
+        "range_pct": [100 * figures["range_low"], 100 * figures["range_high"]],
+        "banks": [bank_entry(sized[k - 1]) for k in trimmed],
+        "table": table,
+        "checks": trim_checks(figures),
+    }
+    return sized, untrimmed, trim
 
 
 # Checks
@@ -459,13 +643,15 @@ def sizing_stage(record, spec):
     unit.update(w_nm=side * 1000, l_nm=side * 1000,
                 value_f={corner: capacitance(side, side, corner) for corner in CORNERS})
 
-    # every capacitor in units
-    sized = [size_integrator(integrator, side) for integrator in capacitors]
+    # every capacitor in units, with the trim banks
+    integrator_sensitivities = zdomain.get("sensitivities")
+    sized, untrimmed, trim = size_trim(integrators, capacitors, integrator_sensitivities, side, clock_period, loss, edge)
     ktc_v, parts = ktc_noise(sized, integrals, clock_period, NOISE_CAP, NOISE_TEMPERATURE_C, side)
     ktc_tt_v, _ = ktc_noise(sized, integrals, clock_period, "typ", TYPICAL_TEMPERATURE_C, side)
     spread = edge_spread(sized, sensitivities, side)
     quantised = quantised_figures(integrators, sized, clock_period, loss, edge, stopband)
     quantised["edge_shift"] = quantised["edge_hz"] / edge - 1
+    trim["untrimmed_edge_hz"] = quantised_figures(integrators, untrimmed, clock_period, loss, edge, stopband)["edge_hz"]
 
     units = sum(item["array"]["units"] for item in sized)
     cells = sum(item["array"]["fractional_cells"] for item in sized)
@@ -498,6 +684,7 @@ def sizing_stage(record, spec):
                        "excess": max(0, total - UNIT_LIMIT), "dummy_rule": DUMMY_RULE},
         "quantised": quantised,
         "arrays": arrays_of(record.get("design", "filter"), sized, side),
+        "trim": trim,
     }
     sizing["checks"] = stage_checks(total, ktc_v, split["ktc_v"], spread, quantised["edge_shift"], tolerance)
     return sizing

@@ -11,6 +11,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from goplas import cmim_model
+from goplas.calibration import NOMINAL_CODE
 from goplas.benches.ota import NGSPICE_FATAL, BenchError, read_columns, read_prints, write_spiceinit
 from goplas.integrators import other_phase
 from goplas.record import check_row, held_flags, miss_text
@@ -168,7 +169,11 @@ def source_peaks(record):
 
 
 def integrator_plates(record):
-    """Each integrator's plates as drawn: the branch capacitors, their sources, phases and values."""
+    """Each integrator's plates as drawn: the branch capacitors, their sources, phases and values.
+
+    A trimmed integrator's integrating_f is the main capacitor and the bits the nominal code sets,
+    and its trim bits are listed apart.
+    """
     integrators = object_at(object_at(record, "integrators", "integrators"), "integrators",
                             "integrators.integrators", list)
     sizing = object_at(record, "sizing", "sizing")
@@ -186,11 +191,12 @@ def integrator_plates(record):
         branches = object_at(integrator, "branches", f"{where}.branches", list)
         drawn = object_at(array, "capacitors", f"sizing.arrays[{k - 1}].capacitors", list)
         valued = object_at(values, "capacitors", f"sizing.integrators[{k - 1}].capacitors", list)
-        if not len(drawn) == len(valued) == len(branches) + 1:
-            raise SwitchError(f"record: integrator {k} has {len(branches)} branches, {len(drawn) - 1} drawn and "
-                              f"{len(valued) - 1} sized branch capacitors")
+        bits = sum(1 for item in drawn if isinstance(item, dict) and item.get("role") == "trim")
+        if not len(drawn) == len(valued) == len(branches) + 1 + bits:
+            raise SwitchError(f"record: integrator {k} has {len(branches)} branches, {len(drawn) - 1 - bits} drawn "
+                              f"and {len(valued) - 1 - bits} sized branch capacitors")
 
-        plates = []
+        plates, trims = [], []
         integrating = None
         for m, (item, entry) in enumerate(zip(drawn, valued)):
             path = f"sizing.arrays[{k - 1}].capacitors[{m}]"
@@ -204,7 +210,14 @@ def integrator_plates(record):
                     raise SwitchError(f"record: {path} is an integrating capacitor after a branch")
                 integrating = value
                 continue
-            if role != "branch" or m == 0:
+            if role == "trim" and m > len(branches):
+                bit = m - len(branches) - 1
+                bottom = text_at(item, "bottom", f"{path}.bottom")
+                if item.get("bit") != bit or bottom != f"t{bit}" or text_at(item, "top", f"{path}.top") != "vg":
+                    raise SwitchError(f"record: {path} is not bit {bit} drawn between 'vg' and 't{bit}'")
+                trims.append({"name": name, "bit": bit, "plate": bottom, "value_f": value})
+                continue
+            if role != "branch" or m == 0 or m > len(branches):
                 raise SwitchError(f"record: {path}.role is {role!r} at place {m}")
             top, bottom = text_at(item, "top", f"{path}.top"), text_at(item, "bottom", f"{path}.bottom")
             if top != "sh" or bottom != f"a{m}":
@@ -218,8 +231,13 @@ def integrator_plates(record):
                 raise SwitchError(f"record: {where}.branches[{m - 1}].sample_phase is {sample!r}")
             plates.append({"name": name, "plate": bottom, "source": source, "sample_phase": sample,
                            "value_f": value})
+        if integrating is None:
+            raise SwitchError(f"record: sizing.arrays[{k - 1}] has no integrating capacitor")
+        nominal = [trim["value_f"] for trim in trims if NOMINAL_CODE >> trim["bit"] & 1]
+        integrating = {corner: value + sum(bit[corner] for bit in nominal) for corner, value in integrating.items()}
         result.append({"integrator": k, "cell": text_at(array, "cell", f"sizing.arrays[{k - 1}].cell"),
-                       "transfer_phase": transfer, "integrating_f": integrating, "branches": plates})
+                       "transfer_phase": transfer, "integrating_f": integrating, "branches": plates,
+                       "trim_bits": trims})
     return result
 
 
