@@ -63,6 +63,11 @@ def design(arguments):
           f"kT/C noise {sized['noise']['ktc_v'] * 1e6:.1f} uVrms at {sized['noise']['corner']}")
     print(f"quantised edge {quantised['edge_hz']:.3f} Hz, {quantised['atten_stopband_db']:.2f} dB at omega_sb, "
           f"DC gain {quantised['dc_gain_db']:+.3f} dB (sign {quantised['dc_gain_sign']:+d})")
+    trim = sized["trim"]
+    print(f"trim on integrators {' and '.join(str(k) for k in trim['integrators'])}, {trim['bits']} bits, code "
+          f"{trim['nominal_code']} nominal, {trim['lsb_edge_pct']:.3f}% a code ({trim['least_step_pct']:.3f} to "
+          f"{trim['greatest_step_pct']:.3f}%), edge {trim['table'][0]['edge_hz']:.1f} Hz at code 0 to "
+          f"{trim['table'][-1]['edge_hz']:.1f} Hz at code {trim['codes'] - 1}")
 
     sized_switches = record["switches"]
     comparison = sized_switches["injection_comparison"]
@@ -94,7 +99,8 @@ def design(arguments):
         print(f"goplas: miss: {line}", file=sys.stderr)
     print(f"wrote {path}")
     if lines:
-        total = (len(result["checks"]) + len(sized["checks"]) + len(sized_switches["checks"])
+        total = (len(result["checks"]) + len(sized["checks"]) + len(sized["trim"]["checks"])
+                 + len(sized_switches["checks"])
                  + len(bias_sizing.judged(bias)) + len(ota_sizing.judged(ota)))
         print(f"goplas: {len(lines)} of {total} checks missed; "
               f"goplas check {path} fails on this record", file=sys.stderr)

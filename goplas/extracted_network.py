@@ -15,6 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
+from goplas.calibration import NOMINAL_CODE
 from goplas.charge_equations import Analysis, ZdomainError, dc_gain, loss_db, loss_frequency
 from goplas.cmim_model import CORNERS, UNIT_MODEL, kit_model, kit_models
 from goplas.ideal_switch import Clock, ideal_switch_run
@@ -250,13 +251,21 @@ def check_description(item, k, integrator):
     branches = integrator.get("branches", [])
     integrating = [c for c in capacitors if isinstance(c, dict) and c.get("role") == "integrating"]
     others = [c for c in capacitors if isinstance(c, dict) and c.get("role") == "branch"]
-    if len(integrating) != 1 or len(integrating) + len(others) != len(capacitors):
-        raise ExtractedError(f"{where}: expected one integrating capacitor and the rest of role branch")
+    trims = [c for c in capacitors if isinstance(c, dict) and c.get("role") == "trim"]
+    if len(integrating) != 1 or len(integrating) + len(others) + len(trims) != len(capacitors):
+        raise ExtractedError(f"{where}: expected one integrating capacitor and the rest of role branch or trim")
     if len(others) != len(branches):
         raise ExtractedError(f"{where}: {len(others)} branch capacitors, the record's integrator {k} "
                              f"has {len(branches)} branches")
+    if capacitors != [*integrating, *others, *trims]:
+        raise ExtractedError(f"{where}: expected the integrating capacitor, then the branches, then the trim bits")
+    for bit, capacitor in enumerate(trims):
+        if capacitor.get("bit") != bit:
+            raise ExtractedError(f"{where}: trim capacitor {capacitor.get('name')!r} is bit "
+                                 f"{capacitor.get('bit')!r}, expected {bit}")
     expected = [(integrating[0], "vg", "out", None)]
     expected += [(c, "sh", f"a{m}", branches[m - 1].get("source")) for m, c in enumerate(others, start=1)]
+    expected += [(c, "vg", f"t{bit}", None) for bit, c in enumerate(trims)]
     names = set()
     for capacitor, top, bottom, source in expected:
         name = capacitor.get("name")
@@ -297,8 +306,12 @@ def array_descriptions(record):
             for k, (item, integrator) in enumerate(zip(arrays, integrators), start=1)]
 
 
-def node_map(description):
-    """Network node of every net of integrator k's array."""
+def trim_bits(description):
+    return [c["bit"] for c in description["capacitors"] if c["role"] == "trim"]
+
+
+def node_map(description, code=NOMINAL_CODE):
+    """Network node of every net of integrator k's array; a trim plate is on the output when code sets its bit, else on vcm."""
     k = description["integrator"]
     nodes = {net: GROUND for net in GROUND_NETS}
     branches = [c for c in description["capacitors"] if c["role"] == "branch"]
@@ -308,6 +321,8 @@ def node_map(description):
         nodes[f"sh{half}"] = f"b{k}{half}"
         for m in range(1, len(branches) + 1):
             nodes[f"a{m}{half}"] = f"a{k}_{m}{half}"
+        for bit in trim_bits(description):
+            nodes[f"t{bit}{half}"] = f"o{k}{half}" if code >> bit & 1 else GROUND
     return nodes
 
 
@@ -319,6 +334,8 @@ def network_names(description):
     for capacitor in description["capacitors"]:
         if capacitor["role"] == "integrating":
             base = f"ci{k}"
+        elif capacitor["role"] == "trim":
+            base = f"ct{k}_{capacitor['bit']}"
         else:
             m += 1
             base = f"c{k}_{m}"
@@ -342,10 +359,10 @@ class ArrayElements:
     dummies: int
 
 
-def array_elements(netlist, description, model):
+def array_elements(netlist, description, model, code=NOMINAL_CODE):
     """Value of every capacitor half (cap_cmim at the model's corner) and the wiring in network nodes."""
     k = description["integrator"]
-    nodes = node_map(description)
+    nodes = node_map(description, code)
     for net in sorted(netlist.nets()):
         if net not in nodes:
             raise ExtractedError(f"{netlist.path}: net {net} is not a net of integrator {k}'s array")
@@ -419,15 +436,18 @@ def share_branch_plates(network):
 
 
 def extracted_network(integrators, descriptions, netlists, model, gain=None, title="extracted arrays",
-                      ratio_key="ratio_corrected"):
-    """Filter network of the record's switches and amplifiers with the arrays' extracted capacitors."""
+                      ratio_key="ratio_corrected", code=NOMINAL_CODE):
+    """Filter network of the record's switches and amplifiers with the arrays' extracted capacitors, trim banks at code."""
     if not (len(integrators) == len(descriptions) == len(netlists)):
         raise ExtractedError(f"{len(integrators)} integrators, {len(descriptions)} array descriptions and "
                              f"{len(netlists)} netlists")
-    base = share_branch_plates(network_from_integrators(integrators, ratio_key, gain=gain, title=title))
+    # the bank's values in the base network are stand-ins that the drawn values replace
+    banks = {description["integrator"]: [(bit, 1.0, bool(code >> bit & 1)) for bit in trim_bits(description)]
+             for description in descriptions}
+    base = share_branch_plates(network_from_integrators(integrators, ratio_key, gain=gain, title=title, banks=banks))
     values, wiring = {}, []
     for description, netlist in zip(descriptions, netlists):
-        elements = array_elements(netlist, description, model)
+        elements = array_elements(netlist, description, model, code)
         names = network_names(description)
         for key, value in elements.values.items():
             values[names[key]] = value

@@ -122,6 +122,11 @@ def entry(holder, key, where, kind=dict):
 
 
 # Loads
+# Code 0 hangs every trim bit from the virtual ground and leaves the least integrating capacitor,
+# so it gives the least feedback factor and the largest step of every code.
+LOAD_CODE = 0
+
+
 def integrator_loads(record):
     """Per integrator and phase, at every capacitor corner: output load, feedback factor and the parts."""
     integrators = entry(entry(record, "integrators", "integrators"), "integrators", "integrators.integrators", list)
@@ -137,16 +142,27 @@ def integrator_loads(record):
         capacitors = entry(item, "capacitors", f"sizing.integrators[{k - 1}].capacitors", list)
         integrating = [c for c in capacitors if isinstance(c, dict) and c.get("role") == "integrating"]
         branches = [c for c in capacitors if isinstance(c, dict) and c.get("role") == "branch"]
-        if len(integrating) != 1 or len(branches) != len(integrators[k - 1].get("branches", [])):
-            raise OtaSizingError(f"record: integrator {k} has {len(integrating)} integrating and {len(branches)} "
-                                 f"branch capacitors, expected 1 and {len(integrators[k - 1].get('branches', []))}")
-        values[k] = {corner: (positive(entry(integrating[0], "value_f", f"integrator {k} ci value_f").get(corner),
-                                       f"integrator {k} ci value_f.{corner}"),
-                              [positive(entry(b, "value_f", f"integrator {k} {b.get('name')} value_f").get(corner),
-                                        f"integrator {k} {b.get('name')} value_f.{corner}") for b in branches])
+        trims = [c for c in capacitors if isinstance(c, dict) and c.get("role") == "trim"]
+        if len(integrating) != 1 or len(branches) != len(integrators[k - 1].get("branches", [])) \
+                or len(integrating) + len(branches) + len(trims) != len(capacitors):
+            raise OtaSizingError(f"record: integrator {k} has {len(integrating)} integrating, {len(branches)} "
+                                 f"branch and {len(trims)} trim capacitors of {len(capacitors)}, expected 1 and "
+                                 f"{len(integrators[k - 1].get('branches', []))}")
+        for c in trims:
+            if isinstance(c.get("bit"), bool) or not isinstance(c.get("bit"), int) or c["bit"] < 0:
+                raise OtaSizingError(f"record: integrator {k} {c.get('name')} bit {c.get('bit')!r}")
+
+        def value(c, corner):
+            return positive(entry(c, "value_f", f"integrator {k} {c.get('name')} value_f").get(corner),
+                            f"integrator {k} {c.get('name')} value_f.{corner}")
+
+        values[k] = {corner: (value(integrating[0], corner)
+                              + sum(value(c, corner) for c in trims if LOAD_CODE >> c["bit"] & 1),
+                              [value(b, corner) for b in branches],
+                              sum(value(c, corner) for c in trims if not LOAD_CODE >> c["bit"] & 1))
                      for corner in CAP_CORNER.values()}
 
-    steps = full_scale_steps(record)
+    steps = full_scale_steps(record, {k: {corner: values[k][corner][0] for corner in values[k]} for k in values})
     loads = []
     for k, integrator in enumerate(integrators, start=1):
         transfer = integrator.get("transfer_phase")
@@ -163,9 +179,9 @@ def integrator_loads(record):
                         samplers.append((j, m))
             by_corner = {}
             for corner in CAP_CORNER.values():
-                integrating, own = values[k][corner]
+                integrating, own, clear = values[k][corner]
                 sampling = sum(values[j][corner][1][m] + PLATE_WIRING_F for j, m in samplers)
-                ground = VG_WIRING_F + (sum(own) + PLATE_WIRING_F if phase == transfer else 0.0)
+                ground = VG_WIRING_F + clear + (sum(own) + PLATE_WIRING_F if phase == transfer else 0.0)
                 by_corner[corner] = {"integrating_f": integrating, "virtual_ground_f": ground,
                                      "sampling_f": sampling, "wiring_f": OUT_WIRING_F,
                                      "output_f": output_load if k == len(integrators) else 0.0,
@@ -176,9 +192,12 @@ def integrator_loads(record):
     return loads
 
 
-def full_scale_steps(record):
+def full_scale_steps(record, integrating=None):
     """Per integrator and capacitor corner, the output change of one side in the largest transfer of
-    the filter: every branch at its source's full-scale peak, all signs aligned."""
+    the filter: every branch at its source's full-scale peak, all signs aligned.
+
+    integrating replaces the integrating capacitance of the nominal trim code, by integrator and corner.
+    """
     try:
         peaks = switches.source_peaks(record)
         plates = switches.integrator_plates(record)
@@ -191,8 +210,9 @@ def full_scale_steps(record):
             if branch["source"] not in peaks:
                 raise OtaSizingError(f"record: integrator {k} {branch['name']} source {branch['source']!r} has no "
                                      f"full-scale peak")
+        held = integrator["integrating_f"] if integrating is None else integrating[k]
         steps[k] = {corner: sum(branch["value_f"][corner] * peaks[branch["source"]] for branch in integrator["branches"])
-                    / integrator["integrating_f"][corner] for corner in CAP_CORNER.values()}
+                    / held[corner] for corner in CAP_CORNER.values()}
     return steps
 
 

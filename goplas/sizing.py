@@ -602,7 +602,7 @@ def stage_checks(total, ktc_v, ktc_share_v, spread, shift, tolerance):
 
 
 def misses(sizing):
-    return [row for row in sizing["checks"] if not row["pass"]]
+    return [row for row in sizing["checks"] + sizing["trim"]["checks"] if not row["pass"]]
 
 
 def miss_line(row):
@@ -611,6 +611,8 @@ def miss_line(row):
             return f"{value:.0f} units"
         if row["unit"] == "V":
             return f"{value * 1e6:.2f} uV"
+        if row["unit"] == "steps":
+            return f"{value:.0f} steps"
         return f"{value:.4%}"
 
     return miss_text("sizing", row, number)
@@ -734,4 +736,67 @@ def record_checks(record):
     rows = stage_checks(int(parts[3]), ktc_v, share, spread, shift, tolerance)
 
     stored = object_at(sizing, "checks", "sizing.checks", list)
-    return held_flags(stored, rows, "sizing", SizingError)
+    return held_flags(stored, rows, "sizing", SizingError) + trim_record_checks(record)
+
+
+def whole(holder, key, path, least=0):
+    value = holder.get(key) if isinstance(holder, dict) else None
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise SizingError(f"record: {path} is {value!r}, expected a whole number of at least {least}")
+    return value
+
+
+def trim_record_checks(record):
+    """The trim checks, judged again from the trim table; the banks must match the ranking and the arrays."""
+    sizing = object_at(record, "sizing", "sizing")
+    trim = object_at(sizing, "trim", "sizing.trim")
+    arrays = object_at(sizing, "arrays", "sizing.arrays", list)
+    sensitivities = object_at(object_at(record, "zdomain", "zdomain"), "sensitivities", "zdomain.sensitivities", list)
+    expected = {"bits": TRIM_BITS, "codes": CODES, "nominal_code": NOMINAL_CODE,
+                "integrators": rank_integrators(sensitivities, len(arrays))[:TRIMMED]}
+    for key, value in expected.items():
+        if trim.get(key) != value:
+            raise SizingError(f"record: sizing.trim.{key} is {trim.get(key)!r}, expected {value!r}")
+    recorded = object_at(trim, "sensitivities", "sizing.trim.sensitivities")
+    for k, value in enumerate(sensitivities, start=1):
+        if number_at(recorded, str(k), f"sizing.trim.sensitivities[{str(k)!r}]") != value:
+            raise SizingError(f"record: sizing.trim.sensitivities[{str(k)!r}] differs from zdomain.sensitivities")
+
+    # banks against the arrays
+    banks = object_at(trim, "banks", "sizing.trim.banks", list)
+    if [bank.get("integrator") if isinstance(bank, dict) else None for bank in banks] != expected["integrators"]:
+        raise SizingError(f"record: sizing.trim.banks are of integrators {banks!r:.80}, expected "
+                          f"{expected['integrators']}")
+    for k, array in enumerate(arrays, start=1):
+        drawn = [item for item in object_at(array, "capacitors", f"sizing.arrays[{k - 1}].capacitors", list)
+                 if isinstance(item, dict) and item.get("role") == "trim"]
+        bits = []
+        if k in expected["integrators"]:
+            bank = banks[expected["integrators"].index(k)]
+            bits = object_at(bank, "bits", f"sizing.trim.banks[{expected['integrators'].index(k)}].bits", list)
+        if len(drawn) != len(bits) or (bits and len(bits) != TRIM_BITS):
+            raise SizingError(f"record: sizing.arrays[{k - 1}] draws {len(drawn)} trim bits, and sizing.trim "
+                              f"holds {len(bits)}")
+        for bit, (item, entry) in enumerate(zip(drawn, bits)):
+            path = f"sizing.trim.banks[{expected['integrators'].index(k)}].bits[{bit}]"
+            shape = {"bit": bit, "name": f"ct{bit}", "units": whole(entry, "units", f"{path}.units"),
+                     "fraction_l_nm": whole(entry, "fraction_l_nm", f"{path}.fraction_l_nm")}
+            if any(entry.get(key) != value for key, value in shape.items()) \
+                    or any(item.get(key) != value for key, value in shape.items()) \
+                    or (item.get("top"), item.get("bottom")) != ("vg", f"t{bit}"):
+                raise SizingError(f"record: {path} and its entry in sizing.arrays[{k - 1}] are not bit {bit} "
+                                  f"of one size, drawn from vg to t{bit}")
+            if not (shape["units"] or shape["fraction_l_nm"]):
+                raise SizingError(f"record: {path} holds no capacitor")
+            values = object_at(entry, "value_f", f"{path}.value_f")
+            for corner in CORNERS:
+                number_at(values, corner, f"{path}.value_f.{corner}", 0.0)
+
+    # the table's figures
+    figures = trim_figures(table_edges(trim.get("table")))
+    recorded_lsb = number_at(trim, "lsb_edge_pct", "sizing.trim.lsb_edge_pct")
+    if abs(recorded_lsb - 100 * figures["mean_step"]) > 1e-9:
+        raise SizingError(f"record: sizing.trim.lsb_edge_pct is {recorded_lsb!r}, and the table's mean step is "
+                          f"{100 * figures['mean_step']!r}")
+    stored = object_at(trim, "checks", "sizing.trim.checks", list)
+    return held_flags(stored, trim_checks(figures), "sizing.trim", SizingError)

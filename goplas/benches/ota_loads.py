@@ -5,6 +5,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from goplas.calibration import NOMINAL_CODE
 from goplas.extracted_network import ExtractedError, array_descriptions, extract_hint, read_array_netlist
 
 PHASES = ("phi1", "phi2")
@@ -63,8 +64,13 @@ def positive(value, where):
     return float(value)
 
 
-def sized_values(record, corner):
-    """Value at the capacitor corner of each integrator's capacitors: (integrating, [branches])."""
+def sized_values(record, corner, code=NOMINAL_CODE):
+    """Value at the capacitor corner of each integrator's capacitors at a trim code.
+
+    Each integrator gives (integrating, [branches], clear, [set bits]): the main integrating
+    capacitor with the bits that code sets, the branches, the sum of the clear bits, which hang
+    from the virtual ground, and the numbers of the set bits.
+    """
     try:
         integrators = record["sizing"]["integrators"]
     except (KeyError, TypeError):
@@ -76,7 +82,7 @@ def sized_values(record, corner):
         capacitors = item.get("capacitors") if isinstance(item, dict) else None
         if not isinstance(capacitors, list):
             raise LoadError(f"record: sizing.integrators[{k - 1}] has no capacitors list")
-        integrating, branches = [], []
+        integrating, branches, clear, set_bits = [], [], 0.0, []
         for capacitor in capacitors:
             where = f"record: integrator {k} capacitor {capacitor.get('name') if isinstance(capacitor, dict) else capacitor!r}"
             values = capacitor.get("value_f") if isinstance(capacitor, dict) else None
@@ -88,11 +94,21 @@ def sized_values(record, corner):
                 integrating.append(value)
             elif role == "branch":
                 branches.append(value)
+            elif role == "trim":
+                bit = capacitor.get("bit")
+                if isinstance(bit, bool) or not isinstance(bit, int) or bit < 0:
+                    raise LoadError(f"{where}: bit {bit!r}")
+                if code >> bit & 1:
+                    set_bits.append(bit)
+                    integrating.append(value)
+                else:
+                    clear += value
             else:
                 raise LoadError(f"{where}: role {role!r}")
-        if len(integrating) != 1:
-            raise LoadError(f"record: integrator {k} has {len(integrating)} integrating capacitors, expected 1")
-        result.append((integrating[0], branches))
+        if sum(1 for capacitor in capacitors if capacitor.get("role") == "integrating") != 1:
+            raise LoadError(f"record: integrator {k} has {len(integrating) - len(set_bits)} integrating capacitors, "
+                            f"expected 1")
+        result.append((sum(integrating), branches, clear, set_bits))
     return result
 
 
@@ -108,6 +124,9 @@ def integrator_loads(record, netlists, corner, output_load):
     - wiring: every wiring capacitance of the array's output net;
     - output: the filter's load on the last integrator.
     Each part is the mean of the two halves. netlists maps an array cell to its ArrayNetlist.
+    The trim banks are at the nominal code: a set bit is part of the integrating capacitor and
+    its plate's wiring loads the output, and a clear bit and its plate hang from the virtual
+    ground and vcm.
     """
     if corner not in CAP_CORNERS:
         raise LoadError(f"capacitor corner {corner!r}, expected one of {', '.join(CAP_CORNERS)}")
@@ -122,7 +141,7 @@ def integrator_loads(record, netlists, corner, output_load):
         raise LoadError(f"record: {len(values)} sized integrators for {len(integrators)} integrators")
 
     wiring = {}
-    for description, (_, branches) in zip(descriptions, values):
+    for description, (_, branches, _, set_bits) in zip(descriptions, values):
         k, cell = description["integrator"], description["cell"]
         if cell not in netlists:
             raise LoadError(f"no extracted netlist of {cell}")
@@ -131,7 +150,8 @@ def integrator_loads(record, netlists, corner, output_load):
                             f"{len(integrators[k - 1]['branches'])} branches")
         totals = net_wiring(netlists[cell])
         nets = [f"{name}{half}" for half in HALVES
-                for name in ("out", "vg", "sh", *(f"a{m}" for m in range(1, len(branches) + 1)))]
+                for name in ("out", "vg", "sh", *(f"a{m}" for m in range(1, len(branches) + 1)),
+                             *(f"t{bit}" for bit in set_bits))]
         missing = [net for net in nets if net not in totals]
         if missing:
             raise LoadError(f"{netlists[cell].path}: no wiring on {', '.join(missing)}")
@@ -143,7 +163,7 @@ def integrator_loads(record, netlists, corner, output_load):
     loads = []
     order = len(integrators)
     for k, integrator in enumerate(integrators, start=1):
-        integrating, own = values[k - 1]
+        integrating, own, clear, set_bits = values[k - 1]
         transfer = integrator.get("transfer_phase")
         if transfer not in PHASES:
             raise LoadError(f"record: integrator {k} transfer phase {transfer!r}")
@@ -161,13 +181,15 @@ def integrator_loads(record, netlists, corner, output_load):
                 return sum(values[j - 1][1][m - 1] + wiring[j][f"a{m}{half}"] for j, m in samplers)
 
             def feedback(half):
-                ground = wiring[k][f"vg{half}"]
+                ground = wiring[k][f"vg{half}"] + clear
                 if phase == transfer:
                     ground += sum(own) + wiring[k][f"sh{half}"]
                 return integrating * ground / (integrating + ground)
 
             loads.append(Load(k, phase, mean(sampling), mean(feedback),
-                              mean(lambda half: wiring[k][f"out{half}"]), output_load if k == order else 0.0))
+                              mean(lambda half: wiring[k][f"out{half}"]
+                                   + sum(wiring[k][f"t{bit}{half}"] for bit in set_bits)),
+                              output_load if k == order else 0.0))
     return loads
 
 

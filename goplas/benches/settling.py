@@ -284,6 +284,10 @@ def plan(record, corner):
         drawn = switches.integrator_plates(record)[k - 1]
     except switches.SwitchError as error:
         raise BenchError(str(error)) from None
+    # the trim switches are not in this deck, so an integrator with a bank has no plan yet
+    if drawn["trim_bits"]:
+        raise BenchError(f"integrator {k} has a trim bank, and the settling deck has no trim switches to hold its "
+                         f"plates")
     branches = drawn["branches"]
     integrating_f = drawn["integrating_f"][cap]
     branches_f = [branch["value_f"][cap] for branch in branches]

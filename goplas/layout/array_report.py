@@ -51,19 +51,20 @@ def base(net):
         return net, None
     if len(net) > 1 and net[-1] in integrator_array.HALVES:
         return net[:-1], net[-1]
-    raise ValueError(f"net {net} is none of vg, out, sh, a<m> of a half, vss or {SUBSTRATE}")
+    raise ValueError(f"net {net} is none of vg, out, sh, a<m>, t<k> of a half, vss or {SUBSTRATE}")
 
 
 def effect(first, second):
     """Whether a capacitance between two nets of the array is harmless, and why, or how it enters a signal path.
 
     vg is a virtual ground and sh is on vg in the transfer phase and on vcm in
-    the other, so both stay at the common mode. out and every a<m> are driven.
+    the other, so both stay at the common mode. out and every a<m> are driven. A trim plate t<k>
+    is on out when its bit is set and on vcm when it is clear, so it counts as driven.
     """
     (a, half_a), (b, half_b) = sorted([base(first), base(second)])
     quiet = {"vg", "sh", "vss", SUBSTRATE}
     for name in (a, b):
-        if name not in quiet and name != "out" and not re.fullmatch(r"a\d+", name):
+        if name not in quiet and name != "out" and not re.fullmatch(r"[at]\d+", name):
             raise ValueError(f"net {name} has no role in an integrator array")
     if a in quiet and b in quiet:
         return "harmless", "both ends stay at fixed voltages"
@@ -76,6 +77,8 @@ def effect(first, second):
         return "signal", f"path from {driven} of one half into {still} of the other, opposite in sign"
     if driven == "out" and still == "vg":
         return "signal", "adds to the integrating capacitor"
+    if driven.startswith("t") and still == "vg":
+        return "signal", f"adds to trim bit {driven[1:]}, in the integrating capacitor when the bit is set"
     if driven == "out":
         return "signal", "switched path from the output, like a damping branch"
     if still == "sh":
