@@ -56,7 +56,7 @@ def test_clean_record_passes(clean, capsys):
     assert all(row["pass"] for row in record["bias"]["checks"])
     status, output = check(path, capsys)
     assert status == 0
-    total = (7 + len(record['switches']['checks']) + len(record['bias']['checks'])
+    total = (7 + len(record['sizing']['trim']['checks']) + len(record['switches']['checks']) + len(record['bias']['checks'])
              + sum(not row.get('informative') for row in record['ota']['checks']))
     assert f"{total} checks passed" in output
 

@@ -8,7 +8,7 @@ import pytest
 
 from goplas import cli, sizing
 from goplas.layout.mim import MIN_SIDE
-from goplas.record_network import network_from_integrators
+from goplas.record_network import network_at_code
 from goplas.spec import load_spec
 
 LPF5 = Path(__file__).resolve().parents[1] / "designs" / "lpf5.toml"
@@ -28,6 +28,15 @@ def value_of(item, side_um, corner):
     if item["fraction_l_nm"]:
         value += kit_capacitance(side_um, item["fraction_l_nm"] / 1000, corner)
     return value
+
+
+def at_code_8(item):
+    """The integrating capacitor at the nominal code 8: the main one and trim bit 3."""
+    return item["role"] == "integrating" or (item["role"] == "trim" and item["bit"] == 3)
+
+
+def integrating_of(capacitors, side_um, corner):
+    return sum(value_of(item, side_um, corner) for item in capacitors if at_code_8(item))
 
 
 @pytest.fixture(scope="module")
@@ -56,7 +65,7 @@ def resized(record, spec):
 
 # Capacitor names
 def test_names_are_those_of_the_record_network(record):
-    network = network_from_integrators(record["integrators"]["integrators"], "ratio_corrected")
+    network = network_at_code(record, 8)
     named = [name for integrator in record["sizing"]["integrators"] for item in integrator["capacitors"]
              for name in item["network"]]
     assert sorted(named) == sorted(item.name for item in network.capacitors)
@@ -114,15 +123,25 @@ def test_matching_bound_holds_the_edge_spread(record):
     sensitivities = record["zdomain"]["capacitor_sensitivities"]
     side = result["unit"]["side_um"]
     variance = 0.0
+    unit = kit_capacitance(side, side, "typ")
+
+    def part(item):
+        value = item["units"] * (unit * 0.01 / side) ** 2
+        if item["fraction_l_nm"]:
+            length = item["fraction_l_nm"] / 1000
+            value += (kit_capacitance(side, length, "typ") * 0.01) ** 2 / (side * length)
+        return value
+
     for integrator in result["integrators"]:
-        for item in integrator["capacitors"]:
-            unit = kit_capacitance(side, side, "typ")
-            total = value_of(item, side, "typ")
-            part = item["units"] * (unit * 0.01 / side) ** 2
-            if item["fraction_l_nm"]:
-                length = item["fraction_l_nm"] / 1000
-                part += (kit_capacitance(side, length, "typ") * 0.01) ** 2 / (side * length)
-            variance += sum(sensitivities[name] ** 2 for name in item["network"]) * part / total ** 2
+        capacitors = integrator["capacitors"]
+        for item in capacitors:
+            if item["role"] == "branch":
+                variance += (sum(sensitivities[name] ** 2 for name in item["network"]) * part(item)
+                             / value_of(item, side, "typ") ** 2)
+        # the integrating capacitor at code 8 is the main one and bit 3, and the clear bits take no part
+        group = [item for item in capacitors if at_code_8(item)]
+        variance += (sum(sensitivities[name] ** 2 for name in capacitors[0]["network"])
+                     * sum(part(item) for item in group) / integrating_of(capacitors, side, "typ") ** 2)
     assert result["matching"]["edge_spread_3sigma"] == pytest.approx(3 * math.sqrt(variance), rel=1e-9)
     assert result["matching"]["edge_spread_3sigma"] <= 0.005
 
@@ -137,7 +156,7 @@ def test_ktc_figure_against_a_hand_calculation(record):
     band = 990 / 50000
     hand = 0.0
     integrator = result["integrators"][2]
-    for item in integrator["capacitors"][1:]:
+    for item in (item for item in integrator["capacitors"] if item["role"] == "branch"):
         value = value_of(item, side, "bcs")
         for name in item["network"]:
             gain = record["zdomain"]["noise_transfer"][f"phi1 capacitor {name}"]["band_rms"]
@@ -225,12 +244,12 @@ def test_every_fraction_is_zero_or_drawable(record):
             assert length == 0 or MIN_SIDE <= length <= side_nm
             assert length % 5 == 0
             assert 0 <= item["fraction"] < 1
-        assert min(item["units"] for item in integrator["capacitors"]) >= 1
+        assert min(item["units"] for item in integrator["capacitors"] if item["role"] != "trim") >= 1
 
 
 def test_smallest_capacitor_is_one_unit_at_the_least_scale(record):
     for integrator in record["sizing"]["integrators"]:
-        smallest = min(item["units_exact"] for item in integrator["capacitors"])
+        smallest = min(item["units_exact"] for item in integrator["capacitors"] if item["role"] == "branch")
         assert smallest == pytest.approx(integrator["scale"], rel=1e-9)
 
 
@@ -240,7 +259,7 @@ def relative_ratio_errors(record, corner):
     step = (CJ[corner] * side + 2 * CJSW) * 5e-3
     rows = []
     for array, integrator in zip(record["sizing"]["arrays"], record["integrators"]["integrators"]):
-        integrating = value_of(array["capacitors"][0], side, corner)
+        integrating = integrating_of(array["capacitors"], side, corner)
         for item, branch in zip(array["capacitors"][1:], integrator["branches"]):
             ratio = value_of(item, side, corner) / integrating
             rows.append((array["integrator"], item["name"],
@@ -252,12 +271,9 @@ def relative_ratio_errors(record, corner):
     "typ",
     pytest.param("bcs", marks=pytest.mark.xfail(strict=True, reason=(
         "CJSW of cmim_core does not scale with the corner, so a short cell's share of a unit rises at bcs; "
-        "the vin branch of integrator 1 is 1.46 grid steps off, its two int1 branches 1.03, the int4 branch "
-        "of integrator 3 1.05 and the int4 branch of integrator 5 1.20"))),
-    pytest.param("wcs", marks=pytest.mark.xfail(strict=True, reason=(
-        "CJSW of cmim_core does not scale with the corner, so a short cell's share of a unit falls at wcs; "
-        "the int3 branch of integrator 2 (one unit and a 2090 nm cell over 36 units and a 2040 nm cell) "
-        "is 0.43 grid steps off at typ and 1.28 at wcs"))),
+        "the vin branch of integrator 1 is 1.46 grid steps off, its two int1 branches 1.03 and the int4 branch "
+        "of integrator 5 1.20"))),
+    "wcs",
 ])
 def test_quantised_ratios_hold_the_record_within_one_grid_step(record, corner):
     worst = max(relative_ratio_errors(record, corner), key=lambda row: row[2])
@@ -267,13 +283,13 @@ def test_quantised_ratios_hold_the_record_within_one_grid_step(record, corner):
 def test_recorded_values_and_ratios_follow_the_kit_model(record):
     side = record["sizing"]["unit"]["side_um"]
     for integrator, array in zip(record["sizing"]["integrators"], record["sizing"]["arrays"]):
-        ci = integrator["capacitors"][0]
+        assert len(integrator["capacitors"]) == len(array["capacitors"])
         for item, drawn in zip(integrator["capacitors"], array["capacitors"]):
             for corner in CJ:
                 assert item["value_f"][corner] == pytest.approx(value_of(drawn, side, corner), rel=1e-12)
                 if item["role"] == "branch":
                     assert item["ratio_quantised"][corner] == pytest.approx(
-                        item["value_f"][corner] / ci["value_f"][corner], rel=1e-12)
+                        item["value_f"][corner] / integrating_of(array["capacitors"], side, corner), rel=1e-12)
 
 
 def test_quantised_design_keeps_the_z_domain_figures(record):
@@ -373,11 +389,12 @@ def test_arrays_follow_the_agreed_format(record):
         assert set(array) == {"integrator", "cell", "unit", "capacitors"}
         assert (array["integrator"], array["cell"]) == (k, f"lpf5_caps{k}")
         assert array["unit"] == {"w_nm": side, "l_nm": side}
-        first, *branches = array["capacitors"]
+        first, *branches = [item for item in array["capacitors"] if item["role"] != "trim"]
         assert first == {"name": "ci", "role": "integrating", "top": "vg", "bottom": "out",
                          "units": sized["capacitors"][0]["units"],
                          "fraction_l_nm": sized["capacitors"][0]["fraction_l_nm"]}
         assert len(branches) == len(integrator["branches"])
+        assert array["capacitors"][:len(branches) + 1] == [first, *branches]
         for m, (item, branch, entry) in enumerate(zip(branches, integrator["branches"], sized["capacitors"][1:]),
                                                   start=1):
             assert item == {"name": f"c{m}", "role": "branch", "source": branch["source"], "top": "sh",
