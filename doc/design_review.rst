@@ -72,7 +72,7 @@ The plan of lpf5 went through three reviews (ordinary operation, limits and mode
      - Code 8 nominal reaches 7 LSB up, so a 0.4% LSB gives only +2.8%. A 0.5% LSB is a quarter of a main unit.
      - moderate
      - LSB of 0.43 to 0.5%, with the trim capacitors drawn as their own small units.
-     - Trim test of the range at codes 0 and 15. Does not exist yet (goplas:trim).
+     - The sizing stage puts a 4-bit bank on integrators 3 and 2 with an LSB of 0.562% of each integrating capacitor, and the quantised z-domain table moves the edge 0.459% to 0.472% a code, +3.81% at code 0 and −3.17% at code 15 (``goplas design designs/lpf5.toml`` at commit 6b2994f, trim note, Trim table). ``goplas check`` holds both ends of the LSB window, the range at codes 0 and 15 and a falling table. ``tests/test_trim.py`` covers a step just past 0.43% and 0.5%, a range just short of 3%, the table's edges at codes 0 and 15 and codes −1 and 16 refused. The arrays, the trim switch cell and the calibration routine stand as pending (goplas:trim).
    * - R11
      - Settling sized at the wrong corner and window
      - The OTA's gm follows 1/R of the beta-multiplier, so τ is 1.23 times typical at high R and C, not at slow_hot. The shortest phase at 40% duty less a 200 ns gap is 3.8 µs, not 4 µs.
