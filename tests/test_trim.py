@@ -10,6 +10,7 @@ from goplas.benches import ota_loads, settling
 from goplas.charge_equations import Analysis, loss_frequency
 from goplas.extracted_network import ExtractedError, array_descriptions, node_map
 from goplas.netlist_reader import GROUND
+from goplas.provisional_arrays import kit_model, quantised_integrators, write_arrays
 from goplas.record_network import TrimError, capacitor_values, network_at_code, trimmed_network
 
 LPF5 = Path(__file__).resolve().parents[1] / "designs" / "lpf5.toml"
@@ -426,3 +427,13 @@ def test_settling_plan_refuses_a_trimmed_integrator(record, monkeypatch):
     monkeypatch.setattr(settling, "worst_integrator", lambda record, corner: (3, "phi2"))
     with pytest.raises(settling.BenchError, match="trim bank"):
         settling.plan(record, "tt")
+
+
+def test_provisional_arrays_carry_the_trim_plates_and_code_8(record, tmp_path):
+    descriptions = write_arrays(record, tmp_path)
+    header = (tmp_path / "lpf5_caps3.spice").read_text().splitlines()[1].split()
+    assert header[-9:] == ["t0p", "t0n", "t1p", "t1n", "t2p", "t2n", "t3p", "t3n", "vss"]
+    quantised = quantised_integrators(record["integrators"]["integrators"], descriptions, kit_model("typ"))
+    for k in (3, 2, 1):
+        for branch, entry in zip(quantised[k - 1]["branches"], sized_integrator(record, k)["capacitors"][1:]):
+            assert branch["ratio_quantised"] == pytest.approx(entry["ratio_quantised"]["typ"], rel=1e-9)
