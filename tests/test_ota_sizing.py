@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from goplas import cli, gmid, ota_sizing
+from goplas import cli, gmid, ota_sizing, switches
 from goplas.ota_sizing import OtaSizingError
 from goplas.spec import load_spec
 
@@ -224,8 +224,15 @@ def test_lpf5_full_scale_step_of_every_integrator(record):
     peak = 0.5 * record["integrators"]["response"]["peak_gains_scaled"][3]
     assert steps[5]["typ"] == pytest.approx((values["c1"] + values["c2"] + values["c3"]) * peak / values["ci"],
                                             rel=1e-6)
+    # the loads are at code 0, where a trimmed integrator holds only its main integrating capacitor
     loads = ota_sizing.integrator_loads(record)
-    assert all(item["corners"]["wcs"]["step_v"] == steps[item["integrator"]]["wcs"] for item in loads)
+    plates = {item["integrator"]: item for item in switches.integrator_plates(record)}
+    for item in loads:
+        k = item["integrator"]
+        main = record["sizing"]["integrators"][k - 1]["capacitors"][0]["value_f"]["wcs"]
+        assert item["corners"]["wcs"]["step_v"] == pytest.approx(
+            steps[k]["wcs"] * plates[k]["integrating_f"]["wcs"] / main, rel=1e-12)
+        assert (item["corners"]["wcs"]["step_v"] > steps[k]["wcs"]) == (k in (2, 3))
 
 
 def test_full_scale_step_sums_the_branches(record):

@@ -182,7 +182,9 @@ def test_full_scale_reading(record):
     capacitors = record["sizing"]["integrators"][2]["capacitors"]
     assert third["branch"] == "c1"
     assert third["charge_c"] == pytest.approx(capacitors[1]["value_f"]["bcs"] * 0.25, rel=1e-3)
-    assert third["step_v"] == pytest.approx(third["charge_c"] / capacitors[0]["value_f"]["bcs"])
+    # integrator 3's integrating capacitor at code 8 is its main capacitor and trim bit 3
+    ct3 = next(item for item in capacitors if item["name"] == "ct3")
+    assert third["step_v"] == pytest.approx(third["charge_c"] / (capacitors[0]["value_f"]["bcs"] + ct3["value_f"]["bcs"]))
 
 
 def test_full_scale_takes_the_largest_branch_in_both_orders():
@@ -256,7 +258,8 @@ def test_injection_run_agrees_with_the_formula(record):
     # electrons leave the opening NMOS, so the output of the inverting integrator rises
     assert result["simulated_step_v"] > 0
     assert result["ratio"] == pytest.approx(1, abs=switches.COMPARISON_TOLERANCE)
-    assert result["integrating_f"] == pytest.approx(record["sizing"]["integrators"][2]["capacitors"][0]["value_f"]["bcs"])
+    capacitors = {item["name"]: item["value_f"]["bcs"] for item in record["sizing"]["integrators"][2]["capacitors"]}
+    assert result["integrating_f"] == pytest.approx(capacitors["ci"] + capacitors["ct3"])
     assert record["switches"]["injection_comparison"]["ratio"] == pytest.approx(result["ratio"])
 
 
