@@ -41,7 +41,7 @@ MAX_CORE_DUMMY_ORBITS = 3
 
 @dataclass(frozen=True)
 class Part:
-    """One capacitor of a half: net names without the half's suffix, whole units and the fractional cell's l."""
+    """One capacitor of a half: net names without the half's suffix, whole units (may be 0) and the fractional cell's l."""
 
     top: str
     bottom: str
@@ -127,9 +127,8 @@ def read_netlist(path, cell=None):
         only_n = sorted(halves["n"] - halves["p"], key=repr)
         raise ValueError(f"{path}: halves differ, only in p: {only_p}, only in n: {only_n}")
     parts = canonical(halves["p"])
-    for part in parts:
-        if part.units == 0:
-            raise ValueError(f"{path}: capacitor {part.top}/{part.bottom} has a fractional cell and no whole unit")
+    if parts[0].units == 0:
+        raise ValueError(f"{path}: no capacitor has a whole unit")
 
     nets = {dummy_net} | {part.top + half for part in parts for half in HALVES} | \
         {part.bottom + half for part in parts for half in HALVES}
@@ -295,28 +294,40 @@ def _arrange_core(parts, columns, rows, core_singles, spare=0, branches=3):
 
 
 def _arrange_column(parts, rows, cells, row_nets, tries=12):
-    """Rows of the centre-line cells, upper top net above the other: the arrangements nearest the centre row first."""
+    """Rows of the centre-line cells, upper top net above the other: the arrangements nearest the centre row first.
+
+    Cells of the upper top net take the highest of the chosen rows. Within a choice
+    of rows the orders come out as itertools.permutations gives them, upper cells first.
+    """
     background = parts[0].bottom
     upper = [cell for cell in cells if parts[cell[0]].top == parts[0].top]
     lower = [cell for cell in cells if parts[cell[0]].top != parts[0].top]
+
+    def allowed(row, cell):
+        bottom = parts[cell[0]].bottom
+        return bottom == background or row_nets[row] <= {bottom}
+
+    def orders(slots, groups, taken):
+        if not slots:
+            yield ()
+            return
+        row, group = slots[0], groups[0]
+        for cell in group:
+            if cell not in taken and allowed(row, cell):
+                for rest in orders(slots[1:], groups[1:], taken | {cell}):
+                    yield (cell,) + rest
+
+    choices = sorted(itertools.combinations(range(rows), len(cells)),
+                     key=lambda chosen: sum(abs(2 * row - rows + 1) for row in chosen))
     found = []
-    for chosen in itertools.combinations(range(rows), len(cells)):
+    for chosen in choices:
         high = sorted(chosen, reverse=True)
-        rows_upper, rows_lower = high[:len(upper)], high[len(upper):]
-        for order in itertools.permutations(lower):
-            column, fits = {}, True
-            nets = [set(present) for present in row_nets]
-            for row, cell in list(zip(rows_upper, upper)) + list(zip(rows_lower, order)):
-                bottom = parts[cell[0]].bottom
-                if bottom != background:
-                    if not nets[row] <= {bottom}:
-                        fits = False
-                        break
-                    nets[row].add(bottom)
-                column[row] = cell
-            if fits:
-                found.append((sum(abs(2 * row - rows + 1) for row in column), len(found), column))
-    return [column for _, _, column in sorted(found)[:tries]]
+        groups = [upper] * len(upper) + [lower] * len(lower)
+        for order in orders(high, groups, frozenset()):
+            found.append(dict(zip(high, order)))
+            if len(found) == tries:
+                return found
+    return found
 
 
 def _lines(plan):
