@@ -32,6 +32,9 @@ def metres(nm):
     return f"{nm / 1000}e-6"
 
 
+ROLES = ("integrating", "branch", "trim")
+
+
 def checked(array, source):
     """The array's cell, unit and capacitors, or a one-line error naming what is wrong."""
     where = f"{source}: array {array.get('cell', array.get('integrator', '?'))}"
@@ -48,9 +51,15 @@ def checked(array, source):
             units, fraction = capacitor["units"], capacitor["fraction_l_nm"]
         except (KeyError, TypeError) as error:
             raise ValueError(f"{where}: capacitor without {error}") from None
-        if not isinstance(units, int) or not isinstance(fraction, int) or units < 1 or not 0 <= fraction < l:
+        if role not in ROLES:
+            raise ValueError(f"{where}: capacitor {name}: role {role!r}, expected one of {', '.join(ROLES)}")
+        # a trim bit below one unit is a fractional cell alone
+        least = 0 if role == "trim" else 1
+        if (not isinstance(units, int) or not isinstance(fraction, int) or units < least or not 0 <= fraction < l
+                or units + fraction == 0):
             raise ValueError(f"{where}: capacitor {name}: units={units!r} and fraction_l_nm={fraction!r} "
-                             f"must be whole, units at least 1 and the fraction shorter than the {l} nm unit")
+                             f"must be whole, units at least {least}, the fraction shorter than the {l} nm unit "
+                             f"and the capacitor not empty")
         if 0 < fraction < mim.LEAST_SIDE:
             raise ValueError(f"{where}: capacitor {name}: fraction_l_nm={fraction} is shorter than the "
                              f"{mim.LEAST_SIDE} nm of the shortest MIM cell")
@@ -58,15 +67,35 @@ def checked(array, source):
             raise ValueError(f"{where}: capacitor {name} appears twice")
         names.add(name)
         parts.append(Part(top, bottom, units, fraction))
-    integrating = [capacitor["name"] for capacitor in capacitors if capacitor["role"] == "integrating"]
+    integrating = [capacitor for capacitor in capacitors if capacitor["role"] == "integrating"]
     if len(integrating) != 1:
-        raise ValueError(f"{where}: one integrating capacitor expected, found {integrating}")
+        raise ValueError(f"{where}: one integrating capacitor expected, found "
+                         f"{[capacitor['name'] for capacitor in integrating]}")
+    check_bank(where, integrating[0], [capacitor for capacitor in capacitors if capacitor["role"] == "trim"])
     return cell, w, l, capacitors, parts
 
 
+def check_bank(where, integrating, bank):
+    """Trim bits 0 to n-1, each ct<K> from the integrating capacitor's top plate to its own plate t<K>."""
+    bits = []
+    for capacitor in bank:
+        bit = capacitor.get("bit")
+        if isinstance(bit, bool) or not isinstance(bit, int) or bit < 0:
+            raise ValueError(f"{where}: trim capacitor {capacitor['name']}: bit {bit!r}, expected a whole number "
+                             f"of at least 0")
+        wanted = (f"ct{bit}", integrating["top"], f"t{bit}")
+        if (capacitor["name"], capacitor["top"], capacitor["bottom"]) != wanted:
+            raise ValueError(f"{where}: trim capacitor {capacitor['name']} of bit {bit}: name, top and bottom "
+                             f"{capacitor['name']}, {capacitor['top']}, {capacitor['bottom']}, expected "
+                             f"{', '.join(wanted)}")
+        bits.append(bit)
+    if sorted(bits) != list(range(len(bits))):
+        raise ValueError(f"{where}: trim bits {sorted(bits)}, expected each of 0 to {len(bits) - 1} once")
+
+
 def ports_of(capacitors):
-    """Ports in the order of the subcircuit: each half's nets, integrating capacitor first, then vss."""
-    ordered = sorted(capacitors, key=lambda capacitor: capacitor["role"] != "integrating")
+    """Ports in the order of the subcircuit: each half's nets, integrating capacitor, branches, trim bits, then vss."""
+    ordered = sorted(capacitors, key=lambda capacitor: (ROLES.index(capacitor["role"]), capacitor.get("bit", 0)))
     nets = list(dict.fromkeys(net for capacitor in ordered for net in (capacitor["top"], capacitor["bottom"])))
     return [net + half for half in HALVES for net in nets] + ["vss"]
 
@@ -74,6 +103,21 @@ def ports_of(capacitors):
 def instance_name(capacitor, half, fraction=False):
     name = capacitor["name"].upper()
     return f"{'' if name.startswith('C') else 'C'}{name}{half.upper()}{'F' if fraction else ''}"
+
+
+def kind_of(capacitor):
+    if capacitor["role"] == "trim":
+        return f"trim bit {capacitor['bit']}"
+    return capacitor["role"] + (f" from {capacitor['source']}" if capacitor.get("source") else "")
+
+
+def size_of(capacitor):
+    units, fraction = capacitor["units"], capacitor["fraction_l_nm"]
+    cell = f"one cell of l={fraction / 1000:g} um"
+    if not units:
+        return cell
+    whole = f"{units} unit{'s' if units != 1 else ''}"
+    return f"{whole} and {cell}" if fraction else whole
 
 
 def schematic(array, command, dummies):
@@ -86,9 +130,7 @@ def schematic(array, command, dummies):
                  f"units of {w / 1000:g} x {l / 1000:g} um}} -300 -260 0 0 0.25 0.25 {{}}")
     text_y = -230
     for capacitor in capacitors:
-        fraction = f" and one cell of l={capacitor['fraction_l_nm'] / 1000:g} um" if capacitor["fraction_l_nm"] else ""
-        source = f" from {capacitor['source']}" if capacitor.get("source") else ""
-        lines.append(f"T {{{capacitor['name']}: {capacitor['role']}{source}, {capacitor['units']} unit{'s' if capacitor['units'] != 1 else ''}{fraction}, "
+        lines.append(f"T {{{capacitor['name']}: {kind_of(capacitor)}, {size_of(capacitor)}, "
                      f"top {capacitor['top']}, bottom {capacitor['bottom']}}} -300 {text_y} 0 0 0.2 0.2 {{}}")
         text_y += 20
     lines.append(f"T {{Dummies: {dummies} units, both plates on vss}} -300 {text_y} 0 0 0.2 0.2 {{}}")
@@ -110,8 +152,9 @@ def schematic(array, command, dummies):
             top, bottom = capacitor["top"] + half, capacitor["bottom"] + half
             units = capacitor["units"]
             name = instance_name(capacitor, half)
-            device(x, f"{name}[1:{units}]" if units > 1 else name, l, top, bottom)
-            x += SPACING
+            if units:
+                device(x, f"{name}[1:{units}]" if units > 1 else name, l, top, bottom)
+                x += SPACING
             if capacitor["fraction_l_nm"]:
                 device(x, instance_name(capacitor, half, fraction=True), capacitor["fraction_l_nm"], top, bottom)
                 x += SPACING

@@ -188,9 +188,9 @@ def test_core_dummies_take_the_outermost_orbit_only_where_needed(drawn):
     assert plan.core_dummies == {(0, 8), (4, 0)}
     assert plan.dummies == plan.ring + 2 * plan.column_dummies + 4
     assert integrator_array.plan_array(SMALL, UNIT, UNIT).core_dummies == frozenset()
-    # of the record's arrays only the 41 units of integrator 3 leave core sites to dummies
+    # every array of the record fills its core with its units alone
     assert {integrator: len(integrator_array.plan_array(spec.parts, spec.w, spec.l).core_dummies)
-            for integrator, (spec, _, _, _) in drawn.items()} == {1: 0, 2: 0, 3: 2, 4: 0, 5: 0}
+            for integrator, (spec, _, _, _) in drawn.items()} == {1: 0, 2: 0, 3: 0, 4: 0, 5: 0}
 
 
 def test_core_dummies_are_traced_to_the_dummy_net(tmp_path):
