@@ -10,6 +10,7 @@ from goplas.extracted_network import (CORNERS, ExtractedError, array_description
                                       ngspice_comparison)
 from goplas.record import read_record
 from goplas.spec import load_spec
+from goplas.trim_bank import BankError, bank_rows, banks_of, load_netlists as bank_netlists, misses
 
 pytestmark = pytest.mark.extracted
 
@@ -122,3 +123,51 @@ def test_dropped_unit_leaves_the_window(arrays):
     result = dropped_unit_figure(record["integrators"]["integrators"], descriptions, netlists, models["typ"],
                                  spec.clock_period, spec.a_pb_db, spec.omega_pb / (2 * math.pi))
     assert result["outside_window"], result
+
+
+# Trim banks of integrators 3 and 2: every bit against the record's value and its ratio to the
+# integrating capacitor, and each bit against twice the bit below it
+@pytest.fixture(scope="module")
+def bank_table():
+    if not RECORD.is_file():
+        pytest.fail(f"{RECORD}: no design record; run make (goplas design designs/lpf5.toml)")
+    try:
+        banks = banks_of(read_record(RECORD))
+        netlists = bank_netlists(EXTRACTED, banks)
+    except BankError as error:
+        pytest.fail(str(error))
+    return bank_rows(banks, netlists, {corner: kit_model(corner) for corner in CORNERS})
+
+
+def test_every_trim_bit_holds_the_record(bank_table):
+    assert len(bank_table) == len(CORNERS) * 2 * 2 * 4
+    missed = [(row["corner"], row["cell"], row["bit"], row["half"]) for row in misses(bank_table, binary=False)]
+    assert not missed
+
+
+# A bit within half a step of its share and twice the bit below it within its half step come to
+# 1.5 steps apart at most. CJSW moves the short cells past that at bcs.
+BINARY_MISSES = {
+    ("bcs", 3, 1): "bit 1 of integrator 3 (a 9800 nm cell) is 1.82 steps under twice bit 0 (a 4875 nm cell) at bcs",
+    ("bcs", 3, 2): "bit 2 of integrator 3 (a 19650 nm cell) is 1.82 steps under twice bit 1 (a 9800 nm cell) at bcs",
+    ("bcs", 2, 2): "bit 2 of integrator 2 (a 17060 nm cell) is 1.82 steps under twice bit 1 (an 8505 nm cell) at bcs",
+}
+
+
+def binary_cases():
+    cases = []
+    for corner in CORNERS:
+        for integrator in (3, 2):
+            for bit in (1, 2, 3):
+                reason = BINARY_MISSES.get((corner, integrator, bit))
+                marks = [pytest.mark.xfail(strict=True, reason=f"CJSW fixed at every corner: {reason}")] if reason else []
+                cases.append(pytest.param(integrator, bit, corner, marks=marks,
+                                          id=f"lpf5_caps{integrator}-bit{bit}-{corner}"))
+    return cases
+
+
+@pytest.mark.parametrize("integrator, bit, corner", binary_cases())
+def test_trim_bits_are_binary(bank_table, integrator, bit, corner):
+    rows = [row for row in bank_table if (row["integrator"], row["bit"], row["corner"]) == (integrator, bit, corner)]
+    assert [row["half"] for row in rows] == ["p", "n"]
+    assert all(row["binary_pass"] for row in rows), [(row["half"], row["binary_error_steps"]) for row in rows]
