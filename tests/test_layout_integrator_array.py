@@ -152,7 +152,7 @@ def test_ports_are_labelled_on_metal_pins(drawn):
                 labels[shape.text.string] = layer[0]
     assert set(labels) == set(spec.ports)
     assert all(labels[f"{net}{half}"] == 126 for net in ("vg", "sh") for half in HALVES)
-    assert all(labels[f"{net}{half}"] == 50 for net in ("out", "a1", "a2") for half in HALVES)
+    assert all(labels[f"{net}{half}"] == 50 for net in ("out", "a1", "a2", "t0", "t1", "t2", "t3") for half in HALVES)
 
 
 def test_largest_capacitor_fills_the_core_in_either_order():
@@ -176,6 +176,42 @@ def test_array_without_fractions_needs_no_centre_column(tmp_path):
     layout, plan, geometry = integrator_array.build(spec)
     integrator_array.check(spec, layout, geometry)
     assert not plan.has_column and plan.column_dummies == 0
+
+
+# A trim bank: bits of one fractional cell, and a bit of a unit and a cell, all on the integrating capacitor's top
+BANK = [Part("vg", "out", 12, 6000), Part("sh", "a1", 1, 4000), Part("vg", "t0", 0, 2500),
+        Part("vg", "t1", 0, 5000), Part("vg", "t2", 0, 10000), Part("vg", "t3", 1, 5000)]
+
+
+def test_array_with_a_trim_bank_draws_and_checks(tmp_path):
+    spec = integrator_array.read_netlist(write(tmp_path, netlist(BANK)))
+    layout, plan, geometry = integrator_array.build(spec)
+    units = integrator_array.check(spec, layout, geometry)
+    line = geometry.mim(geometry.centre_column, 1).center().x
+    for bit in range(3):
+        cells = [unit for unit in units if unit.bottom == f"t{bit}p"]
+        assert len(cells) == 1 and cells[0].x == line and cells[0].top == "vgp"
+    assert sorted(unit.l for unit in units if unit.bottom == "t3n") == [5000, UNIT]
+
+
+def test_trim_bank_takes_the_same_sites_in_either_order():
+    forward = integrator_array.plan_array(BANK, UNIT, UNIT)
+    backward = integrator_array.plan_array(BANK[::-1], UNIT, UNIT)
+    assert forward.core == backward.core and forward.column == backward.column
+    parts = forward.parts
+    # cells on the top plate's upper net lie above the others, and a row holds one net besides out
+    rows = {row: parts[part] for row, (part, _) in forward.column.items()}
+    assert min(row for row, part in rows.items() if part.top == "vg") > max(
+        row for row, part in rows.items() if part.top == "sh")
+    for row, part in rows.items():
+        core = {parts[index].bottom for (_, core_row), index in forward.core.items() if core_row == row}
+        assert len((core | {part.bottom}) - {"out"}) <= 1
+
+
+def test_array_of_lone_fractional_cells_fails(tmp_path):
+    parts = [Part("vg", "out", 0, 6000), Part("sh", "a1", 0, 4000)]
+    with pytest.raises(ValueError, match="no capacitor has a whole unit"):
+        integrator_array.read_netlist(write(tmp_path, netlist(parts, dummies=12)))
 
 
 # Core dummies: 41 units of the integrating capacitor and two single units fill no core rectangle
@@ -440,6 +476,52 @@ def test_writer_refuses_a_bad_description(tmp_path, arrays, change, match):
         write_arrays.main([str(source), str(tmp_path / "out")])
     assert re.search(match, str(stop.value.code)) and "\n" not in str(stop.value.code)
     assert not (tmp_path / "out").exists()
+
+
+def trim_entry(array, bit):
+    return next(item for item in array["capacitors"] if item.get("bit") == bit)
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda array: trim_entry(array, 0).update(fraction_l_nm=0), "units at least 0.*not empty"),
+    (lambda array: trim_entry(array, 3).update(units=-1), "units at least 0"),
+    (lambda array: trim_entry(array, 1).update(bottom="t2"), "expected ct1, vg, t1"),
+    (lambda array: trim_entry(array, 1).update(top="sh"), "expected ct1, vg, t1"),
+    (lambda array: trim_entry(array, 2).update(bit=True), "bit True"),
+    (lambda array: trim_entry(array, 2).update(bit=4, name="ct4", bottom="t4"), r"trim bits \[0, 1, 3, 4\]"),
+    (lambda array: array["capacitors"].remove(trim_entry(array, 0)), r"trim bits \[1, 2, 3\]"),
+    (lambda array: trim_entry(array, 0).update(role="bank"), "role 'bank'"),
+])
+def test_writer_refuses_a_bad_trim_bank(tmp_path, arrays, change, match):
+    changed = json.loads(json.dumps(arrays))
+    change(changed[2])
+    source = tmp_path / "arrays.json"
+    source.write_text(json.dumps({"arrays": changed}))
+    with pytest.raises(SystemExit) as stop:
+        write_arrays.main([str(source), str(tmp_path / "out")])
+    assert re.search(match, str(stop.value.code)) and "\n" not in str(stop.value.code)
+    assert not (tmp_path / "out").exists()
+
+
+def test_trimmed_arrays_take_the_bank_ports_after_each_half(arrays):
+    # the trim contract: t0 to t3 of each half after that half's branch plates, before vss
+    trimmed = [array for array in arrays if any(item["role"] == "trim" for item in array["capacitors"])]
+    assert [array["integrator"] for array in trimmed] == [2, 3]
+    for array in trimmed:
+        assert " ".join(write_arrays.ports_of(array["capacitors"])) == (
+            "vgp outp shp a1p a2p t0p t1p t2p t3p vgn outn shn a1n a2n t0n t1n t2n t3n vss")
+    capacitors = trimmed[0]["capacitors"]
+    shuffled = [item for item in capacitors if item["role"] != "trim"] + \
+        [item for item in capacitors if item["role"] == "trim"][::-1]
+    assert write_arrays.ports_of(shuffled) == write_arrays.ports_of(trimmed[0]["capacitors"])
+
+
+def test_signoff_ports_are_the_schematic_ports(arrays):
+    text = (ROOT / "signoff" / "lpf5.toml").read_text()
+    for array in arrays:
+        found = re.search(rf'name = "{array["cell"]}"\nports = "([^"]*)"', text)
+        assert found, array["cell"]
+        assert found.group(1).split() == write_arrays.ports_of(array["capacitors"])
 
 
 def test_writer_reads_the_record_form(tmp_path, arrays):
