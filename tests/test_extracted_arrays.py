@@ -60,9 +60,7 @@ CJSW_MISSES = {
     ("bcs", 1, "c1"): "the vin branch of integrator 1 (a 2830 nm cell) is 1.46 grid steps off at bcs",
     ("bcs", 1, "c2"): "an int1 branch of integrator 1 (a 2040 nm cell) is 1.03 grid steps off at bcs",
     ("bcs", 1, "c3"): "an int1 branch of integrator 1 (a 2040 nm cell) is 1.03 grid steps off at bcs",
-    ("bcs", 3, "c2"): "the int4 branch of integrator 3 (a 2040 nm cell) is 1.05 grid steps off at bcs",
     ("bcs", 5, "c1"): "the int4 branch of integrator 5 (a 3390 nm cell) is 1.20 grid steps off at bcs",
-    ("wcs", 2, "c2"): "the int3 branch of integrator 2 (a 2090 nm cell) is 1.28 grid steps off at wcs",
 }
 
 
@@ -80,18 +78,21 @@ def record_cases():
 
 @pytest.mark.parametrize("integrator, name, corner", record_cases())
 def test_drawn_ratio_holds_the_record(arrays, integrator, name, corner):
-    # within one 5 nm step of the branch's fractional cell, over the integrating capacitor, in both halves
+    # within one 5 nm step of the branch's fractional cell, over the integrating capacitor, in both halves;
+    # a trimmed integrator's integrating capacitor is its main one and the bits that code 8 sets
     _, record, descriptions, netlists, models, _ = arrays
     description, netlist = descriptions[integrator - 1], netlists[integrator - 1]
     branches = [item for item in description["capacitors"] if item["role"] == "branch"]
     assert tuple(item["name"] for item in branches) == BRANCHES[integrator]
     number = next(m for m, item in enumerate(branches) if item["name"] == name)
     corrected = record["integrators"]["integrators"][integrator - 1]["branches"][number]["ratio_corrected"]
+    nominal = [item["name"] for item in description["capacitors"]
+               if item["role"] == "trim" and record["sizing"]["trim"]["nominal_code"] >> item["bit"] & 1]
     model = models[corner]
     values = array_elements(netlist, description, model).values
     step = model.length_step(description["unit"]["w_nm"] / 1000)
     for half in "pn":
-        integrating = values["ci", half]
+        integrating = values["ci", half] + sum(values[bit, half] for bit in nominal)
         assert abs(values[name, half] / integrating - corrected) <= step / integrating, half
 
 
