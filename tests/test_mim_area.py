@@ -79,8 +79,8 @@ def test_ota_area_against_its_capacitors():
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "the kT/C sizing puts 172 951 um2 of MIM in active units and cells and 123 786 um2 in dummies, so the "
-    "filter's arrays hold about 170% of the MIM that MIM.gR recommends per chip"))
+    "the kT/C sizing puts 168 510 um2 of MIM in active units, cells and trim banks and 115 322 um2 in dummies, "
+    "so the filter's arrays and the OTA hold about 163% of the MIM that MIM.gR recommends per chip"))
 def test_filter_total_is_within_the_recommended_area():
     _, total = report([built(cell) for cell in CELLS])
     assert total <= RECOMMENDED_PER_CHIP_UM2, total
