@@ -446,7 +446,7 @@ The 566 sites are 346 active ones (316 units and 30 fractional cells) and an est
 Array input
 ~~~~~~~~~~~
 
-``sizing.arrays`` holds one object per integrator for the array layout, with the capacitors of one half (the other half is the mirror image). The cell is named ``lpf5_caps<k>``, and ``unit`` gives the MIM's w and l in nm. Each capacitor gives its name, its role, its whole units and the length in nm of its fractional cell (0 for none).
+``sizing.arrays`` holds one object per integrator for the array layout, with the capacitors of one half (the other half is the mirror image). The cell is named ``lpf5_caps<k>``, and ``unit`` gives the MIM's w and l in nm. Each capacitor gives its name, its role, its whole units and the length in nm of its fractional cell (0 for none). A trim bit also gives its number, and a bit below one unit has 0 whole units and its fractional cell alone.
 
 .. list-table::
    :header-rows: 1
@@ -460,6 +460,9 @@ Array input
    * - c<m>, branch from ``source``
      - sh, shared by every branch of the integrator
      - a<m>, the branch's switched input-side plate
+   * - ct<K>, trim bit K (integrators 2 and 3)
+     - vg, as the integrating capacitor
+     - t<K>, on out when the bit is set and on vcm when it is clear
 
 Checks
 ~~~~~~
@@ -488,16 +491,20 @@ The stage writes four flags into ``sizing.checks``. ``goplas check`` judges them
 Integrator arrays
 -----------------
 
-An array cell holds both halves of its differential integrator, each with its integrating capacitor and its branch capacitors, and a ring of dummy units around both.
+An array cell holds both halves of its differential integrator, each with its integrating capacitor and its branch capacitors, and a ring of dummy units around both. The arrays of integrators 2 and 3 also hold the two trim banks, one in each half.
 
 The arrays are generated from the design record, where the sizing stage writes one description for each integrator as ``sizing.arrays`` (see Array input). The description of integrator 3 reads::
 
     {"integrator": 3, "cell": "lpf5_caps3",
      "unit": {"w_nm": 23000, "l_nm": 23000},
      "capacitors": [
-       {"name": "ci", "role": "integrating", "top": "vg", "bottom": "out", "units": 41, "fraction_l_nm": 10780},
-       {"name": "c1", "role": "branch", "source": "int2", "top": "sh", "bottom": "a1", "units": 1, "fraction_l_nm": 15365},
-       {"name": "c2", "role": "branch", "source": "int4", "top": "sh", "bottom": "a2", "units": 1, "fraction_l_nm": 2040}]}
+       {"name": "ci", "role": "integrating", "top": "vg", "bottom": "out", "units": 36, "fraction_l_nm": 7055},
+       {"name": "c1", "role": "branch", "source": "int2", "top": "sh", "bottom": "a1", "units": 1, "fraction_l_nm": 12165},
+       {"name": "c2", "role": "branch", "source": "int4", "top": "sh", "bottom": "a2", "units": 1, "fraction_l_nm": 0},
+       {"name": "ct0", "role": "trim", "bit": 0, "top": "vg", "bottom": "t0", "units": 0, "fraction_l_nm": 4875},
+       {"name": "ct1", "role": "trim", "bit": 1, "top": "vg", "bottom": "t1", "units": 0, "fraction_l_nm": 9800},
+       {"name": "ct2", "role": "trim", "bit": 2, "top": "vg", "bottom": "t2", "units": 0, "fraction_l_nm": 19650},
+       {"name": "ct3", "role": "trim", "bit": 3, "top": "vg", "bottom": "t3", "units": 1, "fraction_l_nm": 16305}]}
 
 It describes one half, and the other half is its mirror image. The Makefile names the record in ``ARRAY_DESCRIPTION``, and ``make`` goes from it to the layouts in three steps::
 
@@ -505,7 +512,7 @@ It describes one half, and the other half is its mirror image. The Makefile name
     make build/spice/lpf5_caps3.spice
     python -m goplas.layout.integrator_array build/spice/lpf5_caps3.spice build/gds/lpf5_caps3.gds
 
-The first step types out one xschem schematic and symbol for each array. The committed ``cells/lpf5_caps<k>.sch`` and ``.sym`` were written by the same command with ``cells`` as the folder, and their first text line says so. Every unit is its own instance of the kit's ``sg13g2_pr/cap_cmim.sym``, as a vector instance such as ``CIP[1:41]``, the fractional cell is an instance of its own with its ``l`` (``CIPF``, ``C1PF``), and no instance has an ``m`` above 1. The ``[[rebuilt]]`` entries of ``signoff/lpf5.toml`` hold the committed files equal to the ones that ``make`` writes into ``build/arrays``. The layout generator reads only the netlist that xschem writes, so it draws whatever unit size and counts the schematic holds.
+The first step types out one xschem schematic and symbol for each array. The committed ``cells/lpf5_caps<k>.sch`` and ``.sym`` were written by the same command with ``cells`` as the folder, and their first text line says so. Every unit is its own instance of the kit's ``sg13g2_pr/cap_cmim.sym``, as a vector instance such as ``CIP[1:36]``, the fractional cell is an instance of its own with its ``l`` (``CIPF``, ``C1PF``, ``CT0PF``), and no instance has an ``m`` above 1. The script refuses a trim entry whose name, top or bottom is not ``ct<K>``, vg and ``t<K>`` of its bit, and a bank whose bits are not 0 to 3 once each. The ``[[rebuilt]]`` entries of ``signoff/lpf5.toml`` hold the committed files equal to the ones that ``make`` writes into ``build/arrays``. The layout generator reads only the netlist that xschem writes, so it draws whatever unit size and counts the schematic holds.
 
 Ports
 ~~~~~
@@ -535,23 +542,27 @@ The nets carry the half's suffix ``p`` or ``n``.
      - switched input-side plate of branch m, its bottom plate
      - Metal4
      - trunk beside the half
+   * - t0p to t3p, t0n to t3n
+     - bottom plate of trim bit K, which the trim switch cell ``lpf5_trim`` ties to out or to vcm
+     - Metal4
+     - trunk beside the half
    * - vss
      - both plates of every dummy
      - Metal4
      - ring around the array, pin at its lower left corner
 
-The top plate is cap_cmim's first terminal, on the TopMetal1 side. Each port is a pin shape on the pin datatype of its metal with its name as text, in the top cell. The port order of each subcircuit is that of the ``[[cell]]`` entries in ``signoff/lpf5.toml``.
+The top plate is cap_cmim's first terminal, on the TopMetal1 side. Each port is a pin shape on the pin datatype of its metal with its name as text, in the top cell. The port order of each subcircuit is that of the ``[[cell]]`` entries in ``signoff/lpf5.toml``. Each half lists vg, out, sh, its branch plates and then its trim plates, so ``lpf5_caps3`` reads ``vgp outp shp a1p a2p t0p t1p t2p t3p vgn outn shn a1n a2n t0n t1n t2n t3n vss``.
 
 Floorplan
 ~~~~~~~~~
 
 Each half has a core of unit sites in which every capacitor of two or more units is point-symmetric about the core's centre, so its centroid lies on that centre and a linear gradient in any direction moves all of them alike. A capacitor with an odd count takes the centre site, which is why only one capacitor of a half may have an odd count of three or more. Single units take the sites nearest the centre that the rest leaves, in pairs about the centre. The column next to the array's vertical centre line holds the fractional cells, centred in sites of their own, together with the single units that the core does not take, and the rest of that column holds dummies. The negative half is the mirror image of the positive half about the centre line, and a one-unit ring of dummies surrounds both.
 
-A core with an odd capacitor needs odd sides, so its site count is odd, and the units must fill a rectangle of at most 4:1. The 41 units of integrator 3 and its two single units make 41 or 43 sites, both prime. Where no core of the units alone fits, the generator leaves the farthest point-symmetric pairs of core sites to dummies, as few as it can (at most three pairs). ``lpf5_caps3`` gets a 5 by 9 core with one such pair at two opposite corners, and it is the only array that needs one.
+A core with an odd capacitor needs odd sides, so its site count is odd, and the units must fill a rectangle of at most 4:1. Where no core of the units alone fits, the generator leaves the farthest point-symmetric pairs of core sites to dummies, as few as it can (at most three pairs). For example, 41 units and two single units make 41 or 43 sites, both prime, and get a 5 by 9 core with one such pair at two opposite corners. None of the present arrays needs one.
 
-The generator tries every core shape and every choice of the single units that the core takes, and keeps the one of least area, where a side longer than twice the other counts as that much more area. Two rules limit the choice. A row of a half may hold the bottom plates of at most two nets, because a row's units reach the Metal5 channels above and below it without crossing. The integrating capacitor's own net always counts as one of the two, so the units and fractional cells of different branches sit in different rows. Within the centre-line column the fractional cell of the integrating capacitor lies above those of the branches, so that their TopMetal1 lanes can share one track that splits between the trunks above and below.
+The generator tries every core shape and every choice of the single units that the core takes, and keeps the one of least area, where a side longer than twice the other counts as that much more area. Two rules limit the choice. A row of a half may hold the bottom plates of at most two nets, because a row's units reach the Metal5 channels above and below it without crossing. The integrating capacitor's own net always counts as one of the two, so the units and fractional cells of different branches and trim bits sit in different rows. Within the centre-line column the cells on vg (the integrating capacitor's fractional cell and the trim bits) lie above those on sh, so that their TopMetal1 lanes can share one track that splits between the trunks above and below. The generator tries every order of the cells within each of the two groups.
 
-The tables list the sites with the rows from the top. ``out`` marks a unit of the integrating capacitor (its bottom plate is on out), ``a1`` a unit of branch 1, a trailing ``f`` the fractional cell and ``D`` a dummy. The positive half lies on the left. Each table is the output of ``.venv/bin/python -m goplas.layout.array_report placement build/spice/lpf5_caps<k>.spice``.
+The tables list the sites with the rows from the top. ``out`` marks a unit of the integrating capacitor (its bottom plate is on out), ``a1`` a unit of branch 1, ``t0`` a unit of trim bit 0, a trailing ``f`` the fractional cell and ``D`` a dummy. The positive half lies on the left. Each table is the output of ``.venv/bin/python -m goplas.layout.array_report placement build/spice/lpf5_caps<k>.spice``, for ``lpf5_caps2`` and ``lpf5_caps3`` at commit 3ce705f.
 
 ``lpf5_caps1``
 
@@ -569,36 +580,41 @@ row  0  1    2    3    4    5    6     7     8    9    10   11   12   13
 
 ``lpf5_caps2``
 
-===  =  ===  ===  ===  ===  ===  ===  ====  ====  ===  ===  ===  ===  ===  ===  ==
-row  0  1    2    3    4    5    6    7     8     9    10   11   12   13   14   15
-===  =  ===  ===  ===  ===  ===  ===  ====  ====  ===  ===  ===  ===  ===  ===  ==
-7    D  D    D    D    D    D    D    D     D     D    D    D    D    D    D    D
-6    D  out  out  out  out  out  out  D     D     out  out  out  out  out  out  D
-5    D  out  out  out  out  out  out  outf  outf  out  out  out  out  out  out  D
-4    D  out  out  out  out  out  out  a1f   a1f   out  out  out  out  out  out  D
-3    D  out  out  out  out  out  out  a2f   a2f   out  out  out  out  out  out  D
-2    D  out  out  out  out  out  out  a2    a2    out  out  out  out  out  out  D
-1    D  out  out  out  out  out  out  a1    a1    out  out  out  out  out  out  D
-0    D  D    D    D    D    D    D    D     D     D    D    D    D    D    D    D
-===  =  ===  ===  ===  ===  ===  ===  ====  ====  ===  ===  ===  ===  ===  ===  ==
+===  =  ===  ===  ===  ====  ====  ===  ===  ===  =
+row  0  1    2    3    4     5     6    7    8    9
+===  =  ===  ===  ===  ====  ====  ===  ===  ===  =
+12   D  D    D    D    D     D     D    D    D    D
+11   D  out  out  out  D     D     out  out  out  D
+10   D  out  out  out  D     D     out  out  out  D
+9    D  out  out  out  t2f   t2f   out  out  out  D
+8    D  out  out  out  t1f   t1f   out  out  out  D
+7    D  out  t3   out  t3f   t3f   out  t3   out  D
+6    D  out  out  out  t0f   t0f   out  out  out  D
+5    D  out  a1   out  outf  outf  out  a1   out  D
+4    D  out  out  out  a1f   a1f   out  out  out  D
+3    D  out  out  out  a2    a2    out  out  out  D
+2    D  out  out  out  D     D     out  out  out  D
+1    D  out  out  out  D     D     out  out  out  D
+0    D  D    D    D    D     D     D    D    D    D
+===  =  ===  ===  ===  ====  ====  ===  ===  ===  =
 
 ``lpf5_caps3``
 
-===  =  ===  ===  ===  ===  ===  ====  ====  ===  ===  ===  ===  ===  ==
-row  0  1    2    3    4    5    6     7     8    9    10   11   12   13
-===  =  ===  ===  ===  ===  ===  ====  ====  ===  ===  ===  ===  ===  ==
-10   D  D    D    D    D    D    D     D     D    D    D    D    D    D
-9    D  D    out  out  out  out  D     D     out  out  out  out  D    D
-8    D  out  out  out  out  out  D     D     out  out  out  out  out  D
-7    D  out  out  out  out  out  D     D     out  out  out  out  out  D
-6    D  out  out  a2   out  out  outf  outf  out  out  a2   out  out  D
-5    D  out  out  out  out  out  a2f   a2f   out  out  out  out  out  D
-4    D  out  out  a1   out  out  a1f   a1f   out  out  a1   out  out  D
-3    D  out  out  out  out  out  D     D     out  out  out  out  out  D
-2    D  out  out  out  out  out  D     D     out  out  out  out  out  D
-1    D  out  out  out  out  D    D     D     D    out  out  out  out  D
-0    D  D    D    D    D    D    D     D     D    D    D    D    D    D
-===  =  ===  ===  ===  ===  ===  ====  ====  ===  ===  ===  ===  ===  ==
+===  =  ===  ===  ===  ===  ====  ====  ===  ===  ===  ===  ==
+row  0  1    2    3    4    5     6     7    8    9    10   11
+===  =  ===  ===  ===  ===  ====  ====  ===  ===  ===  ===  ==
+10   D  D    D    D    D    D     D     D    D    D    D    D
+9    D  out  out  out  out  outf  outf  out  out  out  out  D
+8    D  out  out  out  out  t3f   t3f   out  out  out  out  D
+7    D  out  out  out  out  t2f   t2f   out  out  out  out  D
+6    D  out  out  out  out  t1f   t1f   out  out  out  out  D
+5    D  out  out  out  out  t0f   t0f   out  out  out  out  D
+4    D  out  out  out  out  t3    t3    out  out  out  out  D
+3    D  out  out  out  out  a1f   a1f   out  out  out  out  D
+2    D  out  out  out  out  a1    a1    out  out  out  out  D
+1    D  out  out  out  out  a2    a2    out  out  out  out  D
+0    D  D    D    D    D    D     D     D    D    D    D    D
+===  =  ===  ===  ===  ===  ====  ====  ===  ===  ===  ===  ==
 
 ``lpf5_caps4``
 
@@ -634,6 +650,13 @@ row  0  1    2    3    4     5     6    7    8    9
 0    D  D    D    D    D     D     D    D    D    D
 ===  =  ===  ===  ===  ====  ====  ===  ===  ===  =
 
+Trim banks
+~~~~~~~~~~
+
+Each half of ``lpf5_caps2`` and ``lpf5_caps3`` holds one trim bank, bits ct0 to ct3 (their sizes are in Trim, Bank sizes). The bits are capacitors of their own, drawn like the branches. Bits 0 to 2 are below one unit, so each is one fractional cell of the unit's width, and bit 3 is one unit and one fractional cell. Every fractional cell of a bank sits in the centre-line column as the other fractional cells do, and the dummy ring surrounds the bank with the rest of the array. Because every bit hangs from vg, the bank's cells take the upper part of the column, next to the integrating capacitor's fractional cell, and each bit takes a row whose core holds only units of the integrating capacitor or of that bit. The integrating capacitor's units keep their common centroid on the core's centre.
+
+In ``lpf5_caps3`` the 36 units of the integrating capacitor fill a 4 by 9 core, and the bank with bit 3's unit fills rows 4 to 8 of the column, around the core's centre row 5. In ``lpf5_caps2`` the 31 units take the centre site of a 3 by 11 core together with the single units of bit 3 and of branch 1, a point-symmetric pair in rows 5 and 7, and the bank's cells take rows 6 to 9, around the centre row 6. Every cell of a bank therefore lies on the centre line in x and within three site rows of the core's centre in y, as the branches' fractional cells do, and bit 3's unit of ``lpf5_caps2`` sits in the core in a point-symmetric pair with the unit of branch 1. Each bank adds one unit and four fractional cells to its half.
+
 Size and unit count
 ~~~~~~~~~~~~~~~~~~~
 
@@ -644,7 +667,7 @@ The counts are those of one half for the active units and of the whole cell for 
 
    * - cell
      - integrating capacitor (units, fractional l)
-     - branches (units, fractional l)
+     - branches (units, fractional l) and trim bits 0 to 3
      - dummies (ring, centre column, core)
      - sites
      - size (µm)
@@ -657,19 +680,19 @@ The counts are those of one half for the active units and of the whole cell for 
      - 437.17 x 224.06
      - 97 952
    * - lpf5_caps2
-     - 36, 2.04 µm
-     - 1, 14.985 µm; 1, 2.09 µm
-     - 44, 2, 0
-     - 128
-     - 476.95 x 235.87
-     - 112 498
+     - 31, 12.24 µm
+     - 1, 11.74 µm; 1; bank 4.225 µm, 8.505 µm, 17.06 µm, 1 and 11.12 µm
+     - 42, 8, 0
+     - 130
+     - 341.61 x 404.12
+     - 138 051
    * - lpf5_caps3
-     - 41, 10.78 µm
-     - 1, 15.365 µm; 1, 2.04 µm
-     - 46, 12, 4
-     - 154
-     - 421.17 x 318.10
-     - 133 974
+     - 36, 7.055 µm
+     - 1, 12.165 µm; 1; bank 4.875 µm, 9.8 µm, 19.65 µm, 1 and 16.305 µm
+     - 42, 0, 0
+     - 132
+     - 397.39 x 344.10
+     - 136 742
    * - lpf5_caps4
      - 27, 15.79 µm
      - 1, 6.47 µm; 1
@@ -685,26 +708,26 @@ The counts are those of one half for the active units and of the whole cell for 
      - 317.61 x 284.08
      - 90 227
 
-The five arrays hold 580 sites, 316 active units, 30 fractional cells and 234 dummies, against the budget of 600 units for the whole filter. The sizing stage estimated 566 of them (220 dummies), because its estimate packs each array's units and fractional cells into one near-square core, while the generator gives the fractional cells a column of their own and needs a core that the units fill exactly.
+The five arrays hold 560 sites, 300 active units, 42 fractional cells and 218 dummies, against the budget of 600 units for the whole filter. The sizing stage estimated 543 of them (201 dummies), because its estimate packs each array's units and fractional cells into one near-square core, while the generator gives the fractional cells a column of their own and needs a core that the units fill exactly. The six cells of a half in ``lpf5_caps2`` and ``lpf5_caps3`` make their columns as tall as the core, so these two arrays are taller than wide.
 
 Area
 ~~~~
 
-The specification's area row is a stretch row, at most 0.5 mm² (500 000 µm²) for the bounding box of the whole filter. The bounding boxes of the five arrays in Size and unit count add up to 533 138 µm², 107% of that row, before any OTA, switch, trim bank, clock or bias circuit is placed. As with the MIM area (see MIM area), the cause is the 23 µm unit that the kT/C bound sets, and every remedy that makes the units smaller shrinks the arrays too.
+The specification's area row is a stretch row, at most 0.5 mm² (500 000 µm²) for the bounding box of the whole filter. The bounding boxes of the five arrays in Size and unit count add up to 561 459 µm², 112% of that row, before any OTA, switch, trim switch, clock or bias circuit is placed. As with the MIM area (see MIM area), the cause is the 23 µm unit that the kT/C bound sets, and every remedy that makes the units smaller shrinks the arrays too.
 
 Fractional cells
 ~~~~~~~~~~~~~~~~
 
-The shortest cell that the unit primitive can draw is 2.04 µm long. It holds one row of Vmim cuts under a top plate widened to the TopMetal1 minimum width (TM1.a, 1.64 µm), which still stays 0.2 µm inside the MIM. The sizing stage chooses each integrator's unit count so that every fraction is either absent or at least 2.04 µm long, which is why four cells of a half sit exactly at 2.04 µm. The generator refuses a shorter one.
+The shortest cell that the unit primitive can draw is 2.04 µm long. It holds one row of Vmim cuts under a top plate widened to the TopMetal1 minimum width (TM1.a, 1.64 µm), which still stays 0.2 µm inside the MIM. The sizing stage chooses each integrator's unit count so that every fraction is either absent or at least 2.04 µm long, which is why two cells of a half in ``lpf5_caps1`` sit exactly at 2.04 µm. The generator refuses a shorter one.
 
-A fractional cell shorter than 3.2 µm leads its top plate out through its long side, away from its bottom-plate lead, and then across to its TopMetal1 lane inside its own site. A straight lead would pass closer than MIM.e (0.6 µm) to the MIM's corners. The 2.04, 2.09 and 2.83 µm cells are drawn this way.
+A fractional cell shorter than 3.2 µm leads its top plate out through its long side, away from its bottom-plate lead, and then across to its TopMetal1 lane inside its own site. A straight lead would pass closer than MIM.e (0.6 µm) to the MIM's corners. The 2.04 and 2.83 µm cells are drawn this way. The shortest trim cell is 4.225 µm long and takes a straight lead.
 
-Because the kit's perimeter term is the same at every corner (see Capacitor model), a fractional cell holds a slightly different share of a unit at each corner. The 2.04 µm cell is 0.09080 of a 23 µm unit at typical, 0.09103 at bcs and 0.09061 at wcs, and the drawn ratios move by up to 2.1·10⁻⁴ of their value from typical to bcs or wcs (branch 2 of ``lpf5_caps3`` at bcs). In six cases that takes a ratio more than one 5 nm step of its cell away from the record, and Drawn ratios lists them.
+Because the kit's perimeter term is the same at every corner (see Capacitor model), a fractional cell holds a slightly different share of a unit at each corner. The 2.04 µm cell is 0.09080 of a 23 µm unit at typical, 0.09103 at bcs and 0.09061 at wcs, and the drawn ratio of a branch of one unit and a 2.04 µm cell, such as branch 2 of ``lpf5_caps1``, moves by 2.1·10⁻⁴ of its value from typical to bcs. In four cases that takes a ratio more than one 5 nm step of its cell away from the record, and Drawn ratios lists them with the trim bits that the same effect moves.
 
 Routing
 ~~~~~~~
 
-Top plates are wired on TopMetal1 in the column channels and bottom plates on Metal5 in the row channels, as in the demonstrator array. Each unit sends a 2 µm lead from its top plate sideways to a track in a channel beside it and a 2 µm lead from its bottom plate to a track in the row channel above or below it. A column of units holds at most two top-plate nets (vg and sh) and a row at most two bottom-plate nets, so each line sends one net to each side and no lead crosses a track of another net. The generator chooses the sides so that the widest channel holds as few tracks as it can. A TopMetal1 track keeps 1.44 µm from the MIMs beside it, and a Metal5 track keeps 0.6 µm (Mn.f) from the bottom plates. Channels with one track give a pitch of 27.89 µm across and 27.41 µm up, and a row channel with two tracks, which ``lpf5_caps1`` and ``lpf5_caps5`` need, makes the pitch up 30.01 µm.
+Top plates are wired on TopMetal1 in the column channels and bottom plates on Metal5 in the row channels, as in the demonstrator array. Each unit sends a 2 µm lead from its top plate sideways to a track in a channel beside it and a 2 µm lead from its bottom plate to a track in the row channel above or below it. A column of units holds at most two top-plate nets (vg and sh) and a row at most two bottom-plate nets, so each line sends one net to each side and no lead crosses a track of another net. The generator chooses the sides so that the widest channel holds as few tracks as it can. A TopMetal1 track keeps 1.44 µm from the MIMs beside it, and a Metal5 track keeps 0.6 µm (Mn.f) from the bottom plates. Channels with one track give a pitch of 27.89 µm across and 27.41 µm up, and a row channel with two tracks, which every array but ``lpf5_caps4`` needs, makes the pitch up 30.01 µm.
 
 Every track runs only from its farthest lead to its trunk. TopMetal1 tracks of vg run up to a trunk above the array and those of sh down to a trunk below it, so the two nets of the centre-line column can share one track, vg above and sh below. Metal5 tracks of the positive half leave the array on the left and those of the negative half on the right, cross the dummy ring and the Metal4 ring, and drop through a Via4 array onto a Metal4 trunk of their net. Each bottom-plate net has its own Metal4 trunk beside the ring, so Metal5 tracks pass over the trunks of other nets without touching them.
 
@@ -715,7 +738,7 @@ After drawing, the generator traces every MIM through the drawn Metal4, Via4, Me
 Sign-off
 ~~~~~~~~
 
-After ``make``, ``PATH=$PWD/.venv/bin:$PATH signoff run signoff/lpf5.toml --only drc,lvs,pex,rebuilt -v`` gives these results for the arrays. The 4:32 demonstrator ``cap_array`` (see Capacitor array) has left sign-off, and its generator and tests stay.
+After ``make``, ``PATH=$PWD/.venv/bin:$PATH signoff run signoff/lpf5.toml --only drc,lvs,pex,rebuilt -v`` gives these results for the arrays. The rows of ``lpf5_caps2`` and ``lpf5_caps3``, with their trim banks, are from commit 3ce705f. The 4:32 demonstrator ``cap_array`` (see Capacitor array) has left sign-off, and its generator and tests stay.
 
 .. list-table::
    :header-rows: 1
@@ -732,13 +755,13 @@ After ``make``, ``PATH=$PWD/.venv/bin:$PATH signoff run signoff/lpf5.toml --only
      - pass, .sch and .sym
    * - lpf5_caps2
      - fail, MIM.gR only
-     - pass, 128 devices and 11 ports match
-     - pass, 1587 fF
+     - pass, 130 devices and 19 ports match
+     - pass, 1840 fF
      - pass, .sch and .sym
    * - lpf5_caps3
      - fail, MIM.gR only
-     - pass, 154 devices and 11 ports match
-     - pass, 1866 fF
+     - pass, 132 devices and 19 ports match
+     - pass, 1844 fF
      - pass, .sch and .sym
    * - lpf5_caps4
      - fail, MIM.gR only
@@ -753,12 +776,12 @@ After ``make``, ``PATH=$PWD/.venv/bin:$PATH signoff run signoff/lpf5.toml --only
 
 LVS of the OTA passes with 30 devices and 10 ports, and its pex with 310.8 fF. Magic extracts every fractional cell with a ``w`` of 23 µm and its drawn ``l``. Density and antenna rules are not run on these cells.
 
-Sign-off runs the kit's DRC deck on all cells of the library together, in one GDS. MIM.gR, the only rule that fails, compares the total MIM area with the kit's recommended limit for a whole chip, 174 800 µm². The arrays and the OTA hold 298 033 µm², so the deck marks every MIM of every cell, the OTA's four included. No other rule is broken.
+Sign-off runs the kit's DRC deck on all cells of the library together, in one GDS. MIM.gR, the only rule that fails, compares the total MIM area with the kit's recommended limit for a whole chip, 174 800 µm². The arrays and the OTA hold 285 128 µm², so the deck marks every MIM of every cell, the OTA's four included. No other rule is broken.
 
 MIM area
 ~~~~~~~~
 
-The MIM.gR failure is a real miss of the filter, and it will stay when the filter top is drawn. The arrays hold the MIM that the kT/C bound asks for, and no placement of them can pass. ``.venv/bin/python -m goplas.layout.mim_area build/gds/ota.gds build/gds/lpf5_caps*.gds`` gives the merged MIM of each layout.
+The MIM.gR failure is a real miss of the filter, and it will stay when the filter top is drawn. The arrays hold the MIM that the kT/C bound asks for, and no placement of them can pass. ``.venv/bin/python -m goplas.layout.mim_area build/gds/ota.gds build/gds/lpf5_caps*.gds`` gives the merged MIM of each layout, here at commit 3ce705f.
 
 .. list-table::
    :header-rows: 1
@@ -770,38 +793,40 @@ The MIM.gR failure is a real miss of the filter, and it will stay when the filte
    * - lpf5_caps1
      - 48 263.2
    * - lpf5_caps2
-     - 65 417.3
+     - 65 406.9
    * - lpf5_caps3
-     - 79 588.5
+     - 66 693.1
    * - lpf5_caps4
      - 57 098.0
    * - lpf5_caps5
      - 46 370.3
    * - total
-     - 298 033.3
+     - 285 127.5
 
-Each layout alone is within 174 800 µm², and ``tests/test_mim_area.py`` holds it so. Together they are at 170%. The kT/C sizing at the plan's 52 µV share of the 60 µVrms design target needs 172 951 µm² of active MIM (316 units of 529 µm² and 30 fractional cells, both halves, from ``sizing.arrays``), which is 99% of the recommended chip total before a single dummy is drawn. The 234 dummies add 123 786 µm². The same test keeps the total as a strict expected failure that names these figures.
+Each layout alone is within 174 800 µm², and ``tests/test_mim_area.py`` holds it so. Together they are at 163%. The kT/C sizing at the plan's 52 µV share of the 60 µVrms design target needs 168 510 µm² of active MIM (300 units of 529 µm² and 42 fractional cells, both halves and both trim banks included, from ``sizing.arrays``), which is 96% of the recommended chip total before a single dummy is drawn. The 218 dummies add 115 322 µm². The same test keeps the total as a strict expected failure that names these figures.
+
+The trim banks hold 2 x (1 693 + 1 470) = 6 327 µm² of MIM in ``lpf5_caps3`` and ``lpf5_caps2``. The total still fell by 12 906 µm² from the arrays without banks (298 033 µm²), because the banks let the sizing stage drop the larger scales that integrators 2 and 3 needed before (see the trim note), so both arrays lost more integrating units than the banks added and ``lpf5_caps3`` lost its four core dummies.
 
 The pending list of sign-off (``signoff/pending``) holds the miss in two rows. ``lpf5:drc:lpf5*`` covers the arrays, and the ``tool:`` row ``lpf5:drc:ota/MIM.gR`` covers the OTA's share. The OTA holds only 1 296 µm², and its MIMs are marked only because sign-off checks every layout in one GDS, where the per-chip total sums all cells.
 
 Three changes, alone or together, would close the miss. MIM area goes as 1/v² of the kT/C share v, so the estimates below scale the present figures by that and leave out the rounding of the unit to a whole µm and the integrators' scales.
 
-- Narrower dummies. With no dummy MIM at all the total would be 172 951 + 1 296 = 174 247 µm² with the OTA, just inside, with 553 µm² to spare. At the 52 µV share, dummies alone can't close it unless they hold almost no MIM.
-- A larger noise share for kT/C from a quieter OTA. With an OTA share of 20 µVrms the kT/C share can rise to 56.6 µVrms, and the active MIM falls to about 146 100 µm², which leaves about 27 400 µm² for dummies (117 µm² each). With a noiseless OTA the whole 60 µV goes to kT/C, and about 129 900 µm² of active MIM leaves about 43 600 µm² (186 µm² each). Dummies of the full unit, as drawn now, would still not fit.
-- A higher design target. Arrays with full-unit dummies fit only with a kT/C share of about 68 µVrms, which with the present 29.9 µV OTA share needs a design target of about 74 µVrms, 74% of the 100 µVrms noise row instead of 60%.
+- Narrower dummies. With no dummy MIM at all the total would be 168 510 + 1 296 = 169 806 µm² with the OTA, inside, with 4 994 µm² to spare, which is 23 µm² for each of the 218 dummies. At the 52 µV share, dummies alone can't close it unless they hold almost no MIM.
+- A larger noise share for kT/C from a quieter OTA. With an OTA share of 20 µVrms the kT/C share can rise to 56.6 µVrms, and the active MIM falls to about 142 400 µm², which leaves about 31 100 µm² for dummies (143 µm² each). With a noiseless OTA the whole 60 µV goes to kT/C, and about 126 600 µm² of active MIM leaves about 46 900 µm² (215 µm² each). Dummies of the full unit, as drawn now, would still not fit.
+- A higher design target. Arrays with full-unit dummies fit only with a kT/C share of about 66.5 µVrms, which with the present 29.9 µV OTA share needs a design target of about 73 µVrms, 73% of the 100 µVrms noise row instead of 60%.
 
 Drawn ratios
 ~~~~~~~~~~~~
 
-``make extracted``, a stage of ``make test`` between the build and the record check, runs ``signoff extract signoff/lpf5.toml lpf5_caps1 ... lpf5_caps5`` and then the tests marked ``extracted``. They read ``build/extracted/lpf5_caps<k>.spice`` and convert each cap_cmim to its value with the kit's model at typical, bcs and wcs. A missing extracted netlist fails them with the command to run. For the figures on this page the two steps were run as ``PATH=$PWD/.venv/bin:$PATH signoff extract signoff/lpf5.toml lpf5_caps1 lpf5_caps2 lpf5_caps3 lpf5_caps4 lpf5_caps5`` and ``.venv/bin/python -m pytest -q -m extracted``, which gives 53 passed and 6 strict expected failures.
+``make extracted``, a stage of ``make test`` between the build and the record check, runs ``signoff extract signoff/lpf5.toml lpf5_caps1 ... lpf5_caps5`` and then the tests marked ``extracted``. They read ``build/extracted/lpf5_caps<k>.spice`` and convert each cap_cmim to its value with the kit's model at typical, bcs and wcs. A missing extracted netlist fails them with the command to run. For the figures on this page the two steps were run as ``PATH=$PWD/.venv/bin:$PATH signoff extract signoff/lpf5.toml lpf5_caps1 lpf5_caps2 lpf5_caps3 lpf5_caps4 lpf5_caps5`` and ``.venv/bin/python -m pytest -q -m extracted``, which gives 53 passed and 6 strict expected failures. At commit 3ce705f, with the trim banks, ``.venv/bin/python -m pytest -q -m extracted tests/test_extracted_arrays.py tests/test_layout_integrator_array.py tests/test_trim_bank.py`` gives 71 passed and 7 strict expected failures (four branches and three trim bits).
 
 The drawn capacitors are compared three ways, each at every corner and in both halves. The tolerance comes from one 5 nm step of a fractional cell's length, which changes its value by (C\ :sub:`J` w + 2 C\ :sub:`JSW`) times 5 nm, 0.173 fF at typ for the 23 µm width.
 
 - Every drawn ratio of a branch to its integrating capacitor against the description that the committed schematic names, within the change that half a step of each fractional cell makes (``tests/test_layout_integrator_array.py``).
 - Every drawn capacitor against the record's decomposition within one step, and every drawn ratio within that step over the integrating capacitor (``test_drawn_ratios_at_every_corner``). Tests on stand-in arrays change the fractional cell of integrator 3's int2 branch by ±4 nm and ±6 nm and that of its integrating capacitor by 6 nm, and only the 6 nm cases fail.
-- Every drawn ratio against the record's ``ratio_corrected`` within one step of the branch's fractional cell over the integrating capacitor, the bound of the sizing stage's own test (``test_drawn_ratio_holds_the_record``).
+- Every drawn ratio against the record's ``ratio_corrected`` within one step of the branch's fractional cell over the integrating capacitor, the bound of the sizing stage's own test (``test_drawn_ratio_holds_the_record``). In ``lpf5_caps2`` and ``lpf5_caps3`` the integrating capacitor is the one at code 8, the main capacitor and trim bit 3.
 
-The drawn units are the description's exactly, so the first two pass in every case. Of the 39 cases of the third, 33 pass. The six below miss because CJSW does not scale with the corner (see Corners), and they stay in as strict expected failures.
+The drawn units are the description's exactly, so the first two pass in every case. Of the 39 cases of the third, 35 pass. The four below miss because CJSW does not scale with the corner (see Corners), and they stay in as strict expected failures.
 
 .. list-table::
    :header-rows: 1
@@ -819,19 +844,44 @@ The drawn units are the description's exactly, so the first two pass in every ca
      - 2.04 µm
      - 1.03
    * - bcs
-     - lpf5_caps3 c2 (from int4)
-     - 2.04 µm
-     - 1.05
-   * - bcs
      - lpf5_caps5 c1 (from int4)
      - 3.39 µm
      - 1.20
-   * - wcs
-     - lpf5_caps2 c2 (from int3)
-     - 2.09 µm
-     - 1.28
 
 At typical the largest error is 0.46 of a step. A test that runs without sign-off takes one unit of the integrating capacitor or of a branch out of a stand-in for the extracted netlist of ``lpf5_caps3``, and the comparison finds the miss at every corner.
+
+Trim bits
+~~~~~~~~~
+
+``tests/test_extracted_arrays.py`` holds every trim bit of both banks, in both halves and at typical, bcs and wcs, to three limits of ``goplas/trim_bank.py``. A bit's drawn value must be within one 5 nm step of the record's ``value_f`` at that corner, and its ratio to the integrating capacitor within that step over the integrating capacitor. From bit 1 up, a bit over the bit below it must be 2 within 1.5 steps over the lower bit. The sizing stage rounds every bit to the nearest step of its own ideal share, so a bit can be half a step off and twice the bit below it one step off. The command prints the table, and the figures below are from it at commit 3ce705f::
+
+    .venv/bin/python -m goplas.trim_bank build/lpf5/design.json build/extracted
+
+All 48 bit halves hold the record's values and ratios exactly, because the drawn cells are those of the description. Of the 18 binary cases (each of them both halves), 15 pass, and the three below miss at bcs for the same reason as the branches above, so they stay in as strict expected failures. The largest error at typical is 1.00 step, for bit 3 of ``lpf5_caps3`` over bit 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell and bit
+     - cells
+     - error (grid steps)
+   * - bcs
+     - lpf5_caps3 bit 1 over bit 0
+     - 9.8 µm over 4.875 µm
+     - −1.82
+   * - bcs
+     - lpf5_caps3 bit 2 over bit 1
+     - 19.65 µm over 9.8 µm
+     - −1.82
+   * - bcs
+     - lpf5_caps2 bit 2 over bit 1
+     - 17.06 µm over 8.505 µm
+     - −1.82
+
+Tests on stand-in arrays (``tests/test_trim_bank.py``) change bit 3's cell by ±4 nm and ±6 nm, where only the 6 nm cases fail, and lengthen bit 0 by three steps, which only the ratio of bit 1 to bit 0 catches. A missing or garbled ``sizing.trim``, a bank that disagrees with ``sizing.arrays``, a bit with no unit in one half, a bit with its plates swapped and a missing netlist all fail with one line.
+
+The MIM cells are not the whole bit. The wiring from each bank plate to vg adds to its bit while the bit is set, and the figures of Parasitic coupling put it at 3.6 to 8.5 fF for every bit. That is 2.1% of bit 0 in ``lpf5_caps3`` and 2.4% in ``lpf5_caps2`` but only 0.5 to 0.7% of bit 3, so with the wiring the step from code 7 to code 8 is 2.9% (integrator 3) and 4.6% (integrator 2) below the mean step in capacitance. At an LSB of 0.465% of the edge that is about 0.016% of the edge, well inside the 0.43 to 0.5% window, and no code step changes sign.
 
 Parasitic coupling
 ~~~~~~~~~~~~~~~~~~
@@ -843,7 +893,7 @@ Whether a capacitance between two nets of an array matters depends on what the n
 - Between a<m> and vg it is an unswitched path from the input plate into the virtual ground. It passes the change of a<m> at every switching edge straight to the output, with no integration.
 - Between out and sh it is charged from the output in one phase and dumped into vg in the other, like a small damping branch.
 
-The table lists every coupling of the positive half that enters a signal path, from ``.venv/bin/python -m goplas.layout.array_report coupling build/extracted/lpf5_caps<k>.spice`` on the extracted netlists of Drawn ratios. The negative half has the same values. The share is of the capacitor that the coupling adds to, and for the unswitched path of the branch whose plate drives it.
+The table lists every coupling of the positive half that enters a signal path, from ``.venv/bin/python -m goplas.layout.array_report coupling build/extracted/lpf5_caps<k>.spice`` on the extracted netlists of Drawn ratios (``lpf5_caps2`` and ``lpf5_caps3`` at commit 3ce705f). The negative half has the same values. The share is of the capacitor that the coupling adds to, and for the unswitched path of the branch whose plate drives it.
 
 .. list-table::
    :header-rows: 1
@@ -859,15 +909,15 @@ The table lists every coupling of the positive half that enters a signal path, f
      - a1 4.22 fF (0.471%), a2 4.35 fF (0.500%), a3 4.02 fF (0.463%), a4 4.85 fF (0.329%)
      - a1 3.33 fF (0.371%), a2 0.79 fF (0.090%), a3 4.25 fF (0.488%), a4 3.33 fF (0.226%)
    * - lpf5_caps2
-     - 78.05 fF, 0.271% of Cint
-     - 2.18 fF, 0.008% of Cint
-     - a1 3.74 fF (0.284%), a2 3.82 fF (0.438%)
-     - a1 5.60 fF (0.425%), a2 4.27 fF (0.490%)
+     - 69.87 fF, 0.278% of Cint
+     - 8.57 fF, 0.034% of Cint
+     - a1 3.52 fF (0.292%), a2 2.88 fF (0.362%)
+     - a1 2.29 fF (0.190%), a2 1.75 fF (0.220%)
    * - lpf5_caps3
-     - 96.98 fF, 0.293% of Cint
-     - 10.06 fF, 0.030% of Cint
-     - a1 4.46 fF (0.335%), a2 3.51 fF (0.403%)
-     - a1 4.27 fF (0.321%), a2 4.29 fF (0.494%)
+     - 77.61 fF, 0.268% of Cint
+     - 1.56 fF, 0.005% of Cint
+     - a1 3.66 fF (0.300%), a2 2.35 fF (0.295%)
+     - a1 1.98 fF (0.162%), a2 0.44 fF (0.056%)
    * - lpf5_caps4
      - 67.19 fF, 0.304% of Cint
      - 2.77 fF, 0.013% of Cint
@@ -879,9 +929,30 @@ The table lists every coupling of the positive half that enters a signal path, f
      - a1 5.51 fF (0.322%), a2 2.67 fF (0.335%), a3 2.91 fF (0.364%)
      - a1 3.74 fF (0.218%), a2 1.80 fF (0.226%), a3 1.79 fF (0.225%)
 
-Couplings across the halves that enter a signal path are at most 0.03 fF in every array, which is below 0.001% of an integrating capacitor. The largest coupling across the halves is between shp and shn (0.4 to 1.4 fF), and both of those nets stay at the common mode. The largest of the harmless ones are those to the substrate and to vss (233 fF from outp to the substrate in ``lpf5_caps3``, and 70 fF from vgp), the couplings between out and the input plates (42.6 fF from a1p to outp in ``lpf5_caps2``), and up to 22.6 fF between vg and sh of one half.
+Couplings across the halves that enter a signal path are at most 0.04 fF in every array, which is below 0.001% of an integrating capacitor. The largest coupling across the halves is between shp and shn (0.4 to 1.4 fF), and both of those nets stay at the common mode. The largest of the harmless ones are those to the substrate and to vss (215 fF from outp to the substrate in ``lpf5_caps3``, and 108 fF from vgp), the couplings between out and the input and trim plates (24.5 fF from a1p to outp in ``lpf5_caps1``, 30.3 fF from t3p to outp in ``lpf5_caps3``), up to 15.8 fF between two trim plates, and up to 18.1 fF between vg and sh of one half.
 
-Most of the coupling across one capacitor is TopMetal1 at the rim of each top plate and on its leads, which Magic books as wiring over the Metal5 bottom plate, as in the demonstrator. Because it adds 0.27 to 0.30% to the integrating capacitor and 0.28 to 0.50% to each branch, it moves the drawn ratios by −0.002% to +0.22%. The unswitched paths are 0.09 to 0.49% of their branch.
+A trim plate is on out while its bit is set and on vcm while it is clear, so it is driven. Its coupling to vg adds to its bit while the bit is set, and while the bit is clear it only loads the virtual ground from vcm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - t0–vg
+     - t1–vg
+     - t2–vg
+     - t3–vg
+   * - lpf5_caps2
+     - 3.57 fF (2.41% of bit 0)
+     - 3.59 fF (1.21%)
+     - 4.04 fF (0.68%)
+     - 5.46 fF (0.46%)
+   * - lpf5_caps3
+     - 3.66 fF (2.15% of bit 0)
+     - 3.93 fF (1.15%)
+     - 4.51 fF (0.66%)
+     - 8.49 fF (0.62%)
+
+Most of the coupling across one capacitor is TopMetal1 at the rim of each top plate and on its leads, which Magic books as wiring over the Metal5 bottom plate, as in the demonstrator. Because it adds 0.27 to 0.30% to the integrating capacitor and 0.29 to 0.50% to each branch, it moves the drawn ratios by at most +0.22%. The unswitched paths are 0.06 to 0.49% of their branch.
 
 Tests
 ~~~~~
