@@ -201,8 +201,8 @@ def main(argv=None):
     for row in rows:
         binary = (f"{row['binary_ratio']:18.5f}  {row['binary_error_steps']:+13.2f}"
                   if "binary_ratio" in row else f"{'':18}  {'':13}")
-        print(f"{row['corner']:<6}  {row['cell']:<10}  {row['bit']:>3}  {row['half']:>4}  {row['drawn_f'] * 1e15:10.3f}  "
-              f"{row['recorded_f'] * 1e15:11.3f}  {row['value_error_steps']:+13.2f}  {binary}  "
+        print(f"{row['corner']:<6}  {row['cell']:<10}  {row['bit']:>3}  {row['half']:>4}  "
+              f"{row['drawn_f'] * 1e15:10.3f}  {row['recorded_f'] * 1e15:11.3f}  {row['value_error_steps']:+13.2f}  {binary}  "
               f"{row['wiring_f'] * 1e15:17.2f}")
     missed = misses(rows)
     print(f"{len(rows) - len(missed)} of {len(rows)} bit halves within their limits")

@@ -41,7 +41,7 @@ MAX_CORE_DUMMY_ORBITS = 3
 
 @dataclass(frozen=True)
 class Part:
-    """One capacitor of a half: net names without the half's suffix, whole units (may be 0) and the fractional cell's l."""
+    """One capacitor of a half: nets without the half's suffix, whole units (may be 0) and the fractional cell's l."""
 
     top: str
     bottom: str
