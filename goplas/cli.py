@@ -69,6 +69,9 @@ def design(arguments):
     print(f"switches: {sized_switches['mos_count']} MOS, worst R_on*C {switches.worst_rc(sized_switches)}, "
           f"worst injection {switches.worst_injection(sized_switches)}, injection step "
           f"{comparison['ratio']:.3f} times the formula's in ngspice")
+    trim = sized_switches["trim"]
+    print(f"trim switches: {len(trim['banks'])} {trim['cell']} cells of {trim['cell_mos_count']} MOS, worst R_on*C "
+          f"{switches.worst_trim_rc(trim)}")
 
     bias = record["bias"]
     print(f"bias: {bias['output_a'] * 1e6:g} uA into each of {len(bias['outputs'])} outputs, rppd "

@@ -14,7 +14,7 @@ from goplas import cmim_model
 from goplas.benches.ota import NGSPICE_FATAL, BenchError, read_columns, read_prints, write_spiceinit
 from goplas.integrators import other_phase
 from goplas.record import check_row, held_flags, miss_text
-from goplas.layout.rules import ACTIV_WIDTH, GRID, HV_NMOS_MIN_L, HV_PMOS_MIN_L
+from goplas.layout.rules import ACTIV_WIDTH, GRID, HV_NMOS_MIN_L, HV_PMOS_MIN_L, MOS_MIN_FINGER_W
 from goplas.spice import spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -67,6 +67,22 @@ COMPARISON_GAIN = 1e4
 COMPARISON_TOLERANCE = 0.3
 COMPARISON_CORNER = "slow_hot"
 
+# Trim switch cell. The layout draws a contact on every finger, so a device sized below one
+# contacted finger is drawn at that width.
+TRIM_CELL = "lpf5_trim"
+TRIM_BITS = 4
+DRAWN_LEAST_WIDTH_NM = MOS_MIN_FINGER_W
+TRIM_LIMIT_READING = ("R_on times the bit's capacitance at wcs, at most 1/20 of the phase time as for every other "
+                      "switch. The bit's top plate is on the virtual ground, which the OTA holds, so during a "
+                      "transfer the switch and the bit form R_on in series with C_bit beside the integrating "
+                      "capacitor, and the bit's share of the feedback charge follows the output with the time "
+                      "constant R_on C_bit. The series with the rest of the feedback path only shortens it, so C_bit "
+                      "alone is the bound. At 1/20 of the phase that share is within e^-20 of its final value when "
+                      "the phase ends, far below the OTA's 0.05% settling, and the OTA stays the limit. The switches "
+                      "are static, so they inject no charge in a clock period and have no injection row.")
+INVERTER_READING = ("least hv devices: an inverter only holds the static gates of its bit's switches, "
+                    "so no width buys anything")
+
 # Keys to change on a miss. The unit capacitor follows the noise target, and a larger unit lowers
 # the share that a fixed charge takes of a full-scale step.
 RC_KEY = "clock.period"
@@ -78,7 +94,7 @@ SIGNAL, VCM, BIAS, PLATE = "signal", "vcm", "bias", "plate"
 VCM_NODES = ("vcm", "vg")
 BIAS_NODES = ("vbn", "cmfb")
 SIGNAL_NODE = re.compile(r"vin|int\d+|out[pn]")
-PLATE_NODE = re.compile(r"a\d+|sh|cr_[tb][pn]")
+PLATE_NODE = re.compile(r"a\d+|sh|cr_[tb][pn]|t\d+")
 
 
 # Switch kind
@@ -500,6 +516,89 @@ def common_mode_switches(capacitors, resistance, limit, vcm, otas):
             for name, plate, node, phase in rows]
 
 
+# Trim banks
+def whole_at(holder, key, path):
+    try:
+        value = holder[key]
+    except (KeyError, TypeError, IndexError):
+        raise SwitchError(f"record: no {path}") from None
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise SwitchError(f"record: {path} is {value!r}, expected a whole number")
+    return value
+
+
+def trim_banks(record):
+    """Each trimmed integrator's bits as sized: the bit, its capacitor's name and its value at every corner."""
+    trim = object_at(object_at(record, "sizing", "sizing"), "trim", "sizing.trim")
+    bits = whole_at(trim, "bits", "sizing.trim.bits")
+    if bits != TRIM_BITS:
+        raise SwitchError(f"record: sizing.trim.bits is {bits}, and {TRIM_CELL} switches {TRIM_BITS} bits")
+    ranked = object_at(trim, "integrators", "sizing.trim.integrators", list)
+    banks = object_at(trim, "banks", "sizing.trim.banks", list)
+    if len(banks) != len(ranked):
+        raise SwitchError(f"record: sizing.trim holds {len(banks)} banks for integrators {ranked}")
+
+    result = []
+    for n, bank in enumerate(banks):
+        where = f"sizing.trim.banks[{n}]"
+        k = whole_at(bank, "integrator", f"{where}.integrator")
+        if k != whole_at(ranked, n, f"sizing.trim.integrators[{n}]"):
+            raise SwitchError(f"record: {where} is integrator {k}, and sizing.trim.integrators names {ranked[n]!r}")
+        if k in (item["integrator"] for item in result):
+            raise SwitchError(f"record: integrator {k} has two trim banks")
+        items = object_at(bank, "bits", f"{where}.bits", list)
+        if len(items) != bits:
+            raise SwitchError(f"record: {where} holds {len(items)} bits, expected {bits}")
+        values = []
+        for m, item in enumerate(items):
+            path = f"{where}.bits[{m}]"
+            if whole_at(item, "bit", f"{path}.bit") != m or text_at(item, "name", f"{path}.name") != f"ct{m}":
+                raise SwitchError(f"record: {path} is bit {item.get('bit')!r} named {item.get('name')!r}, "
+                                  f"expected bit {m} named ct{m}")
+            values.append({"bit": m, "name": f"ct{m}", "value_f": capacitor_values(item, path)})
+        result.append({"integrator": k, "bits": values})
+    return result
+
+
+def trim_switches_of(bank, resistance, limit, vcm):
+    k = bank["integrator"]
+    switches = []
+    for bit in bank["bits"]:
+        n, value = bit["bit"], bit["value_f"][CAPACITOR_CORNER]
+        about = f"{bit['name']} of integrator {k} at {CAPACITOR_CORNER}"
+        for name, node, phase in ((f"i{k}.t{n}.out", "outp", f"trim{n} set"),
+                                  (f"i{k}.t{n}.vcm", "vcm", f"trim{n} clear")):
+            switch = switch_entry(name, f"t{n}", node, phase, value, about, 2, resistance, limit, vcm)
+            switch["bit"] = n
+            for device in switch["devices"]:
+                device["drawn_w_nm"] = max(device["w_nm"], DRAWN_LEAST_WIDTH_NM)
+            drawn = switch["devices"][0]["drawn_w_nm"]
+            switch["drawn_r_on_ohm"], switch["drawn_r_on_v"] = resistance(switch["type"], drawn)
+            switches.append(switch)
+    return switches
+
+
+def inverters():
+    return [{"name": f"inv{n}", "input": f"trim{n}", "output": f"trim{n}b",
+             "devices": [{"device": device, "w_nm": LEAST_WIDTH_NM, "l_nm": LENGTH_NM[device],
+                          "drawn_w_nm": max(LEAST_WIDTH_NM, DRAWN_LEAST_WIDTH_NM)} for device in (NMOS, PMOS)]}
+            for n in range(TRIM_BITS)]
+
+
+def trim_group(banks, resistance, limit, vcm):
+    """The switches and inverters of each lpf5_trim cell, one cell for each trimmed integrator."""
+    sized = [{"integrator": bank["integrator"], "cell": TRIM_CELL,
+              "switches": trim_switches_of(bank, resistance, limit, vcm)} for bank in banks]
+    gates = inverters()
+    cell_count = (sum(switch["count"] * len(switch["devices"]) for switch in sized[0]["switches"])
+                  + sum(len(inverter["devices"]) for inverter in gates)) if sized else 0
+    return {"cell": TRIM_CELL, "bits": TRIM_BITS, "drawn_least_w_nm": DRAWN_LEAST_WIDTH_NM,
+            "rules": {"r_on_c": TRIM_LIMIT_READING, "inverters": INVERTER_READING,
+                      "drawn": f"a device below {DRAWN_LEAST_WIDTH_NM} nm, one contacted finger, is drawn at "
+                               f"{DRAWN_LEAST_WIDTH_NM} nm"},
+            "banks": sized, "inverters": gates, "cell_mos_count": cell_count, "mos_count": cell_count * len(sized)}
+
+
 def judge_injection(charges, scales):
     """Worst corner of a virtual-ground-side switch's charge against 0.1% of the full-scale charge."""
     corners = {}
@@ -520,9 +619,14 @@ def all_switches(switches):
     yield from switches["common_mode"]["switches"]
 
 
+def trim_switches(switches):
+    for bank in switches["trim"]["banks"]:
+        yield from bank["switches"]
+
+
 def stage_checks(switches):
     rows = []
-    for switch in all_switches(switches):
+    for switch in [*all_switches(switches), *trim_switches(switches)]:
         rows.append(check_row(f"{switch['name']}.rc_s", switch["rc_s"], "s",
                               f"R_on at {switch['r_on_v']:.2f} V times {switch['capacitance']}, a {switch['type']}",
                               RC_KEY, high=switch["rc_limit_s"]))
@@ -541,6 +645,12 @@ def stage_checks(switches):
 
 def worst_rc(switches):
     switch = max(all_switches(switches), key=lambda item: item["rc_s"] / item["rc_limit_s"])
+    return f"{switch['rc_s'] * 1e9:.1f} ns of {switch['rc_limit_s'] * 1e9:.1f} ns ({switch['name']})"
+
+
+def worst_trim_rc(trim):
+    switch = max((item for bank in trim["banks"] for item in bank["switches"]),
+                 key=lambda item: item["rc_s"] / item["rc_limit_s"])
     return f"{switch['rc_s'] * 1e9:.1f} ns of {switch['rc_limit_s'] * 1e9:.1f} ns ({switch['name']})"
 
 
@@ -617,6 +727,8 @@ def stage(record, spec):
                      if switch["name"].endswith(".sh.vg"))
     comparison = injection_comparison(chosen, vg_switch["devices"][0]["w_nm"], vdd, vcm)
 
+    trim = trim_group(trim_banks(record), resistance, limit, vcm)
+
     switches = {
         "devices": {"nmos": NMOS, "pmos": PMOS, "least_w_nm": LEAST_WIDTH_NM, "grid_nm": GRID,
                     "l_nm": {NMOS: LENGTH_NM[NMOS], PMOS: LENGTH_NM[PMOS]}},
@@ -640,8 +752,12 @@ def stage(record, spec):
         "integrators": sized,
         "common_mode": common_mode,
         "injection_comparison": comparison,
+        "trim": trim,
     }
-    used = sorted({(switch["type"], switch["devices"][0]["w_nm"]) for switch in all_switches(switches)})
+    used = {(switch["type"], switch["devices"][0]["w_nm"]) for switch in all_switches(switches)}
+    for switch in trim_switches(switches):
+        used |= {(switch["type"], switch["devices"][0][key]) for key in ("w_nm", "drawn_w_nm")}
+    used = sorted(used)
     switches["sweeps"] = []
     for kind, width in used:
         voltage, resistance = on_resistance(kind, width, vdd)
@@ -690,6 +806,43 @@ def rejudged_injection(stored, scales, path):
     return result
 
 
+def drawn_devices(devices, path):
+    if not isinstance(devices, list) or not devices:
+        raise SwitchError(f"record: {path} is {devices!r}, expected a non-empty list")
+    for m, device in enumerate(devices):
+        width = number_at(device, "w_nm", f"{path}[{m}].w_nm", 0.0)
+        drawn = number_at(device, "drawn_w_nm", f"{path}[{m}].drawn_w_nm", 0.0)
+        if drawn != max(width, DRAWN_LEAST_WIDTH_NM):
+            raise SwitchError(f"record: {path}[{m}] is sized at {width:g} nm and drawn at {drawn:g} nm, expected "
+                              f"{max(width, DRAWN_LEAST_WIDTH_NM):g} nm")
+
+
+def trim_capacitances(record, trim):
+    """The capacitance of each trim switch from sizing.trim; raises where switches.trim does not follow it."""
+    banks = trim_banks(record)
+    stored = object_at(trim, "banks", "switches.trim.banks", list)
+    found = [whole_at(item, "integrator", f"switches.trim.banks[{k}].integrator") for k, item in enumerate(stored)]
+    if found != [bank["integrator"] for bank in banks]:
+        raise SwitchError(f"record: switches.trim.banks are for integrators {found}, and sizing.trim trims "
+                          f"{[bank['integrator'] for bank in banks]}")
+    for k, item in enumerate(stored):
+        for m, switch in enumerate(object_at(item, "switches", f"switches.trim.banks[{k}].switches", list)):
+            drawn_devices(switch.get("devices") if isinstance(switch, dict) else None,
+                          f"switches.trim.banks[{k}].switches[{m}].devices")
+    gates = object_at(trim, "inverters", "switches.trim.inverters", list)
+    if len(gates) != TRIM_BITS:
+        raise SwitchError(f"record: switches.trim.inverters holds {len(gates)} inverters, expected {TRIM_BITS}")
+    for n, gate in enumerate(gates):
+        drawn_devices(gate.get("devices") if isinstance(gate, dict) else None, f"switches.trim.inverters[{n}].devices")
+
+    result = {}
+    for bank in banks:
+        for bit in bank["bits"]:
+            for end in ("out", "vcm"):
+                result[f"i{bank['integrator']}.t{bit['bit']}.{end}"] = bit["value_f"][CAPACITOR_CORNER]
+    return result
+
+
 def record_checks(record):
     """The switch checks of a design record, judged again from its figures.
 
@@ -715,6 +868,12 @@ def record_checks(record):
                judged["integrators"], integrators[k]) for k, item in enumerate(stored_integrators)]
     groups.append(("switches.common_mode", object_at(common_mode, "switches", "switches.common_mode.switches", list),
                    None, None))
+    trim = object_at(switches, "trim", "switches.trim")
+    capacitances.update(trim_capacitances(record, trim))
+    judged["trim"] = {"banks": []}
+    for k, bank in enumerate(object_at(trim, "banks", "switches.trim.banks", list)):
+        groups.append((f"switches.trim.banks[{k}]", object_at(bank, "switches", f"switches.trim.banks[{k}].switches",
+                                                               list), judged["trim"]["banks"], None))
 
     seen = set()
     for where, stored, target, integrator in groups:
