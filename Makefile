@@ -4,7 +4,7 @@ VENV ?= .venv
 PYTHON = $(VENV)/bin/python
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 ARRAYS = lpf5_caps1 lpf5_caps2 lpf5_caps3 lpf5_caps4 lpf5_caps5
-CELLS = ota lpf5_bias $(ARRAYS)
+CELLS = ota lpf5_bias lpf5_trim $(ARRAYS)
 RECORD = build/lpf5/design.json
 # Integrator arrays: the sizing stage writes their description into the record (sizing.arrays)
 ARRAY_DESCRIPTION = $(RECORD)
@@ -16,9 +16,9 @@ LAYOUT_SOURCES = $(wildcard goplas/layout/*.py)
 # one line naming the missing tool, before any rule runs it
 require = @command -v $(1) >/dev/null 2>&1 || { echo "make: $(1) not found on PATH; install it (README, Tools)" >&2; exit 1; }
 
-.PHONY: all design arrays ota-cell bias-cell netlists layouts test pytest extracted check signoff pending clean kit
+.PHONY: all design arrays ota-cell bias-cell trim-cell netlists layouts test pytest extracted check signoff pending clean kit
 
-all: design arrays ota-cell bias-cell netlists layouts
+all: design arrays ota-cell bias-cell trim-cell netlists layouts
 
 # Python environment, made on first use from pyproject.toml
 $(VENV)/.installed: scripts/install.sh pyproject.toml
@@ -77,6 +77,13 @@ bias-cell: build/cells/lpf5_bias.sch
 
 build/cells/lpf5_bias.sch: $(RECORD) cells/write_bias.py | $(VENV)/.installed
 	$(PYTHON) cells/write_bias.py $(RECORD) build/cells
+
+# The trim switch cell's schematic as cells/write_trim.py writes it from the record's switches.trim object;
+# sign-off holds cells/lpf5_trim.sch and cells/lpf5_trim.sym equal to these ([[rebuilt]]).
+trim-cell: build/cells/lpf5_trim.sch
+
+build/cells/lpf5_trim.sch: $(RECORD) cells/write_trim.py | $(VENV)/.installed
+	$(PYTHON) cells/write_trim.py $(RECORD) build/cells
 
 # each stage prints its elapsed time for the CI log
 test:

@@ -95,7 +95,7 @@ def keep_outs(islands):
     return boxes
 
 
-def draw_row(layout, devices, plan, kind):
+def draw_row(layout, devices, plan, kind, cell=CELL):
     """One row of transistors in its own cell, inside a guard ring.
 
     The NMOS row has its pads upwards and its sources towards the vss side of
@@ -104,7 +104,7 @@ def draw_row(layout, devices, plan, kind):
     keeps NW.b1 of p substrate between its well and the ring's well.
     """
     supply = "vss" if kind == "n" else "vdd"
-    row = layout.create_cell(f"{CELL}_{kind}row")
+    row = layout.create_cell(f"{cell}_{kind}row")
     placed, islands, wells = [], [], []
     cursor = None
     for device, mirrored, part, parts in ordered(devices, plan):
@@ -113,7 +113,7 @@ def draw_row(layout, devices, plan, kind):
         w = rules.nanometres(device.params["w"] / parts * 1e6)
         l = rules.nanometres(device.params["l"] * 1e6)
         for copy in range(copies(device)):
-            name = f"{CELL}_{device.name}" + f"_{part}" * (parts > 1) + f"_{copy + 1}" * (copies(device) > 1)
+            name = f"{cell}_{device.name}" + f"_{part}" * (parts > 1) + f"_{copy + 1}" * (copies(device) > 1)
             drawn = mos.draw_mos(layout, name, device.model, w, l, int(device.params["ng"]) // parts,
                                  source_pad=not to_rail, own_well=apart)
             if kind == "n":
