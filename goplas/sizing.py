@@ -687,29 +687,7 @@ def sizing_stage(record, spec):
         "trim": trim,
     }
     sizing["checks"] = stage_checks(total, ktc_v, split["ktc_v"], spread, quantised["edge_shift"], tolerance)
-    sizing["trim"] = trim_stand_in(record, sized, side)
     return sizing
-
-
-# Stand-in of sizing.trim in the contract's format until the trim banks are sized here. Each bank
-# gives up the same share of its integrating capacitor a code step, 0.47% of edge in all.
-def trim_stand_in(record, sized, side_um):
-    sensitivities = record["zdomain"]["sensitivities"]
-    ranked = sorted(range(1, len(sensitivities) + 1), key=lambda k: (-round(abs(sensitivities[k - 1]), 6), k))[:2]
-    share = 0.0047 / sum(abs(sensitivities[k - 1]) for k in ranked)
-    unit = capacitance(side_um, side_um)
-    banks = []
-    for k in ranked:
-        integrating = sized[k - 1]["capacitors"][0]["value_f"]["typ"]
-        bits = []
-        for bit in range(4):
-            units, length = decompose(share * integrating * 2 ** bit / unit, side_um)
-            bits.append({"bit": bit, "name": f"ct{bit}", "units": units, "fraction_l_nm": length,
-                         "value_f": {corner: capacitor_value(units, length, side_um, corner) for corner in CORNERS}})
-        banks.append({"integrator": k, "bits": bits})
-    return {"integrators": ranked, "sensitivities": {str(k): value for k, value in enumerate(sensitivities, 1)},
-            "bits": 4, "codes": 16, "nominal_code": 8, "lsb_edge_pct": 0.47, "banks": banks, "table": [],
-            "checks": []}
 
 
 # goplas check

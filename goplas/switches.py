@@ -578,6 +578,19 @@ def trim_banks(record):
     return result
 
 
+def arrays_agree(banks, integrators):
+    """Raise unless every bank's bits are the trim capacitors of its integrator's array, value for value."""
+    for bank in banks:
+        k = bank["integrator"]
+        drawn = next((item["trim_bits"] for item in integrators if item["integrator"] == k), None)
+        if drawn is None or [bit["name"] for bit in drawn] != [bit["name"] for bit in bank["bits"]]:
+            raise SwitchError(f"record: sizing.trim has bits {[bit['name'] for bit in bank['bits']]} on integrator "
+                              f"{k}, and its array draws {drawn and [bit['name'] for bit in drawn]}")
+        for bit, item in zip(bank["bits"], drawn):
+            for corner, value in bit["value_f"].items():
+                same(value, item["value_f"][corner], f"sizing.trim integrator {k} {bit['name']}.value_f.{corner}")
+
+
 def trim_switches_of(bank, resistance, limit, vcm):
     k = bank["integrator"]
     switches = []
@@ -745,7 +758,9 @@ def stage(record, spec):
                      if switch["name"].endswith(".sh.vg"))
     comparison = injection_comparison(chosen, vg_switch["devices"][0]["w_nm"], vdd, vcm)
 
-    trim = trim_group(trim_banks(record), resistance, limit, vcm)
+    banks = trim_banks(record)
+    arrays_agree(banks, integrators)
+    trim = trim_group(banks, resistance, limit, vcm)
 
     switches = {
         "devices": {"nmos": NMOS, "pmos": PMOS, "least_w_nm": LEAST_WIDTH_NM, "grid_nm": GRID,
@@ -838,6 +853,7 @@ def drawn_devices(devices, path):
 def trim_capacitances(record, trim):
     """The capacitance of each trim switch from sizing.trim; raises where switches.trim does not follow it."""
     banks = trim_banks(record)
+    arrays_agree(banks, integrator_plates(record))
     stored = object_at(trim, "banks", "switches.trim.banks", list)
     found = [whole_at(item, "integrator", f"switches.trim.banks[{k}].integrator") for k, item in enumerate(stored)]
     if found != [bank["integrator"] for bank in banks]:
