@@ -11,9 +11,8 @@ OTHER_KIT_DEVICES = ("cap_cmim", "rppd")
 BUDGET = 250
 
 # Parts that are not drawn yet, at the minimal count of the plan's CI budget (Goplas architecture,
-# Build and CI): 48 trim switches and 8 trim inverters, and at least 30 in the clock generator.
+# Build and CI): at least 30 in the clock generator.
 NOT_BUILT = (
-    ("trim banks and their inverters", 56),
     ("clock generator", 30),
 )
 
@@ -133,6 +132,15 @@ def integrator_count(record):
     return len(stages)
 
 
+def trim_cell_count(record):
+    """lpf5_trim cells in the filter, one for each trimmed integrator as the switch stage sized them."""
+    switches = record_entry(record, "switches", "switches", dict)
+    banks = record_entry(record_entry(switches, "trim", "switches.trim", dict), "banks", "switches.trim.banks", list)
+    if not banks:
+        raise DeviceCountError("record: switches.trim.banks is empty")
+    return len(banks)
+
+
 def filter_estimate(record, cells):
     """Parts of the filter's MOS total: (part, count, how it was counted)."""
     otas = integrator_count(record)
@@ -141,6 +149,9 @@ def filter_estimate(record, cells):
         ("integrator switches", switch_count(record), "the switch stage's devices in the record, both sides"),
         ("bias generator", cells["lpf5_bias"], "the lpf5_bias netlist"),
     ]
+    trims = trim_cell_count(record)
+    parts.append(("trim switches and inverters", trims * cells["lpf5_trim"],
+                  f"{trims} x {cells['lpf5_trim']} from the lpf5_trim netlist"))
     for part, count in NOT_BUILT:
         parts.append((part, count, "not drawn yet, the plan's minimal count"))
     return parts
@@ -155,7 +166,7 @@ def report(record_path, netlist_folder, cells):
         raise DeviceCountError(f"{record_path}: can't read the record ({error})") from None
 
     counts = {cell: count_cell(Path(netlist_folder) / f"{cell}.spice", cell) for cell in cells}
-    for needed in ("ota", "lpf5_bias"):
+    for needed in ("ota", "lpf5_bias", "lpf5_trim"):
         if needed not in counts:
             raise DeviceCountError(f"the filter's estimate needs the {needed} netlist; cells given: {', '.join(cells)}")
     parts = filter_estimate(record, counts)

@@ -70,15 +70,26 @@ def small_record(counts=(2, 2)):
     switch = {"count": counts[0], "devices": [{"device": "sg13_hv_nmos"}, {"device": "sg13_hv_pmos"}]}
     vcm = {"count": counts[1], "devices": [{"device": "sg13_hv_nmos"}]}
     return {"integrators": {"integrators": [{}, {}, {}]},
-            "switches": {"integrators": [{"switches": [switch, vcm]}, {"switches": [switch]}]}}
+            "switches": {"integrators": [{"switches": [switch, vcm]}, {"switches": [switch]}],
+                         "trim": {"banks": [{"integrator": 3}, {"integrator": 2}]}}}
 
 
 def test_estimate_parts():
-    parts = {part: count for part, count, _ in filter_estimate(small_record(), {"ota": 10, "lpf5_bias": 7})}
+    cells = {"ota": 10, "lpf5_bias": 7, "lpf5_trim": 5}
+    parts = {part: count for part, count, _ in filter_estimate(small_record(), cells)}
     assert parts["OTAs with their common-mode loops"] == 30
     assert parts["integrator switches"] == 2 * 2 + 2 * 1 + 2 * 2
     assert parts["bias generator"] == 7
-    assert sum(parts.values()) == 30 + 10 + 7 + sum(count for _, count in devices.NOT_BUILT)
+    assert parts["trim switches and inverters"] == 2 * 5
+    assert sum(parts.values()) == 30 + 10 + 7 + 10 + sum(count for _, count in devices.NOT_BUILT)
+
+
+@pytest.mark.parametrize("banks", [[{"integrator": 3}], [{"integrator": 3}, {"integrator": 2}, {"integrator": 4}]])
+def test_trim_cells_follow_the_record(banks):
+    record = small_record()
+    record["switches"]["trim"]["banks"] = banks
+    parts = {part: count for part, count, _ in filter_estimate(record, {"ota": 10, "lpf5_bias": 7, "lpf5_trim": 5})}
+    assert parts["trim switches and inverters"] == 5 * len(banks)
 
 
 @pytest.mark.parametrize("record, says", [
@@ -89,29 +100,31 @@ def test_estimate_parts():
      "no count or devices"),
     ({"integrators": {"integrators": [{}]}, "switches": {"integrators": [{"switches": [{"count": 2}]}]}},
      "no count or devices"),
+    ({"integrators": {"integrators": [{}]}, "switches": {"integrators": []}}, "switches.trim is missing"),
+    ({"integrators": {"integrators": [{}]}, "switches": {"integrators": [], "trim": {"banks": []}}},
+     "switches.trim.banks is empty"),
 ])
 def test_garbled_record_fails(record, says):
     with pytest.raises(DeviceCountError, match=says):
-        filter_estimate(record, {"ota": 10, "lpf5_bias": 7})
+        filter_estimate(record, {"ota": 10, "lpf5_bias": 7, "lpf5_trim": 5})
 
 
-def cell_folder(folder, ota_count, bias_count=0):
-    write(folder, "ota.spice", ".subckt ota a vss\n" + "".join(
-        f"M{k} a a vss vss sg13_hv_nmos w=1u l=1u\n" for k in range(ota_count)) + ".ends\n")
-    write(folder, "lpf5_bias.spice", ".subckt lpf5_bias a vss\n" + "".join(
-        f"M{k} a a vss vss sg13_hv_nmos w=1u l=1u\n" for k in range(bias_count)) + ".ends\n")
+def cell_folder(folder, ota_count, bias_count=0, trim_count=0):
+    for cell, count in (("ota", ota_count), ("lpf5_bias", bias_count), ("lpf5_trim", trim_count)):
+        write(folder, f"{cell}.spice", f".subckt {cell} a vss\n" + "".join(
+            f"M{k} a a vss vss sg13_hv_nmos w=1u l=1u\n" for k in range(count)) + ".ends\n")
 
 
 @pytest.mark.parametrize("bias, verdict", [(0, "within"), (1, "over by 1")])
 def test_budget_edge(tmp_path, bias, verdict):
-    # 3 OTAs and 10 switch devices with the parts not drawn yet, filled up to the budget
+    # 3 OTAs, 10 switch devices and two trim cells of 3 with the parts not drawn yet, filled up to the budget
     record = tmp_path / "design.json"
     record.write_text(json.dumps(small_record()))
-    fixed = 10 + sum(count for _, count in devices.NOT_BUILT)
+    fixed = 10 + 2 * 3 + sum(count for _, count in devices.NOT_BUILT)
     ota = (devices.BUDGET - fixed) // 3
     bias_count = devices.BUDGET - fixed - 3 * ota + bias
-    cell_folder(tmp_path, ota, bias_count)
-    text, total = report(record, tmp_path, ["ota", "lpf5_bias"])
+    cell_folder(tmp_path, ota, bias_count, 3)
+    text, total = report(record, tmp_path, ["ota", "lpf5_bias", "lpf5_trim"])
     assert total == devices.BUDGET + bias
     assert text.splitlines()[-1].endswith(verdict)
 
@@ -124,13 +137,29 @@ def test_missing_bias_netlist_fails(tmp_path):
         report(record, tmp_path, ["ota"])
 
 
+def test_missing_trim_netlist_fails(tmp_path):
+    record = tmp_path / "design.json"
+    record.write_text(json.dumps(small_record()))
+    cell_folder(tmp_path, 4)
+    with pytest.raises(DeviceCountError, match="needs the lpf5_trim netlist"):
+        report(record, tmp_path, ["ota", "lpf5_bias"])
+
+
+def test_trim_netlist_count_equals_the_record(lpf5_record):
+    netlist = ROOT / "build" / "spice" / "lpf5_trim.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is made by make; run make before pytest")
+    record = json.loads(Path(lpf5_record).read_text())
+    assert count_cell(netlist, "lpf5_trim") == record["switches"]["trim"]["cell_mos_count"]
+
+
 def test_garbled_record_file_fails(tmp_path):
     cell_folder(tmp_path, 4)
     (tmp_path / "design.json").write_text("{not json")
     with pytest.raises(DeviceCountError, match="can't read the record"):
-        report(tmp_path / "design.json", tmp_path, ["ota", "lpf5_bias"])
+        report(tmp_path / "design.json", tmp_path, ["ota", "lpf5_bias", "lpf5_trim"])
     with pytest.raises(DeviceCountError, match="no such record"):
-        report(tmp_path / "none.json", tmp_path, ["ota", "lpf5_bias"])
+        report(tmp_path / "none.json", tmp_path, ["ota", "lpf5_bias", "lpf5_trim"])
 
 
 def test_command_refuses_an_empty_folder(tmp_path, capsys):
