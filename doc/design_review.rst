@@ -114,7 +114,7 @@ The plan of lpf5 went through three reviews (ordinary operation, limits and mode
      - A minimal count of the first plan is about 307 MOS devices, which at 1.6 ms a device and period costs 0.49 s a period. The first plan's 12 600 main and 8 100 fault periods then take 69 to 86 minutes of ngspice on 2 cores.
      - serious
      - Budget the CI run in device-periods (3.6 million). Start every transient from the z-domain steady state (tones 2 × 300 periods, thd 600) and share switches to reach 250 devices.
-     - ``doc/timing.rst``: the cost of a device and period on the extracted OTA bench and on the settling bench (the first bench of an OTA, its bias and its switches after extraction), the MOS count of every cell's schematic with the filter's estimate (``goplas devices``, printed by ``make check``), and CI stage times on 8 cores and on 2 under taskset. Both budgets are missed so far: the estimate is 339 MOS against 250, and the settling bench costs several times 1.6 ms a MOS and period. The cost a period on the first extracted integrator slice and a CI run timed with the filter's benches do not exist yet (goplas:layout, goplas:benches).
+     - ``doc/timing.rst``: the cost of a device and period on the extracted OTA bench and on the settling bench (the first bench of an OTA, its bias and its switches after extraction), the MOS count of every cell's schematic with the filter's estimate (``goplas devices``, printed by ``make check``), and CI stage times on 8 cores and on 2 under taskset. Both budgets are missed so far: the estimate is 347 MOS against 250, and the settling bench costs several times 1.6 ms a MOS and period. The cost a period on the first extracted integrator slice and a CI run timed with the filter's benches do not exist yet (goplas:layout, goplas:benches).
    * - R18
      - The noise budget does not close at its own numbers
      - 52 µV of kT/C at slow_hot leaves √(60² − 52²) = 30 µV at the output for the five OTAs, which is 7.5 µV input-referred at the combined gain of 3.97. Four times the first cut's input gate area reaches only 10.5 µV, or 66.7 µV in all.

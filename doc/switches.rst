@@ -281,3 +281,8 @@ Checks
      - ``targets.noise``
 
 The lpf5 record passes all 51 switch rows.
+
+Trim switches
+-------------
+
+The switch stage also sizes the switches of the trim banks, under ``switches.trim``, by the same R_on·C rule. They sit in a cell of their own, ``lpf5_trim``, and add 16 rows to ``goplas check``. The trim switch note has their circuit, sizes and results.

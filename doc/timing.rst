@@ -140,7 +140,7 @@ The whole run is still far inside the 45 and 60 minute budgets, because the filt
 Device count
 ------------
 
-The plan keeps ngspice's cost in device-periods, so the filter's MOS count is a budget of its own, 250 devices (design review finding R17). ``goplas devices build/lpf5/design.json build/spice`` counts the MOS instances in the schematic netlist of every cell, expanding our own subcircuits and counting ``m``, and estimates the filter's total from the record. ``make check`` prints it in CI. At commit 3de4771 it printed:
+The plan keeps ngspice's cost in device-periods, so the filter's MOS count is a budget of its own, 250 devices (design review finding R17). ``goplas devices build/lpf5/design.json build/spice`` counts the MOS instances in the schematic netlist of every cell, expanding our own subcircuits and counting ``m``, and estimates the filter's total from the record. ``make check`` prints it in CI. At commit 9ab8193 it printed:
 
 .. list-table::
    :header-rows: 1
@@ -157,17 +157,17 @@ The plan keeps ngspice's cost in device-periods, so the filter's MOS count is a 
    * - bias generator
      - 15
      - the lpf5_bias netlist
-   * - trim banks and their inverters
-     - 56
-     - not drawn yet, the plan's minimal count
+   * - trim switches and inverters
+     - 64
+     - 2 trimmed integrators times the 32 MOS of the lpf5_trim netlist
    * - clock generator
      - 30
      - not drawn yet, the plan's minimal count
    * - total
-     - 339
+     - 347
      -
 
-The estimate is 89 devices over the budget. The common-mode loops alone hold 50 of them (ten switches in each OTA), and no switch is shared between integrators yet. At 1.6 ms a device and period, 339 devices cost 0.54 s a period against the 0.25 s budget. The miss is written on the pending list, in the row of the filter's schematics, until the count or the cost a period closes.
+The estimate is 97 devices over the budget. The common-mode loops alone hold 50 of them (ten switches in each OTA), and no switch is shared between integrators yet. The trim cells take 8 more than the plan's minimum, because each holds its own four inverters. At 1.6 ms a device and period, 347 devices cost 0.56 s a period against the 0.25 s budget. The miss is written on the pending list, in the row of the filter's schematics, until the count or the cost a period closes.
 
 Settling bench
 --------------
