@@ -7,6 +7,7 @@ HALF_POWER_DB = 10 * math.log10(2)
 CODES = 16
 NOMINAL_CODE = 8
 LSB_RANGE = (0.0043, 0.005)
+REACH = 0.03
 
 # A tone with less loss than this below the reference carries too little of the shape to fit,
 # so we read it as this much loss. Its estimate is then a lower bound on the edge, and it counts
@@ -130,6 +131,7 @@ def sensitivity_table(sensitivity, trim_step, codes=CODES, nominal=NOMINAL_CODE)
 
 
 def check_table(table, nominal=NOMINAL_CODE):
+    """Edge ratios of the 16 codes, strictly rising or strictly falling, 1 at the nominal code."""
     try:
         values = [float(value) for value in table]
     except (TypeError, ValueError):
@@ -138,17 +140,18 @@ def check_table(table, nominal=NOMINAL_CODE):
         raise CalibrationError(f"code table: {len(values)} entries, expected {CODES}")
     for code, value in enumerate(values):
         positive(value, f"code table entry {code}")
-    if any(second <= first for first, second in zip(values, values[1:])):
-        raise CalibrationError("code table: the edge must rise with the code")
+    steps = [second - first for first, second in zip(values, values[1:])]
+    if not (all(step > 0 for step in steps) or all(step < 0 for step in steps)):
+        raise CalibrationError("code table: the edge must move the same way at every code step")
     if abs(values[nominal] - 1) > 1e-9:
         raise CalibrationError(f"code table: entry {nominal} is {values[nominal]:g}, expected 1")
     return values
 
 
 def table_lsb(table):
-    """Least and greatest step of the table, as a fraction of the edge at the lower code."""
+    """Least and greatest step of the table, as a fraction of the lower of its two edges."""
     values = check_table(table)
-    steps = [second / first - 1 for first, second in zip(values, values[1:])]
+    steps = [max(first, second) / min(first, second) - 1 for first, second in zip(values, values[1:])]
     return min(steps), max(steps)
 
 
@@ -159,6 +162,17 @@ def check_lsb(table, lsb_range=LSB_RANGE):
         raise CalibrationError(f"code table: steps of {least:.3%} to {greatest:.3%}, outside "
                                f"{low:.2%} to {high:.2%}")
     return least, greatest
+
+
+def check_reach(table, reach=REACH):
+    """Edge change from the nominal code down to the lowest edge and up to the highest, each at least reach."""
+    values = check_table(table)
+    down, up = 1 - min(values), max(values) - 1
+    for name, value, code in (("down", down, values.index(min(values))), ("up", up, values.index(max(values)))):
+        if value < reach:
+            raise CalibrationError(f"code table: code {code} moves the edge {name} by {value:.3%}, "
+                                   f"less than {reach:.0%}")
+    return down, up
 
 
 @dataclasses.dataclass(frozen=True)
@@ -186,5 +200,75 @@ def pick_code(edge_hz, target_hz, table, current_code=NOMINAL_CODE):
     distances = [abs(math.log(value / wanted)) for value in values]
     code = min(range(CODES), key=lambda c: (distances[c], abs(c - NOMINAL_CODE)))
     predicted = edge_hz * values[code] / values[current_code]
-    clamped = wanted < values[0] or wanted > values[-1]
+    clamped = wanted < min(values) or wanted > max(values)
     return CodeChoice(code, clamped, predicted, predicted / target_hz - 1)
+
+
+# Calibration from the design record
+@dataclasses.dataclass(frozen=True)
+class TrimSetting:
+    order: int
+    edge_loss_db: float
+    target_hz: float
+    edges_hz: tuple
+    table: tuple
+    lsb: float
+
+
+def record_part(holder, key, path, kind=dict):
+    value = holder.get(key) if isinstance(holder, dict) else None
+    if not isinstance(value, kind) or isinstance(value, bool):
+        raise CalibrationError(f"record: {path} is {value!r}, expected a {kind.__name__}")
+    return value
+
+
+def trim_setting(record):
+    """Order, passband loss, target edge and code table of a design record."""
+    approximation = record_part(record, "approximation", "approximation")
+    if approximation.get("response") != "butterworth":
+        # the edge estimate fits the Butterworth magnitude, so another response would read a wrong edge
+        raise CalibrationError(f"record: approximation.response is {approximation.get('response')!r}; "
+                               f"the edge estimate fits a Butterworth magnitude only")
+    order = record_part(approximation, "order", "approximation.order", int)
+    if order < 1:
+        raise CalibrationError(f"record: approximation.order is {order}, expected a positive integer")
+    edge_loss_db = positive(approximation.get("a_pb_db"), "record: approximation.a_pb_db")
+    target_hz = positive(approximation.get("omega_pb"), "record: approximation.omega_pb") / (2 * math.pi)
+
+    trim = record_part(record_part(record, "sizing", "sizing"), "trim", "sizing.trim")
+    for key, expected in (("codes", CODES), ("nominal_code", NOMINAL_CODE)):
+        if trim.get(key) != expected or isinstance(trim.get(key), bool):
+            raise CalibrationError(f"record: sizing.trim.{key} is {trim.get(key)!r}, expected {expected}")
+    lsb = positive(trim.get("lsb_edge_pct"), "record: sizing.trim.lsb_edge_pct") / 100
+    rows = record_part(trim, "table", "sizing.trim.table", list)
+    if len(rows) != CODES:
+        raise CalibrationError(f"record: sizing.trim.table has {len(rows)} rows, expected {CODES}")
+    edges = []
+    for code, row in enumerate(rows):
+        if not isinstance(row, dict) or row.get("code") != code or isinstance(row.get("code"), bool):
+            raise CalibrationError(f"record: sizing.trim.table row {code} is {row!r}, expected code {code}")
+        edges.append(positive(row.get("edge_hz"), f"record: sizing.trim.table code {code} edge_hz"))
+    table = check_table([edge / edges[NOMINAL_CODE] for edge in edges])
+    return TrimSetting(order, edge_loss_db, target_hz, tuple(edges), tuple(table), lsb)
+
+
+@dataclasses.dataclass(frozen=True)
+class Calibration:
+    estimate: EdgeEstimate
+    choice: CodeChoice
+
+    @property
+    def code(self):
+        return self.choice.code
+
+
+def calibrate(record, tones, reference_gain, current_code=NOMINAL_CODE):
+    """Trim code of a filter from its gains at the tones, measured at current_code.
+
+    tones are (frequency in Hz, gain magnitude) pairs and reference_gain is the passband gain that
+    the losses are read against. The tones bench calls this with its grid tones at code 8.
+    """
+    setting = trim_setting(record)
+    estimate = estimate_edge(tones, reference_gain, setting.order, setting.edge_loss_db)
+    choice = pick_code(estimate.edge_hz, setting.target_hz, setting.table, current_code)
+    return Calibration(estimate, choice)

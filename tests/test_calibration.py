@@ -4,9 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from goplas.calibration import (HALF_POWER_DB, LSB_RANGE, CalibrationError, butterworth_loss_db, check_lsb,
-                                check_table, estimate_edge, pick_code, sensitivity_table, table_lsb,
-                                uniform_table)
+from goplas.calibration import (HALF_POWER_DB, LSB_RANGE, CalibrationError, butterworth_loss_db, calibrate,
+                                check_lsb, check_reach, check_table, estimate_edge, pick_code, sensitivity_table,
+                                table_lsb, trim_setting, uniform_table)
 from goplas.charge_equations import Analysis, loss_frequency, scale_integrating
 from goplas.netlist_reader import read_netlist, write_netlist
 from goplas.record_network import network_from_integrators
@@ -206,8 +206,10 @@ def test_bad_tables_fail():
     table = uniform_table(LSB)
     with pytest.raises(CalibrationError, match="16"):
         check_table(table[:-1])
-    with pytest.raises(CalibrationError, match="rise"):
-        check_table(table[::-1])
+    with pytest.raises(CalibrationError, match="same way"):
+        check_table(table[:3] + [table[2] * 0.999] + table[4:])
+    with pytest.raises(CalibrationError, match="same way"):
+        check_table(table[:2] + [table[1]] + table[3:])
     with pytest.raises(CalibrationError, match="expected 1"):
         check_table([value * 1.01 for value in table])
     with pytest.raises(CalibrationError):
@@ -253,3 +255,169 @@ def test_calibration_of_the_hz_for_rad_edge(lpf5_network, tmp_path):
     assert estimate.edge_hz == pytest.approx(159.15, rel=0.001)
     choice = pick_code(estimate.edge_hz, 1000.0, sensitivity_table(-1.0, LSB))
     assert (choice.code, choice.clamped) == (15, True)
+
+
+@pytest.mark.parametrize("share, code", [(0.4, 5), (0.6, 6)])
+@pytest.mark.parametrize("falling", [False, True])
+def test_unequal_distances_to_the_codes_on_both_sides(share, code, falling):
+    # the wanted edge lies between codes 5 and 6, share of the way from 5 in logarithms
+    table = uniform_table(LSB)
+    if falling:
+        table = [2 - value for value in table]
+    wanted = table[5] ** (1 - share) * table[6] ** share
+    choice = pick_code(1000.0, 1000.0 * wanted, table)
+    assert (choice.code, choice.clamped) == (code, False)
+    assert abs(choice.error) < LSB / 2
+
+
+# Reach of the code table
+@pytest.mark.parametrize("falling", [False, True])
+def test_reach_of_a_uniform_table(falling):
+    # 8 steps of 0.43% one way and 7 the other: 3.44% and 3.01%
+    table = uniform_table(0.0043)
+    if falling:
+        table = [2 - value for value in table]
+    down, up = check_reach(table)
+    assert (up, down) == pytest.approx((0.0301, 0.0344) if not falling else (0.0344, 0.0301), abs=1e-9)
+
+
+@pytest.mark.parametrize("short_end", ["down", "up"])
+def test_reach_just_short_at_either_end_fails(short_end):
+    # 2.99% at one end and 3.5% at the other, in both orders
+    reaches = {"down": 0.0299, "up": 0.035} if short_end == "down" else {"down": 0.035, "up": 0.0299}
+    table = [1 - reaches["down"] * (8 - code) / 8 for code in range(9)]
+    table += [1 + reaches["up"] * (code - 8) / 7 for code in range(9, 16)]
+    with pytest.raises(CalibrationError, match=f"{short_end} by 2.990%"):
+        check_reach(table)
+
+
+# Calibration from the record
+TARGET = 1000.0
+
+
+def bank_edges(lsb_of_capacitor=0.0055, summed_sensitivity=-0.824):
+    """Edges of a filter whose code adds one step of its trimmed integrating capacitors a code."""
+    return [TARGET * (1 + lsb_of_capacitor * (code - 8)) ** summed_sensitivity for code in range(16)]
+
+
+def synthetic_record(edges=None):
+    edges = bank_edges() if edges is None else edges
+    steps = [first / second - 1 for first, second in zip(edges, edges[1:])]
+    return {"approximation": {"response": "butterworth", "order": ORDER, "a_pb_db": HALF_POWER_DB,
+                              "omega_pb": 2 * math.pi * TARGET},
+            "sizing": {"trim": {"integrators": [3, 2], "bits": 4, "codes": 16, "nominal_code": 8,
+                                "lsb_edge_pct": 100 * sum(steps) / len(steps),
+                                "table": [{"code": code, "edge_hz": edge, "atten_2k_db": 30.0, "dc_gain_db": -6.02}
+                                          for code, edge in enumerate(edges)]}}}
+
+
+def test_synthetic_table_is_within_the_lsb_range():
+    setting = trim_setting(synthetic_record())
+    least, greatest = check_lsb(setting.table)
+    assert 0.0043 < least < greatest < 0.0048
+    assert setting.lsb == pytest.approx(0.00456, abs=1e-5)
+
+
+@pytest.mark.parametrize("steps, code", [(0, 8), (2.3, 10), (-3.7, 4), (6.4, 15), (-7.6, 1)])
+def test_calibration_of_butterworth_tones(steps, code):
+    # the table falls with the code, so an edge 2.3 LSB high takes two codes more
+    record = synthetic_record()
+    edge = TARGET * (1 + 0.00456) ** steps
+    result = calibrate(record, butterworth_tones(edge), DC)
+    assert (result.code, result.choice.clamped) == (code, False)
+    assert abs(result.choice.error) < table_lsb(trim_setting(record).table)[1] / 2
+
+
+@pytest.mark.parametrize("edge_hz, code", [(159.15, 0), (1600.0, 15)])
+def test_r5_edges_give_a_finite_estimate_and_an_end_code(edge_hz, code):
+    result = calibrate(synthetic_record(), butterworth_tones(edge_hz), DC)
+    assert math.isfinite(result.estimate.edge_hz)
+    assert not 980.0 <= result.estimate.edge_hz <= 1020.0
+    assert result.estimate.edge_hz == pytest.approx(edge_hz, rel=1e-6)
+    assert (result.code, result.choice.clamped) == (code, True)
+
+
+@pytest.mark.parametrize("edge_hz, code", [(159.15, 0), (1600.0, 15)])
+def test_r5_edges_on_the_z_domain_network(lpf5_network, edge_hz, code):
+    analysis = Analysis(scale_integrating(lpf5_network, TARGET / edge_hz), 1e-5)
+    tones = list(zip(GRID, np.abs(analysis.response(GRID))))
+    result = calibrate(synthetic_record(), tones, DC)
+    assert result.estimate.edge_hz == pytest.approx(edge_hz, rel=0.001)
+    assert (result.code, result.choice.clamped) == (code, True)
+
+
+@pytest.mark.parametrize("current_code", [-1, 16])
+def test_a_current_code_just_past_either_end_is_refused(current_code):
+    with pytest.raises(CalibrationError, match="current code"):
+        calibrate(synthetic_record(), butterworth_tones(TARGET), DC, current_code=current_code)
+
+
+@pytest.mark.parametrize("current_code", [0, 15])
+def test_measured_at_the_end_codes(current_code):
+    # the chip of bank_edges itself, measured at an end code, goes back to code 8
+    record = synthetic_record()
+    edge = bank_edges()[current_code]
+    result = calibrate(record, butterworth_tones(edge), DC, current_code=current_code)
+    assert result.code == 8
+
+
+def test_a_table_row_just_past_either_end_is_refused():
+    record = synthetic_record()
+    rows = record["sizing"]["trim"]["table"]
+    rows.append({"code": 16, "edge_hz": rows[-1]["edge_hz"] * 0.995})
+    with pytest.raises(CalibrationError, match="17 rows"):
+        trim_setting(record)
+    rows[:] = [{"code": -1, "edge_hz": rows[0]["edge_hz"] * 1.005}] + rows[:-2]
+    with pytest.raises(CalibrationError, match="expected code 0"):
+        trim_setting(record)
+
+
+@pytest.mark.parametrize("tones", [[], None, [(500.0, 0.5), (1000.0, None)], [(500.0, 0.5), (1000.0, "0.35")],
+                                   [(500.0, 0.5), (1000.0, math.nan)], [(500.0, 0.5), (1000.0, 0.0)],
+                                   [(500.0, 0.5), (1000.0, -0.35)], [(500.0, 0.5), (1000.0,)],
+                                   [(500.0, 0.5), (1000.0, 0.35j)]])
+def test_missing_or_garbled_tone_gains_fail(tones):
+    with pytest.raises(CalibrationError):
+        calibrate(synthetic_record(), tones, DC)
+
+
+@pytest.mark.parametrize("reference", [None, 0.0, -0.5, math.inf, "0.5"])
+def test_missing_or_garbled_reference_fails(reference):
+    with pytest.raises(CalibrationError, match="reference gain"):
+        calibrate(synthetic_record(), butterworth_tones(TARGET), reference)
+
+
+def garble(record, path, value):
+    *parents, key = path.split(".")
+    holder = record
+    for name in parents:
+        holder = holder[int(name)] if name.isdigit() else holder[name]
+    if key.isdigit():
+        key = int(key)
+    if value is KeyError:
+        del holder[key]
+    else:
+        holder[key] = value
+
+
+@pytest.mark.parametrize("path, value, message", [
+    ("sizing.trim", KeyError, "sizing.trim"),
+    ("sizing.trim.table", {}, "sizing.trim.table"),
+    ("sizing.trim.table.5", KeyError, "15 rows"),
+    ("sizing.trim.table.5.code", 6, "row 5"),
+    ("sizing.trim.table.5.edge_hz", -1000.0, "code 5 edge_hz"),
+    ("sizing.trim.table.5.edge_hz", 1.0e4, "same way"),
+    ("sizing.trim.codes", 32, "codes"),
+    ("sizing.trim.nominal_code", 7, "nominal_code"),
+    ("sizing.trim.lsb_edge_pct", None, "lsb_edge_pct"),
+    ("approximation.response", "chebyshev", "Butterworth"),
+    ("approximation.order", True, "order"),
+    ("approximation.order", 0, "order"),
+    ("approximation.a_pb_db", math.nan, "a_pb_db"),
+    ("approximation.omega_pb", KeyError, "omega_pb"),
+])
+def test_garbled_record_fails(path, value, message):
+    record = synthetic_record()
+    garble(record, path, value)
+    with pytest.raises(CalibrationError, match=message):
+        calibrate(record, butterworth_tones(TARGET), DC)
