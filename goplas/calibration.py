@@ -211,6 +211,7 @@ class TrimSetting:
     edge_loss_db: float
     target_hz: float
     edges_hz: tuple
+    dc_gains: tuple
     table: tuple
     lsb: float
 
@@ -243,13 +244,18 @@ def trim_setting(record):
     rows = record_part(trim, "table", "sizing.trim.table", list)
     if len(rows) != CODES:
         raise CalibrationError(f"record: sizing.trim.table has {len(rows)} rows, expected {CODES}")
-    edges = []
+    edges, gains = [], []
     for code, row in enumerate(rows):
         if not isinstance(row, dict) or row.get("code") != code or isinstance(row.get("code"), bool):
             raise CalibrationError(f"record: sizing.trim.table row {code} is {row!r}, expected code {code}")
         edges.append(positive(row.get("edge_hz"), f"record: sizing.trim.table code {code} edge_hz"))
+        gain_db = row.get("dc_gain_db")
+        if isinstance(gain_db, bool) or not isinstance(gain_db, (int, float)) or not math.isfinite(gain_db):
+            raise CalibrationError(f"record: sizing.trim.table code {code} dc_gain_db is {gain_db!r}, "
+                                   f"expected a number")
+        gains.append(10 ** (gain_db / 20))
     table = check_table([edge / edges[NOMINAL_CODE] for edge in edges])
-    return TrimSetting(order, edge_loss_db, target_hz, tuple(edges), tuple(table), lsb)
+    return TrimSetting(order, edge_loss_db, target_hz, tuple(edges), tuple(gains), tuple(table), lsb)
 
 
 @dataclasses.dataclass(frozen=True)

@@ -4,11 +4,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from goplas.calibration import (HALF_POWER_DB, LSB_RANGE, CalibrationError, butterworth_loss_db, calibrate,
-                                check_lsb, check_reach, check_table, estimate_edge, pick_code, sensitivity_table,
-                                table_lsb, trim_setting, uniform_table)
+from goplas.calibration import (HALF_POWER_DB, LSB_RANGE, NOMINAL_CODE, CalibrationError, butterworth_loss_db,
+                                calibrate, check_lsb, check_reach, check_table, estimate_edge, pick_code,
+                                sensitivity_table, table_lsb, trim_setting, uniform_table)
+from goplas import calibration_comparison
+from goplas.calibration_comparison import ngspice_row, perturbed_network, reference_gain, true_edge, z_domain_row
 from goplas.charge_equations import Analysis, loss_frequency, scale_integrating
 from goplas.netlist_reader import read_netlist, write_netlist
+from goplas.record import read_record
 from goplas.record_network import network_from_integrators
 
 GRID = [500.0, 1000.0, 1500.0, 2000.0]
@@ -410,6 +413,7 @@ def garble(record, path, value):
     ("sizing.trim.codes", 32, "codes"),
     ("sizing.trim.nominal_code", 7, "nominal_code"),
     ("sizing.trim.lsb_edge_pct", None, "lsb_edge_pct"),
+    ("sizing.trim.table.3.dc_gain_db", "-6.02", "dc_gain_db"),
     ("approximation.response", "chebyshev", "Butterworth"),
     ("approximation.order", True, "order"),
     ("approximation.order", 0, "order"),
@@ -421,3 +425,97 @@ def test_garbled_record_fails(path, value, message):
     garble(record, path, value)
     with pytest.raises(CalibrationError, match=message):
         calibrate(record, butterworth_tones(TARGET), DC)
+
+
+# The record's trim table
+@pytest.fixture(scope="module")
+def lpf5_trim(lpf5_record):
+    record = read_record(lpf5_record)
+    return record, trim_setting(record)
+
+
+def test_record_table_reaches_past_three_percent_at_codes_0_and_15(lpf5_trim):
+    _, setting = lpf5_trim
+    down, up = check_reach(setting.table)
+    assert setting.table[0] == max(setting.table) and setting.table[15] == min(setting.table)
+    assert up == pytest.approx(setting.table[0] - 1) and down == pytest.approx(1 - setting.table[15])
+    assert LSB_RANGE[0] <= check_lsb(setting.table)[0]
+    assert check_lsb(setting.table)[1] <= LSB_RANGE[1]
+
+
+@pytest.mark.parametrize("edge_hz, code", [(159.15, 0), (1600.0, 15)])
+def test_r5_edges_with_the_record_table(lpf5_trim, lpf5_network, edge_hz, code):
+    record, setting = lpf5_trim
+    analysis = Analysis(scale_integrating(lpf5_network, TARGET / edge_hz), 1e-5)
+    result = calibrate(record, list(zip(GRID, np.abs(analysis.response(GRID)))), reference_gain(setting))
+    assert math.isfinite(result.estimate.edge_hz) and not 980.0 <= result.estimate.edge_hz <= 1020.0
+    assert (result.code, result.choice.clamped) == (code, True)
+
+
+# Two paths on perturbed designs
+DROPPED_UNIT_MISS = ("one unit of the p half of integrator 3's branch from V2 (1.67 units) moves the edge to "
+                     "903.8 Hz at code 8, -9.6%, beyond the trim's reach of +3.8%; code 0 leaves 942.0 Hz")
+
+
+@pytest.mark.parametrize("name, code", [("integrator 3 at +2%", 8), ("integrating capacitor of integrator 3 at +2%", 6),
+                                        ("cap bcs", 8), ("cap wcs", 8)])
+def test_z_domain_path_trims_onto_the_edge(lpf5_trim, name, code):
+    # every capacitor of one integrator at +2% keeps its ratios, so its edge does not move
+    record, setting = lpf5_trim
+    row = z_domain_row(record, name)
+    assert (row["code"], row["clamped"]) == (code, False)
+    assert abs(row["edge_hz"] / setting.target_hz - 1) <= setting.lsb / 2, row
+    assert row["within_half_lsb"]
+
+
+@pytest.mark.xfail(strict=True, reason=DROPPED_UNIT_MISS)
+def test_z_domain_path_trims_the_dropped_unit_onto_the_edge(lpf5_trim):
+    record, setting = lpf5_trim
+    row = z_domain_row(record, "dropped unit")
+    assert abs(row["edge_hz"] / setting.target_hz - 1) <= setting.lsb / 2, row
+
+
+def test_dropped_unit_clamps_at_the_highest_edge(lpf5_trim):
+    record, setting = lpf5_trim
+    row = z_domain_row(record, "dropped unit")
+    assert (row["code"], row["clamped"], row["within_half_lsb"]) == (0, True, False)
+    period = record["specification"]["values"]["clock_period"]
+    edges = [true_edge(perturbed_network(record, "dropped unit", code), period, setting) for code in (0, 1, 8)]
+    assert edges[0] > edges[1] > edges[2]
+    assert edges[0] == pytest.approx(row["edge_hz"]) and edges[0] < 980.0
+
+
+def test_unknown_perturbation_fails(lpf5_trim):
+    with pytest.raises(CalibrationError, match="perturbation"):
+        perturbed_network(lpf5_trim[0], "integrator 6 at +2%", NOMINAL_CODE)
+
+
+def test_ngspice_path_picks_the_z_domain_code(lpf5_trim, tmp_path):
+    record, setting = lpf5_trim
+    row = ngspice_row(record, "integrating capacitor of integrator 3 at +2%", folder=tmp_path)
+    assert row["ngspice_code"] == row["zdomain_code"] == 6
+    assert row["ngspice_estimate_hz"] == pytest.approx(row["zdomain_estimate_hz"], rel=setting.lsb / 10)
+    assert row["equal"]
+
+
+def test_ngspice_path_without_ngspice_fails(lpf5_trim, tmp_path):
+    with pytest.raises(ValueError, match="not found"):
+        ngspice_row(lpf5_trim[0], "cap bcs", folder=tmp_path, ngspice="ngspice-not-here")
+
+
+def test_comparison_command(lpf5_record, capsys):
+    # the dropped unit stays a miss of the command until the trim can reach it
+    assert calibration_comparison.main([str(lpf5_record)]) == 1
+    captured = capsys.readouterr()
+    assert "integrating capacitor of integrator 3 at +2%" in captured.out
+    assert captured.err.strip() == "miss: dropped unit"
+
+
+@pytest.mark.parametrize("arguments", [["no-such-record.json"], ["garbled.json"],
+                                       ["RECORD", "--ngspice", "integrator 6 at +2%"]])
+def test_comparison_command_fails_on_bad_input(lpf5_record, tmp_path, capsys, arguments):
+    (tmp_path / "garbled.json").write_text('{"sizing": ')
+    arguments = [str(lpf5_record) if item == "RECORD" else str(tmp_path / item) if item.endswith(".json") else item
+                 for item in arguments]
+    assert calibration_comparison.main(arguments) == 1
+    assert capsys.readouterr().err.startswith("error: ")
