@@ -4,15 +4,18 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from goplas import calibration_comparison
 from goplas.calibration import (HALF_POWER_DB, LSB_RANGE, NOMINAL_CODE, CalibrationError, butterworth_loss_db,
                                 calibrate, check_lsb, check_reach, check_table, estimate_edge, pick_code,
                                 sensitivity_table, table_lsb, trim_setting, uniform_table)
-from goplas import calibration_comparison
-from goplas.calibration_comparison import ngspice_row, perturbed_network, reference_gain, true_edge, z_domain_row
+from goplas.calibration_comparison import (ngspice_row, perturbed_network, reference_gain, true_edge, z_domain_row,
+                                          z_domain_tones)
 from goplas.charge_equations import Analysis, loss_frequency, scale_integrating
 from goplas.netlist_reader import read_netlist, write_netlist
 from goplas.record import read_record
-from goplas.record_network import network_from_integrators
+from goplas.record_network import network_at_code, network_from_integrators
+
+from test_tool_faults import apply_patch, copy_project, goplas
 
 GRID = [500.0, 1000.0, 1500.0, 2000.0]
 DC = 0.5
@@ -519,3 +522,18 @@ def test_comparison_command_fails_on_bad_input(lpf5_record, tmp_path, capsys, ar
                  for item in arguments]
     assert calibration_comparison.main(arguments) == 1
     assert capsys.readouterr().err.startswith("error: ")
+
+
+def test_hz_for_rad_record_gives_a_finite_estimate_and_a_clamped_code(tmp_path):
+    # review case R5 end to end: the faulty design's own record and its network at code 8
+    copy_project(tmp_path)
+    apply_patch(tmp_path, "hz_for_rad")
+    built = goplas(tmp_path, "design", "designs/lpf5.toml", "--build", "build")
+    assert built.returncode == 0, built.stderr
+    record = read_record(tmp_path / "build" / "lpf5" / "design.json")
+    setting = trim_setting(record)
+    network = network_at_code(record, NOMINAL_CODE)
+    result = calibrate(record, z_domain_tones(network, 1e-5), reference_gain(setting))
+    assert result.estimate.edge_hz == pytest.approx(1000 / (2 * math.pi), rel=0.01)
+    assert not result.estimate.bracketed
+    assert (result.code, result.choice.clamped) == (0, True)
