@@ -42,7 +42,7 @@ The plan of lpf5 went through three reviews (ordinary operation, limits and mode
      - Denormalising in Hz makes the ratios sum to 647, about 2 700 units and 20 to 30 minutes of extraction. The edge estimator and calibration can crash on a 159 Hz edge.
      - serious
      - The sizing holds the unit count as a constraint and records any excess as a figure. The edge estimate stays finite, the code is clamped and the logarithms are guarded.
-     - ``tests/test_calibration.py`` (finite estimates at 159 Hz and 1.6 kHz, clamped codes, non-positive gains refused) and ``tests/test_tool_faults.py::test_hz_for_rad_moves_the_edge_out``. The unit-count constraint of the sizing and the hz_for_rad fault entry do not exist yet (goplas:sizing, goplas:faults:hz-for-rad).
+     - ``tests/test_calibration.py`` holds the estimator and the calibration routine to R5. With the record's trim table, edges of 159 Hz and 1.6 kHz give finite estimates outside 980 to 1020 Hz and codes clamped at 0 and 15 (``test_r5_edges_with_the_record_table``), and the hz_for_rad design's own record reads 159 Hz at code 8 and clamps at code 0 (``test_hz_for_rad_record_gives_a_finite_estimate_and_a_clamped_code``). Zero, negative, NaN, complex and missing gains are refused before any logarithm. The sizing records the unit count as a check row, so the hz_for_rad record still builds and ``goplas check`` names its 2 548 units against 600 (``goplas design designs/lpf5.toml`` in a copy with ``tests/faults/hz_for_rad.patch`` applied, at commit 9a88e6d). ``tests/test_sizing.py::test_unit_count_just_past_the_limit_and_at_it`` holds that row at its limit. ``tests/test_tool_faults.py::test_hz_for_rad_moves_the_edge_out`` shows the edge leaving the window. The hz_for_rad fault entry does not exist yet (goplas:faults:hz-for-rad).
    * - R6
      - The noise reading scatters
      - An 8 ms record holds 8 bins in the band, about ±18% rms spread, so a true 85 µV reads above 100 µV in one run out of five.

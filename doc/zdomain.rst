@@ -176,7 +176,7 @@ Edge estimate and trim code
 
 ``goplas.calibration`` holds the arithmetic the tones bench will use. The tones lie on a 500 Hz grid up to 2 kHz. Each tone's loss below the reference gain (the design's DC gain) gives an edge through the Butterworth shape of the filter's order. We average the logarithms of these edges, each weighted by the square of the loss slope at that tone and by a Gaussian of 6 dB around the edge loss. The estimate is finite whether or not two tones bracket the edge, and ``bracketed`` says which. A tone with less than 0.01 dB of loss is read as 0.01 dB and counts only when every tone is that close to the reference, so it then gives a lower bound on the edge. A gain that is zero, negative, infinite or NaN raises ``CalibrationError`` before any logarithm is taken. On the z-domain network the estimate is within a tenth of an LSB of the true edge for edges of 159 Hz, 1 kHz and 1.6 kHz.
 
-The code is picked from a table of the edge at each of the 16 codes over the edge at code 8. The table comes from a uniform LSB or from the summed sensitivity and the trim step on every integrating capacitor. The chosen code is the one whose predicted edge is nearest the target, so it can't leave 0 to 15, and ``clamped`` marks a target beyond the end code. ``check_lsb`` refuses a table whose steps fall outside 0.43% to 0.5%. An edge of 159 Hz gives code 15 and one of 1.6 kHz gives code 0, both clamped.
+The code is picked from a table of the edge at each of the 16 codes over the edge at code 8. The table comes from a uniform LSB or from the summed sensitivity and the trim step on every integrating capacitor. The chosen code is the one whose predicted edge is nearest the target, so it can't leave 0 to 15, and ``clamped`` marks a target beyond the end code. ``check_lsb`` refuses a table whose steps fall outside 0.43% to 0.5%. An edge of 159 Hz gives code 15 and one of 1.6 kHz gives code 0, both clamped. The design record's own table falls with the code instead, because each code step adds capacitance to the trimmed integrating capacitors, so a table may move either way as long as every step moves the same way. The routine that reads that table from the record is described in the trim note (Calibration routine).
 
 Tool faults
 -----------
@@ -216,6 +216,8 @@ Entry points
      - ngspice transient against the z-domain model at three tones
    * - ``goplas.calibration.estimate_edge(tones, reference_gain, order, edge_loss_db)``, ``pick_code(edge_hz, target_hz, table)``
      - edge estimate and trim code
+   * - ``goplas.calibration.calibrate(record, tones, reference_gain)``
+     - trim code of a filter from its tone gains at code 8, with the record's order, passband loss and trim table
    * - ``python -m goplas.zdomain SPEC [--netlist FILE] [--write-netlist FILE] [--dropped-unit] [--ngspice]``
      - prints the figures of a specification or a netlist
    * - ``goplas check RECORD``
