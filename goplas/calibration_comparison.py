@@ -2,12 +2,13 @@
 
 import argparse
 import dataclasses
+import math
 import sys
 
 import numpy as np
 
 from goplas.calibration import NOMINAL_CODE, CalibrationError, calibrate, trim_setting
-from goplas.charge_equations import Analysis, loss_frequency
+from goplas.charge_equations import Analysis, dc_gain, loss_frequency
 from goplas.ideal_switch import ideal_switch_run
 from goplas.record import read_record
 from goplas.record_network import capacitor_values, network_at_code
@@ -89,11 +90,13 @@ def z_domain_row(record, name):
     setting, period = trim_setting(record), clock_period(record)
     untrimmed = perturbed_network(record, name, NOMINAL_CODE)
     result = calibrate(record, z_domain_tones(untrimmed, period), reference_gain(setting))
+    gain = abs(dc_gain(Analysis(untrimmed, period)))
     edge = true_edge(perturbed_network(record, name, result.code), period, setting)
     error = edge / setting.target_hz - 1
-    return {"perturbation": name, "edge_untrimmed_hz": true_edge(untrimmed, period, setting),
-            "estimate_hz": result.estimate.edge_hz, "code": result.code, "clamped": result.choice.clamped,
-            "edge_hz": edge, "error_lsb": error / setting.lsb, "within_half_lsb": abs(error) <= setting.lsb / 2}
+    return {"perturbation": name, "dc_gain_db": 20 * math.log10(gain),
+            "edge_untrimmed_hz": true_edge(untrimmed, period, setting), "estimate_hz": result.estimate.edge_hz,
+            "code": result.code, "clamped": result.choice.clamped, "edge_hz": edge, "error_lsb": error / setting.lsb,
+            "within_half_lsb": abs(error) <= setting.lsb / 2}
 
 
 def ngspice_row(record, name, folder=None, ngspice="ngspice"):
@@ -125,11 +128,12 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    print(f"{'perturbation':46s} {'code 8 Hz':>10s} {'estimate':>10s} {'code':>5s} {'trimmed Hz':>11s} {'LSB':>7s}")
+    print(f"{'perturbation':46s} {'DC dB':>7s} {'code 8 Hz':>10s} {'estimate':>10s} {'code':>5s} "
+          f"{'trimmed Hz':>11s} {'LSB':>7s}")
     for row in rows:
         code = f"{row['code']}{'*' if row['clamped'] else ''}"
-        print(f"{row['perturbation']:46s} {row['edge_untrimmed_hz']:10.2f} {row['estimate_hz']:10.2f} {code:>5s} "
-              f"{row['edge_hz']:11.2f} {row['error_lsb']:+7.2f}")
+        print(f"{row['perturbation']:46s} {row['dc_gain_db']:7.3f} {row['edge_untrimmed_hz']:10.2f} "
+              f"{row['estimate_hz']:10.2f} {code:>5s} {row['edge_hz']:11.2f} {row['error_lsb']:+7.2f}")
     print("* clamped at an end code")
     for row in simulated:
         print(f"ngspice, {row['perturbation']}: estimate {row['ngspice_estimate_hz']:.3f} Hz, code "

@@ -537,3 +537,13 @@ def test_hz_for_rad_record_gives_a_finite_estimate_and_a_clamped_code(tmp_path):
     assert result.estimate.edge_hz == pytest.approx(1000 / (2 * math.pi), rel=0.01)
     assert not result.estimate.bracketed
     assert (result.code, result.choice.clamped) == (0, True)
+
+
+@pytest.mark.parametrize("offset_db, low, high", [(0.1, -0.005, -0.004), (-0.1, 0.004, 0.005)])
+def test_a_tenth_of_a_db_of_reference_is_about_one_lsb(lpf5_trim, offset_db, low, high):
+    # a reference read high puts every tone further down, so the edge reads low
+    record, setting = lpf5_trim
+    tones = z_domain_tones(network_at_code(record, NOMINAL_CODE), 1e-5)
+    centre = calibrate(record, tones, reference_gain(setting)).estimate.edge_hz
+    moved = calibrate(record, tones, reference_gain(setting) * 10 ** (offset_db / 20)).estimate.edge_hz
+    assert low < moved / centre - 1 < high
