@@ -196,3 +196,113 @@ Loads of the OTAs
 -----------------
 
 The OTA stage sizes every integrator for the loads at code 0, where every bit hangs from the virtual ground and the integrating capacitor is least. That gives the least feedback factor and the largest step of any code, because the bank is much smaller than the integrating capacitor. The OTA sizes did not move, and its worst settling is still on integrators 1 and 5. The loads from the extracted arrays (``goplas.benches.ota_loads``) and the extracted network (``goplas.extracted_network``) take the banks at code 8. The settling bench does not drive the trim plates yet, so it refuses a worst integrator that has a bank. For lpf5 the worst integrator is 5 at tt and slow_hot and 1 at fast_cold.
+
+Calibration routine
+-------------------
+
+The tones bench runs the filter at code 8 and reads its gain at the tones of its 500 Hz grid (500, 1000, 1500 and 2000 Hz). ``goplas.calibration.calibrate(record, tones, reference_gain)`` turns these gains into a trim code. The bench calls this function as it stands, so the arithmetic that the tests hold is the one the bench runs. The routine reads from the design record the order and passband loss of the approximation (5 and 3.01 dB for lpf5), the target edge ω\ :sub:`PB`/2π and the trim table.
+
+The edge is estimated with the Butterworth fit of the z-domain note (Edge estimate and trim code) at the filter's own order and passband loss. Each tone's loss below the reference gain gives an edge, and the logarithms of these edges are averaged with weights that favour the tones near the edge loss. The table's edges are then divided by the edge at code 8, and the measured edge times each of these ratios predicts the filter's edge at that code. The routine takes the code whose predicted edge is nearest the target on a logarithmic scale, so it can't leave 0 to 15, and it marks the choice as clamped when the target lies beyond the end code. For example, a filter that reads 990.5 Hz at code 8 needs 0.96% more edge, and code 6 (+0.93% in the trim table) is the nearest.
+
+The bench's window holds no tone below 500 Hz, so the bench reads its losses against the record's DC gain at code 8 (``dc_gain_db`` of the table). Note that an error in the filter's passband gain goes straight into the estimate. On the record's network at code 8, a reference 0.1 dB high or low moves the estimate by 0.4 to 0.5% the other way, about one LSB (``tests/test_calibration.py::test_a_tenth_of_a_db_of_reference_is_about_one_lsb``).
+
+An edge far from the grid, as under the hz_for_rad fault, leaves no pair of tones around the edge loss. The estimate is then still finite, ``bracketed`` is false and the code is clamped (design review R5). The hz_for_rad design's own record reads 159 Hz at code 8 and gets code 0, and a filter with its edge at 1.6 kHz gets code 15.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - refused (``CalibrationError``) when
+   * - tone gains
+     - none are given, an item is not a (frequency, gain) pair, a frequency repeats, or a gain is zero, negative, infinite, NaN, complex or not a number
+   * - reference gain
+     - missing, zero, negative, infinite or not a number
+   * - code of the measurement
+     - not a whole number from 0 to 15
+   * - approximation
+     - the response is not Butterworth, the order is not a positive whole number, or A\ :sub:`PB` or ω\ :sub:`PB` is not a positive number
+   * - trim table
+     - other than 16 rows numbered 0 to 15, a row without a positive edge or a numeric DC gain, an edge that does not move the same way at every step, or ``codes`` and ``nominal_code`` other than 16 and 8
+
+Calibration on the z-domain model
+---------------------------------
+
+Each perturbed design below is built with ``network_at_code`` from the record's quantised capacitors and both banks. Its z-domain gains at the four tones at code 8 go through the routine, and the edge at the chosen code is then found from the charge equations directly. The routine must bring that edge within half an LSB of 1 kHz, which is 0.23% with the record's mean step of 0.465%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - perturbation
+     - DC gain (dB)
+     - edge at code 8 (Hz)
+     - estimate (Hz)
+     - code
+     - edge at the code (Hz)
+     - off target (LSB)
+   * - every capacitor of integrator 3 at +2%
+     - −6.020
+     - 1000.01
+     - 1000.06
+     - 8
+     - 1000.01
+     - +0.00
+   * - integrating capacitor of integrator 3 (main and bank) at +2%
+     - −6.020
+     - 989.64
+     - 990.49
+     - 6
+     - 998.93
+     - −0.23
+   * - every capacitor at bcs
+     - −6.017
+     - 1000.05
+     - 1000.20
+     - 8
+     - 1000.05
+     - +0.01
+   * - every capacitor at wcs
+     - −6.022
+     - 999.98
+     - 999.94
+     - 8
+     - 999.98
+     - −0.00
+   * - one unit dropped from integrator 3's branch from V2 (p half)
+     - −8.585
+     - 903.75
+     - 736.47
+     - 0, clamped
+     - 941.98
+     - −12.48
+
+Figures from ``.venv/bin/python -m goplas.calibration_comparison build/lpf5/design.json`` at commit 681dc55.
+
+Every capacitor of integrator 3 at +2% keeps that integrator's ratios, so its edge does not move and code 8 stays. We therefore added the integrating capacitor of integrator 3 at +2% as the case that moves the code. Its estimate reads 0.09% above the true edge, because a change in one integrator bends the response away from the Butterworth shape, and the trimmed edge still lands 0.23 LSB below 1 kHz. The capacitor corners move the edge by less than 0.05 Hz, because cornerCAP scales the area term of every cell alike and the ratios move only through the fixed perimeter term of the fractional cells.
+
+The dropped unit is a miss. One unit of the 1.67-unit branch lowers the edge by 9.6%, which is two and a half times the 3.81% that code 0 can raise it, so the routine clamps at code 0 and the edge stays at 942.0 Hz. Its estimate is far low as well, because the fault also lowers the DC gain by 2.6 dB and the bench reads against the record's. The dropped_unit fault must fail the edge_untrimmed row in any case. ``test_z_domain_path_trims_the_dropped_unit_onto_the_edge`` stays as a strict expected failure with this reason.
+
+Calibration with ngspice
+------------------------
+
+The second path runs one perturbed network with its banks at code 8 in ngspice, with ideal switches (``sw``, 1 kΩ on) and VCVS amplifiers of gain 10\ :sup:`6` (``goplas.ideal_switch``). The four tones of 1 V each run together from rest for 800 clock periods, which is 15 time constants of the slowest pole pair, and the differential output is then sampled once a period at the end of φ2 over a coherent window of 200 periods (2 ms). The routine's code from these gains must equal the one from the z-domain gains of the same network, with the z-domain's ideal amplifiers. The test runs the case that moves the code, and the dropped unit was run the same way once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - network
+     - ngspice estimate (Hz)
+     - ngspice code
+     - z-domain estimate (Hz)
+     - z-domain code
+   * - integrating capacitor of integrator 3 at +2%
+     - 990.493
+     - 6
+     - 990.494
+     - 6
+   * - one unit dropped from integrator 3's branch from V2
+     - 736.490
+     - 0
+     - 736.474
+     - 0
+
+Figures from ``.venv/bin/python -m goplas.calibration_comparison build/lpf5/design.json --ngspice "integrating capacitor of integrator 3 at +2%" --ngspice "dropped unit"`` at commit 681dc55, with one ngspice thread. The command exits 1 and names the dropped unit as its miss.
