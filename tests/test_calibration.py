@@ -302,7 +302,7 @@ TARGET = 1000.0
 
 
 def bank_edges(lsb_of_capacitor=0.0055, summed_sensitivity=-0.824):
-    """Edges of a filter whose code adds one step of its trimmed integrating capacitors a code."""
+    """Edges of a filter whose trimmed integrating capacitors grow by lsb_of_capacitor with each code."""
     return [TARGET * (1 + lsb_of_capacitor * (code - 8)) ** summed_sensitivity for code in range(16)]
 
 
