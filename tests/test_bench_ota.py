@@ -815,10 +815,11 @@ def test_lpf5_loads(corner):
     loads = ota_loads.real_loads(ota.RECORD, ota.EXTRACTED, corner)
     assert len(loads) == 10
     light, heavy = ota_loads.lightest(loads), ota_loads.heaviest(loads)
-    # nothing samples integrator 3 on phi1; integrator 5 carries the 2 pF load and three branches on phi2
-    assert (light.integrator, light.phase) == (3, "phi1")
+    # integrator 3's trim bank loads its virtual ground, so integrator 1 on phi1 is the lightest now;
+    # integrator 5 carries the 2 pF load and three branches on phi2
+    assert (light.integrator, light.phase) == (1, "phi1")
     assert (heavy.integrator, heavy.phase) == (5, "phi2")
-    assert 0.5e-12 < light.value < 1e-12
+    assert 1.2e-12 < light.value < 1.5e-12
     assert heavy.output == 2e-12
     assert 6e-12 < heavy.value < 8e-12
 
