@@ -437,7 +437,7 @@ The whole filter, with active and dummy units of both halves, must stay within 6
      - 220
      - 566
 
-The 566 sites are 346 active ones (316 units and 30 fractional cells) and an estimated 220 dummies, within the limit with 34 to spare. The trim banks of step 4 are not counted yet. A design that needs more is still built, with the excess recorded in ``sizing.unit_count.excess`` and a failing flag. For example, a copy of ``designs/lpf5.toml`` with ``clock.period = 2e-6`` (500 kHz) needs 2042 units, and ``goplas design`` and ``goplas check`` on it both print this line.
+The 566 sites are 346 active ones (316 units and 30 fractional cells) and an estimated 220 dummies, within the limit with 34 to spare. The table is the sizing before the trim banks of step 4. With the banks, integrators 2 and 3 shrink and the filter takes 543 sites (300 units, 42 fractional cells and an estimated 201 dummies), as the trim note gives. A design that needs more is still built, with the excess recorded in ``sizing.unit_count.excess`` and a failing flag. For example, a copy of ``designs/lpf5.toml`` with ``clock.period = 2e-6`` (500 kHz) needs 2042 units, and ``goplas design`` and ``goplas check`` on it both print this line.
 
 .. code-block:: text
 
