@@ -16,6 +16,9 @@ LAYOUT_SOURCES = $(wildcard goplas/layout/*.py)
 # one line naming the missing tool, before any rule runs it
 require = @command -v $(1) >/dev/null 2>&1 || { echo "make: $(1) not found on PATH; install it (README, Tools)" >&2; exit 1; }
 
+# a target whose recipe fails is removed, so that the next make runs it again
+.DELETE_ON_ERROR:
+
 .PHONY: all design arrays ota-cell bias-cell trim-cell netlists layouts test pytest extracted check signoff pending clean kit
 
 all: design arrays ota-cell bias-cell trim-cell netlists layouts

@@ -163,9 +163,10 @@ def symbol(command):
         else:
             texts.append(f"T {{{net}}} 5 {-95 if y < 0 else 80} 0 0 0.2 0.2 {{}}")
     # pins in the order of the subcircuit's ports
+    direction = {net: "in" if kind == "ipin" else "inout" for kind, net in PINS}
     for net in PORTS:
         x, y = boxes[net]
-        lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={net} dir=inout}}")
+        lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={net} dir={direction[net]}}}")
     lines += ["T {@symname} -60 -90 0 0 0.3 0.3 {}", "T {@name} 85 -115 0 0 0.2 0.2 {}", *texts]
     return "\n".join(lines) + "\n"
 
