@@ -10,7 +10,7 @@ import klayout.db as db
 from goplas.layout import mos, rules
 from goplas.layout.lpf5_bias import CHANNEL_MARGIN, draw_row
 from goplas.layout.ota import read_subckt
-from goplas.layout.route import Channel, label
+from goplas.layout.route import Channel, label_ports
 
 CELL = "lpf5_trim"
 BITS = 4
@@ -77,29 +77,12 @@ def build(subckt):
 
     # ports: signals at the left end of their tracks, supplies on their rings
     tracks = channel.draw_tracks(top)
-    for port in PORTS:
-        if port not in RAILS:
-            box = tracks[port]
-            label(top, "Metal3", db.Box(box.left, box.bottom, box.left + box.height(), box.top), port)
-    vdd_side = poffset * pring.sides["top"]
-    vss_side = nring.sides["bottom"]
-    label(top, "Metal1", db.Box(vdd_side.left, vdd_side.bottom, vdd_side.left + vdd_side.height(), vdd_side.top), "vdd")
-    label(top, "Metal1", db.Box(vss_side.left, vss_side.bottom, vss_side.left + vss_side.height(), vss_side.top), "vss")
+    label_ports(top, tracks, PORTS, poffset * pring.sides["top"], nring.sides["bottom"])
     return layout, top
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python -m goplas.layout.lpf5_trim NETLIST GDS", file=sys.stderr)
-        return 2
-    try:
-        layout, _ = build(read_trim(argv[0]))
-        rules.write_gds(layout, argv[1])
-    except ValueError as error:
-        print(f"lpf5_trim layout: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return rules.layout_main(CELL, read_trim, build, argv)
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ import klayout.db as db
 
 from goplas.layout import mim, mos, rules, taps, vias
 from goplas.spice import SpiceError, joined_lines, nanometres, parameters, read_netlist_text, whole
-from goplas.layout.route import STRAP, Channel, label
+from goplas.layout.route import STRAP, Channel, label_ports
 from goplas.layout.vias import draw
 
 CELL = "ota"
@@ -377,29 +377,12 @@ def build(subckt):
 
     # ports
     tracks = channel.draw_tracks(top)
-    for port in PORTS:
-        if port not in ("vdd", "vss"):
-            box = tracks[port]
-            label(top, "Metal3", db.Box(box.left, box.bottom, box.left + box.height(), box.top), port)
-    vdd_side = poffset * pring.sides["top"]
-    vss_side = nring.sides["bottom"]
-    label(top, "Metal1", db.Box(vdd_side.left, vdd_side.bottom, vdd_side.left + vdd_side.height(), vdd_side.top), "vdd")
-    label(top, "Metal1", db.Box(vss_side.left, vss_side.bottom, vss_side.left + vss_side.height(), vss_side.top), "vss")
+    label_ports(top, tracks, PORTS, poffset * pring.sides["top"], nring.sides["bottom"])
     return layout, top
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python -m goplas.layout.ota NETLIST GDS", file=sys.stderr)
-        return 2
-    try:
-        layout, _ = build(read_subckt(argv[0]))
-        rules.write_gds(layout, argv[1])
-    except ValueError as error:
-        print(f"ota layout: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return rules.layout_main(CELL, read_subckt, build, argv)
 
 
 if __name__ == "__main__":

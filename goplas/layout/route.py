@@ -115,3 +115,13 @@ def label(cell, metal, box, text):
     center = box.center()
     for datatype in (rules.PIN_DATATYPE, rules.TEXT_DATATYPE):
         cell.shapes(layout.layer(number, datatype)).insert(db.Text(text, db.Trans(center.x, center.y)))
+
+
+def label_ports(cell, tracks, ports, vdd_side, vss_side):
+    """Signal ports at the left end of their tracks, vdd and vss at the left end of their ring sides."""
+    for port in ports:
+        if port not in ("vdd", "vss"):
+            box = tracks[port]
+            label(cell, "Metal3", db.Box(box.left, box.bottom, box.left + box.height(), box.top), port)
+    for side, port in ((vdd_side, "vdd"), (vss_side, "vss")):
+        label(cell, "Metal1", db.Box(side.left, side.bottom, side.left + side.height(), side.top), port)

@@ -6,6 +6,7 @@ Layout Rules, chapters 3 to 7).
 """
 
 import math
+import sys
 from pathlib import Path
 
 DBU_UM = 0.001
@@ -234,3 +235,18 @@ def write_gds(layout, path):
         layout.write(str(path))
     except (OSError, RuntimeError) as error:
         raise ValueError(f"{path}: can't write the layout ({error})") from None
+
+
+def layout_main(cell, read, build, argv=None):
+    """Command line of a cell's layout generator (NETLIST GDS); returns the exit status."""
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print(f"usage: python -m goplas.layout.{cell} NETLIST GDS", file=sys.stderr)
+        return 2
+    try:
+        layout, _ = build(read(argv[0]))
+        write_gds(layout, argv[1])
+    except ValueError as error:
+        print(f"{cell} layout: {error}", file=sys.stderr)
+        return 1
+    return 0
