@@ -62,7 +62,7 @@ build/gds/lpf5_caps%.gds: build/spice/lpf5_caps%.spice $(LAYOUT_SOURCES) | $(VEN
 # The arrays' schematics as the script writes them now; sign-off holds cells/ equal to these ([[rebuilt]]).
 arrays: build/arrays/.written
 
-build/arrays/.written: $(ARRAY_DESCRIPTION) cells/write_arrays.py $(LAYOUT_SOURCES) | $(VENV)/.installed
+build/arrays/.written: $(ARRAY_DESCRIPTION) cells/write_arrays.py goplas/schematic.py $(LAYOUT_SOURCES) | $(VENV)/.installed
 	$(PYTHON) cells/write_arrays.py $(ARRAY_DESCRIPTION) build/arrays
 	@touch $@
 
@@ -70,7 +70,7 @@ build/arrays/.written: $(ARRAY_DESCRIPTION) cells/write_arrays.py $(LAYOUT_SOURC
 # cells/ota.sch and cells/ota.sym equal to these ([[rebuilt]]).
 ota-cell: build/cells/.written
 
-build/cells/.written: $(RECORD) cells/write_ota.py | $(VENV)/.installed
+build/cells/.written: $(RECORD) cells/write_ota.py goplas/schematic.py | $(VENV)/.installed
 	$(PYTHON) cells/write_ota.py $(RECORD) build/cells
 	@touch $@
 
@@ -78,14 +78,14 @@ build/cells/.written: $(RECORD) cells/write_ota.py | $(VENV)/.installed
 # holds cells/lpf5_bias.sch and cells/lpf5_bias.sym equal to these ([[rebuilt]]).
 bias-cell: build/cells/lpf5_bias.sch
 
-build/cells/lpf5_bias.sch: $(RECORD) cells/write_bias.py | $(VENV)/.installed
+build/cells/lpf5_bias.sch: $(RECORD) cells/write_bias.py goplas/schematic.py | $(VENV)/.installed
 	$(PYTHON) cells/write_bias.py $(RECORD) build/cells
 
 # The trim switch cell's schematic as cells/write_trim.py writes it from the record's switches.trim object;
 # sign-off holds cells/lpf5_trim.sch and cells/lpf5_trim.sym equal to these ([[rebuilt]]).
 trim-cell: build/cells/lpf5_trim.sch
 
-build/cells/lpf5_trim.sch: $(RECORD) cells/write_trim.py | $(VENV)/.installed
+build/cells/lpf5_trim.sch: $(RECORD) cells/write_trim.py goplas/schematic.py | $(VENV)/.installed
 	$(PYTHON) cells/write_trim.py $(RECORD) build/cells
 
 # each stage prints its elapsed time for the CI log
