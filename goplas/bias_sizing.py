@@ -6,6 +6,7 @@ current out of its ibias diode. The loop is solved at every locked corner from t
 """
 
 import argparse
+import functools
 import json
 import math
 import re
@@ -15,6 +16,8 @@ from pathlib import Path
 from goplas import ota_sizing
 from goplas.ota_sizing import NMOS, PMOS, OtaSizingError, bias_at_density, bias_at_vgs, grid, look
 from goplas.record import check_row, held_flags, miss_text
+from goplas.record import entry as record_entry
+from goplas.record import positive as record_positive
 
 CORNERS = ("tt", "slow_hot", "fast_cold")
 DESIGN_CORNER = "tt"
@@ -79,17 +82,8 @@ class BiasSizingError(ValueError):
     """A record or a table that gives no bias sizing."""
 
 
-def positive(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise BiasSizingError(f"record: {where} is {value!r}, expected a number above 0")
-    return float(value)
-
-
-def entry(holder, key, where, kind=dict):
-    value = holder.get(key) if isinstance(holder, dict) else None
-    if not isinstance(value, kind):
-        raise BiasSizingError(f"record: no {where}")
-    return value
+positive = functools.partial(record_positive, error=BiasSizingError)
+entry = functools.partial(record_entry, error=BiasSizingError)
 
 
 # Resistor

@@ -18,7 +18,9 @@ from goplas.integrators import IntegratorError, clock_frequency
 from goplas.ladder import values_of
 from goplas.layout.rules import MOS_MAX_FINGER_W, MOS_MIN_FINGER_W
 from goplas.record import check_row as record_check_row
+from goplas.record import entry as record_entry
 from goplas.record import held_flags
+from goplas.record import positive as record_positive
 
 PHASES = ("phi1", "phi2")
 CORNERS = ("tt", "slow_hot", "fast_cold")
@@ -108,17 +110,8 @@ TABLE_NOTE = ("the tables hold the body on the source and |VDS| at 1 V; the larg
               "about 20.1 to 20.9 /V for sg13_hv_nmos and 17.8 to 18.7 /V for sg13_hv_pmos")
 
 
-def positive(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise OtaSizingError(f"record: {where} is {value!r}, expected a number above 0")
-    return float(value)
-
-
-def entry(holder, key, where, kind=dict):
-    value = holder.get(key) if isinstance(holder, dict) else None
-    if not isinstance(value, kind):
-        raise OtaSizingError(f"record: no {where}")
-    return value
+positive = functools.partial(record_positive, error=OtaSizingError)
+entry = functools.partial(record_entry, error=OtaSizingError)
 
 
 # Loads

@@ -2,6 +2,7 @@
 
 import dataclasses
 import json
+import math
 import os
 from pathlib import Path
 
@@ -67,6 +68,21 @@ def write_record(record, path, key="--build"):
 def read_record(path):
     with open(path) as handle:
         return json.load(handle)
+
+
+def positive(value, where, error=ValueError):
+    """A finite number above 0 read at where, as a float; anything else raises error."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise error(f"record: {where} is {value!r}, expected a number above 0")
+    return float(value)
+
+
+def entry(holder, key, where, kind=dict, error=ValueError):
+    """holder[key] when holder is an object and the value is of kind; anything else raises error."""
+    value = holder.get(key) if isinstance(holder, dict) else None
+    if not isinstance(value, kind):
+        raise error(f"record: no {where}")
+    return value
 
 
 def held_flags(stored, rows, name, error=ValueError):
