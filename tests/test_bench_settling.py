@@ -1,4 +1,3 @@
-import copy
 import json
 import math
 import os
@@ -163,16 +162,6 @@ def test_hand_error_refuses_a_missing_part(name):
 
 
 # Record
-@pytest.fixture(scope="module")
-def built(lpf5_record):
-    return json.loads(lpf5_record.read_text())
-
-
-@pytest.fixture
-def record(built):
-    return copy.deepcopy(built)
-
-
 @pytest.mark.parametrize("order", [(1, 5), (5, 1)])
 def test_worst_integrator_in_either_order(record, order):
     entries = [{"integrator": k, "phase": "phi2", "total_s": 1e-6 * k} for k in order]

@@ -1,5 +1,3 @@
-import copy
-import importlib.util
 import itertools
 import json
 import re
@@ -11,28 +9,13 @@ import pytest
 from goplas import bias_sizing, cli, ota_sizing
 from goplas.bias_sizing import CORNERS, BiasSizingError
 
+from conftest import cell_writer, drop, put
+
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "spice" / "lpf5_bias.spice"
 
 
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-write_bias = load(ROOT / "cells" / "write_bias.py", "write_bias")
-
-
-@pytest.fixture(scope="module")
-def built(lpf5_record):
-    return json.loads(lpf5_record.read_text())
-
-
-@pytest.fixture
-def record(built):
-    return copy.deepcopy(built)
+write_bias = cell_writer("write_bias")
 
 
 @pytest.fixture(scope="module")
@@ -165,24 +148,6 @@ def test_sense_and_release_take_the_largest_corner_in_either_order():
 
 
 # The record's checks through goplas check
-def drop(*path):
-    def change(record):
-        holder = record
-        for key in path[:-1]:
-            holder = holder[key]
-        del holder[path[-1]]
-    return change
-
-
-def put(value, *path):
-    def change(record):
-        holder = record
-        for key in path[:-1]:
-            holder = holder[key]
-        holder[path[-1]] = value
-    return change
-
-
 def test_record_checks_pass_on_the_clean_record(record):
     assert all(row["pass"] for row in bias_sizing.record_checks(record))
 

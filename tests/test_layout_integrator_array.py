@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import re
 from pathlib import Path
@@ -10,20 +9,15 @@ from goplas.layout import array_report, integrator_array, mim
 from goplas.layout.integrator_array import HALVES, Part, Unit
 from goplas.spice import SpiceError, spice_number
 
+from conftest import cell_writer
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # Unit of the small arrays that exercise the generator on their own
 UNIT = 15000
 
 
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-write_arrays = load(ROOT / "cells" / "write_arrays.py", "write_arrays")
+write_arrays = cell_writer("write_arrays")
 
 
 def parts_of(array):

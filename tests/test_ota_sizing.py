@@ -1,5 +1,4 @@
 import copy
-import importlib.util
 import json
 import math
 import re
@@ -11,28 +10,13 @@ from goplas import cli, gmid, ota_sizing, switches
 from goplas.ota_sizing import OtaSizingError
 from goplas.spec import load_spec
 
+from conftest import cell_writer, drop, put
+
 ROOT = Path(__file__).resolve().parents[1]
 LPF5 = ROOT / "designs" / "lpf5.toml"
 
 
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-write_ota = load(ROOT / "cells" / "write_ota.py", "write_ota")
-
-
-@pytest.fixture(scope="module")
-def built(lpf5_record):
-    return json.loads(lpf5_record.read_text())
-
-
-@pytest.fixture
-def record(built):
-    return copy.deepcopy(built)
+write_ota = cell_writer("write_ota")
 
 
 @pytest.fixture(scope="module")
@@ -58,25 +42,6 @@ def tail_current(text):
     _, _, tail = instance(text, "MPT")
     _, _, reference = instance(text, "MPB")
     return tail / reference * 1e-6
-
-
-def drop(*path):
-    def change(record):
-        holder = record
-        for name in path[:-1]:
-            holder = holder[name]
-        del holder[path[-1]]
-    return change
-
-
-def put(value, *path):
-    def change(record):
-        holder = record
-        for name in path[:-1]:
-            holder = holder[name]
-        holder[path[-1]] = value
-    return change
-
 
 
 # Settling target

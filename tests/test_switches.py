@@ -1,37 +1,16 @@
 import copy
-import json
 import math
 
 import pytest
 
-from goplas import cli, switches
+from goplas import switches
 from goplas.switches import SwitchError
 
-
-@pytest.fixture(scope="module")
-def record(lpf5_record):
-    return json.loads(lpf5_record.read_text())
-
-
-def before_switches(record):
-    result = copy.deepcopy(record)
-    del result["switches"]
-    return result
+from conftest import before_switches, check_status, row
 
 
 def every_switch(record):
     return list(switches.all_switches(record["switches"]))
-
-
-def row(result, figure):
-    return next(item for item in result["checks"] if item["figure"] == figure)
-
-
-def check_status(record, tmp_path, capsys):
-    path = tmp_path / "design.json"
-    path.write_text(json.dumps(record))
-    status = cli.main(["check", str(path)])
-    return status, capsys.readouterr().err
 
 
 # Switch kind from the node the plate is tied to

@@ -1,37 +1,16 @@
 import copy
-import json
 import re
 
 import pytest
 
-from goplas import cli, switches
+from goplas import switches
 from goplas.switches import SwitchError
 
-
-@pytest.fixture(scope="module")
-def record(lpf5_record):
-    return json.loads(lpf5_record.read_text())
-
-
-def before_switches(record):
-    result = copy.deepcopy(record)
-    del result["switches"]
-    return result
+from conftest import before_switches, check_status, drop, put, row
 
 
 def trim_switch(result, name):
     return next(switch for switch in switches.trim_switches(result) if switch["name"] == name)
-
-
-def row(result, figure):
-    return next(item for item in result["checks"] if item["figure"] == figure)
-
-
-def check_status(record, tmp_path, capsys):
-    path = tmp_path / "design.json"
-    path.write_text(json.dumps(record))
-    status = cli.main(["check", str(path)])
-    return status, capsys.readouterr().err
 
 
 def worst(record):
@@ -138,24 +117,6 @@ def test_summary_names_the_worst_trim_switch_in_both_orders(record, order):
 
 
 # Record inputs that can't be used
-def drop(*keys):
-    def change(record):
-        holder = record
-        for key in keys[:-1]:
-            holder = holder[key]
-        del holder[keys[-1]]
-    return change
-
-
-def put(value, *keys):
-    def change(record):
-        holder = record
-        for key in keys[:-1]:
-            holder = holder[key]
-        holder[keys[-1]] = value
-    return change
-
-
 BANK = ("sizing", "trim", "banks", 0)
 
 

@@ -1,5 +1,3 @@
-import copy
-import importlib.util
 import json
 import re
 import subprocess
@@ -14,30 +12,15 @@ from goplas.benches.ota import BenchError, read_prints
 from goplas.bias_sizing import simulation_netlist
 from goplas.layout import lpf5_trim, rules
 
+from conftest import cell_writer, drop, put
+
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "spice" / "lpf5_trim.spice"
 PORTS = "vdd vss vcm outp outn t0p t1p t2p t3p t0n t1n t2n t3n trim0 trim1 trim2 trim3"
 PLATES = [f"t{n}{half}" for half in "pn" for n in range(4)]
 
 
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-write_trim = load(ROOT / "cells" / "write_trim.py", "write_trim")
-
-
-@pytest.fixture(scope="module")
-def built(lpf5_record):
-    return json.loads(lpf5_record.read_text())
-
-
-@pytest.fixture
-def record(built):
-    return copy.deepcopy(built)
+write_trim = cell_writer("write_trim")
 
 
 def netlist_text():
@@ -88,24 +71,6 @@ def test_each_switch_takes_the_larger_bank_size_in_both_orders(record, sizes):
     drawn = write_trim.sizes_of(record, "record")
     assert drawn[("out", 3, 0)] == (400, 450) and drawn[("out", 3, 1)] == (400, 400)
     assert drawn[("out", 2, 0)] == (300, 450)
-
-
-def put(value, *keys):
-    def change(record):
-        holder = record
-        for key in keys[:-1]:
-            holder = holder[key]
-        holder[keys[-1]] = value
-    return change
-
-
-def drop(*keys):
-    def change(record):
-        holder = record
-        for key in keys[:-1]:
-            holder = holder[key]
-        del holder[keys[-1]]
-    return change
 
 
 SWITCH = ("switches", "trim", "banks", 1, "switches")
