@@ -40,19 +40,6 @@ def integrating_of(capacitors, side_um, corner):
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    build = tmp_path_factory.mktemp("sizing")
-    assert cli.main(["design", str(LPF5), "--build", str(build)]) == 0
-    path = build / "lpf5" / "design.json"
-    return path, json.loads(path.read_text())
-
-
-@pytest.fixture
-def record(built):
-    return copy.deepcopy(built[1])
-
-
-@pytest.fixture(scope="module")
 def spec():
     return load_spec(LPF5)[0]
 

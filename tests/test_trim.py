@@ -1,4 +1,3 @@
-import copy
 import re
 import json
 from pathlib import Path
@@ -23,19 +22,6 @@ CJSW = 40e-18
 
 def kit_capacitance(w_um, l_um):
     return CJ * w_um * l_um + CJSW * 2 * (w_um + l_um)
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    build = tmp_path_factory.mktemp("trim")
-    assert cli.main(["design", str(LPF5), "--build", str(build)]) == 0
-    path = build / "lpf5" / "design.json"
-    return path, json.loads(path.read_text())
-
-
-@pytest.fixture
-def record(built):
-    return copy.deepcopy(built[1])
 
 
 def bank(record, k):
@@ -288,8 +274,8 @@ def checked(record, tmp_path, capsys):
     return status, output.out + output.err
 
 
-def test_clean_record_passes_check(built, capsys):
-    assert cli.main(["check", str(built[0])]) == 0
+def test_clean_record_passes_check(lpf5_record, capsys):
+    assert cli.main(["check", str(lpf5_record)]) == 0
     assert "checks passed" in capsys.readouterr().out
 
 
