@@ -12,7 +12,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from goplas.layout import mos, resistor, rules, taps, vias
-from goplas.layout.ota import Placed, copies, ordered, parse_device, read_subckt
+from goplas.layout.ota import Placed, copies, cover_row, ordered, parse_device, read_subckt, strap_rows, tie_sources
 from goplas.layout.route import STRAP, Channel, label_ports
 from goplas.layout.vias import draw
 
@@ -135,16 +135,7 @@ def draw_row(layout, devices, plan, kind, cell=CELL):
                 (islands if apart else wells).append(trans * drawn.well)
             cursor = x + footprint.right + DEVICE_GAP
 
-    # oxide and implant over the whole row
-    oxide = db.Box()
-    for one in placed:
-        oxide += one.trans * one.mos.cell.bbox(rules.layer(layout, "ThickGateOx"))
-    draw(row, "ThickGateOx", oxide)
-    if kind == "p":
-        implant = db.Box()
-        for one in placed:
-            implant += one.trans * one.mos.cell.bbox(rules.layer(layout, "pSD"))
-        draw(row, "pSD", implant)
+    oxide = cover_row(layout, row, placed, kind)
 
     # ring, and sources tied to the rail side
     inner = oxide.enlarged(rules.TGO_SPACE_ACTIV, rules.TGO_SPACE_ACTIV)
@@ -155,14 +146,7 @@ def draw_row(layout, devices, plan, kind, cell=CELL):
     for box in keep_out:
         inner += box.enlarged(rules.NWELL_ENCLOSE_NTIE, rules.NWELL_ENCLOSE_NTIE)
     ring = taps.guard_ring(row, inner, "p" if kind == "n" else "n", keep_out=keep_out)
-    for one in placed:
-        if one.device.terminal("s") != supply:
-            continue
-        bar = one.trans * one.mos.source_bar
-        if kind == "n":
-            draw(row, "Metal1", db.Box(bar.left, inner.bottom, bar.right, bar.bottom))
-        else:
-            draw(row, "Metal1", db.Box(bar.left, bar.top, bar.right, inner.top))
+    tie_sources(row, placed, inner, kind, supply)
     return row, placed, ring
 
 
@@ -301,12 +285,7 @@ def build(subckt):
         one.trans = poffset * one.trans
 
     # straps: Metal2 up from the NMOS row, Metal4 down from the PMOS row and the resistor
-    for one in nplaced:
-        for role in one.mos.pads:
-            channel.strap(top, one.device.terminal(role), one.pad(role))
-    for one in pplaced:
-        for role in one.mos.pads:
-            channel.strap(top, one.device.terminal(role), one.pad(role), "Metal4")
+    strap_rows(top, channel, nplaced, pplaced)
     for pad in rpads:
         channel.strap(top, pad.net, roffset * pad.box, "Metal4")
 

@@ -9,7 +9,7 @@ import klayout.db as db
 
 from goplas.layout import mos, rules
 from goplas.layout.lpf5_bias import CHANNEL_MARGIN, draw_row
-from goplas.layout.ota import read_subckt
+from goplas.layout.ota import read_subckt, strap_rows
 from goplas.layout.route import Channel, label_ports
 
 CELL = "lpf5_trim"
@@ -68,12 +68,7 @@ def build(subckt):
         one.trans = poffset * one.trans
 
     # straps: Metal2 up from the NMOS row, Metal4 down from the PMOS row
-    for one in nplaced:
-        for role in one.mos.pads:
-            channel.strap(top, one.device.terminal(role), one.pad(role))
-    for one in pplaced:
-        for role in one.mos.pads:
-            channel.strap(top, one.device.terminal(role), one.pad(role), "Metal4")
+    strap_rows(top, channel, nplaced, pplaced)
 
     # ports: signals at the left end of their tracks, supplies on their rings
     tracks = channel.draw_tracks(top)

@@ -189,6 +189,42 @@ def check_bulk(device):
         raise ValueError(f"{device.where}: {device.name}: bulk on {bulk}; this floorplan ties every {device.model} bulk to {SUPPLY[device.model]}")
 
 
+def cover_row(layout, row, placed, kind):
+    """ThickGateOx over the whole row, and pSD as well on a PMOS row; returns the oxide box."""
+    oxide = db.Box()
+    for one in placed:
+        oxide += one.trans * one.mos.cell.bbox(rules.layer(layout, "ThickGateOx"))
+    draw(row, "ThickGateOx", oxide)
+    if kind == "p":
+        implant = db.Box()
+        for one in placed:
+            implant += one.trans * one.mos.cell.bbox(rules.layer(layout, "pSD"))
+        draw(row, "pSD", implant)
+    return oxide
+
+
+def tie_sources(row, placed, inner, kind, supply):
+    """Metal1 from every source on the supply to the ring's rail side of inner."""
+    for one in placed:
+        if one.device.terminal("s") != supply:
+            continue
+        bar = one.trans * one.mos.source_bar
+        if kind == "n":
+            draw(row, "Metal1", db.Box(bar.left, inner.bottom, bar.right, bar.bottom))
+        else:
+            draw(row, "Metal1", db.Box(bar.left, bar.top, bar.right, inner.top))
+
+
+def strap_rows(cell, channel, nplaced, pplaced):
+    """Metal2 straps up from the NMOS row's pads and Metal4 straps down from the PMOS row's."""
+    for one in nplaced:
+        for role in one.mos.pads:
+            channel.strap(cell, one.device.terminal(role), one.pad(role))
+    for one in pplaced:
+        for role in one.mos.pads:
+            channel.strap(cell, one.device.terminal(role), one.pad(role), "Metal4")
+
+
 def draw_row(layout, devices, plan, kind):
     """One row of transistors in its own cell, inside a guard ring.
 
@@ -218,16 +254,7 @@ def draw_row(layout, devices, plan, kind):
             placed.append(Placed(device, drawn, trans))
             cursor += footprint.width() + DEVICE_GAP
 
-    # oxide and implant over the whole row
-    oxide = db.Box()
-    for one in placed:
-        oxide += one.trans * one.mos.cell.bbox(rules.layer(layout, "ThickGateOx"))
-    draw(row, "ThickGateOx", oxide)
-    if kind == "p":
-        implant = db.Box()
-        for one in placed:
-            implant += one.trans * one.mos.cell.bbox(rules.layer(layout, "pSD"))
-        draw(row, "pSD", implant)
+    oxide = cover_row(layout, row, placed, kind)
 
     # ring, and sources tied to the rail side
     inner = oxide.enlarged(rules.TGO_SPACE_ACTIV, rules.TGO_SPACE_ACTIV)
@@ -235,14 +262,7 @@ def draw_row(layout, devices, plan, kind):
         inner += one.trans * mos.footprint(one.mos.cell)
     inner = inner.enlarged(RING_CLEARANCE, RING_CLEARANCE)
     ring = taps.guard_ring(row, inner, "p" if kind == "n" else "n")
-    for one in placed:
-        if one.device.terminal("s") != supply:
-            continue
-        bar = one.trans * one.mos.source_bar
-        if kind == "n":
-            draw(row, "Metal1", db.Box(bar.left, inner.bottom, bar.right, bar.bottom))
-        else:
-            draw(row, "Metal1", db.Box(bar.left, bar.top, bar.right, inner.top))
+    tie_sources(row, placed, inner, kind, supply)
     return row, placed, ring
 
 
@@ -343,12 +363,7 @@ def build(subckt):
         one.trans = poffset * one.trans
 
     # straps: Metal2 up from the NMOS row, Metal4 down from the PMOS row
-    for one in nplaced:
-        for role in one.mos.pads:
-            channel.strap(top, one.device.terminal(role), one.pad(role))
-    for one in pplaced:
-        for role in one.mos.pads:
-            channel.strap(top, one.device.terminal(role), one.pad(role), "Metal4")
+    strap_rows(top, channel, nplaced, pplaced)
 
     # supply tracks, fed from the ring sides along the channel
     if "vss" in reach:
