@@ -11,10 +11,10 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from goplas.layout import mos, resistor, rules, taps, vias
-from goplas.layout.ota import Placed, copies, cover_row, ordered, parse_device, read_subckt, strap_rows, tie_sources
-from goplas.layout.route import STRAP, Channel, label_ports
-from goplas.layout.vias import draw
+from goplas.layout import mos, resistor, rules, taps
+from goplas.layout.ota import (Placed, copies, cover_row, feed_rail, ordered, parse_device, read_subckt, strap_rows,
+                               tie_sources)
+from goplas.layout.route import Channel, label_ports
 
 CELL = "lpf5_bias"
 PORTS = ("vdd", "vss", "ib1", "ib2", "ib3", "ib4", "ib5")
@@ -291,21 +291,12 @@ def build(subckt):
 
     # supply tracks, fed from the ring sides along the channel
     side = nring.sides["top"]
-    x, y = side.left + taps.TIE_WIDTH // 2, side.center().y
-    vias.via(top, "Metal1", x, y)
-    pad = draw(top, "Metal2", db.Box(x - STRAP // 2, y - STRAP // 2, x + STRAP // 2, y - STRAP // 2 + mos.PAD_LENGTH))
-    channel.strap(top, "vss", pad)
+    feed_rail(top, channel, "vss", side.left + taps.TIE_WIDTH // 2, side.center().y, upward=True)
     side = roffset * rring.sides["bottom"]
-    x, y = side.right - taps.TIE_WIDTH // 2, side.center().y
-    vias.via(top, "Metal1", x, y)
-    pad = draw(top, "Metal2", db.Box(x - STRAP // 2, y + STRAP // 2 - mos.PAD_LENGTH, x + STRAP // 2, y + STRAP // 2))
-    channel.strap(top, "vss", pad, "Metal4")
+    feed_rail(top, channel, "vss", side.right - taps.TIE_WIDTH // 2, side.center().y, upward=False)
     if "vdd" in reach:
         side = poffset * pring.sides["bottom"]
-        x, y = side.left + taps.TIE_WIDTH // 2, side.center().y
-        vias.via(top, "Metal1", x, y)
-        pad = draw(top, "Metal2", db.Box(x - STRAP // 2, y + STRAP // 2 - mos.PAD_LENGTH, x + STRAP // 2, y + STRAP // 2))
-        channel.strap(top, "vdd", pad, "Metal4")
+        feed_rail(top, channel, "vdd", side.left + taps.TIE_WIDTH // 2, side.center().y, upward=False)
 
     # ports
     tracks = channel.draw_tracks(top)

@@ -225,6 +225,20 @@ def strap_rows(cell, channel, nplaced, pplaced):
             channel.strap(cell, one.device.terminal(role), one.pad(role), "Metal4")
 
 
+def feed_rail(cell, channel, net, x, y, upward):
+    """A via onto the ring side at (x, y) and a pad on it, strapped to the net's track.
+
+    A ring below the channel is strapped up on Metal2, one above it down on Metal4.
+    """
+    vias.via(cell, "Metal1", x, y)
+    if upward:
+        pad = draw(cell, "Metal2", db.Box(x - STRAP // 2, y - STRAP // 2, x + STRAP // 2, y - STRAP // 2 + mos.PAD_LENGTH))
+        channel.strap(cell, net, pad)
+    else:
+        pad = draw(cell, "Metal2", db.Box(x - STRAP // 2, y + STRAP // 2 - mos.PAD_LENGTH, x + STRAP // 2, y + STRAP // 2))
+        channel.strap(cell, net, pad, "Metal4")
+
+
 def draw_row(layout, devices, plan, kind):
     """One row of transistors in its own cell, inside a guard ring.
 
@@ -368,16 +382,10 @@ def build(subckt):
     # supply tracks, fed from the ring sides along the channel
     if "vss" in reach:
         side = nring.sides["top"]
-        x, y = side.left + taps.TIE_WIDTH // 2, side.center().y
-        vias.via(top, "Metal1", x, y)
-        pad = draw(top, "Metal2", db.Box(x - STRAP // 2, y - STRAP // 2, x + STRAP // 2, y - STRAP // 2 + mos.PAD_LENGTH))
-        channel.strap(top, "vss", pad)
+        feed_rail(top, channel, "vss", side.left + taps.TIE_WIDTH // 2, side.center().y, upward=True)
     if "vdd" in reach:
         side = poffset * pring.sides["bottom"]
-        x, y = side.left + taps.TIE_WIDTH // 2, side.center().y
-        vias.via(top, "Metal1", x, y)
-        pad = draw(top, "Metal2", db.Box(x - STRAP // 2, y + STRAP // 2 - mos.PAD_LENGTH, x + STRAP // 2, y + STRAP // 2))
-        channel.strap(top, "vdd", pad, "Metal4")
+        feed_rail(top, channel, "vdd", side.left + taps.TIE_WIDTH // 2, side.center().y, upward=False)
 
     if unused:
         left = min(min(xs) for net, xs in channel.spans.items() if xs)
