@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from goplas.cmim_model import CORNERS, kit_model
-from goplas.extracted_network import ExtractedError, extract_hint, read_array_netlist
+from goplas.extracted_network import ExtractedError, extract_hint, read_array_netlist, recorded_value
 from goplas.record import read_record
 
 # Each bit is its ideal share of the integrating capacitor rounded to the nearest 5 nm step of its
@@ -127,14 +127,6 @@ def bank_wiring(netlist, array):
     return wiring
 
 
-def recorded(item, unit, model):
-    w, l = unit["w_nm"] / 1000, unit["l_nm"] / 1000
-    value = item["units"] * model.value(w, l)
-    if item["fraction_l_nm"]:
-        value += model.value(w, item["fraction_l_nm"] / 1000)
-    return value
-
-
 def binary_check(lower, upper, step):
     """Ratio of a bit to the bit below it against 2, and its tolerance of BINARY_STEPS steps over the lower bit."""
     error = upper / lower - 2
@@ -155,7 +147,7 @@ def bank_rows(banks, netlists, models):
             unit = array["unit"]
             step = model.length_step(unit["w_nm"] / 1000)
             integrating = next(item for item in array["capacitors"] if item["role"] == "integrating")
-            recorded_main = recorded(integrating, unit, model)
+            recorded_main = recorded_value(integrating, unit, model)
             drawn = drawn_bank(netlist, array, model)
             wiring = bank_wiring(netlist, array)
             for half in "pn":
