@@ -452,6 +452,18 @@ def test_schematic_says_it_is_generated_and_by_which_command():
     assert "m=1" in text and not re.search(r"\bm=[2-9]", text)
 
 
+def assert_refused(tmp_path, arrays, change, match):
+    """The writer stops on the descriptions with change made to the third, in one line, and writes nothing."""
+    changed = json.loads(json.dumps(arrays))
+    change(changed[2])
+    source = tmp_path / "arrays.json"
+    source.write_text(json.dumps({"arrays": changed}))
+    with pytest.raises(SystemExit) as stop:
+        write_arrays.main([str(source), str(tmp_path / "out")])
+    assert re.search(match, str(stop.value.code)) and "\n" not in str(stop.value.code)
+    assert not (tmp_path / "out").exists()
+
+
 @pytest.mark.parametrize("change, match", [
     (lambda array: array["capacitors"][1].update(units=0), "units at least 1"),
     (lambda array: array["capacitors"][1].update(fraction_l_nm=23000), "shorter than the 23000 nm unit"),
@@ -462,14 +474,7 @@ def test_schematic_says_it_is_generated_and_by_which_command():
     (lambda array: array["capacitors"][1].update(role="integrating"), "one integrating capacitor expected"),
 ])
 def test_writer_refuses_a_bad_description(tmp_path, arrays, change, match):
-    changed = json.loads(json.dumps(arrays))
-    change(changed[2])
-    source = tmp_path / "arrays.json"
-    source.write_text(json.dumps({"arrays": changed}))
-    with pytest.raises(SystemExit) as stop:
-        write_arrays.main([str(source), str(tmp_path / "out")])
-    assert re.search(match, str(stop.value.code)) and "\n" not in str(stop.value.code)
-    assert not (tmp_path / "out").exists()
+    assert_refused(tmp_path, arrays, change, match)
 
 
 def trim_entry(array, bit):
@@ -487,14 +492,7 @@ def trim_entry(array, bit):
     (lambda array: trim_entry(array, 0).update(role="bank"), "role 'bank'"),
 ])
 def test_writer_refuses_a_bad_trim_bank(tmp_path, arrays, change, match):
-    changed = json.loads(json.dumps(arrays))
-    change(changed[2])
-    source = tmp_path / "arrays.json"
-    source.write_text(json.dumps({"arrays": changed}))
-    with pytest.raises(SystemExit) as stop:
-        write_arrays.main([str(source), str(tmp_path / "out")])
-    assert re.search(match, str(stop.value.code)) and "\n" not in str(stop.value.code)
-    assert not (tmp_path / "out").exists()
+    assert_refused(tmp_path, arrays, change, match)
 
 
 def test_trimmed_arrays_take_the_bank_ports_after_each_half(arrays):
