@@ -123,6 +123,8 @@ Results
      - 0.00608
      - 2.88
 
+The trim banks later regenerated the arrays of integrators 2 and 3, and integrator 1's load includes a sampling branch of integrator 2. The sign-off run of ``.ci/run`` at commit a14639a read 0.00109% at tt, 0.00292% at slow_hot and 0.00541% at fast_cold (integrator 1, 2.85 µs to 0.05%, hand kick 1.591 against 1.569 above).
+
 The row holds at every corner, by a factor of 8 at fast_cold, 17 at slow_hot and 46 at tt. The output reaches 0.05% 0.60 µs before the end of the phase at fast_cold, the corner with the least margin, where the bias generator gives 0.675 µA and the capacitors are at wcs. The output moves 1.2 to 2.6% less than 2 V\ :sub:`step`, because the extracted array's plates also couple to other nets than the top plate.
 
 Hand calculation

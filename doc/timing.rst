@@ -135,7 +135,34 @@ With the five integrator arrays, the sized OTA and its bench at the real loads, 
      - 324
      - 411
 
-The whole run is still far inside the 45 and 60 minute budgets, because the filter benches do not exist yet. The figure that matters for the budget is the one above, ngspice time a device and period, because the filter benches will dominate.
+With the bias generator, the settling bench and its half_tail fault, the trim banks in the arrays of integrators 2 and 3, and lpf5_trim, ``.ci/run`` on a clean clone at commit a14639a printed the times below, on 8 cores and under ``taskset -c 0,1``. Both runs were green.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - 8 cores (s)
+     - 2 cores (s)
+   * - make (virtual environment, design record, netlists, layouts)
+     - 39
+     - 45
+   * - pytest
+     - 219
+     - 227
+   * - extracted (signoff extract and the tests on the extracted arrays, OTA and bias generator)
+     - 122
+     - 115
+   * - goplas check and goplas devices
+     - 3
+     - 3
+   * - signoff run (its spec stage 158 and 288 s, its faults stage 29 and 46 s)
+     - 187
+     - 334
+   * - total
+     - 575
+     - 724
+
+The whole run is still inside the 45 and 60 minute budgets, because the filter benches do not exist yet. The figure that matters for the budget is the one above, ngspice time a device and period, because the filter benches will dominate.
 
 Device count
 ------------
