@@ -64,16 +64,16 @@ CJSW_MISSES = {
 }
 
 
+def cjsw_case(integrator, item, corner, misses, label):
+    """One case at one corner, a strict expected failure where misses names it."""
+    reason = misses.get((corner, integrator, item))
+    marks = [pytest.mark.xfail(strict=True, reason=f"CJSW fixed at every corner: {reason}")] if reason else []
+    return pytest.param(integrator, item, corner, marks=marks, id=f"lpf5_caps{integrator}-{label}-{corner}")
+
+
 def record_cases():
-    cases = []
-    for corner in CORNERS:
-        for integrator, names in BRANCHES.items():
-            for name in names:
-                reason = CJSW_MISSES.get((corner, integrator, name))
-                marks = [pytest.mark.xfail(strict=True, reason=f"CJSW fixed at every corner: {reason}")] if reason else []
-                cases.append(pytest.param(integrator, name, corner, marks=marks,
-                                          id=f"lpf5_caps{integrator}-{name}-{corner}"))
-    return cases
+    return [cjsw_case(integrator, name, corner, CJSW_MISSES, name)
+            for corner in CORNERS for integrator, names in BRANCHES.items() for name in names]
 
 
 @pytest.mark.parametrize("integrator, name, corner", record_cases())
@@ -156,15 +156,8 @@ BINARY_MISSES = {
 
 
 def binary_cases():
-    cases = []
-    for corner in CORNERS:
-        for integrator in (3, 2):
-            for bit in (1, 2, 3):
-                reason = BINARY_MISSES.get((corner, integrator, bit))
-                marks = [pytest.mark.xfail(strict=True, reason=f"CJSW fixed at every corner: {reason}")] if reason else []
-                cases.append(pytest.param(integrator, bit, corner, marks=marks,
-                                          id=f"lpf5_caps{integrator}-bit{bit}-{corner}"))
-    return cases
+    return [cjsw_case(integrator, bit, corner, BINARY_MISSES, f"bit{bit}")
+            for corner in CORNERS for integrator in (3, 2) for bit in (1, 2, 3)]
 
 
 @pytest.mark.parametrize("integrator, bit, corner", binary_cases())
