@@ -167,7 +167,7 @@ The whole run is still inside the 45 and 60 minute budgets, because the filter b
 Device count
 ------------
 
-The plan keeps ngspice's cost in device-periods, so the filter's MOS count is a budget of its own, 250 devices (design review finding R17). ``goplas devices build/lpf5/design.json build/spice`` counts the MOS instances in the schematic netlist of every cell, expanding our own subcircuits and counting ``m``, and estimates the filter's total from the record. ``make check`` prints it in CI. At commit 9ab8193 it printed:
+The plan keeps ngspice's cost in device-periods, so the filter's MOS count is a budget of its own, 250 devices (design review finding R17). ``goplas devices build/lpf5/design.json build/spice`` counts the MOS instances in the schematic netlist of every cell, expanding our own subcircuits and counting ``m`` of kit devices (it refuses ``m`` on an instance of our own subcircuit, which ngspice can drop), and estimates the filter's total from the record. ``make check`` prints it in CI. At commit 9ab8193 it printed:
 
 .. list-table::
    :header-rows: 1

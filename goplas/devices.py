@@ -72,7 +72,7 @@ def model_of(words):
 
 
 def count_cell(path, cell):
-    """MOS instances in cell's subcircuit, own subcircuits expanded, m counted."""
+    """MOS instances in cell's subcircuit, own subcircuits expanded, m of kit devices counted."""
     definitions = subcircuits(path)
     if cell not in definitions:
         raise DeviceCountError(f"{path}: no .subckt {cell}")
@@ -94,7 +94,10 @@ def count_cell(path, cell):
             if model.lower() in MOS:
                 total += times
             elif model in definitions:
-                total += times * count(model, stack + (name,))
+                if any(word.lower().startswith("m=") for word in words):
+                    raise DeviceCountError(f"{where}: {words[0]} puts m= on the subcircuit {model}, which ngspice "
+                                           "can drop; repeat the instance")
+                total += count(model, stack + (name,))
             elif model.lower() not in OTHER_KIT_DEVICES:
                 raise DeviceCountError(f"{where}: {words[0]} is a {model}, neither a kit device nor a subcircuit here")
         return total

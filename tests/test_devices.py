@@ -18,7 +18,8 @@ XM3 a b vdd vdd sg13_hv_pmos w=2u l=1u ng=1 m=3
 C1 a b cap_cmim w=5e-6 l=5e-6 m=1
 R1 vdd a 1 $SUB=vss $[rppd] w=1u l=10u b=0 m=1
 X1 a b vss inner
-X2 a b vss inner m=2
+X2 a b vss inner
+X3 a b vss inner
 .ends
 """
 
@@ -30,7 +31,7 @@ def write(folder, name, text):
 
 
 # counting
-def test_count_expands_own_subcircuits_and_counts_m(tmp_path):
+def test_count_expands_own_subcircuits_and_counts_kit_m(tmp_path):
     path = write(tmp_path, "top.spice", CELL)
     assert count_cell(path, "inner") == 2
     assert count_cell(path, "top") == 3 + 2 + 2 * 2
@@ -42,9 +43,11 @@ def test_count_expands_own_subcircuits_and_counts_m(tmp_path):
     ("M9 a b vss vss sg13_hv_nmos w=1u l=1u m=1.5", "not a whole number"),
     ("M9 a b vss vss sg13_hv_nmos w=1u l=1u m=two", "no number"),
     ("M9 a b vss vss sg13_hv_nmos w=1u l=1u m=0", "not a whole number"),
+    ("X9 a b vss inner m=2", "puts m= on the subcircuit inner"),
+    ("X9 a b vss inner m=1", "puts m= on the subcircuit inner"),
 ])
 def test_unreadable_instance_fails(tmp_path, line, says):
-    path = write(tmp_path, "bad.spice", f".subckt bad a b vss\n{line}\n.ends\n")
+    path = write(tmp_path, "bad.spice", f".subckt inner a b vss\n.ends\n.subckt bad a b vss\n{line}\n.ends\n")
     with pytest.raises(DeviceCountError, match=says):
         count_cell(path, "bad")
 
